@@ -1,0 +1,1 @@
+"""Clevo optical-receiver front end: design and measurement scripts."""
