@@ -1,0 +1,108 @@
+clevo_postamp block bench
+
+* input common mode, 0.55 and 0.75 V through --at vcm=0.55,0.75
+.param vcm=0.62
+
+vsupply vdd 0 {vdd}
+vblock vdd vdd_block 0
+
+* bias references
+ibp vbp 0 50u
+xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+ibn vdd vbn 50u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* input drive
+vsrcp srcp 0 dc {vcm} ac 0.5
+vsrcn srcn 0 dc {vcm} ac 0.5 180
+rsrcp srcp inp 100
+rsrcn srcn inn 100
+
+xdut inp inn outp outn vbp vbn vdd_block 0 clevo_postamp
+
+* buffer followers
+xfp vdd outp bufp 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.3 ps=32.3
+xfn vdd outn bufn 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.3 ps=32.3
+xsp bufp vbn 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=27.8 as=27.8 pd=103 ps=119
+xsn bufn vbn 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=27.8 as=27.8 pd=103 ps=119
+cbp bufp 0 100f
+cbn bufn 0 100f
+
+.control
+* operating point
+save inp inn srcp outp outn bufp bufn vdd_block xdut.t1 xdut.t2 xdut.s1a xdut.s1b vblock#branch
+save @m.xdut.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xsn.msky130_fd_pr__nfet_01v8[vdsat]
+op
+
+* headroom
+let tail1 = v(vdd_block) - v(xdut.t1) - abs(@m.xdut.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail2 = v(xdut.t2) - abs(@m.xdut.xm2t.msky130_fd_pr__nfet_01v8[vdsat])
+let pair1a = v(xdut.t1) - v(xdut.s1a) - abs(@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair1b = v(xdut.t1) - v(xdut.s1b) - abs(@m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair2a = v(outp) - v(xdut.t2) - abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let pair2b = v(outn) - v(xdut.t2) - abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sinkp = v(bufp) - abs(@m.xsp.msky130_fd_pr__nfet_01v8[vdsat])
+let sinkn = v(bufn) - abs(@m.xsn.msky130_fd_pr__nfet_01v8[vdsat])
+let tail1_headroom_mv = 1000 * tail1
+let tail2_headroom_mv = 1000 * tail2
+let pair1_headroom_mv = 1000 * min(pair1a, pair1b)
+let pair2_headroom_mv = 1000 * min(pair2a, pair2b)
+let sink_headroom_mv = 1000 * min(sinkp, sinkn)
+let out_cm_v = (v(outp) + v(outn)) / 2
+let stage1_cm_v = (v(xdut.s1a) + v(xdut.s1b)) / 2
+let supply_ma = 1000 * i(vblock)
+let out_diff_mv = 1000 * (v(outp) - v(outn))
+echo "tail1_headroom_mv = $&tail1_headroom_mv"
+echo "tail2_headroom_mv = $&tail2_headroom_mv"
+echo "pair1_headroom_mv = $&pair1_headroom_mv"
+echo "pair2_headroom_mv = $&pair2_headroom_mv"
+echo "sink_headroom_mv = $&sink_headroom_mv"
+echo "out_cm_v = $&out_cm_v"
+echo "stage1_cm_v = $&stage1_cm_v"
+echo "supply_ma = $&supply_ma"
+set out_diff = $&out_diff_mv
+
+* gain and bandwidth
+ac dec 40 1meg 100g
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gmag = mag(gain)
+let g0 = gmag[0]
+let gain_db = 20 * log10(g0)
+let gain_phase_deg = 180 / pi * ph(gain[0])
+let limit = g0 / sqrt(2)
+let n = length(gmag)
+let k = 1
+let bw_mhz = -1
+while k < n
+  if gmag[k] < limit
+    let f1 = log10(real(frequency[k-1]))
+    let f2 = log10(real(frequency[k]))
+    let m1 = gmag[k-1]
+    let m2 = gmag[k]
+    let bw_mhz = 10^(f1 + (f2 - f1) * (m1 - limit) / (m1 - m2)) / 1e6
+    break
+  end
+  let k = k + 1
+end
+
+* input capacitance at 100 MHz
+let kin = 80
+let yin = (v(srcp)[kin] - v(inp)[kin]) / 100 / v(inp)[kin]
+let cin_ff = imag(yin) / (2 * pi * real(frequency[kin])) * 1e15
+let offset_mv = $out_diff / g0
+
+echo "gain_db = $&gain_db"
+echo "gain_phase_deg = $&gain_phase_deg"
+if bw_mhz > 0
+  echo "bw_mhz = $&bw_mhz"
+else
+  echo "no -3 dB point below 100 GHz"
+end
+echo "cin_ff = $&cin_ff"
+echo "offset_mv = $&offset_mv"
+.endc
+
+.end
