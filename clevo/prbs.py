@@ -43,20 +43,26 @@ def pwl_points(pattern, ui, low, high, edge=None, delay=0.0):
 
     Bit k spans [delay + k UI, delay + (k + 1) UI); each change of level ramps over
     the edge time (default 20% of a UI), half before and half after the boundary.
+    ui may also be one value per bit, for a pattern that changes rate; the default
+    edge is then 20% of the shorter of the two bits at each boundary.
     Before the first bit and after the last the source holds its level.
     """
-    edge = 0.2 * ui if edge is None else edge
-    if not 0 < edge < ui:
-        raise ValueError(f"edge time must lie between 0 and one UI, got {edge}")
     level = np.where(np.asarray(pattern) > 0, high, low)
+    widths = np.broadcast_to(np.asarray(ui, dtype=float), level.shape)
+    if np.any(widths <= 0):
+        raise ValueError("every UI must be positive")
+    starts = delay + np.concatenate(([0.0], np.cumsum(widths)))
     points = [(0.0, level[0])]
     if delay > 0:
         points.append((delay, level[0]))
     for k in range(1, len(level)):
         if level[k] != level[k - 1]:
-            boundary = delay + k * ui
-            points += [(boundary - edge / 2, level[k - 1]), (boundary + edge / 2, level[k])]
-    points.append((delay + len(level) * ui, level[-1]))
+            shorter = min(widths[k - 1], widths[k])
+            ramp = 0.2 * shorter if edge is None else edge
+            if not 0 < ramp < shorter:
+                raise ValueError(f"edge time must lie between 0 and one UI, got {ramp}")
+            points += [(starts[k] - ramp / 2, level[k - 1]), (starts[k] + ramp / 2, level[k])]
+    points.append((starts[-1], level[-1]))
     return points
 
 
@@ -78,21 +84,28 @@ def subcircuit(name, points, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a PRBS photocurrent source for ngspice.")
     parser.add_argument("--order", type=int, required=True, choices=sorted(TAPS))
-    parser.add_argument("--rate", type=float, required=True, help="bit rate, b/s")
+    parser.add_argument("--rate", type=float, nargs="+", required=True,
+                        help="bit rate, b/s; several rates follow one another")
     parser.add_argument("--low", type=float, required=True, help="current for a 0, A")
     parser.add_argument("--high", type=float, required=True, help="current for a 1, A")
-    parser.add_argument("--periods", type=int, default=1, help="pattern periods")
+    parser.add_argument("--periods", type=int, nargs="+", default=[1],
+                        help="pattern periods, one value or one for each rate")
     parser.add_argument("--edge-ps", type=float, help="rise and fall time, ps (default 20%% of a UI)")
     parser.add_argument("--delay-ns", type=float, default=0.0, help="start of the first bit, ns")
     parser.add_argument("--name", required=True, help="subcircuit name")
     parser.add_argument("--out", required=True, help="include file to write")
     args = parser.parse_args(argv)
     try:
-        if args.rate <= 0 or args.periods < 1:
+        periods = args.periods * len(args.rate) if len(args.periods) == 1 else args.periods
+        if len(periods) != len(args.rate):
+            raise ValueError("give one period count, or one for each rate")
+        if min(args.rate) <= 0 or min(periods) < 1:
             raise ValueError("rate must be positive and periods at least 1")
-        pattern = bits(args.order, args.periods * ((1 << args.order) - 1))
+        length = (1 << args.order) - 1
+        pattern = bits(args.order, sum(periods) * length)
+        widths = np.concatenate([np.full(count * length, 1 / rate) for rate, count in zip(args.rate, periods)])
         edge = None if args.edge_ps is None else args.edge_ps * 1e-12
-        points = pwl_points(pattern, 1 / args.rate, args.low, args.high, edge, args.delay_ns * 1e-9)
+        points = pwl_points(pattern, widths, args.low, args.high, edge, args.delay_ns * 1e-9)
         command = "python3 -m clevo.prbs " + " ".join(argv if argv is not None else sys.argv[1:])
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)

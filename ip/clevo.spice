@@ -1,8 +1,8 @@
 .subckt clevo in ref_in outp outn range_hi ibias vdd vss
 
 * fb and ref_fb are joined to their inputs here, so the loops close at this level
-xbias ibias vbn vbp vbleed vcas vdd vss clevo_bias
+xbias ibias vbn vbp vbt vbleed vcas vdd vss clevo_bias
 xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd vss clevo_front
-xpost ref_out tia_out postp postn vbp vbn vdd vss clevo_postamp
+xpost ref_out tia_out postp postn vbp vbt vdd vss clevo_postamp
 xbuffer postp postn outp outn vbn vdd vss clevo_buffer
 .ends

@@ -1,14 +1,14 @@
 .subckt clevo_tia in fb out vdd vss vbleed vcas lo lo_b
 
 * gain stage
-xgain cas in vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=38.3 pd=137 ps=151 $ 1.2 ma at gm/id near 12 gives gm near 14 ms
+xgain cas in vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=34.8 as=38.3 pd=137 ps=151 $ 1.2 ma at gm/id near 12 gives gm near 14 ms
 xcasc out vcas cas vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.6 ps=28.6 $ 50 ua/um like its bias replica, small drain capacitance on the gain node
 
 * active-inductor load
 xdegen vdd src vss sky130_fd_pr__res_high_po w=2 l=1 $ about 200 ohm, holds the load current against the supply
 xload out gate src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ 0.6 ma, 1/gm near 500 ohm sets the loop gain near 10
-xrga out gmid vss sky130_fd_pr__res_high_po w=1 l=12 $ rg segment kept in both ranges
-xrgb gmid gate vss sky130_fd_pr__res_high_po w=1 l=9 $ rg segment shorted in the low range for a lower m
+xrga out gmid vss sky130_fd_pr__res_high_po w=1 l=6 $ rg segment kept in both ranges
+xrgb gmid gate vss sky130_fd_pr__res_high_po w=1 l=15 $ rg segment shorted in the low range for a lower m
 xtgn_g gmid lo gate vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ rg switch, small so its capacitance adds little to cgs
 xtgp_g gmid lo_b gate vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ rg switch, pmos half
 

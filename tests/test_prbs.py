@@ -90,3 +90,25 @@ def test_source_in_ngspice(tmp_path):
     result = decide(time, value - 0.025, 20e-9, 0.8e-9, 200, bits(7, 127))
     assert (result["errors"], result["latency"]) == (0, 0)
     assert result["margin_mv"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_pwl_two_rates():
+    # a 1 ns bit, then a 1 ns bit, then a 0.5 ns bit: the second boundary takes the shorter bit's edge
+    points = pwl_points([0, 1, 0], ui=[1e-9, 1e-9, 0.5e-9], low=0.0, high=1.0)
+    expected = [(0, 0), (0.9e-9, 0), (1.1e-9, 1), (1.95e-9, 1), (2.05e-9, 0), (2.5e-9, 0)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-18)
+
+
+def test_two_rate_file(tmp_path):
+    out = tmp_path / "link.spice"
+    assert main(["--order", "7", "--rate", "1e9", "2e9", "--periods", "1", "--low", "0",
+                 "--high", "1", "--name", "link", "--out", str(out)]) == 0
+    times = [float(word) for line in out.read_text().splitlines() if line.startswith("+ ")
+             for word in line[2:].split()[0::2] if word != ")"]
+    assert times[-1] == pytest.approx(127e-9 + 63.5e-9, rel=1e-6)
+
+
+def test_rate_and_period_counts_must_agree(tmp_path, capsys):
+    assert main(["--order", "7", "--rate", "1e9", "2e9", "--periods", "1", "2", "3", "--low", "0",
+                 "--high", "1", "--name", "link", "--out", str(tmp_path / "x.spice")]) == 1
+    assert "one for each rate" in capsys.readouterr().err

@@ -1,0 +1,56 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+CORNER ?= tt
+
+PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
+            benches/patterns/prbs7_622m_2m.spice \
+            benches/patterns/prbs7_link_50u.spice
+
+.PHONY: all patterns tables pytest signoff test eye-plot sim clean
+
+all: patterns
+
+# photocurrent patterns, committed with their generator
+benches/patterns/prbs7_1g25_50u.spice:
+	$(PYTHON) -m clevo.prbs --order 7 --rate 1.25e9 --low 0 --high 50e-6 --periods 2 --name prbs7_1g25_50u --out $@
+
+benches/patterns/prbs7_622m_2m.spice:
+	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 --low 0 --high 2e-3 --periods 2 --name prbs7_622m_2m --out $@
+
+benches/patterns/prbs7_link_50u.spice:
+	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 1.25e9 --periods 2 2 --low 0 --high 50e-6 --name prbs7_link_50u --out $@
+
+patterns:
+	rm -f $(PATTERNS)
+	$(MAKE) $(PATTERNS)
+
+# gm/id, gm/cgg and delay tables, committed with their generator
+tables:
+	$(PYTHON) -m clevo.gmid --out clevo/tables
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole
+signoff:
+	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config; \
+	done
+
+test: pytest signoff
+
+# the main job: the channel at typical and its eye plot
+eye-plot:
+	$(SIGNOFF) sim signoff/clevo.toml eye --corner $(CORNER) --samples 0 --out build/eye-plot
+	$(PYTHON) -m clevo.eyeplot build/eye-plot/spec/eye/$(CORNER)/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
+	  --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_$(CORNER).png \
+	  --title "low range, 1.25 Gb/s PRBS7, 50 uApp, $(CORNER), schematic"
+
+sim:
+	$(SIGNOFF) sim signoff/clevo.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
