@@ -18,8 +18,8 @@ xdiodeb vbleed vbleed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=
 
 * cascode gate
 xsrcc vcas vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=42.3 ps=42.3 $ 50 ua into the cascode replica
-xcasr vcas vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ density of the tia cascode, 50 ua/um
-xgainr mid vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, sets the gain-device vds near 0.25 v
+xcasr vcas vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ density of the tia cascode, 25 ua/um
+xgainr mid vcas vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=.464 as=.464 pd=3.78 ps=3.78 $ triode, sets the gain-device vds near 0.26 v so both stacked devices keep headroom
 
 * bypass
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, holds the nmos gates against tail kickback

@@ -2,7 +2,7 @@
 
 * gain stage
 xgain cas in vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=34.8 as=38.3 pd=137 ps=151 $ 1.2 ma at gm/id near 12 gives gm near 14 ms
-xcasc out vcas cas vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6.96 as=6.96 pd=28.6 ps=28.6 $ 50 ua/um like its bias replica, small drain capacitance on the gain node
+xcasc out vcas cas vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=55.3 ps=55.3 $ 25 ua/um like its bias replica, low vdsat for headroom at ss_hot
 
 * active-inductor load
 xdegen vdd src vss sky130_fd_pr__res_high_po w=2 l=1 $ about 200 ohm, holds the load current against the supply
