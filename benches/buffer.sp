@@ -4,9 +4,9 @@ clevo_buffer block testbench
 
 vsupply vdd 0 {vdd}
 
-* bias reference
-ibias 0 vbn 50u
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bias tree
+ibias vdd ibias 50u
+xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 
 * post-amplifier output, 1 kohm per side
 * inp carries a 0.4 V step for the slew figures, inn stays at the common mode

@@ -6,11 +6,9 @@ clevo_postamp block bench
 vsupply vdd 0 {vdd}
 vblock vdd vdd_block 0
 
-* bias references
-ibp vbp 0 50u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-ibn vdd vbn 50u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* bias tree
+ibias vdd ibias 50u
+xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 
 * input drive
 vsrcp srcp 0 dc {vcm} ac 0.5
@@ -18,13 +16,10 @@ vsrcn srcn 0 dc {vcm} ac 0.5 180
 rsrcp srcp inp 100
 rsrcn srcn inn 100
 
-xdut inp inn outp outn vbp vbn vdd_block 0 clevo_postamp
+xdut inp inn outp outn vbp vbt vdd_block 0 clevo_postamp
 
-* buffer followers
-xfp vdd outp bufp 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.3 ps=32.3
-xfn vdd outn bufn 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=22.3 ps=32.3
-xsp bufp vbn 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=27.8 as=27.8 pd=103 ps=119
-xsn bufn vbn 0 0 sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=27.8 as=27.8 pd=103 ps=119
+* output buffer
+xbuffer outp outn bufp bufn vbn vdd 0 clevo_buffer
 cbp bufp 0 100f
 cbn bufn 0 100f
 
@@ -34,7 +29,7 @@ save inp inn srcp outp outn bufp bufn vdd_block xdut.t1 xdut.t2 xdut.s1a xdut.s1
 save @m.xdut.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm2t.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xsp.msky130_fd_pr__nfet_01v8[vdsat] @m.xsn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xbuffer.xsinkp.msky130_fd_pr__nfet_01v8[vdsat] @m.xbuffer.xsinkn.msky130_fd_pr__nfet_01v8[vdsat]
 op
 
 * headroom
@@ -44,8 +39,8 @@ let pair1a = v(xdut.t1) - v(xdut.s1a) - abs(@m.xdut.xm1a.msky130_fd_pr__pfet_01v
 let pair1b = v(xdut.t1) - v(xdut.s1b) - abs(@m.xdut.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair2a = v(outp) - v(xdut.t2) - abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let pair2b = v(outn) - v(xdut.t2) - abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sinkp = v(bufp) - abs(@m.xsp.msky130_fd_pr__nfet_01v8[vdsat])
-let sinkn = v(bufn) - abs(@m.xsn.msky130_fd_pr__nfet_01v8[vdsat])
+let sinkp = v(bufp) - abs(@m.xbuffer.xsinkp.msky130_fd_pr__nfet_01v8[vdsat])
+let sinkn = v(bufn) - abs(@m.xbuffer.xsinkn.msky130_fd_pr__nfet_01v8[vdsat])
 let tail1_headroom_mv = 1000 * tail1
 let tail2_headroom_mv = 1000 * tail2
 let pair1_headroom_mv = 1000 * min(pair1a, pair1b)
