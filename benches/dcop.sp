@@ -1,5 +1,4 @@
 dcop: tia ladder, currents, headroom and offset at the operating point
-.include ip/clevo.spice
 .include benches/photodiode.inc
 
 * supply, reference, range pin high
@@ -13,7 +12,12 @@ ipd 0 pd 25u
 xpd pd in photodiode
 iref 0 ref_in 25u
 
-xdut in ref_in outp outn range_hi ibias vdd 0 clevo
+* leaf blocks, so that the gain node can be probed
+xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
+xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
+xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
+xbuffer postp postn outp outn vbn vdd 0 clevo_buffer
+iprobe 0 tia_out dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
@@ -22,11 +26,11 @@ op
 
 * ladder of the signal tia
 let in_v = v(in)
-let cascode_source_v = v(xdut.xfront.xsignal.cas)
-let cascode_gate_v = v(xdut.vcas)
-let tia_out_v = v(xdut.tia_out)
-let load_source_v = v(xdut.xfront.xsignal.src)
-let load_gate_v = v(xdut.xfront.xsignal.gate)
+let cascode_source_v = v(xfront.xsignal.cas)
+let cascode_gate_v = v(vcas)
+let tia_out_v = v(tia_out)
+let load_source_v = v(xfront.xsignal.src)
+let load_gate_v = v(xfront.xsignal.gate)
 echo "in_v = $&in_v"
 echo "cascode_source_v = $&cascode_source_v"
 echo "cascode_gate_v = $&cascode_gate_v"
@@ -35,9 +39,9 @@ echo "load_source_v = $&load_source_v"
 echo "load_gate_v = $&load_gate_v"
 
 * currents
-let gain_ma = @m.xdut.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-let load_ma = abs(@m.xdut.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
-let bleed_ma = abs(@m.xdut.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+let gain_ma = @m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let load_ma = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+let bleed_ma = abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
 let supply_ma = -i(vdd)*1e3
 echo "gain_ma = $&gain_ma"
 echo "load_ma = $&load_ma"
@@ -45,44 +49,52 @@ echo "bleed_ma = $&bleed_ma"
 echo "supply_ma = $&supply_ma"
 
 * vds - vdsat
-let gain_headroom_mv = (@m.xdut.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let cascode_headroom_mv = (@m.xdut.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let load_headroom_mv = (abs(@m.xdut.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let bleed_headroom_mv = (abs(@m.xdut.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let tail1_headroom_mv = (abs(@m.xdut.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let tail2_headroom_mv = (@m.xdut.xpost.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xpost.xm2t.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let gain_headroom_mv = (@m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let cascode_headroom_mv = (@m.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let load_headroom_mv = (abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let bleed_headroom_mv = (abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let tail1_headroom_mv = (abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let tail2_headroom_mv = (@m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo "gain_headroom_mv = $&gain_headroom_mv"
 echo "cascode_headroom_mv = $&cascode_headroom_mv"
 echo "load_headroom_mv = $&load_headroom_mv"
 echo "bleed_headroom_mv = $&bleed_headroom_mv"
 echo "tail1_headroom_mv = $&tail1_headroom_mv"
 echo "tail2_headroom_mv = $&tail2_headroom_mv"
-let pair1_headroom_mv = (abs(@m.xdut.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let pair2_headroom_mv = (@m.xdut.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let stage1_out_v = v(xdut.xpost.s1a)
-let stage1_tail_v = v(xdut.xpost.t1)
-let stage2_tail_v = v(xdut.xpost.t2)
+let pair1_headroom_mv = (abs(@m.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let pair2_headroom_mv = (@m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let stage1_out_v = v(xpost.s1a)
+let stage1_tail_v = v(xpost.t1)
+let stage2_tail_v = v(xpost.t2)
 echo "pair1_headroom_mv = $&pair1_headroom_mv"
 echo "pair2_headroom_mv = $&pair2_headroom_mv"
 echo "stage1_out_v = $&stage1_out_v"
 echo "stage1_tail_v = $&stage1_tail_v"
 echo "stage2_tail_v = $&stage2_tail_v"
-let stage1_ma = abs(@m.xdut.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
-let stage2_ma = @m.xdut.xpost.xm2t.msky130_fd_pr__nfet_01v8[id]*1e3
+let stage1_ma = abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+let stage2_ma = @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[id]*1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
 * offset referred to the tia output, from a 1 ua step of the signal input
-let tia_offset_mv = (v(xdut.ref_out) - v(xdut.tia_out))*1e3
+let tia_offset_mv = (v(ref_out) - v(tia_out))*1e3
 let out_zero = v(outp) - v(outn)
-let tia_zero = v(xdut.ref_out) - v(xdut.tia_out)
+let tia_zero = v(ref_out) - v(tia_out)
 alter ipd dc = 26u
 op
-let gain_dc = (v(outp) - v(outn) - op1.out_zero)/(v(xdut.ref_out) - v(xdut.tia_out) - op1.tia_zero)
+let gain_dc = (v(outp) - v(outn) - op1.out_zero)/(v(ref_out) - v(tia_out) - op1.tia_zero)
 let offset_mv = op1.out_zero/gain_dc*1e3
 echo "tia_offset_mv = $&op1.tia_offset_mv"
 let channel_gain_db = db(gain_dc)
 echo "channel_gain_db = $&channel_gain_db"
 echo "offset_mv = $&offset_mv"
+* load device and gain node, for the peaking factor
+let load_gm_ms = @m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
+let load_cgs_ff = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
+echo "load_gm_ms = $&load_gm_ms"
+echo "load_cgs_ff = $&load_cgs_ff"
+ac lin 1 20e9 20e9
+let gain_node_ff = 1/(2*pi*20e9*mag(v(tia_out)))*1e15
+echo "gain_node_ff = $&gain_node_ff"
 .endc
 .end
