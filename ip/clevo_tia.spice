@@ -5,7 +5,7 @@ xgain cas in vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=34.8 as=3
 xcasc out vcas cas vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=55.3 ps=55.3 $ 25 ua/um like its bias replica, low vdsat for headroom at ss_hot
 
 * active-inductor load
-xdegen vdd src vss sky130_fd_pr__res_high_po w=2 l=1 $ about 200 ohm, holds the load current against the supply
+xdegen vdd src vss sky130_fd_pr__res_high_po w=2 l=1 $ about 360 ohm, holds the load current against the supply
 xload out gate src vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2 $ 0.6 ma, 1/gm near 500 ohm sets the loop gain near 10
 xrga out gmid vss sky130_fd_pr__res_high_po w=1 l=6 $ rg segment kept in both ranges
 xrgb gmid gate vss sky130_fd_pr__res_high_po w=1 l=15 $ rg segment shorted in the low range for a lower m
