@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. A second reading of the plan and the specification added case S1. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of design commit 407ca47 on the schematic, unless a row names another bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - res_high_po moves by 0.83 to 1.17 over the corners, so a typical transimpedance 1 dB over the limit misses it at ff_cold.
+     - blocks zt_high, zt_low
+     - RF of 3.17 kOhm and 1.16 kOhm, loop gain of 22 dB or more. Typical ZT is 69.1 and 60.7 dBOhm.
+     - ``ac`` at every corner: 67.75 and 59.16 dBOhm at ff_cold.
+   * - R2
+     - With the pFET load alone the loop gain is a ratio of two gm/ID values and the stage does not bias at ss_cold.
+     - blocks zt_high, bw_high
+     - Bleed source from the bias tree, degenerated active inductor, lvt cascode. The gain device is nfet_01v8_lvt, so the ladder sits at the plan's levels.
+     - ``dcop`` prints the ladder, currents and headroom. ``loop`` prints the loop gain, 22.0 to 24.0 dB. The rows ``gain_headroom`` and ``cascode_headroom`` hold 159 and 319 mV at ss_cold.
+   * - R3
+     - An NMOS first stage has no tail headroom at a 0.6 V input level.
+     - blocks eye_low, function at ss_cold
+     - pfet_01v8_lvt pair with its tail to vdd, tails at L 1 from low-density references, stage-1 load as a resistor over a diode. The tail still keeps only 53 mV at ss_cold (S2).
+     - ``dcop`` rows ``tail1_headroom`` and ``tail2_headroom`` (pending). ``eye`` at ss_cold, 0.91 UI or more over 10 samples. ``link`` at ss_cold, no errors.
+   * - R4
+     - A 500 MHz amplifier with m = 0.41 against an 850 fF input gives 34 to 42 deg of margin.
+     - blocks pm_high, pm_low
+     - The gain-node pole is far above the input pole (173 fF on the gain node). m is set per range by the margin, with Rg switched with RF. See ``doc/notes/tia_peaking.md``.
+     - ``loop``: 68.8 and 65.1 deg at tt, 58.3 deg at worst (ss_cold). ``ac`` prints peaking, 0.98 dB at worst.
+   * - R5
+     - Without a photodiode the replica's input pole is 3.4 times higher and its margin about 28 deg.
+     - blocks pm_replica_high, pm_replica_low
+     - 600 fF MIM dummy on ``ref_in``, replica filter at about 50 MHz.
+     - ``loop``: 80.7 deg at worst. The planted fault that moves the dummy to the replica output fails ``pm_replica_high`` at 28.0 deg. ``noise``: 101.6 nA.
+   * - R6
+     - Devices sized for speed give about 7.2 mV of offset at the TIA output, and the low-range eye tolerates about 10 mV.
+     - blocks eye_low
+     - Stage-1 load resistors enlarged for matching. The offset is 3.60 mV 1 sigma at tt against the 3.5 mV budget (pending). See ``doc/notes/offset.md``.
+     - ``dcop`` with 10 samples at the four corners (row ``offset_sigma``). ``eye`` with 10 samples at the four corners: 0.875 UI at worst.
+   * - R7
+     - At 2 mApp nothing clamps ``in``, and recovery closes the overload eye.
+     - stretch row overload_eye
+     - Diode-connected nfet_01v8_lvt clamp across each RF.
+     - ``overload`` at every corner: 0.655 UI at worst (ss_hot), ``in`` peaks at 1.38 V.
+   * - R8
+     - Eye runs could break the 30 minute aim of CI.
+     - CI time
+     - Faults aim at ``loop``. Eyes use a 2 ps maximum step. ``link`` decides one period per range.
+     - First typical eye run: 23.5 CPU-seconds. Whole sign-off run: 2.4 minutes on 8 cores.
+   * - S1
+     - The one configuration is of kind models, so no binding row is held on the extracted core, and a core that misses after extraction could be released.
+     - blocks release
+     - A second configuration of kind analog for ``clevo_front`` will run every transistor row at the same corners and limits, with the extracted core and the schematic post-amplifier, buffer and bias. It waits for the layout.
+     - Listed as ``clevo_front_analog`` in ``signoff/pending``.
+   * - S2
+     - At ss_cold the TIA output (0.66 V) plus the stage-1 pair's VSG (0.76 V) leaves 0.2 V for the stage-1 tail on 1.62 V, so the plan's 150 mV of tail headroom cannot be reached by sizing.
+     - budget only, channel rows met
+     - None yet. A lower TIA output level or an input level shift would change the structure and come back to review.
+     - ``dcop`` row ``tail1_headroom`` (pending, 52.7 mV).

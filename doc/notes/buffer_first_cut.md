@@ -1,5 +1,7 @@
 # clevo_buffer, first cut
 
+The figures below were measured with an ideal 50 uA reference diode in the testbench. The testbench now uses the bias tree as transistors, and the block itself is unchanged.
+
 ## Design
 
 Each side of `clevo_buffer` is an NMOS source follower (`xfollowp`, `xfollown`) with an NMOS mirror sink (`xsinkp`, `xsinkn`) gated from `vbn`. The followers drive 100 fF per side into the CDR, and a 10 fF capacitor on each output stands in for the route to it (wire load, estimate). The block draws 1.2 mA nominal and holds no bias bypass, because `vbn` is decoupled in the bias tree.

@@ -1,5 +1,7 @@
 # Post-amplifier, first cut
 
+This note records the block as first cut, measured in its own testbench with ideal references. Its tails, references and stage-1 loads have changed since, and `postamp_headroom.md` and `offset.md` describe the present design. The testbench now uses the bias tree as transistors.
+
 `clevo_postamp` is two resistively loaded differential stages. Stage 1 is a pfet_01v8_lvt pair (W 80 um, L 0.35 um) with a 0.8 mA PMOS tail mirrored from `vbp` and res_high_po loads to vss. Stage 2 is an nfet_01v8_lvt pair (W 24 um, L 0.15 um) with a 0.8 mA NMOS tail mirrored from `vbn` and res_high_po loads to vdd. Both inversions together make the gain from (inp − inn) to (outp − outn) positive (the bench reads a phase of −0.05° at 1 MHz).
 
 This first cut does not meet the block's targets. The rows that miss, and why, are under Failures.
