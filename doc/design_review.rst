@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. A second reading of the plan and the specification added case S1. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of design commit 407ca47 on the schematic, unless a row names another bench.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. A second reading of the plan and the specification added case S1. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 9923d7b on the schematic, unless a row names another bench.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - R6
      - Devices sized for speed give about 7.2 mV of offset at the TIA output, and the low-range eye tolerates about 10 mV.
      - blocks eye_low
-     - Stage-1 load resistors enlarged for matching. The offset is 3.60 mV 1 sigma at tt against the 3.5 mV budget (pending). See ``doc/notes/offset.md``.
+     - Stage-1 load resistors enlarged for matching. The offset is 3.39 to 3.82 mV 1 sigma over the four corners against the 3.5 mV budget (pending). See ``doc/notes/offset.md``.
      - ``dcop`` with 10 samples at the four corners (row ``offset_sigma``). ``eye`` with 10 samples at the four corners: 0.875 UI at worst.
    * - R7
      - At 2 mApp nothing clamps ``in``, and recovery closes the overload eye.

@@ -2,7 +2,7 @@
 
 * nmos reference, 6.25 ua/um
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ takes ibias, sets the nmos mirror density
-xrfilt ibias vbn vss sky130_fd_pr__res_high_po w=1 l=20 $ about 6.5 kohm, with the bypass filters reference noise near 100 mhz
+xrfilt ibias vbn vss sky130_fd_pr__res_high_po w=1 l=20 $ about 6.9 kohm, with the 200 ff bypass a corner near 115 mhz for the reference noise
 
 * pmos reference, 1.25 ua/um at l 1
 xsinkp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 50 ua into the pmos diode

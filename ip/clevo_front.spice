@@ -5,11 +5,11 @@
 * signal and replica
 xsignal in fb tia_out vdd vss vbleed vcas lo lo_b clevo_tia
 xreplica ref_in ref_fb ref_raw vdd vss vbleed vcas lo lo_b clevo_tia
-xdummy ref_in vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 ff, gives the replica the photodiode's input pole
+xdummy ref_in vss sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32 $ 600 ff, gives the replica the photodiode's input pole
 
 * replica filter
 xrfilt ref_raw ref_out vss sky130_fd_pr__res_high_po w=1 l=14 $ about 5 kohm
-xcfilt ref_out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 600 ff, corner near 50 mhz keeps replica noise low
+xcfilt ref_out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 ff, corner near 55 mhz keeps replica noise low
 
 * range decode
 xinvn lo range_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size

@@ -17,4 +17,4 @@ Attempt 1 cut the post-amplifier's bandwidth to 0.88 GHz at ss_cold and was take
 
 ## Cause and what is left
 
-A 0.35 V drop across a small res_high_po mismatches by about a percent, which reaches the input divided by the stage-1 gain of about three. The remainder is the threshold mismatch of the TIA gain devices (120/0.15) and of the stage-1 pair (80/0.35). Growing either adds input capacitance to the gain node. The row `offset_sigma` stays on the pending list at 3.60 mV. The binding row `eye_low` holds at every sample and corner, with at least 0.875 UI.
+A 0.35 V drop across a small res_high_po mismatches by about a percent, which reaches the input divided by the stage-1 gain of about three. The remainder is the threshold mismatch of the TIA gain devices (120/0.15) and of the stage-1 pair (80/0.35). Growing either adds input capacitance to the gain node. With its 10 samples at each of the four corners (sign-off run of commit 9923d7b) the offset is 3.39 mV to 3.82 mV 1 sigma, worst at ss_hot, and the row `offset_sigma` stays on the pending list. The binding row `eye_low` holds at every sample and corner, with at least 0.875 UI.
