@@ -8,7 +8,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables pytest signoff test eye-plot sim clean
+.PHONY: all patterns tables pytest signoff test eye-plot zt-plot sim clean
 
 all: patterns
 
@@ -48,6 +48,12 @@ eye-plot:
 	$(PYTHON) -m clevo.eyeplot build/eye-plot/spec/eye/$(CORNER)/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_$(CORNER).png \
 	  --title "low range, 1.25 Gb/s PRBS7, 50 uApp, $(CORNER), schematic"
+
+# transimpedance of both ranges at one corner
+zt-plot:
+	$(SIGNOFF) sim signoff/clevo.toml ac --corner $(CORNER) --out build/zt-plot
+	$(PYTHON) -m clevo.ztplot build/zt-plot/spec/ac/$(CORNER)/zt_high.txt build/zt-plot/spec/ac/$(CORNER)/zt_low.txt \
+	  --out doc/zt_$(CORNER).png --title "transimpedance, $(CORNER), schematic"
 
 sim:
 	$(SIGNOFF) sim signoff/clevo.toml $(BENCH) --corner $(CORNER)

@@ -20,6 +20,8 @@ cloadn outn 0 100f
 
 .control
 save v(xdut.tia_out) v(xdut.ref_out)
+set wr_singlescale
+set wr_vecnames
 
 * high range
 ac dec 40 1e6 1e10
@@ -31,6 +33,7 @@ let bw_high_mhz = f3_high/1e6
 echo "zt_high_dbohm = $&zt_high_dbohm"
 echo "bw_high_mhz = $&bw_high_mhz"
 echo "peak_high_db = $&peak_high_db"
+wrdata zt_high.txt zt
 
 * low range
 alterparam rhi=0
@@ -44,5 +47,6 @@ let bw_low_mhz = f3_low/1e6
 echo "zt_low_dbohm = $&zt_low_dbohm"
 echo "bw_low_mhz = $&bw_low_mhz"
 echo "peak_low_db = $&peak_low_db"
+wrdata zt_low.txt zt
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand and with small numerical models. A second reading of the plan and the specification added case S1. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 9923d7b on the schematic, unless a row names another bench.
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 9923d7b on the schematic, unless a row names another bench.
 
 .. list-table::
    :header-rows: 1

@@ -72,6 +72,10 @@ The smallest decision margin in the `link` bench is 98.8 mV (ff_cold). The proje
 | Post-amplifier bandwidth | 2000 MHz or more | 1909 MHz | ss_cold | missed |
 | Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | met |
 
+![Transimpedance at tt](doc/zt_tt.png)
+
+The transimpedance above is written by `make zt-plot` (schematic, tt). The high range dips by about 1.4 dB near 500 MHz before the active inductor's peaking lifts it back near 1 GHz.
+
 ![Low-range eye at tt](doc/eye_low_tt.png)
 
 The eye above is written by `make eye-plot` (schematic, tt, no mismatch, commit 407ca47, 0.984 UI).
