@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 9923d7b on the schematic, unless a row names another bench.
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 3178e6c on the schematic, unless a row names another bench.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - Without a photodiode the replica's input pole is 3.4 times higher and its margin about 28 deg.
      - blocks pm_replica_high, pm_replica_low
      - 600 fF MIM dummy on ``ref_in``, replica filter at about 50 MHz.
-     - ``loop``: 80.7 deg at worst. The planted fault that moves the dummy to the replica output fails ``pm_replica_high`` at 28.0 deg. ``noise``: 101.6 nA.
+     - ``loop``: 81.2 deg at worst. The planted fault that moves the dummy to the replica output fails ``pm_replica_high`` at 28.1 deg. ``noise``: 101.6 nA.
    * - R6
      - Devices sized for speed give about 7.2 mV of offset at the TIA output, and the low-range eye tolerates about 10 mV.
      - blocks eye_low

@@ -37,7 +37,7 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/clevo.toml` of commit 9923d7b. No layout has been drawn yet. The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/clevo.toml` of commit 3178e6c. No layout has been drawn yet. The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -48,8 +48,8 @@ Every figure below is from the schematic, with estimated wire loads, in the sign
 | Low range bandwidth, stretch | 1300 MHz or more | 1548 MHz | ss_hot | 1548 to 2545 | met |
 | Signal loop phase margin, high range | 50 deg or more | 58.3 deg | ss_cold | 58.3 to 79.0 | met |
 | Signal loop phase margin, low range | 50 deg or more | 58.6 deg | ss_cold | 58.6 to 70.9 | met |
-| Replica loop phase margin, high range | 50 deg or more | 86.5 deg | ss_cold | 86.5 to 93.5 | met |
-| Replica loop phase margin, low range | 50 deg or more | 80.7 deg | ss_cold | 80.7 to 87.8 | met |
+| Replica loop phase margin, high range | 50 deg or more | 87.2 deg | ss_cold | 87.2 to 93.9 | met |
+| Replica loop phase margin, low range | 50 deg or more | 81.2 deg | ss_cold | 81.2 to 88.1 | met |
 | Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 101.6 nA | ff_cold | 92.0 to 101.6 | met |
 | Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.875 UI | ss_hot | 0.875 to 0.983 | met |
 | Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.655 UI | ss_hot | 0.655 to 0.901 | met |
@@ -74,11 +74,11 @@ The smallest decision margin in the `link` bench is 98.8 mV (ff_cold). The proje
 
 ![Transimpedance at tt](doc/zt_tt.png)
 
-The transimpedance above is written by `make zt-plot` (schematic, tt). The high range dips by about 1.4 dB near 500 MHz before the active inductor's peaking lifts it back near 1 GHz.
+The transimpedance above is written by `make zt-plot` (schematic, tt, commit 3178e6c). The high range dips by about 1.4 dB near 500 MHz before the active inductor's peaking lifts it back near 1 GHz.
 
 ![Low-range eye at tt](doc/eye_low_tt.png)
 
-The eye above is written by `make eye-plot` (schematic, tt, no mismatch, commit 407ca47, 0.984 UI).
+The eye above is written by `make eye-plot` (schematic, tt, no mismatch, commit 3178e6c, 0.984 UI).
 
 ## Set-up and use
 
