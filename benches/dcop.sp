@@ -76,6 +76,12 @@ let stage2_ma = @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[id]*1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
+* load device, for the peaking factor
+let load_gm_ms = @m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
+let load_cgs_ff = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
+echo "load_gm_ms = $&load_gm_ms"
+echo "load_cgs_ff = $&load_cgs_ff"
+
 * offset referred to the tia output, from a 1 ua step of the signal input
 let tia_offset_mv = (v(ref_out) - v(tia_out))*1e3
 let out_zero = v(outp) - v(outn)
@@ -88,11 +94,7 @@ echo "tia_offset_mv = $&op1.tia_offset_mv"
 let channel_gain_db = db(gain_dc)
 echo "channel_gain_db = $&channel_gain_db"
 echo "offset_mv = $&offset_mv"
-* load device and gain node, for the peaking factor
-let load_gm_ms = @m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
-let load_cgs_ff = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
-echo "load_gm_ms = $&load_gm_ms"
-echo "load_cgs_ff = $&load_cgs_ff"
+* gain node, for the peaking factor
 ac lin 1 20e9 20e9
 let gain_node_ff = 1/(2*pi*20e9*mag(v(tia_out)))*1e15
 echo "gain_node_ff = $&gain_node_ff"

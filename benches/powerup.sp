@@ -37,7 +37,7 @@ meas tran leave_sig when err_sig=tolerance cross=last
 meas tran leave_ref when err_ref=tolerance cross=last
 meas tran leave_outp when err_outp=tolerance cross=last
 meas tran leave_outn when err_outn=tolerance cross=last
-let leave = vecmax(leave_sig)
+let leave = leave_sig
 if leave_ref > leave
   let leave = leave_ref
 end

@@ -18,13 +18,13 @@ These runs were made with `signoff sim` on scratch decks that were not kept. The
 
 ## Resulting m
 
-`python3 -m clevo.sizing ip/clevo_tia.spice` with the load's gm and Cgs and the gain-node capacitance printed by `benches/dcop.sp` (design commit 407ca47). RF and Rg are nominal res_high_po values with the range switch taken as a short. The gain-node capacitance is read from the node's impedance at 20 GHz.
+`python3 -m clevo.sizing ip/clevo_tia.spice` with the load's gm and Cgs and the gain-node capacitance printed by `benches/dcop.sp` at the operating point (`signoff sim signoff/clevo.toml dcop --corner C --samples 0`, on the commit that moved that read ahead of the offset step). RF and Rg are nominal res_high_po values with the range switch taken as a short. The gain-node capacitance is read from the node's impedance at 20 GHz.
 
 | Corner | gm (mS) | Cgs (fF) | C (fF) | m low | m high |
 |---|---|---|---|---|---|
-| tt | 1.75 | 31.5 | 173 | 0.74 | 2.41 |
-| ss_hot | 1.19 | 30.3 | 180 | 0.47 | 1.52 |
-| ss_cold | 1.22 | 26.2 | 165 | 0.45 | 1.47 |
-| ff_cold | 2.56 | 32.0 | 167 | 1.15 | 3.73 |
+| tt | 1.74 | 31.5 | 173 | 0.74 | 2.41 |
+| ss_hot | 1.19 | 30.3 | 180 | 0.46 | 1.51 |
+| ss_cold | 1.21 | 26.1 | 165 | 0.45 | 1.45 |
+| ff_cold | 2.55 | 32.0 | 167 | 1.14 | 3.72 |
 
 RF is 1161 ohm (low) and 3167 ohm (high). Rg is 2332 ohm (low) and 7591 ohm (high). Both ranges run above the open-load values of the plan, and the low range is kept at about a third of the high range's m, as the plan intends. The closed-loop peaking printed by `benches/ac.sp` stays under 1 dB at every corner (0.98 dB, high range, ss_cold).
