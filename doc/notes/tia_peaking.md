@@ -18,7 +18,7 @@ These runs were made with `signoff sim` on scratch decks that were not kept. The
 
 ## Resulting m
 
-`python3 -m clevo.sizing ip/clevo_tia.spice` with the load's gm and Cgs and the gain-node capacitance printed by `benches/dcop.sp` at the operating point (`signoff sim signoff/clevo.toml dcop --corner C --samples 0`, on the commit that moved that read ahead of the offset step). RF and Rg are nominal res_high_po values with the range switch taken as a short. The gain-node capacitance is read from the node's impedance at 20 GHz.
+`python3 -m clevo.sizing ip/clevo_tia.spice` with the load's gm and Cgs and the gain-node capacitance printed by `benches/dcop.sp` at the operating point (`signoff sim signoff/clevo.toml dcop --corner C --samples 0`, commit a65a063). RF and Rg are nominal res_high_po values with the range switch taken as a short. The gain-node capacitance is read from the node's impedance at 20 GHz.
 
 | Corner | gm (mS) | Cgs (fF) | C (fF) | m low | m high |
 |---|---|---|---|---|---|
