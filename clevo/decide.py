@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from clevo.eye import circular_mean, phases, window_crossings
+from clevo.eye import crossing_phases
 from clevo.prbs import bits
 from clevo.waveform import differential, resolve
 
@@ -27,8 +27,8 @@ def decide(time, value, start, ui, count, pattern, origin=0.0, max_shift=32):
     Returns a dict: errors, margin_mv, latency (bits), centre (UI phase of sampling).
     """
     pattern = np.asarray(pattern) > 0
-    times = window_crossings(time, value, start, ui, count)
-    centre = np.mod(circular_mean(phases(times, start, ui)) + 0.5, 1.0)
+    _, crossing = crossing_phases(time, value, start, ui, count)
+    centre = np.mod(crossing + 0.5, 1.0)
     instants = start + (np.arange(count) + centre) * ui
     samples = np.interp(instants, time, value)
     received = samples > 0

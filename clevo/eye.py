@@ -64,10 +64,16 @@ def window_crossings(time, value, start, ui, uis):
     return times
 
 
+def crossing_phases(time, value, start, ui, uis):
+    """Phases (UI) of the zero crossings in the window, and their circular mean."""
+    phase = phases(window_crossings(time, value, start, ui, uis), start, ui)
+    return phase, circular_mean(phase)
+
+
 def eye_opening(time, value, start, ui, uis):
     """UI minus the peak-to-peak spread of the crossing phases, in UI."""
-    phase = phases(window_crossings(time, value, start, ui, uis), start, ui)
-    spread = unwrap(phase, circular_mean(phase))
+    phase, mean = crossing_phases(time, value, start, ui, uis)
+    spread = unwrap(phase, mean)
     return 1.0 - (spread.max() - spread.min())
 
 

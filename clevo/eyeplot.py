@@ -16,14 +16,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from clevo.eye import circular_mean, phases, window_crossings  # noqa: E402
+from clevo.eye import crossing_phases  # noqa: E402
 from clevo.waveform import differential, resolve  # noqa: E402
 
 
 def fold(time, value, start, ui, uis):
     """Time within a two-UI frame (s) and value, with NaN where a trace wraps."""
-    times = window_crossings(time, value, start, ui, uis)
-    offset = (circular_mean(phases(times, start, ui)) - 0.5) * ui  # crossing lands at 0.5 UI
+    _, crossing = crossing_phases(time, value, start, ui, uis)
+    offset = (crossing - 0.5) * ui  # crossing lands at 0.5 UI
     keep = (time >= start) & (time <= start + uis * ui)
     folded = np.mod(time[keep] - start - offset, 2 * ui)
     values = value[keep].astype(float)
