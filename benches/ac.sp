@@ -1,12 +1,12 @@
 ac: transimpedance and bandwidth in both ranges
 .include ip/clevo.spice
 .include benches/photodiode.inc
-.param rhi=1.8
+.param hi=1
 
 * supply, reference, range pin
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-vrange rsrc 0 {rhi}
+vrange rsrc 0 {hi*vdd}
 rrange rsrc range_hi 10k
 
 * photodiode at the mean of a 50 uapp pattern
@@ -36,7 +36,7 @@ echo "peak_high_db = $&peak_high_db"
 wrdata zt_high.txt zt
 
 * low range
-alterparam rhi=0
+alterparam hi=0
 reset
 ac dec 40 1e6 1e10
 let zt = db(v(xdut.tia_out) - v(xdut.ref_out))

@@ -1,11 +1,11 @@
 loop: phase margin of the signal and replica loops by tian's probe
 .include benches/photodiode.inc
-.param rhi=1.8
+.param hi=1
 
 * supply, reference, range pin
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-vrange rsrc 0 {rhi}
+vrange rsrc 0 {hi*vdd}
 rrange rsrc range_hi 10k
 
 * photodiode and replica current at the pattern mean
@@ -30,8 +30,8 @@ ireplica 0 ref_in dc 0 ac 0
 .control
 save v(in) v(fb) v(ref_in) v(ref_fb) i(vsignal) i(vreplica)
 set rname = high
-foreach rh 1.8 0
-  alterparam rhi = $rh
+foreach rh 1 0
+  alterparam hi = $rh
   reset
   set tag = pm_
   set node = in

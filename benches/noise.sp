@@ -5,7 +5,7 @@ noise: input-referred noise of the high range, 1 mhz to 500 mhz
 * supply, reference, range pin
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
-vrange rsrc 0 1.8
+vrange rsrc 0 {vdd}
 rrange rsrc range_hi 10k
 
 * photodiode at the mean of a 50 uapp pattern
