@@ -21,6 +21,23 @@ iprobe 0 tia_out dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* shadow devices of the signal tia
+* an extracted front end renumbers its devices, so currents, vds, vdsat, gm and cgs are read from copies
+* whose terminals follow the real nodes through unit vcvs and draw no current from the circuit
+* under mismatch each copy draws a sample of its own, so only the node voltages follow the real devices
+eshadow_in shadow_in 0 in 0 1
+eshadow_cas shadow_cas 0 xfront.xsignal.cas 0 1
+eshadow_out shadow_out 0 tia_out 0 1
+eshadow_vcas shadow_vcas 0 vcas 0 1
+eshadow_src shadow_src 0 xfront.xsignal.src 0 1
+eshadow_gate shadow_gate 0 xfront.xsignal.gate 0 1
+eshadow_vbleed shadow_vbleed 0 vbleed 0 1
+eshadow_vdd shadow_vdd 0 vdd 0 1
+xshadow_gain shadow_cas shadow_in 0 0 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=34.8 as=38.3 pd=137 ps=151
+xshadow_casc shadow_out shadow_vcas shadow_cas 0 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=13.9 as=13.9 pd=55.3 ps=55.3
+xshadow_load shadow_out shadow_gate shadow_src shadow_vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=17.2 ps=17.2
+xshadow_bleed shadow_out shadow_vbleed shadow_vdd shadow_vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=28.6 ps=28.6
+
 .control
 op
 
@@ -39,9 +56,9 @@ echo "load_source_v = $&load_source_v"
 echo "load_gate_v = $&load_gate_v"
 
 * currents
-let gain_ma = @m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
-let load_ma = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
-let bleed_ma = abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+let gain_ma = @m.xshadow_gain.msky130_fd_pr__nfet_01v8_lvt[id]*1e3
+let load_ma = abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+let bleed_ma = abs(@m.xshadow_bleed.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
 let supply_ma = -i(vdd)*1e3
 echo "gain_ma = $&gain_ma"
 echo "load_ma = $&load_ma"
@@ -49,10 +66,10 @@ echo "bleed_ma = $&bleed_ma"
 echo "supply_ma = $&supply_ma"
 
 * vds - vdsat
-let gain_headroom_mv = (@m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfront.xsignal.xgain.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let cascode_headroom_mv = (@m.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xfront.xsignal.xcasc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let load_headroom_mv = (abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let bleed_headroom_mv = (abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xfront.xsignal.xbleed.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let gain_headroom_mv = (@m.xshadow_gain.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xshadow_gain.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let cascode_headroom_mv = (@m.xshadow_casc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xshadow_casc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let load_headroom_mv = (abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let bleed_headroom_mv = (abs(@m.xshadow_bleed.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xshadow_bleed.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let tail1_headroom_mv = (abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let tail2_headroom_mv = (@m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo "gain_headroom_mv = $&gain_headroom_mv"
@@ -77,8 +94,8 @@ echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
 * load device, for the peaking factor
-let load_gm_ms = @m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
-let load_cgs_ff = abs(@m.xfront.xsignal.xload.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
+let load_gm_ms = @m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[gm]*1e3
+let load_cgs_ff = abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
 echo "load_gm_ms = $&load_gm_ms"
 echo "load_cgs_ff = $&load_cgs_ff"
 
