@@ -21,7 +21,6 @@ cloadn outn 0 100f
 .control
 save v(outp) v(outn)
 op
-let tail1 = 0
 tran 1p 204n 0 2p
 set wr_singlescale
 set wr_vecnames
