@@ -8,7 +8,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables pytest signoff test eye-plot zt-plot sim clean
+.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot sim clean
 
 all: patterns
 
@@ -30,11 +30,19 @@ patterns:
 tables:
 	$(PYTHON) -m clevo.gmid --out clevo/tables
 
+# drawn front end and its plot
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/clevo_front.py build/gds/clevo_front.gds
+
+layout-plot: gds
+	$(PYTHON) layout/plot.py build/gds/clevo_front.gds --out doc/clevo_front.png
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff:
+signoff: gds
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

@@ -16,9 +16,4 @@ xinvn lo range_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xinvp lo range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
 xbufn lo_b lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 xbufp lo_b lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
-
-* wire loads, estimates until drawn
-cwsig tia_out vss 10f
-cwraw ref_raw vss 10f
-cwref ref_out vss 5f
 .ends
