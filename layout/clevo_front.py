@@ -54,8 +54,8 @@ class Router:
             array(self.cell, "via1", x0 + 0.055, y0 + 0.055, x1 - 0.055, y1 - 0.055, 0.15, 0.32)
         self.pins.append([net, x0, y0, x1, y1])
 
-    def extend(self, net, y):
-        self.reach.setdefault(net, []).append(y)
+    def extend(self, net, *ys):
+        self.reach.setdefault(net, []).extend(ys)
 
     def finish(self):
         spans = {}
@@ -315,7 +315,7 @@ def tia(lib):
                     (10, 0.15, 2, ("fmid", "lo", "fb"), True)], top + 1.18, "n")
 
     for net in ("lo", "lo_b", "vcas", "vbleed", "vdd", "vss"):
-        router.extend(net, BUSES[net][0])
+        router.extend(net, *BUSES[net])
     router.finish()
     return cell, tracks, rows
 
@@ -335,7 +335,7 @@ def decode(top_cell, x0):
     tap_pads(router, "vdd", tracks["vdd"], base)
     tap_pads(router, "vdd", tracks["vdd"], top - 0.41)
     for net in ("lo", "lo_b", "vdd", "vss"):
-        router.extend(net, BUSES[net][0])
+        router.extend(net, *BUSES[net])
     router.finish()
     label(top_cell, "m3", "range_hi", tracks["range_hi"][0], rows[0] - 0.33)
     return x1, tracks
