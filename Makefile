@@ -3,12 +3,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CORNER ?= tt
+CROSSINGS := ss_cold,ff_hot_1v62,ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot,ff_high_rc_cold_1v62,ff_high_rc_hot_1v62
 
 PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables pytest signoff test eye-plot zt-plot sim clean
+.PHONY: all patterns tables pytest signoff test eye-plot zt-plot sim crossings clean
 
 all: patterns
 
@@ -57,6 +58,20 @@ zt-plot:
 
 sim:
 	$(SIGNOFF) sim signoff/clevo.toml $(BENCH) --corner $(CORNER)
+
+# each block's bench at the crossings of process, supply, temperature and passives, outside make test
+# a missed row does not stop the sweep, because the misses are what it records
+crossings:
+	mkdir -p build/crossings
+	cp benches/crossings.toml build/crossings/crossings.toml
+	$(SIGNOFF) validate build/crossings/crossings.toml
+	-$(SIGNOFF) sim build/crossings/crossings.toml ac loop noise dcop postamp buffer powerup --corner $(CROSSINGS) \
+	  --samples 0 -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-$(SIGNOFF) sim build/crossings/crossings.toml dcop --corner $(CROSSINGS) -j 2 --out build/crossings/offset > build/crossings/offset.log 2>&1
+	-$(SIGNOFF) sim build/crossings/crossings.toml link --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/link > build/crossings/link.log 2>&1
+	-$(SIGNOFF) sim build/crossings/crossings.toml eye --corner $(CROSSINGS) -j 2 --out build/crossings/eye > build/crossings/eye.log 2>&1
+	-$(SIGNOFF) sim build/crossings/crossings.toml overload --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/overload > build/crossings/overload.log 2>&1
+	grep -h '^row' build/crossings/blocks.log build/crossings/offset.log build/crossings/link.log build/crossings/eye.log build/crossings/overload.log
 
 clean:
 	rm -rf build
