@@ -89,7 +89,7 @@ python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests` followed by `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests` followed by `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
 
 ## Contents
 

@@ -1,0 +1,325 @@
+# Crossings of the corners
+
+The four sign-off corners of `signoff/clevo.limits.toml` pair the slow process with the low supply and high resistor and capacitor values, and the fast process with the high supply, the cold end and low values. The specification's ranges (1.62 V to 1.98 V, −40 C to 85 C) and the kit's process and passive corners allow other combinations. Each block's bench was run at the eight crossings below, on the schematic with estimated wire loads.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.62 | −40 | high |
+| `ff_hot_1v62` | ff | 1.62 | 85 | low |
+| `ss_low_rc_cold` | ss | 1.62 | −40 | low |
+| `ss_low_rc_hot` | ss | 1.62 | 85 | low |
+| `ff_high_rc_cold` | ff | 1.98 | −40 | high |
+| `ff_high_rc_hot` | ff | 1.98 | 85 | high |
+| `ff_high_rc_cold_1v62` | ff | 1.62 | −40 | high |
+| `ff_high_rc_hot_1v62` | ff | 1.62 | 85 | high |
+
+`ss_cold` is the sign-off corner itself and is repeated for comparison.
+
+## Running
+
+`make crossings` copies `benches/crossings.toml` to `build/crossings/crossings.toml` and runs `signoff sim` on the copy. The file includes `signoff/clevo.toml` and adds the seven corners that the lock lacks, so the benches and rows are those of sign-off. It stays out of `signoff/` because CI runs every configuration there. The target is not part of `make test`, and a missed row does not stop it. It runs these commands with `-j 2`, where C is the list of the eight crossings separated by commas:
+
+| Group | Command | Output under `build/crossings/` |
+|---|---|---|
+| block benches | `signoff sim build/crossings/crossings.toml ac loop noise dcop postamp buffer powerup --corner C --samples 0` | `blocks`, `blocks.log` |
+| offset | `signoff sim build/crossings/crossings.toml dcop --corner C` | `offset`, `offset.log` |
+| channel | `signoff sim build/crossings/crossings.toml link --corner C --samples 0` | `link`, `link.log` |
+| low-range eye | `signoff sim build/crossings/crossings.toml eye --corner C` | `eye`, `eye.log` |
+| overload eye | `signoff sim build/crossings/crossings.toml overload --corner C --samples 0` | `overload`, `overload.log` |
+
+The offset and eye groups run the 10 fixed-seed mismatch samples of their rows. Every figure below is from the run of commit 71b91b2, whose circuits are those of commit 53f16e8. It took 16.5 minutes of wall time on two cores.
+
+`--corner` replaces each row's own corners. Rows that the configuration holds at one corner (`power` and `function_typical` at tt, the four headroom budgets at ss_cold) were therefore run at every crossing, and their status there is for information. The `noise` row carries `at = {temp = 85}`, so its figure is taken at 85 C at every crossing.
+
+## Summary
+
+Every row of the locked limits holds at every crossing. The channel decides PRBS7 in both ranges with no bit error, the low-range eye opens at least 0.831 UI over all 80 samples, and the overload eye at least 0.705 UI. The least margins against the locked rows are the high-range transimpedance (67.55 dBOhm at `ss_low_rc_cold`), the low-range transimpedance (59.57 dBOhm at `ff_hot_1v62`) and the stretch bandwidth of the low range (1356 MHz at `ff_high_rc_hot_1v62`).
+
+The project's budget rows fare worse:
+
+| Row | Limit | Worst at the crossings | Where | Worst at the sign-off corners |
+|---|---|---|---|---|
+| `gain_headroom` | 150 mV or more | 123.0 mV | `ff_high_rc_hot` | 144.7 mV (ff_cold) |
+| `cascode_headroom` | 150 mV or more | 62.6 mV | `ff_high_rc_hot_1v62` | 138.9 mV (ss_hot) |
+| `tail1_headroom` | 150 mV or more | 40.0 mV | `ss_low_rc_cold` | 52.7 mV (ss_cold) |
+| `tail2_headroom` | 150 mV or more | 28.2 mV | `ss_low_rc_hot` | 93.1 mV (ss_hot) |
+| `offset_sigma` | 3.5 mV or less | 5.23 mV | `ff_high_rc_hot_1v62` | 3.82 mV (ss_hot) |
+| `postamp_gain` | 20 dB or more | 10.05 dB | `ff_hot_1v62` | 15.4 dB (ss_hot) |
+| `postamp_bw` | 2000 MHz or more | 1909 MHz | `ss_cold` | 1909 MHz (ss_cold) |
+| `buffer_bw` | 4000 MHz or more | 4910 MHz | `ss_low_rc_hot` | 4910 MHz (ss_hot) |
+
+The sign-off column is from `signoff sim signoff/clevo.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold` on the same circuits, with `--samples 0` except for the offset. The two TIA headroom rows are held at ss_cold only, so their worst sign-off figure is given for comparison. Every device named by these rows stays in saturation, except the post-amplifier's first pair at ff and 85 C, which is the one case where a block stops working as designed.
+
+## Post-amplifier first pair at ff and 85 C
+
+At the three crossings of the fast process with 85 C, the stage-1 pair of `clevo_postamp` (`xm1a`, `xm1b`, pfet_01v8_lvt 80/0.35) runs in triode. Its own intrinsic gain gm/gds falls to about 1, the post-amplifier's gain falls from 15.4 dB (ss_hot) to 10.0 dB, and the DC gain from the TIA output to the buffer output falls from 13.7 dB to 5.4 dB. The figures come from `dcop` and `postamp` (the sign-off columns through `signoff/clevo.toml`), and the threshold and gm/gds from a scratch deck that prints them at the same operating point.
+
+| Node or figure | ss_hot | ff_cold | `ff_hot_1v62` | `ff_high_rc_hot` | `ff_high_rc_hot_1v62` |
+|---|---|---|---|---|---|
+| `tia_out`, pair gate (V) | 0.606 | 0.620 | 0.550 | 0.549 | 0.525 |
+| stage-1 tail `t1`, pair source (V) | 1.226 | 1.214 | 1.019 | 1.074 | 1.041 |
+| stage-1 output `s1a`, pair drain (V) | 0.942 | 0.834 | 0.783 | 0.892 | 0.865 |
+| pair threshold, magnitude (V) | 0.325 | 0.365 | 0.109 | 0.109 | 0.109 |
+| pair VSD − VDSAT (mV) | −4 | 162 | −105 | −199 | −200 |
+| pair gm/gds | 3.6 | 7.7 | 1.8 | 0.96 | 0.93 |
+| stage-2 tail VDS − VDSAT (mV) | 93 | 141 | 64 | 170 | 127 |
+| post-amplifier gain, `postamp` (dB) | 15.4 | 15.8 | 10.05 | 10.17 | 10.43 |
+| channel DC gain, `dcop` (dB) | 13.7 | 14.6 | 6.6 | 6.2 | 5.4 |
+| offset at the TIA output, 1 sigma (mV) | 3.82 | 3.39 | 4.11 | 5.10 | 5.23 |
+| smallest decision margin, `link` (mV) | 159 | 98.8 | 49.7 | 69.5 | 64.7 |
+
+The pair stays in saturation only while its drain sits less than one threshold above its gate. The threshold of pfet_01v8_lvt falls from 0.33 V (ss_hot) to 0.11 V at ff and 85 C, a drop of about 0.22 V. The stage-1 output level is held up by the diode-connected nfet_01v8_lvt in each load, which copies the stage-2 pair's VGS so that the stage-2 tail keeps its headroom, and that VGS falls by only 0.11 V to 0.13 V over the same step. The TIA output, which is the pair's gate, falls by a further 56 mV to 81 mV, because the TIA's own lvt gain device lowers its VGS at ff and 85 C. The resistor corner decides how deep the pair goes, since with high resistors the stage-1 output sits 0.08 V to 0.11 V higher.
+
+The stage-1 load cannot be traded to fix this. Its resistor raises the pair's drain and the stage-2 tail's source by the same amount, so to first order the sum of the two headroom figures does not depend on it. That sum is −41 mV, −29 mV and −73 mV at the three crossings, against 89 mV at ss_hot and 303 mV at ff_cold, so no resistor value puts both devices in saturation at ff and 85 C. The lower stage-1 gain also lets the second stage's mismatch reach the input, which raises the offset by up to 1.4 mV. The low-range eye still opens 0.831 UI at its worst sample (`ff_hot_1v62`), against the 0.875 UI at ss_hot that the README reports for the sign-off corners.
+
+## Other budget rows at the crossings
+
+With ss transistors and low resistors, the stage-1 load drops less voltage, so the stage-2 tail keeps 50.6 mV (`ss_low_rc_cold`) and 28.2 mV (`ss_low_rc_hot`) against 107.8 mV at ss_cold. The low feedback resistance lifts the TIA output by 21 mV at `ss_low_rc_cold`, and the stage-1 tail loses 12.7 mV of its headroom (40.0 mV against 52.7 mV). Both tails stay in saturation, and both rows are already on the pending list at ss_cold.
+
+At ff and 85 C the TIA's gain device lowers its VGS, so `in` falls to 0.62 V to 0.64 V and `tia_out` to 0.525 V to 0.550 V (0.69 V to 0.75 V and 0.606 V to 0.658 V at the sign-off corners), while the replica in `clevo_bias` holds the cascode source near 0.28 V. The cascode keeps 62.6 mV to 85.4 mV of VDS − VDSAT and the gain device 123 mV to 148 mV. Both stay in saturation, and the transimpedance, bandwidth and phase-margin rows hold with room at these crossings, so no change to `clevo_bias` is proposed for them. A lower `vcas` would only move headroom from the gain device to the cascode.
+
+## Mends tried
+
+Each change was made on a scratch copy of `ip/clevo_postamp.spice` under `build/` and run with `ac`, `loop`, `dcop` and `postamp` at the four sign-off corners and the seven added crossings. None is in the netlist.
+
+| Change | Pair VSD − VDSAT, least (mV) | Stage-1 tail at ss_cold (mV) | Stage-2 tail, least (mV) | Gain, least (dB) | Bandwidth, least (MHz) |
+|---|---|---|---|---|---|
+| none | −200 | 52.7 | 28.2 | 10.05 | 1909 |
+| stage-1 pair n-well to vdd instead of `t1` | −117 | 28.2 | 24.5 | 12.2 | 1922 |
+| stage-2 pair at 48 um instead of 24 um | −200 | 52.7 | 75.6 | 11.3 | 1161 |
+| level shift: pfet_01v8_lvt 20/0.35 followers from `s1a`, `s1b` to the stage-2 gates, 0.15 mA each from 120/1 sources on `vbp`, wells at vdd, stage-1 loads as 4.23 x 9 um resistors alone (about 820 ohm) | 245 | 91.3 | 123 | 11.9 | 1222 |
+
+Pair and tail headroom are from `dcop`, gain and bandwidth from `postamp`. The body effect of a well at vdd raises the pair's threshold most where `t1` is lowest, which is the right direction, but it also raises `t1` at ss_cold and leaves the pair in triode at ff and 85 C. A wider stage-2 pair lowers its VGS by too little for the gate capacitance it adds to the stage-1 output.
+
+The level shift separates the pair's drain level from the stage-2 input level, and it is the only change tried that keeps the pair and both tails in saturation at every corner and crossing. It also meets the stage-2 tail budget at ss_cold (290 mV), and the TIA rows stay within a few percent of their present figures (high-range bandwidth 785 MHz or more, phase margin 60.2 deg or more). Its cost is about 0.34 mA of supply current and almost half of the bandwidth at ss_hot (1222 MHz against 2105 MHz now), which the followers' output poles take. The gain at `ff_hot_1v62` stays near 12 dB with the pair saturated, because the pair's transconductance at 85 C and the low resistor corner limit the stage-1 gain there. This is a change of structure, so it is not proposed for the netlist until its followers are sized for bandwidth and the change has been through the design review. Until then the case stays listed in `signoff/pending`.
+
+## Reaching a crossing from the sign-off configuration
+
+`ff_hot_1v62` equals the lock's `ff_cold` corner (ff, low resistors and capacitors) at 85 C and 1.62 V. A row with `corners = ["ff_cold"]` and `at = {temp = 85, vdd = 1.62}` passes `signoff validate` on a scratch copy of `signoff/clevo.toml`, and `signoff sim` runs it as "ff_cold temp=85 vdd=1.62" with the same figures as `ff_hot_1v62` (−104.73 mV of pair headroom). The other six crossings change the process or the passives of a lock corner, which `at` cannot set, so they stay reachable only through `benches/crossings.toml`.
+
+## Results per crossing
+
+### `ss_cold`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 70.09 dBOhm | met |
+| `bw_high` | 1352.0 MHz | met |
+| `zt_low` | 62.41 dBOhm | met |
+| `bw_low` | 1884.7 MHz | met |
+| `bw_low_stretch` | 1884.7 MHz | met (stretch) |
+| `pm_high` | 58.31 deg | met |
+| `pm_low` | 58.60 deg | met |
+| `pm_replica_high` | 87.24 deg | met |
+| `pm_replica_low` | 81.22 deg | met |
+| `noise` | 92.03 nA, at 85 C | met |
+| `power` | 7.50 mW | met |
+| `startup` | 0.991 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.913 UI, least of 10 samples | met |
+| `overload_eye` | 0.759 UI | met (stretch) |
+| `gain_headroom` | 158.6 mV | met |
+| `cascode_headroom` | 319.0 mV | met |
+| `tail1_headroom` | 52.71 mV | missed |
+| `tail2_headroom` | 107.8 mV | missed |
+| `offset_sigma` | 3.60 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 20.40 dB | met |
+| `postamp_bw` | 1909.2 MHz | missed |
+| `buffer_bw` | 5590.3 MHz | met |
+
+### `ff_hot_1v62`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 67.93 dBOhm | met |
+| `bw_high` | 994.0 MHz | met |
+| `zt_low` | 59.57 dBOhm | met |
+| `bw_low` | 1586.2 MHz | met |
+| `bw_low_stretch` | 1586.2 MHz | met (stretch) |
+| `pm_high` | 81.30 deg | met |
+| `pm_low` | 74.08 deg | met |
+| `pm_replica_high` | 94.43 deg | met |
+| `pm_replica_low` | 89.20 deg | met |
+| `noise` | 104.5 nA, at 85 C | met |
+| `power` | 9.26 mW | met |
+| `startup` | 0.991 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.831 UI, least of 10 samples | met |
+| `overload_eye` | 0.806 UI | met (stretch) |
+| `gain_headroom` | 147.9 mV | missed |
+| `cascode_headroom` | 85.38 mV | missed |
+| `tail1_headroom` | 357.8 mV | met |
+| `tail2_headroom` | 64.25 mV | missed |
+| `offset_sigma` | 4.11 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 10.05 dB | missed |
+| `postamp_bw` | 3662.9 MHz | met |
+| `buffer_bw` | 5193.3 MHz | met |
+
+### `ss_low_rc_cold`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 67.55 dBOhm | met |
+| `bw_high` | 1537.9 MHz | met |
+| `zt_low` | 60.17 dBOhm | met |
+| `bw_low` | 2086.8 MHz | met |
+| `bw_low_stretch` | 2086.8 MHz | met (stretch) |
+| `pm_high` | 60.58 deg | met |
+| `pm_low` | 60.41 deg | met |
+| `pm_replica_high` | 83.12 deg | met |
+| `pm_replica_low` | 78.44 deg | met |
+| `noise` | 106.3 nA, at 85 C | met |
+| `power` | 7.48 mW | met |
+| `startup` | 0.993 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.9 UI, least of 10 samples | met |
+| `overload_eye` | 0.816 UI | met (stretch) |
+| `gain_headroom` | 160.1 mV | met |
+| `cascode_headroom` | 338.9 mV | met |
+| `tail1_headroom` | 40.01 mV | missed |
+| `tail2_headroom` | 50.64 mV | missed |
+| `offset_sigma` | 3.41 mV, sigma of 10 samples | met |
+| `postamp_gain` | 16.93 dB | missed |
+| `postamp_bw` | 2534.2 MHz | met |
+| `buffer_bw` | 5590.3 MHz | met |
+
+### `ss_low_rc_hot`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 67.85 dBOhm | met |
+| `bw_high` | 1276.8 MHz | met |
+| `zt_low` | 60.02 dBOhm | met |
+| `bw_low` | 1738.2 MHz | met |
+| `bw_low_stretch` | 1738.2 MHz | met (stretch) |
+| `pm_high` | 65.17 deg | met |
+| `pm_low` | 63.39 deg | met |
+| `pm_replica_high` | 86.73 deg | met |
+| `pm_replica_low` | 81.50 deg | met |
+| `noise` | 106.3 nA, at 85 C | met |
+| `power` | 8.16 mW | met |
+| `startup` | 0.991 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.86 UI, least of 10 samples | met |
+| `overload_eye` | 0.705 UI | met (stretch) |
+| `gain_headroom` | 159.9 mV | met |
+| `cascode_headroom` | 160.9 mV | met |
+| `tail1_headroom` | 168.3 mV | met |
+| `tail2_headroom` | 28.17 mV | missed |
+| `offset_sigma` | 3.52 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 13.25 dB | missed |
+| `postamp_bw` | 2579.9 MHz | met |
+| `buffer_bw` | 4909.6 MHz | met |
+
+### `ff_high_rc_cold`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 70.29 dBOhm | met |
+| `bw_high` | 1401.6 MHz | met |
+| `zt_low` | 61.64 dBOhm | met |
+| `bw_low` | 2215.3 MHz | met |
+| `bw_low_stretch` | 2215.3 MHz | met (stretch) |
+| `pm_high` | 77.14 deg | met |
+| `pm_low` | 68.83 deg | met |
+| `pm_replica_high` | 95.66 deg | met |
+| `pm_replica_low` | 89.91 deg | met |
+| `noise` | 87.79 nA, at 85 C | met |
+| `power` | 12.93 mW | met |
+| `startup` | 1.00 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.913 UI, least of 10 samples | met |
+| `overload_eye` | 0.836 UI | met (stretch) |
+| `gain_headroom` | 147.6 mV | missed |
+| `cascode_headroom` | 236.9 mV | met |
+| `tail1_headroom` | 594.2 mV | met |
+| `tail2_headroom` | 204.5 mV | met |
+| `offset_sigma` | 3.64 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 18.01 dB | missed |
+| `postamp_bw` | 2576.8 MHz | met |
+| `buffer_bw` | 6177.4 MHz | met |
+
+### `ff_high_rc_hot`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 70.53 dBOhm | met |
+| `bw_high` | 788.6 MHz | met |
+| `zt_low` | 61.92 dBOhm | met |
+| `bw_low` | 1508.0 MHz | met |
+| `bw_low_stretch` | 1508.0 MHz | met (stretch) |
+| `pm_high` | 83.11 deg | met |
+| `pm_low` | 74.05 deg | met |
+| `pm_replica_high` | 96.96 deg | met |
+| `pm_replica_low` | 91.95 deg | met |
+| `noise` | 87.79 nA, at 85 C | met |
+| `power` | 13.24 mW | met |
+| `startup` | 1.01 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.856 UI, least of 10 samples | met |
+| `overload_eye` | 0.778 UI | met (stretch) |
+| `gain_headroom` | 123.0 mV | missed |
+| `cascode_headroom` | 81.52 mV | missed |
+| `tail1_headroom` | 659.7 mV | met |
+| `tail2_headroom` | 169.6 mV | met |
+| `offset_sigma` | 5.10 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 10.17 dB | missed |
+| `postamp_bw` | 3735.9 MHz | met |
+| `buffer_bw` | 5422.6 MHz | met |
+
+### `ff_high_rc_cold_1v62`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 70.23 dBOhm | met |
+| `bw_high` | 1295.6 MHz | met |
+| `zt_low` | 61.74 dBOhm | met |
+| `bw_low` | 1953.5 MHz | met |
+| `bw_low_stretch` | 1953.5 MHz | met (stretch) |
+| `pm_high` | 74.32 deg | met |
+| `pm_low` | 67.74 deg | met |
+| `pm_replica_high` | 94.50 deg | met |
+| `pm_replica_low` | 88.56 deg | met |
+| `noise` | 90.71 nA, at 85 C | met |
+| `power` | 8.65 mW | met |
+| `startup` | 1.00 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.905 UI, least of 10 samples | met |
+| `overload_eye` | 0.826 UI | met (stretch) |
+| `gain_headroom` | 168.1 mV | met |
+| `cascode_headroom` | 218.1 mV | met |
+| `tail1_headroom` | 269.5 mV | met |
+| `tail2_headroom` | 158.5 mV | met |
+| `offset_sigma` | 3.63 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 17.84 dB | missed |
+| `postamp_bw` | 2430.0 MHz | met |
+| `buffer_bw` | 5902.6 MHz | met |
+
+### `ff_high_rc_hot_1v62`
+
+| Row | Figure | Status |
+|---|---|---|
+| `zt_high` | 70.47 dBOhm | met |
+| `bw_high` | 778.8 MHz | met |
+| `zt_low` | 62.02 dBOhm | met |
+| `bw_low` | 1356.4 MHz | met |
+| `bw_low_stretch` | 1356.4 MHz | met (stretch) |
+| `pm_high` | 80.91 deg | met |
+| `pm_low` | 72.85 deg | met |
+| `pm_replica_high` | 96.04 deg | met |
+| `pm_replica_low` | 90.74 deg | met |
+| `noise` | 90.71 nA, at 85 C | met |
+| `power` | 9.14 mW | met |
+| `startup` | 1.01 us | met |
+| `function` | 0 bits, also `function_typical` | met |
+| `eye_low` | 0.84 UI, least of 10 samples | met |
+| `overload_eye` | 0.765 UI | met (stretch) |
+| `gain_headroom` | 147.5 mV | missed |
+| `cascode_headroom` | 62.60 mV | missed |
+| `tail1_headroom` | 336.1 mV | met |
+| `tail2_headroom` | 127.2 mV | missed |
+| `offset_sigma` | 5.23 mV, sigma of 10 samples | missed |
+| `postamp_gain` | 10.43 dB | missed |
+| `postamp_bw` | 3371.3 MHz | met |
+| `buffer_bw` | 5193.3 MHz | met |
+
