@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. Each finding is kept here with the run that now covers it. Figures come from the sign-off run of commit 3178e6c on the schematic, unless a row names another bench.
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, and the runs at the crossings of the corners added C1. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench.
 
 .. list-table::
    :header-rows: 1
@@ -55,10 +55,25 @@ Before design work the plan was checked by working concrete cases through it by 
    * - S1
      - The one configuration is of kind models, so no binding row is held on the extracted core, and a core that misses after extraction could be released.
      - blocks release
-     - A second configuration of kind analog for ``clevo_front`` will run every transistor row at the same corners and limits, with the extracted core and the schematic post-amplifier, buffer and bias. It waits for the layout.
-     - Listed as ``clevo_front_analog`` in ``signoff/pending``.
+     - ``clevo_front`` is drawn, and its ``layout`` key in ``signoff/clevo.toml`` makes every row there run on its capacitance-only extraction with the schematic post-amplifier, buffer and bias. A second configuration of kind analog, ``signoff/clevo_front.toml``, holds DRC, LVS and the high-range bandwidth of the extracted front end alone.
+     - ``signoff run signoff/clevo.toml``: every row met on the schematic is met on the extracted core, 955.5 MHz high-range bandwidth at worst (ss_hot). ``signoff run signoff/clevo_front.toml``: DRC clean in KLayout and Magic, LVS match, ``front_bw_high`` 955.5 MHz at worst. See ``doc/notes/front_layout.md``.
    * - S2
      - At ss_cold the TIA output (0.66 V) plus the stage-1 pair's VSG (0.76 V) leaves 0.2 V for the stage-1 tail on 1.62 V, so the plan's 150 mV of tail headroom cannot be reached by sizing.
      - budget only, channel rows met
      - None yet. A lower TIA output level or an input level shift would change the structure and come back to review.
      - ``dcop`` row ``tail1_headroom`` (pending, 52.7 mV).
+   * - S3
+     - ``ac``, ``loop`` and ``noise`` drove ``range_hi`` from a fixed 1.8 V, so at ss_hot and ss_cold the pin sat 0.18 V above the 1.62 V supply, a level that no driver on the same supply can give.
+     - bench fault, rows unaffected
+     - The high level comes from ``{vdd}`` in every bench.
+     - ``ac``, ``loop`` and ``noise`` at ss_hot and ss_cold on the schematic gave the same phase margins and noise as the run of commit 3178e6c (58.3 and 58.6 deg at ss_cold, 92.0 nA), since the range gates are fully on either way.
+   * - S4
+     - The estimated wire capacitors in ``ip/clevo_front.spice`` are ideal elements, on which LVS fails, and they would count the wiring twice beside the extraction.
+     - blocks lvs
+     - Removed once the cell was drawn. The extraction gives 654 fF of wiring capacitance, and the capacitance across the feedback resistor inside the clamp and the RF switches costs about 13% of the high-range bandwidth.
+     - ``signoff run signoff/clevo_front.toml``, LVS match. ``doc/notes/front_layout.md`` compares every moved row.
+   * - C1
+     - At ff, 85 C and 1.62 V the stage-1 pair of ``clevo_postamp`` runs in triode (VSD − VDSAT of −106 mV), because the pfet_01v8_lvt threshold falls to 0.11 V while the diode-tracked load holds its drain up. Post-amplifier gain falls to 10 dB and the smallest decision margin to 50 mV, though the channel decides every bit and the low-range eye opens 0.831 UI.
+     - budget only, channel rows met
+     - None yet. No stage-1 load value saturates both the pair and the stage-2 tail there. A level shift between the stages mends it but halves the stage bandwidth at ss_hot and changes the structure, so it waits with the post-amplifier budgets of S2.
+     - Row ``pair1_headroom_ff_hot`` of ``signoff/clevo.toml`` (ff_cold at 85 C and 1.62 V, pending). ``make crossings`` runs every block bench at eight crossings, recorded in ``doc/notes/crossings.md``.

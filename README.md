@@ -20,7 +20,7 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 | Block | File | Contents |
 |---|---|---|
 | `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active inductor with switched Rg, bleed source, switched res_high_po feedback bank, overload clamp |
-| `clevo_front` | `ip/clevo_front.spice` | signal and replica TIAs, 600 fF dummy on `ref_in`, replica RC filter, range decode |
+| `clevo_front` | `ip/clevo_front.spice`, drawn by `layout/clevo_front.py` | signal and replica TIAs, 600 fF dummy on `ref_in`, replica RC filter, range decode |
 | `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt pair with resistor and diode loads, then an nfet_01v8_lvt pair with resistor loads |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
@@ -37,71 +37,92 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/clevo.toml` of commit 3178e6c. No layout has been drawn yet. The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from the sign-off run `signoff run signoff/clevo.toml` of commit 835cac7. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other three blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
+| Row | Limit | Worst | Where | Range over corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| High range transimpedance | 66 dBOhm or more | 67.75 dBOhm | ff_cold | 67.75 to 70.40 | extracted front end | met |
+| High range −3 dB bandwidth | 500 MHz or more | 955.5 MHz | ss_hot | 955.5 to 1333.9 | extracted front end | met |
+| Low range transimpedance | 58 dBOhm or more | 59.16 dBOhm | ff_cold | 59.16 to 62.43 | extracted front end | met |
+| Low range −3 dB bandwidth | 1000 MHz or more | 1482 MHz | ss_hot | 1482 to 2420 | extracted front end | met |
+| Low range bandwidth, stretch | 1300 MHz or more | 1482 MHz | ss_hot | 1482 to 2420 | extracted front end | met |
+| Signal loop phase margin, high range | 50 deg or more | 62.9 deg | ss_cold | 62.9 to 79.9 | extracted front end | met |
+| Signal loop phase margin, low range | 50 deg or more | 60.0 deg | ss_cold | 60.0 to 71.3 | extracted front end | met |
+| Replica loop phase margin, high range | 50 deg or more | 89.9 deg | ss_cold | 89.9 to 97.1 | extracted front end | met |
+| Replica loop phase margin, low range | 50 deg or more | 82.9 deg | ss_cold | 82.9 to 89.1 | extracted front end | met |
+| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 101.8 nA | ff_cold | 92.9 to 101.8 | extracted front end | met |
+| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.850 UI | ss_hot | 0.850 to 0.986 | extracted front end | met |
+| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.641 UI | ss_hot | 0.641 to 0.895 | extracted front end | met |
+| Power at tt | 26 mW or less | 10.3 mW | tt | | extracted front end | met |
+| Settling after the supply ramp, from the ramp's start | 2 us or less | 1.007 us | ss_hot | 0.991 to 1.007 | extracted front end | met |
+| Bit errors, PRBS7 in both ranges, tt | 0 | 0 | tt | | extracted front end | met |
+| Bit errors, PRBS7 in both ranges | 0 | 0 | every corner | | extracted front end | met |
+| Model against transistors, both ranges | 10% or less | | | | | not built |
+
+The project adds rows for the plan's budgets and for one crossing of the corners. Six of them are not met and are listed in `signoff/pending` with their reasons. The post-amplifier and buffer rows come from their block benches, which hold no front end.
+
+| Budget row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| High range transimpedance | 66 dBOhm or more | 67.75 dBOhm | ff_cold | 67.75 to 70.41 | met |
-| High range −3 dB bandwidth | 500 MHz or more | 1092 MHz | ss_hot | 1092 to 1671 | met |
-| Low range transimpedance | 58 dBOhm or more | 59.16 dBOhm | ff_cold | 59.16 to 62.41 | met |
-| Low range −3 dB bandwidth | 1000 MHz or more | 1548 MHz | ss_hot | 1548 to 2545 | met |
-| Low range bandwidth, stretch | 1300 MHz or more | 1548 MHz | ss_hot | 1548 to 2545 | met |
-| Signal loop phase margin, high range | 50 deg or more | 58.3 deg | ss_cold | 58.3 to 79.0 | met |
-| Signal loop phase margin, low range | 50 deg or more | 58.6 deg | ss_cold | 58.6 to 70.9 | met |
-| Replica loop phase margin, high range | 50 deg or more | 87.2 deg | ss_cold | 87.2 to 93.9 | met |
-| Replica loop phase margin, low range | 50 deg or more | 81.2 deg | ss_cold | 81.2 to 88.1 | met |
-| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 101.6 nA | ff_cold | 92.0 to 101.6 | met |
-| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.875 UI | ss_hot | 0.875 to 0.983 | met |
-| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.655 UI | ss_hot | 0.655 to 0.901 | met |
-| Power at tt | 26 mW or less | 10.3 mW | tt | | met |
-| Settling after the supply ramp, from the ramp's start | 2 us or less | 1.006 us | ss_hot | 0.991 to 1.006 | met |
-| Bit errors, PRBS7 in both ranges, tt | 0 | 0 | tt | | met |
-| Bit errors, PRBS7 in both ranges | 0 | 0 | every corner | | met |
-| Model against transistors, both ranges | 10% or less | | | | not built |
+| Gain device VDS − VDSAT | 150 mV or more at ss_cold | 156.7 mV | ss_cold | extracted front end | met |
+| Cascode VDS − VDSAT | 150 mV or more at ss_cold | 320.6 mV | ss_cold | extracted front end | met |
+| Post-amplifier first tail VDS − VDSAT | 150 mV or more at ss_cold | 51.8 mV | ss_cold | extracted front end | missed |
+| Post-amplifier second tail VDS − VDSAT | 150 mV or more at ss_cold | 107.5 mV | ss_cold | extracted front end | missed |
+| Post-amplifier first pair VSD − VDSAT, ff at 85 C and 1.62 V | 0 mV or more | −105.8 mV | ff, 85 C, 1.62 V | extracted front end | missed |
+| Channel offset at the TIA output, 1 sigma | 3.5 mV or less | 4.17 mV | ss_hot | extracted front end | missed |
+| Post-amplifier gain | 20 dB or more | 15.4 dB | ss_hot | schematic | missed |
+| Post-amplifier bandwidth | 2000 MHz or more | 1909 MHz | ss_cold | schematic | missed |
+| Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | schematic | met |
 
-The smallest decision margin in the `link` bench is 98.8 mV (ff_cold). The project adds rows for the plan's budgets. Five of them are not met and are listed in `signoff/pending` with their reasons.
-
-| Budget row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Gain device VDS − VDSAT | 150 mV or more at ss_cold | 158.6 mV | ss_cold | met |
-| Cascode VDS − VDSAT | 150 mV or more at ss_cold | 319.0 mV | ss_cold | met |
-| Post-amplifier first tail VDS − VDSAT | 150 mV or more at ss_cold | 52.7 mV | ss_cold | missed |
-| Post-amplifier second tail VDS − VDSAT | 150 mV or more at ss_cold | 107.8 mV | ss_cold | missed |
-| Channel offset at the TIA output, 1 sigma | 3.5 mV or less | 3.82 mV | ss_hot | missed |
-| Post-amplifier gain | 20 dB or more | 15.4 dB | ss_hot | missed |
-| Post-amplifier bandwidth | 2000 MHz or more | 1909 MHz | ss_cold | missed |
-| Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | met |
+Against the schematic with estimated wire loads (sign-off run of commit 3178e6c), the drawn front end loses 13% of its high-range bandwidth to capacitance across the feedback resistor, and its phase margins rise. `doc/notes/front_layout.md` compares every row that moved.
 
 ![Transimpedance at tt](doc/zt_tt.png)
 
-The transimpedance above is written by `make zt-plot` (schematic, tt, commit 3178e6c). The high range dips by about 1.4 dB near 500 MHz before the active inductor's peaking lifts it back near 1 GHz.
+The transimpedance above is written by `make zt-plot` (extracted front end, tt, commit 835cac7). The high range dips by 1.6 dB near 450 MHz before the active inductor's peaking lifts it back to 1.2 dB below its low-frequency value near 840 MHz.
 
 ![Low-range eye at tt](doc/eye_low_tt.png)
 
-The eye above is written by `make eye-plot` (schematic, tt, no mismatch, commit 3178e6c, 0.984 UI).
+The eye above is written by `make eye-plot` (extracted front end, tt, no mismatch, commit 835cac7, 0.983 UI).
+
+## Layout of the front end
+
+`clevo_front` is drawn by a gdstk script, `layout/clevo_front.py` (`make gds`). The signal and replica TIAs are one cell placed twice side by side, with dummy fingers and dummy resistor strips at every row's ends, the two MIM capacitors beside the replica, and the range decode at the far right. `signoff run signoff/clevo_front.toml` of commit 835cac7 judges it on its own:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout's deck and Magic's full rules | no error |
+| LVS, netgen against `ip/clevo_front.spice` | match |
+| Size, `clevo_front.area_um2` | 64.3 um by 114.2 um, 7346.7 um² |
+| Extracted wiring capacitance | 654 fF |
+| High-range bandwidth of the extracted front end alone, 500 MHz or more | 955.5 MHz at ss_hot (1183 tt, 1173 ss_cold, 1334 ff_cold) |
+| Planted layout fault (bleed gate on the cascode bias track) | caught by LVS |
+
+![Layout of clevo_front](doc/clevo_front.png)
+
+The picture is written by `make layout-plot` from the GDS of commit 835cac7.
 
 ## Set-up and use
 
-The project needs ngspice 45, Python 3.11 and `signoff`, the project's sign-off command, which judges every configuration in `signoff/`. Only a run that ends in SIGNOFF PASS is signed off. Until the model and the layout exist, `signoff run` ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. The PDK is taken from `$PDK_ROOT` (sky130A). On a fresh machine of this kind, the first command runs the channel at typical and writes its eye plot, and the second installs what the tests use and passes them:
+The project needs ngspice 45, Magic, netgen and KLayout, Python 3.11 with gdstk, and `signoff`, the project's sign-off command, which judges every configuration in `signoff/`. Only a run that ends in SIGNOFF PASS is signed off. `signoff run signoff/clevo_front.toml` ends in SIGNOFF PASS. Until the model exists and the budgets are met, `signoff run signoff/clevo.toml` ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. The PDK is taken from `$PDK_ROOT` (sky130A). On a fresh machine of this kind, the first command runs the channel at typical and writes its eye plot, and the second installs what the tests use and passes them:
 
 ```
 python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests` followed by `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds`, then `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `ip/` | the circuits, one subcircuit a file |
-| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup`, `dcop`, and block benches `postamp` and `buffer` |
+| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup`, `dcop`, the front-end bench `front`, and block benches `postamp` and `buffer`; `crossings.toml`, the corners of `make crossings` |
 | `benches/patterns/` | PRBS photocurrent sources, generated by `clevo.prbs` (see the Makefile) |
 | `clevo/` | Python: gm/ID tables and look-up, peaking and sizing, waveform reader, eye, bit decision, PRBS writer, eye plot |
 | `clevo/tables/` | gm/ID, gm/Cgg and delay tables, generated by `clevo.gmid` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
-| `tests/` | pytest tests, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
+| `layout/` | the gdstk script that draws `clevo_front`, and its plot |
+| `signoff/` | the sign-off configurations of the channel (`clevo.toml`) and of the drawn front end (`clevo_front.toml`), the copies of the locked limits and the pending list |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | the design review table and the design notes |
 
 The references are "Design and Fabrication of 0.25 um CMOS TIA Using Active Inductor Shunt Peaking" (Cho and Lim) and "Design of Optical Receiver Using Independent-Gate-Mode Double-Gate MOSFETs" (Kim, Jeong, Park and Shin), both in Korean.
