@@ -323,3 +323,31 @@ The level shift separates the pair's drain level from the stage-2 input level, a
 | `postamp_bw` | 3371.3 MHz | met |
 | `buffer_bw` | 5193.3 MHz | met |
 
+
+## Rerun on the drawn front end
+
+`make crossings` was run again at commit 49ae70a, whose circuits and layout are those of commit 835cac7, after `clevo_front` gained its layout key. Every bench then runs on the capacitance-only extraction of the drawn front end with the schematic post-amplifier, buffer and bias. The run took about 70 minutes of wall time on two cores, part of it beside a sign-off run.
+
+| Row | ss_cold | `ff_hot_1v62` | `ss_low_rc_cold` | `ss_low_rc_hot` | `ff_high_rc_cold` | `ff_high_rc_hot` | `ff_high_rc_cold_1v62` | `ff_high_rc_hot_1v62` |
+|---|---|---|---|---|---|---|---|---|
+| zt_high (dBOhm) | 70.09 | 67.93 | 67.55 | 67.84 | 70.29 | 70.53 | 70.23 | 70.47 |
+| bw_high (MHz) | 1173 | 847 | 1351 | 1133 | 1090 | 662 | 1049 | 659 |
+| zt_low (dBOhm) | 62.43 | 59.57 | 60.19 | 60.02 | 61.64 | 61.92 | 61.74 | 62.02 |
+| bw_low (MHz) | 1792 | 1510 | 1988 | 1668 | 2088 | 1425 | 1846 | 1284 ✗ stretch |
+| pm_high / pm_low (deg) | 62.9 / 60.0 | 83.1 / 75.0 | 63.6 / 61.9 | 67.0 / 64.7 | 79.2 / 69.2 | 85.7 / 74.9 | 76.5 / 68.4 | 83.3 / 73.9 |
+| pm_replica high / low (deg) | 89.9 / 82.9 | 97.9 / 90.3 | 86.1 / 80.2 | 89.6 / 83.2 | 99.5 / 91.1 | 101.4 / 93.4 | 97.8 / 89.7 | 100.0 / 92.1 |
+| noise (nA) | 93.0 | 104.8 | 106.8 | 106.8 | 88.4 | 88.4 | 91.5 | 91.5 |
+| power (mW) | 7.49 | 9.27 | 7.46 | 8.14 | 12.96 | 13.26 | 8.67 | 9.16 |
+| startup (us) | 0.991 | 0.991 | 0.993 | 0.991 | 1.001 | 1.006 | 1.002 | 1.007 |
+| link bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| link margin (mV) | 272 | 49.1 | 138 | 92.9 | 175 | 68.2 | 171 | 64.4 |
+| eye_low, worst of 10 samples (UI) | 0.894 | 0.760 | 0.870 | 0.821 | 0.885 | 0.792 | 0.881 | 0.782 |
+| overload_eye (UI) | 0.754 | 0.795 | 0.807 | 0.698 | 0.836 | 0.766 | 0.827 | 0.753 |
+| gain_headroom (mV) | 156.7 | 149.7 | 158.2 | 158.0 | 149.5 | 124.9 | 170.0 | 149.3 |
+| cascode_headroom (mV) | 320.6 | 83.8 | 340.6 | 162.3 | 235.0 | 79.8 | 216.3 | 61.0 |
+| pair1 VSD − VDSAT (mV) | 291.7 | −105.8 | 377.7 | 93.3 | 59.5 | −200.5 | 66.1 | −200.8 |
+| tail1_headroom (mV) | 51.8 | 358.5 | 39.1 | 167.4 | 595.2 | 660.3 | 270.5 | 336.6 |
+| tail2_headroom (mV) | 107.5 | 64.3 | 50.4 | 28.1 | 204.6 | 169.6 | 158.6 | 127.3 |
+| offset_sigma (mV) | 3.56 | 5.40 | 3.61 | 4.01 | 4.05 | 6.78 | 3.89 | 6.83 |
+
+The post-amplifier and buffer block rows hold no front end, so their figures are those of the first run. Every locked row still holds at every crossing. The drawn front end costs the same share of bandwidth here as at the sign-off corners, so the stretch row `bw_low_stretch` now misses at `ff_high_rc_hot_1v62` (1284 MHz against 1300 MHz, printed and gating nothing), and the high-range bandwidth comes down to 659 MHz at the two ff crossings with high resistors at 85 C (500 MHz limit). The low-range eye keeps 0.760 UI at its worst sample (`ff_hot_1v62`, sample 8) against 0.7 UI, the least margin of any locked row at the crossings. The post-amplifier's first pair still runs in triode at ff and 85 C, and the offset at those crossings rises to 5.40 to 6.83 mV 1 sigma.
