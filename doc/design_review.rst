@@ -73,7 +73,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - Removed once the cell was drawn. The extraction gives 654 fF of wiring capacitance, and the capacitance across the feedback resistor inside the clamp and the RF switches costs about 13% of the high-range bandwidth.
      - ``signoff run signoff/clevo_front.toml``, LVS match. ``doc/notes/front_layout.md`` compares every moved row.
    * - C1
-     - At ff, 85 C and 1.62 V the stage-1 pair of ``clevo_postamp`` runs in triode (VSD − VDSAT of −106 mV), because the pfet_01v8_lvt threshold falls to 0.11 V while the diode-tracked load holds its drain up. Post-amplifier gain falls to 10 dB and the smallest decision margin to 50 mV, though the channel decides every bit and the low-range eye opens 0.831 UI.
+     - At ff, 85 C and 1.62 V the stage-1 pair of ``clevo_postamp`` runs in triode (VSD − VDSAT of −106 mV), because the pfet_01v8_lvt threshold falls to 0.11 V while the diode-tracked load holds its drain up. Post-amplifier gain falls to 10 dB and the smallest decision margin to 49 mV, though the channel decides every bit and the low-range eye opens 0.760 UI at its worst sample (``make crossings`` on the drawn front end).
      - budget only, channel rows met
      - None yet. No stage-1 load value saturates both the pair and the stage-2 tail there. A level shift between the stages mends it but halves the stage bandwidth at ss_hot and changes the structure, so it waits with the post-amplifier budgets of S2.
      - Row ``pair1_headroom_ff_hot`` of ``signoff/clevo.toml`` (ff_cold at 85 C and 1.62 V, pending). ``make crossings`` runs every block bench at eight crossings, recorded in ``doc/notes/crossings.md``.
