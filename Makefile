@@ -9,7 +9,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot sim crossings clean
+.PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot sim crossings clean
 
 all: patterns
 
@@ -36,6 +36,11 @@ gds:
 	mkdir -p build/gds
 	$(PYTHON) layout/clevo_front.py build/gds/clevo_front.gds
 
+# behavioural model
+model:
+	mkdir -p build/model
+	openvaf model/clevo.va -o build/model/clevo.osdi
+
 layout-plot: gds
 	$(PYTHON) layout/plot.py build/gds/clevo_front.gds --out doc/clevo_front.png
 
@@ -43,7 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: gds
+signoff: gds model
 	@set -e; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \

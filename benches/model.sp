@@ -1,0 +1,83 @@
+model: transistor runs that the behavioural model is fitted to
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/ip/clevo.spice
+.include $ROOT/benches/photodiode.inc
+.param hi=1
+
+* supply, reference, range pin
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+vrange rsrc 0 {hi*vdd}
+rrange rsrc range_hi 10k
+
+* photodiode at the mean of a 50 uapp pattern
+ipd 0 pd dc 25u ac 1
+xpd pd in photodiode
+iref 0 ref_in dc 25u ac 0
+
+xdut in ref_in outp outn range_hi ibias vdd 0 clevo
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* high range
+* signal transfer
+alter ipd ac = 1
+alter iref ac = 0
+ac dec 40 1e6 2e10
+let tia = v(xdut.tia_out) - v(xdut.ref_out)
+let channel = v(outp) - v(outn)
+wrdata ac_high.txt real(tia) imag(tia) real(channel) imag(channel)
+
+* reference transfer
+alter ipd ac = 0
+alter iref ac = 1
+ac dec 40 1e6 2e10
+let tia = v(xdut.tia_out) - v(xdut.ref_out)
+wrdata ref_high.txt real(tia) imag(tia)
+alter ipd ac = 1
+alter iref ac = 0
+
+* input-referred noise
+noise v(xdut.tia_out, xdut.ref_out) ipd dec 20 1e5 1e10
+setplot previous
+wrdata noise_high.txt inoise_spectrum onoise_spectrum
+
+* dc transfer and supply current
+dc ipd 0 3m 10u
+wrdata dc_high.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+
+* low range
+alterparam hi=0
+reset
+* signal transfer
+alter ipd ac = 1
+alter iref ac = 0
+ac dec 40 1e6 2e10
+let tia = v(xdut.tia_out) - v(xdut.ref_out)
+let channel = v(outp) - v(outn)
+wrdata ac_low.txt real(tia) imag(tia) real(channel) imag(channel)
+
+* reference transfer
+alter ipd ac = 0
+alter iref ac = 1
+ac dec 40 1e6 2e10
+let tia = v(xdut.tia_out) - v(xdut.ref_out)
+wrdata ref_low.txt real(tia) imag(tia)
+alter ipd ac = 1
+alter iref ac = 0
+
+* input-referred noise
+noise v(xdut.tia_out, xdut.ref_out) ipd dec 20 1e5 1e10
+setplot previous
+wrdata noise_low.txt inoise_spectrum onoise_spectrum
+
+* dc transfer and supply current
+dc ipd 0 3m 10u
+wrdata dc_low.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+.endc
+.end

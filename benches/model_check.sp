@@ -1,0 +1,42 @@
+model check: the fitted behavioural model in both ranges
+.include $MODEL_CARD
+.param vdd=$VDD
+.param hi=1
+
+* supply and range pin
+vdd vdd 0 {vdd}
+vrange rsrc 0 {hi*vdd}
+rrange rsrc range_hi 10k
+
+* photocurrent straight into the model, which holds the photodiode and bond wire
+ipd 0 in dc 25u ac 1
+iref 0 ref_in dc 25u
+
+nrx in ref_in outp outn range_hi vdd 0 clevo_fit
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+pre_osdi $OSDI
+set wr_singlescale
+set wr_vecnames
+
+* high range
+ac dec 40 1e6 2e10
+let channel = v(outp) - v(outn)
+wrdata model_ac_high.txt real(channel) imag(channel)
+noise v(outp, outn) ipd dec 20 1e5 1e10
+setplot previous
+wrdata model_noise_high.txt inoise_spectrum onoise_spectrum
+
+* low range
+alterparam hi=0
+reset
+ac dec 40 1e6 2e10
+let channel = v(outp) - v(outn)
+wrdata model_ac_low.txt real(channel) imag(channel)
+noise v(outp, outn) ipd dec 20 1e5 1e10
+setplot previous
+wrdata model_noise_low.txt inoise_spectrum onoise_spectrum
+.endc
+.end

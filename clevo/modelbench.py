@@ -1,0 +1,151 @@
+"""The model bench: transistor runs, the fit of model/clevo.va, and the model's own runs.
+
+    python3 -m clevo.modelbench --config signoff/clevo.toml
+
+It runs as signoff's command bench `model`, in the project's root, with SIGNOFF_DIR,
+SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set, and prints its figures as
+"name = number". Any failure of a simulation or a fit exits non-zero.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from clevo import modelfit
+from clevo.waveform import WaveformError, read_wrdata, vector
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# the band of the noise row
+NOISE_BAND = (1e6, 500e6)
+
+
+class BenchError(RuntimeError):
+    """A run of the bench that failed."""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def osdi_path(config, root):
+    """The compiled model that the configuration loads through [spice] osdi."""
+    with open(config, "rb") as handle:
+        osdi = tomllib.load(handle).get("spice", {}).get("osdi", [])
+    if len(osdi) != 1:
+        raise BenchError(f"{config}: [spice] osdi must list the one compiled model, has {osdi}")
+    path = (root / osdi[0]).resolve()
+    if not path.is_file():
+        raise BenchError(f"{path}: no compiled model (make model)")
+    return path
+
+
+def run_deck(template, values, folder, name):
+    """Write a deck from its template and run ngspice on it in folder."""
+    text = Path(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"${key}", str(value))
+    if "$" in text:
+        raise BenchError(f"{template}: a $ placeholder is left in the deck")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text().splitlines() if "error" in line.lower()]
+    if status.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit status {status.returncode}"
+        raise BenchError(f"{deck}: ngspice failed ({detail}); see {log}")
+
+
+def band_rms(frequency, density, band=NOISE_BAND):
+    """Root of the integrated squared density over band, by the trapezoid rule in frequency."""
+    grid = np.geomspace(band[0], band[1], 400)
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density**2)))
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and compare them.")
+    parser.add_argument("--config", default="signoff/clevo.toml")
+    args = parser.parse_args(argv)
+
+    try:
+        root = Path.cwd().resolve()
+        folder = Path(environment("SIGNOFF_DIR")).resolve()
+        osdi = osdi_path(root / args.config, root)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+
+        # transistors
+        run_deck(root / "benches/model.sp", {
+            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
+            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+            "ROOT": root,
+        }, folder, "transistors")
+        runs = {name: modelfit.read_run(folder, name) for name in modelfit.RANGES}
+        fits, errors = {}, {}
+        for name, run in runs.items():
+            fits[name], errors[name] = modelfit.fit_range(run)
+        card = folder / "clevo_fit.lib"
+        card.write_text(modelfit.model_card(fits))
+
+        # the model with the fitted card
+        run_deck(root / "benches/model_check.sp", {
+            "MODEL_CARD": card, "OSDI": osdi, "VDD": environment("SIGNOFF_VDD"),
+        }, folder, "model")
+
+        figures = {}
+        for name, run in runs.items():
+            path = folder / f"model_ac_{name}.txt"
+            model_ac = read_wrdata(path)
+            model_frequency = vector(model_ac, "frequency", path)
+            model_channel = vector(model_ac, "real(channel)", path) + 1j * vector(model_ac, "imag(channel)", path)
+            path = folder / f"model_noise_{name}.txt"
+            model_noise = read_wrdata(path)
+
+            transistors = modelfit.bandwidth(run.frequency, run.channel)
+            model = modelfit.bandwidth(model_frequency, model_channel)
+            noise_transistors = band_rms(run.noise_frequency, run.noise)
+            noise_model = band_rms(vector(model_noise, "frequency", path), vector(model_noise, "inoise_spectrum", path))
+            fit = fits[name]
+            figures.update({
+                f"bw_error_{name}_pct": abs(model - transistors) / transistors * 100,
+                f"bw_transistors_{name}_mhz": transistors / 1e6,
+                f"bw_model_{name}_mhz": model / 1e6,
+                f"zt_{name}_ohm": fit["zt"],
+                f"m_{name}": fit["m"],
+                f"tau_{name}_ps": fit["tau"] * 1e12,
+                f"rin_{name}_ohm": fit["rin"],
+                f"post_gain_{name}": abs(fit["apost"]),
+                f"vsat_{name}_mv": fit["vsat"] * 1e3,
+                f"vosat_{name}_mv": fit["vosat"] * 1e3,
+                f"noise_transistors_{name}_na": noise_transistors * 1e9,
+                f"noise_model_{name}_na": noise_model * 1e9,
+                f"noise_error_{name}_pct": abs(noise_model - noise_transistors) / noise_transistors * 100,
+                f"fit_error_{name}_pct": errors[name]["signal"] * 100,
+            })
+    except (BenchError, modelfit.FitError, WaveformError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

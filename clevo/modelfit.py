@@ -1,0 +1,305 @@
+"""Fit the parameters of model/clevo.va to the transistor runs of benches/model.sp.
+
+Each range is fitted on its own from four wrdata files: ac_RANGE.txt (signal transfer
+at the tia outputs and at the channel outputs), ref_RANGE.txt (reference transfer),
+noise_RANGE.txt (input-referred noise density) and dc_RANGE.txt (dc transfer).
+The transfer functions below are the small-signal equations of the Verilog-A module.
+"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares, minimize_scalar, nnls
+
+from clevo.waveform import WaveformError, read_wrdata, vector
+
+RANGES = ("high", "low")
+SUFFIX = {"high": "hi", "low": "lo"}
+
+# photodiode and bond wire of benches/photodiode.inc, and the model's fixed values
+PHOTODIODE = {"cd": 600e-15, "lb": 1e-9, "rb": 0.314}
+ROUT = 10.0
+CLOAD = 100e-15
+BIAS_CURRENT = 25e-6
+
+# a fit takes the frequencies down to FIT_FLOOR_DB below the low-frequency value,
+# and up to FIT_SPAN times the -3 dB frequency
+FIT_FLOOR_DB = 25.0
+FIT_SPAN = 2.5
+
+
+class FitError(ValueError):
+    """A run that cannot be fitted."""
+
+
+@dataclass
+class Run:
+    """One range's transistor results."""
+
+    frequency: np.ndarray
+    tia: np.ndarray
+    channel: np.ndarray
+    ref_frequency: np.ndarray
+    ref: np.ndarray
+    noise_frequency: np.ndarray
+    noise: np.ndarray
+    current: np.ndarray
+    tia_dc: np.ndarray
+    ref_dc: np.ndarray
+    outp_dc: np.ndarray
+    outn_dc: np.ndarray
+    in_dc: np.ndarray
+    ref_in_dc: np.ndarray
+    supply_dc: np.ndarray
+
+
+def _complex(waveform, name, path):
+    return vector(waveform, f"real({name})", path) + 1j * vector(waveform, f"imag({name})", path)
+
+
+def read_run(folder, range_name):
+    """The four files of one range, checked, as a Run."""
+    folder = Path(folder)
+    try:
+        path = folder / f"ac_{range_name}.txt"
+        ac = read_wrdata(path)
+        frequency = vector(ac, "frequency", path)
+        tia, channel = _complex(ac, "tia", path), _complex(ac, "channel", path)
+        path = folder / f"ref_{range_name}.txt"
+        ref_wave = read_wrdata(path)
+        ref_frequency, ref = vector(ref_wave, "frequency", path), _complex(ref_wave, "tia", path)
+        path = folder / f"noise_{range_name}.txt"
+        noise_wave = read_wrdata(path)
+        noise_frequency = vector(noise_wave, "frequency", path)
+        noise = vector(noise_wave, "inoise_spectrum", path)
+        path = folder / f"dc_{range_name}.txt"
+        dc = read_wrdata(path)
+        current = next(iter(dc.values()))
+        run = Run(
+            frequency, tia, channel, ref_frequency, ref, noise_frequency, noise, current,
+            vector(dc, "xdut.tia_out", path), vector(dc, "xdut.ref_out", path),
+            vector(dc, "outp", path), vector(dc, "outn", path), vector(dc, "in", path),
+            vector(dc, "ref_in", path), vector(dc, "i(vdd)", path),
+        )
+    except WaveformError as error:
+        raise FitError(str(error)) from None
+
+    if len(frequency) < 20 or frequency[0] > 2e6 or frequency[-1] < 5e9:
+        raise FitError(f"{folder}/ac_{range_name}.txt: needs 1 MHz to 5 GHz, has {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    if np.any(noise <= 0):
+        raise FitError(f"{folder}/noise_{range_name}.txt: a noise density is not positive")
+    if current[0] > BIAS_CURRENT or current[-1] < 1e-3:
+        raise FitError(f"{folder}/dc_{range_name}.txt: the sweep must run from below 25 uA to 1 mA or more")
+    return run
+
+
+def signal_transfer(p, frequency):
+    """Photocurrent to tia_out - ref_out: input network, two pole-zero pairs, shunt-peaked load."""
+    s = 2j * math.pi * np.asarray(frequency)
+    inlet = 1 / (1 + s * p["cd"] * (p["rb"] + p["rin"]) + s**2 * p["lb"] * p["cd"])
+    doublet = (1 + s * p["tzero_slow"]) / (1 + s * p["tpole_slow"])
+    doublet *= (1 + s * p["tzero_fast"]) / (1 + s * p["tpole_fast"])
+    tau, m = p["tau"], p["m"]
+    load = p["zt"] * (1 + s * tau / m) / (1 + s * tau + s**2 * tau**2 / m)
+    return -inlet * doublet * load
+
+
+def reference_transfer(p, frequency):
+    """Replica current to tia_out - ref_out."""
+    s = 2j * math.pi * np.asarray(frequency)
+    return p["zt"] / ((1 + s * p["tref1"]) * (1 + s * p["tref2"]))
+
+
+def post_transfer(p, frequency, cload=CLOAD):
+    """tia_out - ref_out to outp - outn, with the bench's load on each output."""
+    s = 2j * math.pi * np.asarray(frequency)
+    poles = (1 + s * p["tpost1"]) * (1 + s * p["tpost2"]) * (1 + s * p["tbuffer"])
+    return p["apost"] / poles / (1 + s * ROUT * cload)
+
+
+def channel_transfer(p, frequency):
+    return signal_transfer(p, frequency) * post_transfer(p, frequency)
+
+
+def bandwidth(frequency, response):
+    """First -3 dB crossing against the lowest frequency, interpolated in log frequency."""
+    db = 20 * np.log10(np.abs(response))
+    below = np.nonzero(db <= db[0] - 3)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError("the response never falls 3 dB below its low-frequency value")
+    k = below[0]
+    x = np.log10(frequency[k - 1 : k + 1])
+    y = db[k - 1 : k + 1] - (db[0] - 3)
+    return 10 ** (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0]))
+
+
+def _band(frequency, response):
+    db = 20 * np.log10(np.abs(response))
+    return (db >= db[0] - FIT_FLOOR_DB) & (frequency <= FIT_SPAN * bandwidth(frequency, response))
+
+
+def _log_residual(model, data):
+    ratio = np.log(model / data)
+    return np.concatenate([ratio.real, np.angle(model / data)])
+
+
+def _fit(names, starts, lower, upper, residual):
+    best = None
+    for start in starts:
+        x0 = np.log([start[name] for name in names])
+        try:
+            result = least_squares(residual, x0, bounds=(np.log(lower), np.log(upper)), x_scale=1.0)
+        except ValueError:
+            continue
+        if best is None or result.cost < best.cost:
+            best = result
+    if best is None or not np.isfinite(best.cost):
+        raise FitError(f"no fit of {', '.join(names)} converged")
+    return dict(zip(names, np.exp(best.x))), best
+
+
+def fit_signal(frequency, tia, fixed):
+    """rin, pole-zero pairs, m and tau of the tia transfer, with zt taken at the lowest frequency."""
+    band = _band(frequency, tia)
+    f, data = frequency[band], tia[band]
+    params = dict(fixed, zt=abs(tia[0]))
+    corner = bandwidth(frequency, tia)
+    names = ["rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast", "m", "tau"]
+    slow = (1 / (2 * math.pi * 300e6), 1 / (2 * math.pi * 1e6))
+    fast = (1 / (2 * math.pi * 50e9), 1 / (2 * math.pi * 100e6))
+    lower = [0.5, slow[0], slow[0], fast[0], fast[0], 0.2, 2e-12]
+    upper = [5e3, slow[1], slow[1], fast[1], fast[1], 50.0, 5e-9]
+
+    def residual(x):
+        trial = dict(params, **dict(zip(names, np.exp(x))))
+        return _log_residual(signal_transfer(trial, f), data)
+
+    starts = []
+    for rin in (10.0, 60.0, 300.0):
+        for m in (0.8, 2.0, 5.0):
+            for droop in (2e7, 8e7):
+                for pair in (4e8, 2e9):
+                    slow_pole = 1 / (2 * math.pi * droop)
+                    fast_pole = 1 / (2 * math.pi * pair)
+                    starts.append(dict(rin=rin, tzero_slow=0.9 * slow_pole, tpole_slow=slow_pole, tzero_fast=0.5 * fast_pole,
+                                       tpole_fast=fast_pole, m=m, tau=1 / (2 * math.pi * corner)))
+    fitted, result = _fit(names, starts, lower, upper, residual)
+    params.update(fitted)
+    return params, float(np.sqrt(np.mean(result.fun**2)))
+
+
+def fit_reference(frequency, ref, zt):
+    band = _band(frequency, ref)
+    f, data = frequency[band], ref[band]
+    names = ["tref1", "tref2"]
+
+    def residual(x):
+        trial = dict(zt=abs(ref[0]), tref1=math.exp(x[0]), tref2=math.exp(x[1]))
+        return _log_residual(reference_transfer(trial, f), data)
+
+    corner = bandwidth(frequency, ref)
+    starts = [dict(tref1=1 / (2 * math.pi * corner), tref2=t) for t in (2e-11, 1e-10, 5e-10)]
+    fitted, result = _fit(names, starts, [1e-12, 1e-12], [1e-6, 1e-6], residual)
+    return fitted, float(np.sqrt(np.mean(result.fun**2)))
+
+
+def fit_post(frequency, tia, channel):
+    """Gain and three poles of the post-amplifier and buffer, from channel over tia."""
+    ratio = channel / tia
+    band = _band(frequency, channel)
+    f, data = frequency[band], ratio[band]
+    gain = ratio[0].real
+    names = ["tpost1", "tpost2", "tbuffer"]
+
+    def residual(x):
+        trial = dict(apost=gain, **dict(zip(names, np.exp(x))))
+        return _log_residual(post_transfer(trial, f), data)
+
+    starts = [dict(tpost1=a, tpost2=b, tbuffer=c) for a in (3e-11, 8e-11) for b in (1.5e-11, 4e-11) for c in (3e-12, 1e-11)]
+    fitted, result = _fit(names, starts, [1e-13] * 3, [1e-8] * 3, residual)
+    return dict(apost=gain, **fitted), float(np.sqrt(np.mean(result.fun**2)))
+
+
+def fit_dc(run, zt, apost):
+    """Levels at the 25 uA operating point and the two limiting swings."""
+    current = run.current
+    at = lambda values: float(np.interp(BIAS_CURRENT, current, values))  # noqa: E731
+    ref_level = at(run.ref_dc)
+    drop = run.tia_dc - ref_level
+    excess = current - BIAS_CURRENT
+
+    def tia_error(level):
+        return float(np.sum((drop + level * np.tanh(zt * excess / level)) ** 2))
+
+    vsat = minimize_scalar(tia_error, bounds=(0.02, 2.0), method="bounded").x
+    output = run.outp_dc - run.outn_dc
+    vos = at(output)
+
+    def output_error(level):
+        return float(np.sum((output - vos - level * np.tanh(apost * drop / level)) ** 2))
+
+    vosat = minimize_scalar(output_error, bounds=(0.02, 2.0), method="bounded").x
+    return {
+        "vin": at(run.in_dc),
+        "vref": at(run.ref_in_dc),
+        "vcm": at((run.outp_dc + run.outn_dc) / 2),
+        "vos": vos,
+        "idd": -at(run.supply_dc),
+        "vsat": float(vsat),
+        "vosat": float(vosat),
+    }
+
+
+def noise_basis(p, frequency):
+    """Input-referred densities of unit white, flicker, capacitive and replica sources."""
+    ratio = np.abs(reference_transfer(p, frequency) / signal_transfer(p, frequency)) ** 2
+    return np.column_stack([np.ones_like(frequency), 1 / frequency, (frequency / 1e9) ** 2, ratio])
+
+
+def fit_noise(p, frequency, density):
+    """Non-negative densities that fit the squared input noise in relative terms."""
+    power = density**2
+    basis = noise_basis(p, frequency)
+    weights, _ = nnls(basis / power[:, None], np.ones_like(power))
+    model = basis @ weights
+    error = float(np.sqrt(np.mean((model / power - 1) ** 2)))
+    return dict(zip(("nwhite", "nflicker", "ncap", "nref"), weights)), error
+
+
+def fit_range(run):
+    """Every parameter of one range, and the rms error of each fit."""
+    params, signal_error = fit_signal(run.frequency, run.tia, PHOTODIODE)
+    ref, ref_error = fit_reference(run.ref_frequency, run.ref, params["zt"])
+    params.update(ref)
+    post, post_error = fit_post(run.frequency, run.tia, run.channel)
+    params.update(post)
+    params.update(fit_dc(run, params["zt"], params["apost"]))
+    noise, noise_error = fit_noise(params, run.noise_frequency, run.noise)
+    params.update(noise)
+    errors = {"signal": signal_error, "reference": ref_error, "post": post_error, "noise": noise_error}
+    return params, errors
+
+
+MODEL_KEYS = (
+    "vin", "vref", "vcm", "vos", "idd", "zt", "rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast",
+    "m", "tau", "vsat",
+    "tref1", "tref2", "apost", "tpost1", "tpost2", "tbuffer", "vosat",
+    "nwhite", "nflicker", "ncap", "nref",
+)
+
+
+def model_card(fits, name="clevo_fit"):
+    """A .model line of clevo_model from the fits of both ranges."""
+    missing = [r for r in RANGES if r not in fits]
+    if missing:
+        raise FitError(f"no fit for the {' and '.join(missing)} range")
+    lines = [f".model {name} clevo_model"]
+    for key, value in PHOTODIODE.items():
+        lines.append(f"+ {key}={value:.6g}")
+    lines.append(f"+ rout={ROUT:.6g}")
+    for range_name in RANGES:
+        for key in MODEL_KEYS:
+            lines.append(f"+ {key}_{SUFFIX[range_name]}={fits[range_name][key]:.8g}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,160 @@
+`include "disciplines.vams"
+`include "constants.vams"
+
+module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
+    inout in, ref_in, outp, outn, range_hi, vdd, vss;
+    electrical in, ref_in, outp, outn, range_hi, vdd, vss;
+
+    // photodiode and bond wire
+    electrical pd, bond;
+    branch (pd, bond) bondwire;
+
+    // two pole-zero pairs, shunt-peaked load, replica and its filter
+    electrical slow, fast, peak, coil, reference, filtered;
+    branch (coil, vss) inductor;
+
+    // post-amplifier and buffer poles
+    electrical post1, post2, buffer;
+
+    // noise voltage for the capacitive input noise
+    electrical noise_node;
+
+    // photodiode, bond wire, input sensing
+    parameter real cd = 600e-15 from (0:inf);
+    parameter real lb = 1e-9 from (0:inf);
+    parameter real rb = 0.314 from [0:inf);
+    parameter real rsense = 1.0 from (0:inf);
+    parameter real rout = 10.0 from (0:inf);
+    parameter real cnoise = 1e-12 from (0:inf);
+
+    // dc levels and supply current
+    parameter real vin_hi = 0.68, vin_lo = 0.68;
+    parameter real vref_hi = 0.68, vref_lo = 0.68;
+    parameter real vcm_hi = 0.68, vcm_lo = 0.68;
+    parameter real vos_hi = 0.0, vos_lo = 0.0;
+    parameter real idd_hi = 5.6e-3 from [0:inf), idd_lo = 5.6e-3 from [0:inf);
+
+    // transimpedance: input resistance, pole-zero pairs, active-inductor peaking
+    parameter real zt_hi = 2880 from (0:inf), zt_lo = 1090 from (0:inf);
+    parameter real rin_hi = 50 from (0:inf), rin_lo = 30 from (0:inf);
+    parameter real tzero_slow_hi = 3e-9 from (0:inf), tzero_slow_lo = 3e-9 from (0:inf);
+    parameter real tpole_slow_hi = 3e-9 from (0:inf), tpole_slow_lo = 3e-9 from (0:inf);
+    parameter real tzero_fast_hi = 1e-10 from (0:inf), tzero_fast_lo = 1e-10 from (0:inf);
+    parameter real tpole_fast_hi = 1e-10 from (0:inf), tpole_fast_lo = 1e-10 from (0:inf);
+    parameter real m_hi = 2.0 from (0:inf), m_lo = 2.0 from (0:inf);
+    parameter real tau_hi = 130e-12 from (0:inf), tau_lo = 80e-12 from (0:inf);
+    parameter real vsat_hi = 0.5 from (0:inf), vsat_lo = 0.5 from (0:inf);
+
+    // replica and its filter
+    parameter real tref1_hi = 3e-9 from (0:inf), tref1_lo = 3e-9 from (0:inf);
+    parameter real tref2_hi = 0.1e-9 from (0:inf), tref2_lo = 0.1e-9 from (0:inf);
+
+    // post-amplifier and buffer
+    parameter real apost_hi = -5.4, apost_lo = -5.8;
+    parameter real tpost1_hi = 50e-12 from (0:inf), tpost1_lo = 50e-12 from (0:inf);
+    parameter real tpost2_hi = 50e-12 from (0:inf), tpost2_lo = 50e-12 from (0:inf);
+    parameter real tbuffer_hi = 20e-12 from (0:inf), tbuffer_lo = 20e-12 from (0:inf);
+    parameter real vosat_hi = 0.7 from (0:inf), vosat_lo = 0.7 from (0:inf);
+
+    // input noise densities: white (A^2/Hz), flicker (A^2 at 1 Hz), capacitive (A^2/Hz at 1 GHz),
+    // and the replica's white current, which its filter shapes
+    parameter real nwhite_hi = 0 from [0:inf), nwhite_lo = 0 from [0:inf);
+    parameter real nflicker_hi = 0 from [0:inf), nflicker_lo = 0 from [0:inf);
+    parameter real ncap_hi = 0 from [0:inf), ncap_lo = 0 from [0:inf);
+    parameter real nref_hi = 0 from [0:inf), nref_lo = 0 from [0:inf);
+
+    real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, vsat, tref1, tref2;
+    real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
+    real iph, iref, itia, vslow, vfast, ctank, lcoil, vtia, vout;
+
+    // each range's parameters are blended by sel, so a range change is continuous
+    analog function real mix;
+        input sel, high, low;
+        real sel, high, low;
+        mix = sel*high + (1.0 - sel)*low;
+    endfunction
+
+    analog function real limit;
+        input x, level;
+        real x, level;
+        limit = level*tanh(x/level);
+    endfunction
+
+    analog begin
+        sel = 0.5*(1.0 + tanh((V(range_hi, vss) - 0.5*V(vdd, vss))/0.02));
+        vin0 = mix(sel, vin_hi, vin_lo);
+        vref0 = mix(sel, vref_hi, vref_lo);
+        zt = mix(sel, zt_hi, zt_lo);
+        rin = mix(sel, rin_hi, rin_lo);
+        tzero_slow = mix(sel, tzero_slow_hi, tzero_slow_lo);
+        tpole_slow = mix(sel, tpole_slow_hi, tpole_slow_lo);
+        tzero_fast = mix(sel, tzero_fast_hi, tzero_fast_lo);
+        tpole_fast = mix(sel, tpole_fast_hi, tpole_fast_lo);
+        m = mix(sel, m_hi, m_lo);
+        tau = mix(sel, tau_hi, tau_lo);
+        vsat = mix(sel, vsat_hi, vsat_lo);
+        tref1 = mix(sel, tref1_hi, tref1_lo);
+        tref2 = mix(sel, tref2_hi, tref2_lo);
+        apost = mix(sel, apost_hi, apost_lo);
+        tpost1 = mix(sel, tpost1_hi, tpost1_lo);
+        tpost2 = mix(sel, tpost2_hi, tpost2_lo);
+        tbuffer = mix(sel, tbuffer_hi, tbuffer_lo);
+        vosat = mix(sel, vosat_hi, vosat_lo);
+        vcm = mix(sel, vcm_hi, vcm_lo);
+        vos = mix(sel, vos_hi, vos_lo);
+
+        // input pins hold the tia's input levels and sense the photocurrents
+        I(in, vss) <+ (V(in, vss) - vin0)/rsense;
+        I(ref_in, vss) <+ (V(ref_in, vss) - vref0)/rsense;
+        iph = (V(in, vss) - vin0)/rsense;
+        iref = (V(ref_in, vss) - vref0)/rsense;
+        I(vdd, vss) <+ mix(sel, idd_hi, idd_lo);
+
+        // photodiode, bond wire and the tia's input resistance
+        I(pd, vss) <+ -iph + ddt(cd*V(pd, vss));
+        V(bondwire) <+ rb*I(bondwire) + ddt(lb*I(bondwire));
+        I(bond, vss) <+ V(bond, vss)/rin;
+        itia = V(bond, vss)/rin;
+
+        // input noise, referred to the photodiode
+        I(pd, vss) <+ white_noise(mix(sel, nwhite_hi, nwhite_lo), "white");
+        I(pd, vss) <+ flicker_noise(mix(sel, nflicker_hi, nflicker_lo), 1.0, "flicker");
+        I(noise_node, vss) <+ V(noise_node, vss);
+        I(noise_node, vss) <+ white_noise(mix(sel, ncap_hi, ncap_lo)/pow(2.0*`M_PI*1e9*cnoise, 2), "capacitive");
+        I(pd, vss) <+ ddt(cnoise*V(noise_node, vss));
+
+        // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia current, a slow one and one
+        // near the loop's crossover, each a gain k plus (1 - k) through a pole, with k = tzero/tpole;
+        // their nodes carry zt times the current, so they sit at volts
+        I(slow, vss) <+ V(slow, vss) - zt*itia + ddt(tpole_slow*V(slow, vss));
+        vslow = tzero_slow/tpole_slow*zt*itia + (1.0 - tzero_slow/tpole_slow)*V(slow, vss);
+        I(fast, vss) <+ V(fast, vss) - vslow + ddt(tpole_fast*V(fast, vss));
+        vfast = tzero_fast/tpole_fast*vslow + (1.0 - tzero_fast/tpole_fast)*V(fast, vss);
+
+        // shunt-peaked load: c = tau/zt across zt in series with l = zt tau/m
+        ctank = tau/zt;
+        lcoil = zt*tau/m;
+        I(peak, vss) <+ -vfast/zt;
+        I(peak, vss) <+ ddt(ctank*V(peak, vss));
+        I(peak, coil) <+ V(peak, coil)/zt;
+        V(inductor) <+ ddt(lcoil*I(inductor));
+
+        // replica and its filter
+        I(reference, vss) <+ -iref + V(reference, vss)/zt + ddt(tref1/zt*V(reference, vss));
+        I(reference, vss) <+ white_noise(mix(sel, nref_hi, nref_lo), "replica");
+        I(filtered, vss) <+ V(filtered, vss) - V(reference, vss) + ddt(tref2*V(filtered, vss));
+
+        // the difference of the two tia outputs limits at the transistors' swing
+        vtia = -limit(V(peak, vss) - V(filtered, vss), vsat);
+
+        // post-amplifier poles, its limiting, buffer pole
+        I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));
+        I(post2, vss) <+ V(post2, vss) - V(post1, vss) + ddt(tpost2*V(post2, vss));
+        vout = limit(apost*V(post2, vss), vosat) + vos;
+        I(buffer, vss) <+ V(buffer, vss) - vout + ddt(tbuffer*V(buffer, vss));
+
+        // outputs
+        I(outp, vss) <+ (V(outp, vss) - vcm - 0.5*V(buffer, vss))/rout;
+        I(outn, vss) <+ (V(outn, vss) - vcm + 0.5*V(buffer, vss))/rout;
+    end
+endmodule
