@@ -29,6 +29,10 @@ BIAS_CURRENT = 25e-6
 FIT_FLOOR_DB = 25.0
 FIT_SPAN = 2.5
 
+# the joint fit weights the channel's magnitude this much between these fractions of its -3 dB frequency
+CROSSING = (0.5, 1.5)
+CROSSING_WEIGHT = 5.0
+
 
 class FitError(ValueError):
     """A run that cannot be fitted."""
@@ -222,6 +226,29 @@ def fit_post(frequency, tia, channel):
     return dict(apost=gain, **fitted), float(np.sqrt(np.mean(result.fun**2)))
 
 
+def refine(p, frequency, tia, channel):
+    """Every pole and zero again, on the tia and the channel transfers together, with the
+    channel's magnitude weighted near its -3 dB frequency, where a flat response makes the
+    crossing sensitive to a tenth of a dB."""
+    corner = bandwidth(frequency, channel)
+    band = _band(frequency, channel)
+    f, tia_data, channel_data = frequency[band], tia[band], channel[band]
+    weight = np.where((f > CROSSING[0] * corner) & (f < CROSSING[1] * corner), CROSSING_WEIGHT, 1.0)
+    names = ["rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast", "m", "tau", "tpost1", "tpost2", "tbuffer"]
+    x0 = np.log([p[name] for name in names])
+
+    def residual(x):
+        trial = dict(p, **dict(zip(names, np.exp(x))))
+        model = signal_transfer(trial, f)
+        ratio = np.log(model * post_transfer(trial, f) / channel_data)
+        return np.concatenate([_log_residual(model, tia_data), weight * ratio.real, ratio.imag])
+
+    result = least_squares(residual, x0, bounds=(x0 - 1.5, x0 + 1.5))
+    if not np.isfinite(result.cost):
+        raise FitError("the joint fit of the tia and channel transfers did not converge")
+    return dict(p, **dict(zip(names, np.exp(result.x))))
+
+
 def fit_dc(run, zt, apost):
     """Levels at the 25 uA operating point and the two limiting swings."""
     current = run.current
@@ -275,6 +302,9 @@ def fit_range(run):
     params.update(ref)
     post, post_error = fit_post(run.frequency, run.tia, run.channel)
     params.update(post)
+    params = refine(params, run.frequency, run.tia, run.channel)
+    band = _band(run.frequency, run.tia)
+    signal_error = float(np.sqrt(np.mean(_log_residual(signal_transfer(params, run.frequency[band]), run.tia[band]) ** 2)))
     params.update(fit_dc(run, params["zt"], params["apost"]))
     noise, noise_error = fit_noise(params, run.noise_frequency, run.noise)
     params.update(noise)
