@@ -106,7 +106,7 @@ def signal_transfer(p, frequency):
     doublet = (1 + s * p["tzero_slow"]) / (1 + s * p["tpole_slow"])
     doublet *= (1 + s * p["tzero_fast"]) / (1 + s * p["tpole_fast"])
     tau, m = p["tau"], p["m"]
-    load = p["zt"] * (1 + s * tau / m) / (1 + s * tau + s**2 * tau**2 / m)
+    load = p["zt"] * (1 + s * m * tau) / (1 + s * tau + s**2 * m * tau**2)
     return -inlet * doublet * load
 
 
@@ -173,8 +173,8 @@ def fit_signal(frequency, tia, fixed):
     names = ["rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast", "m", "tau"]
     slow = (1 / (2 * math.pi * 300e6), 1 / (2 * math.pi * 1e6))
     fast = (1 / (2 * math.pi * 50e9), 1 / (2 * math.pi * 100e6))
-    lower = [0.5, slow[0], slow[0], fast[0], fast[0], 0.2, 2e-12]
-    upper = [5e3, slow[1], slow[1], fast[1], fast[1], 50.0, 5e-9]
+    lower = [0.5, slow[0], slow[0], fast[0], fast[0], 0.02, 2e-12]
+    upper = [5e3, slow[1], slow[1], fast[1], fast[1], 5.0, 5e-9]
 
     def residual(x):
         trial = dict(params, **dict(zip(names, np.exp(x))))
@@ -182,7 +182,7 @@ def fit_signal(frequency, tia, fixed):
 
     starts = []
     for rin in (10.0, 60.0, 300.0):
-        for m in (0.8, 2.0, 5.0):
+        for m in (0.2, 0.5, 1.25):
             for droop in (2e7, 8e7):
                 for pair in (4e8, 2e9):
                     slow_pole = 1 / (2 * math.pi * droop)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, and the runs at the crossings of the corners added C1. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench.
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, and the behavioural model added M1, F2 and F3. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,18 @@ Before design work the plan was checked by working concrete cases through it by 
      - budget only, channel rows met
      - None yet. No stage-1 load value saturates both the pair and the stage-2 tail there. A level shift between the stages mends it but halves the stage bandwidth at ss_hot and changes the structure, so it waits with the post-amplifier budgets of S2.
      - Row ``pair1_headroom_ff_hot`` of ``signoff/clevo.toml`` (ff_cold at 85 C and 1.62 V, pending). ``make crossings`` runs every block bench at eight crossings, recorded in ``doc/notes/crossings.md``.
+   * - M1
+     - At ff_cold the high range's channel response lies between −2.5 and −2.9 dB from 700 MHz to 1.1 GHz, so 0.15 dB of model error moves its −3 dB frequency by 5%. A fit of the transfer alone, within 0.5% rms, missed the bandwidth by 5.0%.
+     - blocks model_bw_high
+     - The fit ends with all poles and zeros fitted again on the TIA and channel transfers together, with the channel's magnitude weighted five times between 0.5 and 1.5 times its −3 dB frequency. See ``doc/notes/model.md``.
+     - ``model`` at the four corners: 1.47% at worst (ff_cold, high range), 0.49% at worst in the low range.
+   * - F2
+     - The feedback switch's gates on the wrong decode phase give the high range the low range's RF and the low range the high range's, each with its own Rg.
+     - planted circuit fault
+     - ``tests/faults/rf_switch_on_wrong_phase.patch`` patches ``ip/clevo_tia.spice`` and ``layout/clevo_front.py`` alike (LVS matches on the patched copy), with ``fails = "spec:zt_high"``.
+     - ``ac`` under the fault at tt: zt_high 60.72 dBOhm, bw_low 782.9 MHz. ``model`` at tt, clean then under the fault. High range: zt 2881.9 then 1086.9 Ohm, m 1.380 then 1.706, tau 117.9 then 77.1 ps, channel bandwidth 1092.3 then 1764.2 MHz (transistors 1091.2 then 1759.8). Low range: zt 1086.9 then 2881.9 Ohm, m 1.324 then 0.942, tau 79.9 then 125.1 ps, channel bandwidth 1625.8 then 674.2 MHz (transistors 1622.5 then 676.1).
+   * - F3
+     - The Rg switch's gates on the wrong decode phase give each range the other's peaking. The high-range bandwidth at the TIA falls to 754 MHz at ss_hot and 701 MHz at ff_cold, and pm_low to 50.1 deg at ss_cold, but every locked row stays met.
+     - no row fails
+     - None in the circuit, which is correct. A planted fault must turn a met row into a missed one, so this slip is not a ``[[fault]]`` entry, and F2 stands as the second circuit fault. The slip shows in the model's fitted m, which the ``model`` bench prints.
+     - ``ac`` and ``loop`` at ss_hot, ff_cold, ss_cold and tt on a patched copy (LVS matches). ``model`` at tt: high range m 0.942, channel bandwidth 674.1 MHz (transistors 676.1), low range m 1.706, 1764.1 MHz (transistors 1759.6).

@@ -41,7 +41,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real tpole_slow_hi = 3e-9 from (0:inf), tpole_slow_lo = 3e-9 from (0:inf);
     parameter real tzero_fast_hi = 1e-10 from (0:inf), tzero_fast_lo = 1e-10 from (0:inf);
     parameter real tpole_fast_hi = 1e-10 from (0:inf), tpole_fast_lo = 1e-10 from (0:inf);
-    parameter real m_hi = 2.0 from (0:inf), m_lo = 2.0 from (0:inf);
+    parameter real m_hi = 1.4 from (0:inf), m_lo = 1.3 from (0:inf);
     parameter real tau_hi = 130e-12 from (0:inf), tau_lo = 80e-12 from (0:inf);
     parameter real vsat_hi = 0.5 from (0:inf), vsat_lo = 0.5 from (0:inf);
 
@@ -131,9 +131,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         I(fast, vss) <+ V(fast, vss) - vslow + ddt(tpole_fast*V(fast, vss));
         vfast = tzero_fast/tpole_fast*vslow + (1.0 - tzero_fast/tpole_fast)*V(fast, vss);
 
-        // shunt-peaked load: c = tau/zt across zt in series with l = zt tau/m
+        // shunt-peaked load: c = tau/zt across zt in series with l = m zt tau, so m = l/(zt^2 c)
         ctank = tau/zt;
-        lcoil = zt*tau/m;
+        lcoil = m*zt*tau;
         I(peak, vss) <+ -vfast/zt;
         I(peak, vss) <+ ddt(ctank*V(peak, vss));
         I(peak, coil) <+ V(peak, coil)/zt;

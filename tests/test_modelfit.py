@@ -6,11 +6,11 @@ from clevo.modelfit import FitError
 
 # two sets of parameters of the size that the transistors give
 HIGH = dict(modelfit.PHOTODIODE, zt=2880.0, rin=36.0, tzero_slow=2.4e-9, tpole_slow=2.7e-9, tzero_fast=2.2e-11,
-            tpole_fast=2.9e-10, m=0.70, tau=116e-12, tref1=4.3e-9, tref2=3.9e-11, apost=-5.4, tpost1=6e-11,
+            tpole_fast=2.9e-10, m=1.43, tau=116e-12, tref1=4.3e-9, tref2=3.9e-11, apost=-5.4, tpost1=6e-11,
             tpost2=3e-11, tbuffer=1e-11, vsat=0.43, vosat=0.71, vos=-1e-3, vcm=0.676, vin=0.695, vref=0.694,
             idd=5.7e-3, nwhite=1.2e-23, nflicker=2e-19, ncap=2.2e-23, nref=9.5e-24)
 LOW = dict(HIGH, zt=1090.0, rin=42.0, tzero_slow=3.5e-9, tpole_slow=3.8e-9, tzero_fast=2.6e-11, tpole_fast=1.8e-10,
-           m=2.1, tau=80e-12, apost=-5.8, vsat=0.46, vosat=0.73, nwhite=3.2e-23, nflicker=9e-19, nref=7.7e-23)
+           m=0.48, tau=80e-12, apost=-5.8, vsat=0.46, vosat=0.73, nwhite=3.2e-23, nflicker=9e-19, nref=7.7e-23)
 
 
 def write(path, columns):
