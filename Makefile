@@ -9,7 +9,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot sim crossings clean
+.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot datasheet sim crossings clean
 
 all: patterns
 
@@ -63,6 +63,14 @@ zt-plot: gds
 	$(SIGNOFF) sim signoff/clevo.toml ac --corner $(CORNER) --out build/zt-plot
 	$(PYTHON) -m clevo.ztplot build/zt-plot/spec/ac/$(CORNER)/zt_high.txt build/zt-plot/spec/ac/$(CORNER)/zt_low.txt \
 	  --out doc/zt_$(CORNER).png --title "transimpedance, $(CORNER), extracted front end"
+
+# tables of doc/datasheet.md from the output folders of a sign-off run of both configurations
+# RUN and FRONT_RUN name the runs in the datasheet, e.g. RUN="signoff run signoff/clevo.toml, commit 0d6d941"
+CHANNEL_DIR ?= build/signoff/clevo
+FRONT_DIR ?= build/signoff/clevo_front
+datasheet:
+	$(PYTHON) -m clevo.datasheet doc/datasheet.md --channel $(CHANNEL_DIR) --channel-config signoff/clevo.toml --run "$(RUN)" \
+	  --front $(FRONT_DIR) --front-config signoff/clevo_front.toml --front-run "$(FRONT_RUN)"
 
 sim:
 	$(SIGNOFF) sim signoff/clevo.toml $(BENCH) --corner $(CORNER)
