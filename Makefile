@@ -9,7 +9,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot datasheet sim crossings clean
+.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot noise-plot datasheet sim crossings clean
 
 all: patterns
 
@@ -63,6 +63,13 @@ zt-plot: gds
 	$(SIGNOFF) sim signoff/clevo.toml ac --corner $(CORNER) --out build/zt-plot
 	$(PYTHON) -m clevo.ztplot build/zt-plot/spec/ac/$(CORNER)/zt_high.txt build/zt-plot/spec/ac/$(CORNER)/zt_low.txt \
 	  --out doc/zt_$(CORNER).png --title "transimpedance, $(CORNER), extracted front end"
+
+# input-referred noise density of the high range at 85 c, typical and the noise row's worst corner
+noise-plot: gds
+	$(SIGNOFF) sim signoff/clevo.toml noise --corner tt,ff_cold -j 2 --out build/noise-plot
+	$(PYTHON) -m clevo.noiseplot build/noise-plot/spec/noise/tt_temp_85/noise_in.txt build/noise-plot/spec/noise/ff_cold_temp_85/noise_in.txt \
+	  --label "tt, 85 C" --label "ff_cold, 85 C" --out doc/noise_in.png \
+	  --title "input-referred noise density, high range, 85 C, extracted front end"
 
 # tables of doc/datasheet.md from the output folders of a sign-off run of both configurations
 # RUN and FRONT_RUN name the runs in the datasheet, e.g. RUN="signoff run signoff/clevo.toml, commit 0d6d941"
