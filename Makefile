@@ -9,7 +9,8 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot noise-plot datasheet sim crossings clean
+.PHONY: all patterns tables gds layout-plot pytest signoff test eye-plot zt-plot noise-plot eye-plot-worst overload-plot \
+        datasheet sim crossings clean
 
 all: patterns
 
@@ -70,6 +71,22 @@ noise-plot: gds
 	$(PYTHON) -m clevo.noiseplot build/noise-plot/spec/noise/tt_temp_85/noise_in.txt build/noise-plot/spec/noise/ff_cold_temp_85/noise_in.txt \
 	  --label "tt, 85 C" --label "ff_cold, 85 C" --out doc/noise_in.png \
 	  --title "input-referred noise density, high range, 85 C, extracted front end"
+
+# low-range eye at ss_hot over the mismatch samples of eye_low, drawn for the sample with the least eye
+eye-plot-worst: gds
+	$(SIGNOFF) sim signoff/clevo.toml eye --corner ss_hot -j 2 --out build/eye-plot-worst
+	@set -e; run=$$($(PYTHON) -m clevo.worst build/eye-plot-worst eye_low --bench eye); \
+	  echo "$(PYTHON) -m clevo.eyeplot $$run/eye.txt"; \
+	  $(PYTHON) -m clevo.eyeplot $$run/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
+	    --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_ss_hot_worst.png \
+	    --title "low range, 1.25 Gb/s PRBS7, 50 uApp, ss_hot, mismatch sample $${run##*_}, extracted front end"
+
+# overload eye at its worst corner, with the settings of the overload bench's post line
+overload-plot: gds
+	$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
+	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/overload.txt --vector 'v(outp)' --minus 'v(outn)' \
+	  --ui-ps 1607.51 --start-ns 204.154 --uis 127 --out doc/eye_overload_ss_hot.png \
+	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, ss_hot, extracted front end"
 
 # tables of doc/datasheet.md from the output folders of a sign-off run of both configurations
 # RUN and FRONT_RUN name the runs in the datasheet, e.g. RUN="signoff run signoff/clevo.toml, commit 0d6d941"
