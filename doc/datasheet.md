@@ -1,0 +1,215 @@
+# Clevo receiver front end
+
+Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130 (sky130A). It turns the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential voltage for the clock and data recovery that follows. One die serves two line rates, 622 Mb/s in the high range and 1.25 Gb/s in the low range, selected by the `range_hi` pin.
+
+The signal path is a shunt-feedback TIA whose gain stage is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. The load behaves as an inductance of about Rg·Cgs/gm, far larger than a spiral could give on chip, and peaks the response of the feedback loop. `range_hi` switches the feedback resistor RF and Rg together through transmission gates, so each range has its own transimpedance and peaking. A replica TIA with a 600 fF dummy on its input sets the slicing reference, and a two-stage post-amplifier and two source followers drive 100 fF per output. Every device is a kit transistor, a res_high_po resistor or a MIM capacitor.
+
+## Features
+
+- Two ranges on one die, a high-transimpedance range for 622 Mb/s and a wide-bandwidth range for 1.25 Gb/s.
+- Range selected by one static pin, with RF and the active-inductor resistor switched together.
+- Pseudo-differential path with a matched replica TIA, so the output is differential from a single-ended photodiode.
+- Diode-connected clamp across each RF, which carries the current of a 2 mApp overload.
+- One 50 uA reference current sets every bias.
+- Differential output into 100 fF per side.
+
+## Block diagram
+
+```
+              1 nH, Q 20
+ photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ─────────┐
+ 600 fF       fb ─┘        RF bank, active-inductor load          ├─[ clevo_postamp ]─[ clevo_buffer ]── outp, outn
+                                                                   │    2 stages          2 followers      100 fF each
+ ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘
+ ref_fb ──┘
+ range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together)
+ ibias ──[ clevo_bias ]── mirror gate voltages to every block
+```
+
+| Block | Netlist | Contents |
+|---|---|---|
+| `clevo_front` | `ip/clevo_front.spice`, drawn by `layout/clevo_front.py` | signal and replica `clevo_tia`, 600 fF MIM dummy on `ref_in`, replica RC filter (about 5 kOhm and 580 fF), range decode |
+| `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active-inductor load with switched Rg, bleed source, switched res_high_po feedback bank, overload clamp |
+| `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt pair with resistor and diode loads, then an nfet_01v8_lvt pair with resistor loads |
+| `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
+| `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
+| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in` |
+
+The loops of both TIAs are closed inside `clevo`, so `fb` and `ref_fb` are not pins of the top level.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `in` | analog input | photodiode anode side, photocurrent into the pin |
+| `ref_in` | analog input | replica input, must carry the average photocurrent |
+| `outp`, `outn` | analog output | differential output, `outp` above `outn` while the photocurrent exceeds the current in `ref_in` |
+| `range_hi` | static input | `vdd` selects the high range, `vss` the low range |
+| `ibias` | analog input | 50 uA reference current into the bias diode |
+| `vdd`, `vss` | supply | supply and ground |
+
+A photocurrent flows in one direction only, so the signal TIA output sits below the replica output by RF times the average photocurrent. The slicing threshold is centred when `ref_in` carries that average. This version has no offset-cancellation loop. Every testbench drives `ref_in` from a fixed current equal to the mean of its pattern (25 uA for 50 uApp, 1 mA for 2 mApp), so the mismatch offsets of the two TIAs and the post-amplifier are not cancelled and appear in the eyes below.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply `vdd` | 1.62 V to 1.98 V, 1.8 V typical |
+| Ambient temperature | −40 C to 85 C |
+| Photodiode | 600 fF to ground, reached through a 1 nH bond wire with 0.314 Ohm in series (Q of 20 at 1 GHz), as in `benches/photodiode.inc` |
+| Reference current `ibias` | 50 uA from `vdd` into the pin |
+| Load on `outp` and `outn` | 100 fF each to ground |
+| `range_hi` | driven from `vdd` or `vss` through 10 kOhm in the testbenches |
+| Test patterns | PRBS7, 50 uApp (0 to 50 uA) in normal operation, 2 mApp for overload |
+
+The rows below are judged at four corners of process, supply, temperature and passives. Rows with mismatch are run over 10 fixed-seed samples at each corner.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ss_cold | ss | 1.62 V | −40 C | high |
+| ff_cold | ff | 1.98 V | −40 C | low |
+
+## Ranges
+
+| `range_hi` | Range | Line rate | RF | Rg | Testbench patterns |
+|---|---|---|---|---|---|
+| `vdd` | high | 622 Mb/s | about 3.17 kOhm | about 7.6 kOhm | PRBS7 at 50 uApp (`link`) and 2 mApp (`overload`) |
+| `vss` | low | 1.25 Gb/s | about 1.16 kOhm | about 2.3 kOhm | PRBS7 at 50 uApp (`eye`, `link`) |
+
+RF and Rg are nominal res_high_po values, which move by a factor of 0.83 to 1.17 over the resistor corners. Part of Rg is shorted in the low range to lower its peaking factor, which keeps the phase margin of the faster loop. The transimpedance is taken at the TIA output against the replica output, and the eyes differentially at `outp` and `outn`.
+
+## Power
+
+The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias` and the photocurrents in 1 us and averages the supply current from 4.5 us to 5 us. It includes the 50 uA of `ibias`, which the testbench draws from `vdd`. The row is held at tt only, where the run below draws 5.7 mA from 1.8 V.
+
+## Electrical characteristics
+
+Every figure in this section comes from one sign-off run of the whole channel. The corner of the worst figure is given, with the mismatch sample where the row has samples, and the typical column gives the tt figure or the spread of the tt samples. The Netlist column names what the figure is simulated on. Rows of the testbenches `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup` and `dcop` simulate the capacitance-only extraction of the drawn `clevo_front` with the schematic post-amplifier, buffer and bias. signoff marks every row of the run "met on the schematic" or "missed on the schematic", because three of the four blocks are not drawn yet, and the tables give the status without that suffix. A stretch row is printed and judged but gates no release. Rows that the run did not measure are printed as not measured.
+
+The rows of the specification:
+
+<!-- generated by python3 -m clevo.datasheet: rows -->
+Generated by `python3 -m clevo.datasheet` (`make datasheet`) from spec/table.md and spec/values.csv of signoff run signoff/clevo.toml, commit 0d6d941.
+
+| Row | Limit | Unit | Typical (tt) | Worst | Worst at | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| High range transimpedance | at least 66 | dBohm | 69.194 | 67.753 | ff_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| High range -3 dB bandwidth | at least 500 | MHz | 1183.1 | 955.51 | ss_hot | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Low range -3 dB bandwidth | at least 1000 | MHz | 1914 | 1482.4 | ss_hot | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Low range transimpedance | at least 58 | dBohm | 60.724 | 59.16 | ff_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Low range -3 dB bandwidth, stretch | at least 1300 | MHz | 1914 | 1482.4 | ss_hot | met (stretch) | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Signal TIA loop phase margin, high range | at least 50 | deg | 70.674 | 62.851 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Signal TIA loop phase margin, low range | at least 50 | deg | 65.762 | 60.013 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Replica TIA loop phase margin, high range | at least 50 | deg | 94.419 | 89.909 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Replica TIA loop phase margin, low range | at least 50 | deg | 86.925 | 82.901 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Input-referred noise, 1 MHz to 500 MHz, high range, 85 C | at most 300 | nA | 94.821 (temp=85) | 101.77 | ff_cold temp=85 | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Horizontal eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every mismatch sample | at least 0.7 | UI | 0.8577 to 0.9799 (10 samples) | 0.8498 | ss_hot sample 8 | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Horizontal eye, high range, 622 Mb/s PRBS7, 2 mApp overload, stretch | at least 0.5 | UI | 0.7432 | 0.6408 | ss_hot | met (stretch) | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Supply power | at most 26 | mW | 10.289 | 10.289 | tt | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Settling after the supply ramp | at most 2 | us | 0.99142 | 1.0065 | ss_hot | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Channel decides PRBS7 in both ranges, typical corner | at most 0 | bits | 0 | 0 | tt | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Channel decides PRBS7 in both ranges | at most 0 | bits | 0 | 0 | tt | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Model against transistors, high range bandwidth | at most 10 | % | not measured | not measured |  | not measured | Verilog-A model against the transistors |
+| Model against transistors, low range bandwidth | at most 10 | % | not measured | not measured |  | not measured | Verilog-A model against the transistors |
+<!-- end generated -->
+
+The overload row is met by its figure, but a decision at zero on the waveform behind it reads every one as a zero (see the overload eye under Curves).
+
+The project adds budget rows for headroom, offset and the post-amplifier and buffer, and one row at a crossing of the corners where the post-amplifier's first pair leaves saturation (ff at 85 C and 1.62 V). The post-amplifier and buffer rows come from block testbenches that hold no front end. Each missed row is listed in `signoff/pending` with its reason.
+
+<!-- generated by python3 -m clevo.datasheet: budgets -->
+Generated by `python3 -m clevo.datasheet` (`make datasheet`) from spec/table.md and spec/values.csv of signoff run signoff/clevo.toml, commit 0d6d941.
+
+| Row | Limit | Unit | Typical (tt) | Worst | Worst at | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| VDS - VDSAT of the TIA gain device | at least 150 | mV | not at tt | 156.73 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| VDS - VDSAT of the TIA cascode | at least 150 | mV | not at tt | 320.63 | ss_cold | met | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| VDS - VDSAT of the post-amplifier's first tail | at least 150 | mV | not at tt | 51.808 | ss_cold | missed | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| VDS - VDSAT of the post-amplifier's second tail | at least 150 | mV | not at tt | 107.5 | ss_cold | missed | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Channel offset referred to the TIA output, 1 sigma | at most 3.5 | mV | 4.03 (sigma of 10 samples) | 4.1695 | ss_hot, sigma of 10 samples | missed | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| VSD - VDSAT of the post-amplifier's first pair, ff at 85 C and 1.62 V | at least 0 | mV | not at tt | -105.85 | ff_cold temp=85 vdd=1.62 | missed | extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Post-amplifier gain with the buffer as its load | at least 20 | dB | 15.855 | 15.398 | ss_hot | missed | schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Post-amplifier -3 dB bandwidth with the buffer as its load | at least 2000 | MHz | 2510.8 | 1909.2 | ss_cold | missed | schematic clevo_postamp, clevo_buffer and clevo_bias |
+| Buffer -3 dB bandwidth into 100 fF | at least 4000 | MHz | 5514.1 | 4909.6 | ss_hot | met | schematic clevo_buffer and clevo_bias |
+<!-- end generated -->
+
+## Layout of the front end
+
+`clevo_front` is drawn by the gdstk script `layout/clevo_front.py` (`make gds`). The signal and replica TIAs are one cell placed twice side by side, with dummy fingers and dummy resistor strips at the ends of every row. The two MIM capacitors sit beside the replica and the range decode at the far right. The other blocks are not drawn yet.
+
+![Layout of clevo_front](clevo_front.png)
+
+The picture is written by `make layout-plot` from the GDS of commit 835cac7. The layout script has not changed since.
+
+The configuration `signoff/clevo_front.toml` judges the drawn block on its own, with DRC in KLayout and Magic, LVS in netgen against `ip/clevo_front.spice`, a capacitance-only extraction and one bandwidth row on the extracted block:
+
+<!-- generated by python3 -m clevo.datasheet: front -->
+Generated by `python3 -m clevo.datasheet` (`make datasheet`) from spec/table.md and spec/values.csv of signoff run signoff/clevo_front.toml, commit 0d6d941.
+
+| Check | Limit | Unit | Typical (tt) | Worst | Worst at | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| DRC | | | | | | not in the run's tables | |
+| LVS | | | | | | not in the run's tables | |
+| Area | | | | | | not in the run's tables | |
+| Wiring capacitance | | | | | | not in the run's tables | |
+| High range -3 dB bandwidth of the extracted front end alone, TIA output against the replica, with the photodiode and bond wire at its input | at least 500 | MHz | 1183.1 | 955.51 | ss_hot | met | extracted clevo_front (C only) with schematic clevo_bias, clevo_postamp and clevo_buffer |
+<!-- end generated -->
+
+signoff writes DRC, LVS, the area and the wiring capacitance to its log and to `report.json`, not to the table of values that the generator reads. In `report.json` of the same run, DRC found no violation, LVS matched 35 devices and 11 ports, the area `clevo_front.area_um2` is 7346.7 um² and the extracted wiring capacitance `clevo_front.wiring_fF` is 654.1 fF.
+
+## Curves
+
+Each curve is written by a make target that runs `signoff sim` on one testbench at the corners named, on the capacitance-only extraction of `clevo_front` with the schematic post-amplifier, buffer and bias. The curves at ss_hot and the noise curves were run on the circuits of commit 0d6d941, and the captions of the others name their commit.
+
+### Transimpedance
+
+![Transimpedance at tt](zt_tt.png)
+
+Transimpedance of both ranges at tt, written by `make zt-plot` at commit 835cac7, whose circuits are those of commit 0d6d941. The high range dips by 1.6 dB near 450 MHz before the peaking of the active inductor lifts it back to 1.2 dB below its low-frequency value near 840 MHz.
+
+![Transimpedance at ss_hot](zt_ss_hot.png)
+
+Transimpedance of both ranges at ss_hot, the corner with the least bandwidth in both ranges, written by `make zt-plot CORNER=ss_hot`. Its figures equal those of the sign-off run at ss_hot. The high range dips by 1.2 dB near 320 MHz and comes back to 0.65 dB below its low-frequency value near 670 MHz. The low range dips by 0.7 dB near 320 MHz and comes back to within 0.1 dB near 940 MHz.
+
+### Input noise
+
+![Input-referred noise density](noise_in.png)
+
+Input-referred noise density of the high range at 85 C, written by `make noise-plot` from the `noise` testbench at tt and at ff_cold, the corner with the most noise, both run at 85 C. The noise is taken at the TIA output against the replica output and referred to the photodiode current. The sweep has 40 points a decade, so its last point below 500 MHz is at 473 MHz. At tt the density is 5.1 pA/√Hz up to about 20 MHz and falls to 3.7 pA/√Hz near 125 MHz before it rises again. The integrated figures printed by the testbench equal those of the sign-off run.
+
+### Eyes
+
+![Low-range eye at tt](eye_low_tt.png)
+
+Low-range eye at tt with no mismatch, written by `make eye-plot` at commit 835cac7 (0.983 UI).
+
+![Low-range eye at ss_hot, worst mismatch sample](eye_low_ss_hot_worst.png)
+
+Low-range eye at ss_hot for mismatch sample 8, written by `make eye-plot-worst`. The target runs the `eye` testbench at ss_hot over the 10 fixed-seed samples of the `eye_low` row and draws the sample with the least eye. The testbench printed 0.8498 UI for sample 8, the least of the 10 samples (0.8498 UI to 0.9745 UI) and the worst figure of the sign-off run. The output of this sample is offset by the uncancelled mismatch, so the traces cross about 50 mV below the zero threshold at which the eye is measured.
+
+![Overload eye at ss_hot](eye_overload_ss_hot.png)
+
+High-range eye at 2 mApp overload at ss_hot, its worst corner, written by `make overload-plot` with the settings of the `overload` testbench (1607.51 ps UI, 127 UIs from 204.154 ns). The testbench printed 0.6408 UI, equal to the sign-off run, and a peak of 1.385 V on `in`.
+
+The differential output of this testbench swings between −804 mV and +11 mV and is above zero for 6% of the window. With 1 mA on `ref_in` a one settles near −50 mV, below the zero threshold, so the crossings of zero from which the eye figure is measured are made by the overshoot at the start of a run of ones. Deciding the same waveform at zero with `clevo.decide`, over the window of the `overload` post line, reads every bit as a zero (64 errors in 127 bits). The tt waveform of the sign-off run gives the same 64 errors. The figure of the overload row is therefore not an eye that a slicer at zero can use while `ref_in` carries the fixed 1 mA of the testbench.
+
+## Behavioural model
+
+The Verilog-A model and its comparison with the transistors are added with the model.
+
+## Sensitivity (estimate)
+
+The sensitivity estimate from the model's PRBS15 eyes is added with the model.
+
+## Regenerating this datasheet
+
+The tables of this datasheet are rewritten from the output folders of a sign-off run by
+
+```
+make datasheet CHANNEL_DIR=build/signoff/clevo FRONT_DIR=build/signoff/clevo_front \
+  RUN="signoff run signoff/clevo.toml, commit 0d6d941" FRONT_RUN="signoff run signoff/clevo_front.toml, commit 0d6d941"
+```
+
+which runs `python3 -m clevo.datasheet` and leaves the text around the marked tables as it is. `RUN` and `FRONT_RUN` name the runs in the tables and must be given. The curves are rewritten by `make zt-plot`, `make zt-plot CORNER=ss_hot`, `make noise-plot`, `make eye-plot`, `make eye-plot-worst`, `make overload-plot` and `make layout-plot`.
