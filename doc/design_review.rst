@@ -93,7 +93,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - None in the circuit, which is correct. A planted fault must turn a met row into a missed one, so this slip is not a ``[[fault]]`` entry, and F2 stands as the second circuit fault. The slip shows in the model's fitted m, which the ``model`` bench prints.
      - ``ac`` and ``loop`` at ss_hot, ff_cold, ss_cold and tt on a patched copy (LVS matches). ``model`` at tt: high range m 0.942, channel bandwidth 674.1 MHz (transistors 676.1), low range m 1.706, 1764.1 MHz (transistors 1759.6).
    * - O1
-     - At 2 mApp the TIA's output folds back. Above about 0.5 mA the clamp carries the current, the gain device needs more VGS, ``in`` rises faster than the clamp's drop, and ``tia_out`` climbs again (0.147 V at 0.5 mA, 0.199 V at 2 mA, 0.262 V at 3 mA in the high range at tt). With ``ref_in`` at the pattern mean of 1 mA a one therefore settles above the replica output, and the differential output of a one sits near −50 mV. The eye row is measured at zero crossings that only the overshoot at the start of a run of ones makes, so it passes (0.641 UI at ss_hot) on a waveform whose every bit decides as a zero.
+     - At 2 mApp the TIA's output folds back. Above about 0.5 mA the clamp carries the current, the gain device needs more VGS, ``in`` rises faster than the clamp's drop, and ``tia_out`` climbs again (0.147 V at 0.5 mA, 0.199 V at 2 mA, 0.262 V at 3 mA in the dc sweep of the ``model`` bench, high range, tt). With ``ref_in`` at the pattern mean of 1 mA a one therefore settles above the replica output, and the differential output of a one sits near −50 mV. The eye row is measured at zero crossings that only the overshoot at the start of a run of ones makes, so it passes (0.641 UI at ss_hot) on a waveform whose every bit decides as a zero.
      - stretch rows overload_eye and overload_function
      - None yet. A clamp that is monotonic to 2 mA (one that takes the excess photocurrent past the gain device) or a slicing level taken from the output's mid-level (the offset-cancellation loop of later work) changes the drawn front end, and waits for the next change to it. The datasheet states the failure beside the row.
      - ``overload`` decides the same waveform at zero (``clevo.decide``) and prints ``bit_errors``, held by the project's stretch row ``overload_function``: 64 errors in 127 bits at tt (``signoff sim signoff/clevo.toml overload --corner tt``, commit fca4910). ``make overload-plot`` draws the ss_hot eye (``doc/eye_overload_ss_hot.png``).
