@@ -38,6 +38,8 @@ def test_good_case(tmp_path):
     ("garbled_values.csv", "run/chan/spec/values.csv", "'62.O' is not a number"),
     ("no_header_table.md", "run/front/spec/table.md", "first line is not the header"),
     ("no_marker_datasheet.md", "datasheet.md", "clevo.datasheet: budgets -->"),
+    ("no_checks_report.json", "run/front/report.json", "not a sign-off report with checks"),
+    (None, "run/front/report.json", "no such report file"),
 ])
 def test_bad_input_fails(tmp_path, capsys, case, target, message):
     root = project(tmp_path)

@@ -35,7 +35,7 @@ A fit takes the band down to 25 dB below the low-frequency value and up to 2.5 t
 
 ## Results
 
-`signoff sim signoff/clevo.toml model --corner C` at commit 8a69fb9, one run per corner:
+The `model` bench in the sign-off run `signoff run signoff/clevo.toml` of commit 51c8fb0 printed these figures (runs of `signoff sim signoff/clevo.toml model --corner C` at commit 8a69fb9 gave the same):
 
 | Corner | Channel BW high, transistors / model (MHz) | Error | Channel BW low, transistors / model (MHz) | Error | Input noise high, transistors / model (nA) | Input noise low, transistors / model (nA) |
 |---|---|---|---|---|---|---|
