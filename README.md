@@ -37,9 +37,9 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of commit 0d6d941, and its curves by the plot targets that it names.
+The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of commit 51c8fb0, and its curves by the plot targets that it names.
 
-Every figure below is from the sign-off run `signoff run signoff/clevo.toml` of commit 835cac7. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other three blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from the sign-off run `signoff run signoff/clevo.toml` of commit 51c8fb0, whose circuits and layout are those of commit 835cac7 and give the same figures. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other three blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -54,14 +54,19 @@ Every figure below is from the sign-off run `signoff run signoff/clevo.toml` of 
 | Replica loop phase margin, low range | 50 deg or more | 82.9 deg | ss_cold | 82.9 to 89.1 | extracted front end | met |
 | Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 101.8 nA | ff_cold | 92.9 to 101.8 | extracted front end | met |
 | Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.850 UI | ss_hot | 0.850 to 0.986 | extracted front end | met |
-| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.641 UI | ss_hot | 0.641 to 0.895 | extracted front end | met |
+| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.641 UI | ss_hot | 0.641 to 0.895 | extracted front end | met, but see below |
 | Power at tt | 26 mW or less | 10.3 mW | tt | | extracted front end | met |
 | Settling after the supply ramp, from the ramp's start | 2 us or less | 1.007 us | ss_hot | 0.991 to 1.007 | extracted front end | met |
 | Bit errors, PRBS7 in both ranges, tt | 0 | 0 | tt | | extracted front end | met |
 | Bit errors, PRBS7 in both ranges | 0 | 0 | every corner | | extracted front end | met |
-| Model against transistors, both ranges | 10% or less | | | | | not built |
+| Model against transistors, high range bandwidth | 10% or less | 1.47% | ff_cold | 0.09 to 1.47 | Verilog-A model against the extracted front end | met |
+| Model against transistors, low range bandwidth | 10% or less | 0.49% | ff_cold | 0.07 to 0.49 | Verilog-A model against the extracted front end | met |
 
-The project adds rows for the plan's budgets and for one crossing of the corners. Six of them are not met and are listed in `signoff/pending` with their reasons. The post-amplifier and buffer rows come from their block benches, which hold no front end.
+The model rows compare the −3 dB frequency from the photocurrent to `outp − outn` of the Verilog-A model, fitted at each corner, with that of the transistors (see the model section below).
+
+The overload eye row is met by its figure, but the channel does not decide the 2 mApp pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles about 50 mV below zero and the eye's zero crossings come from edge overshoot alone. The project's stretch row below decides that waveform at zero (design review O1).
+
+The project adds rows for the plan's budgets, for one crossing of the corners and for the overload decisions. Six binding rows are not met and are listed in `signoff/pending` with their reasons, and the stretch row is printed in every run. The post-amplifier and buffer rows come from their block benches, which hold no front end.
 
 | Budget row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -74,6 +79,7 @@ The project adds rows for the plan's budgets and for one crossing of the corners
 | Post-amplifier gain | 20 dB or more | 15.4 dB | ss_hot | schematic | missed |
 | Post-amplifier bandwidth | 2000 MHz or more | 1909 MHz | ss_cold | schematic | missed |
 | Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | schematic | met |
+| Bit errors at 2 mApp overload, high range, stretch | 0 | 64 of 127 | every corner | extracted front end | missed (stretch) |
 
 Against the schematic with estimated wire loads (sign-off run of commit 3178e6c), the drawn front end loses 13% of its high-range bandwidth to capacitance across the feedback resistor, and its phase margins rise. `doc/notes/front_layout.md` compares every row that moved.
 
@@ -102,29 +108,36 @@ The eye above is written by `make eye-plot` (extracted front end, tt, no mismatc
 
 The picture is written by `make layout-plot` from the GDS of commit 835cac7.
 
+## Behavioural model
+
+`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, the replica and its filter, the post-amplifier and buffer poles, limiting at the transistors' swings, and input noise for `.noise`. Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the sign-off run of commit 51c8fb0 the model's channel bandwidth is within 1.47% of the transistors' in the high range and 0.49% in the low range at every corner, and its input noise within 5%.
+
+Two planted circuit faults are caught in that run. The replica dummy on the replica output fails `pm_replica_high` (37.0 deg at ss_cold), and the feedback switch on the wrong decode phase fails `zt_high` (59.16 dBOhm at ff_cold) and moves the model's fitted zt, m and tau in both ranges (design review F2).
+
 ## Set-up and use
 
-The project needs ngspice 45, Magic, netgen and KLayout, Python 3.11 with gdstk, and `signoff`, the project's sign-off command, which judges every configuration in `signoff/`. Only a run that ends in SIGNOFF PASS is signed off. `signoff run signoff/clevo_front.toml` ends in SIGNOFF PASS. Until the model exists and the budgets are met, `signoff run signoff/clevo.toml` ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. The PDK is taken from `$PDK_ROOT` (sky130A). On a fresh machine of this kind, the first command runs the channel at typical and writes its eye plot, and the second installs what the tests use and passes them:
+The project needs ngspice 45, OpenVAF, Magic, netgen and KLayout, Python 3.11 with gdstk, and `signoff`, the project's sign-off command, which judges every configuration in `signoff/`. Only a run that ends in SIGNOFF PASS is signed off. `signoff run signoff/clevo_front.toml` ends in SIGNOFF PASS. Until the budgets are met, `signoff run signoff/clevo.toml` ends in SIGNOFF OPEN, with every open item listed in `signoff/pending`. The PDK is taken from `$PDK_ROOT` (sky130A). On a fresh machine of this kind, the first command runs the channel at typical and writes its eye plot, and the second installs what the tests use and passes them:
 
 ```
 python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds`, then `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet, `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `ip/` | the circuits, one subcircuit a file |
-| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup`, `dcop`, the front-end bench `front`, and block benches `postamp` and `buffer`; `crossings.toml`, the corners of `make crossings` |
+| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup`, `dcop`, the front-end bench `front`, block benches `postamp` and `buffer`, and the decks `model` and `model_check` of the model bench; `crossings.toml`, the corners of `make crossings` |
 | `benches/patterns/` | PRBS photocurrent sources, generated by `clevo.prbs` (see the Makefile) |
-| `clevo/` | Python: gm/ID tables and look-up, peaking and sizing, waveform reader, eye, bit decision, PRBS writer, eye plot |
+| `clevo/` | Python: gm/ID tables and look-up, peaking and sizing, waveform reader, eye, bit decision, PRBS writer, plots, the model fit and its bench, the datasheet generator |
 | `clevo/tables/` | gm/ID, gm/Cgg and delay tables, generated by `clevo.gmid` |
 | `layout/` | the gdstk script that draws `clevo_front`, and its plot |
+| `model/` | the Verilog-A model of the channel |
 | `signoff/` | the sign-off configurations of the channel (`clevo.toml`) and of the drawn front end (`clevo_front.toml`), the copies of the locked limits and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the datasheet, the design review table and the design notes |
 
 The references are "Design and Fabrication of 0.25 um CMOS TIA Using Active Inductor Shunt Peaking" (Cho and Lim) and "Design of Optical Receiver Using Independent-Gate-Mode Double-Gate MOSFETs" (Kim, Jeong, Park and Shin), both in Korean.
