@@ -24,6 +24,8 @@ let in_rms_na = inoise_total*1e9
 let out_rms_uv = onoise_total*1e6
 echo "in_rms_na = $&in_rms_na"
 echo "out_rms_uv = $&out_rms_uv"
+set wr_singlescale
+set wr_vecnames
 wrdata noise_in.txt noise1.inoise_spectrum
 display
 .endc

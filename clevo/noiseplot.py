@@ -10,33 +10,18 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from clevo.waveform import WaveformError, resolve  # noqa: E402
+from clevo.waveform import WaveformError, read_wrdata, resolve  # noqa: E402
 
 
 def density(path):
-    """(frequency in Hz, density in A/sqrt(Hz)) from a headerless two-column wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such noise file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2:
-            raise WaveformError(f"{path}:{number}: {len(fields)} columns, expected frequency and density")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]!r}") from None
-        if not (np.all(np.isfinite(rows[-1])) and rows[-1][1] >= 0):
-            raise WaveformError(f"{path}:{number}: density is not a finite positive number")
-        if len(rows) > 1 and rows[-1][0] <= rows[-2][0]:
-            raise WaveformError(f"{path}:{number}: frequency {fields[0]} does not increase")
-    if len(rows) < 2:
-        raise WaveformError(f"{path}: fewer than two rows of data")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
+    """(frequency in Hz, density in A/sqrt(Hz)) from the noise bench's noise_in.txt."""
+    waveform = read_wrdata(path)
+    if len(waveform) != 2:
+        raise WaveformError(f"{path}: {len(waveform)} columns, expected frequency and density")
+    frequency, value = waveform.values()
+    if np.any(value < 0):
+        raise WaveformError(f"{path}: a density is negative")
+    return frequency, value
 
 
 def plot(curves, out, title=""):

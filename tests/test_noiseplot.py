@@ -7,7 +7,9 @@ from clevo.noiseplot import density, main
 def write_noise(path, level):
     frequency = np.logspace(6, 8.7, 30)
     value = level * np.sqrt(1 + (frequency / 2e8) ** 2)
-    path.write_text("".join(f" {f:.10e}  {v:.10e} \n" for f, v in zip(frequency, value)))
+    lines = [" frequency         noise1.inoise_spectrum"]
+    lines += [f" {f:.10e}  {v:.10e} " for f, v in zip(frequency, value)]
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -29,11 +31,11 @@ def test_png(tmp_path):
 def test_missing_and_garbled_inputs(tmp_path, capsys):
     out = tmp_path / "noise.png"
     assert main([str(tmp_path / "absent.txt"), "--label", "tt", "--out", str(out)]) == 1
-    assert "no such noise file" in capsys.readouterr().err
-    (tmp_path / "garbled.txt").write_text(" 1e6 4e-12\n 2e6 four\n")
+    assert "no such waveform file" in capsys.readouterr().err
+    (tmp_path / "garbled.txt").write_text(" frequency noise1.inoise_spectrum\n 1e6 4e-12\n 2e6 four\n")
     assert main([str(tmp_path / "garbled.txt"), "--label", "tt", "--out", str(out)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
-    (tmp_path / "backwards.txt").write_text(" 2e6 4e-12\n 1e6 4e-12\n")
+    (tmp_path / "backwards.txt").write_text(" frequency noise1.inoise_spectrum\n 2e6 4e-12\n 1e6 4e-12\n")
     assert main([str(tmp_path / "backwards.txt"), "--label", "tt", "--out", str(out)]) == 1
     assert "does not increase" in capsys.readouterr().err
     write_noise(tmp_path / "tt.txt", 4e-12)
