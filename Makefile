@@ -3,13 +3,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CORNER ?= tt
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ss_cold,ff_hot_1v62,ss_low_rc_cold,ss_low_rc_hot,ff_high_rc_cold,ff_high_rc_hot,ff_high_rc_cold_1v62,ff_high_rc_hot_1v62
 
 PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot sim crossings clean
+.PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot sim crossings eyes-model sensitivity clean
 
 all: patterns
 
@@ -88,6 +89,20 @@ crossings: gds
 	  grep -q '^row' build/crossings/$$log.log || { echo "crossings: no row in build/crossings/$$log.log" >&2; exit 1; }; \
 	done
 	grep -h '^row' build/crossings/blocks.log build/crossings/offset.log build/crossings/link.log build/crossings/eye.log build/crossings/overload.log
+
+# prbs15 eyes of the behavioural model at the tt fit, outside make test
+eyes-model: gds model
+	$(SIGNOFF) sim signoff/clevo.toml model --corner tt --out build/records/eyes/model
+	$(PYTHON) -m clevo.modeleye eyes --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc
+
+# sensitivity estimate of each range at the sign-off corners, outside make test
+sensitivity: gds model
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  echo "== $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner"; \
+	  $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner --out build/records/sensitivity/model_$$corner; \
+	done
+	$(PYTHON) -m clevo.modeleye sensitivity --out build/records/sensitivity \
+	  $(foreach corner,$(MODEL_CORNERS),--fit $(corner)=build/records/sensitivity/model_$(corner)/spec/model/$(corner))
 
 clean:
 	rm -rf build

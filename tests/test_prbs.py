@@ -69,8 +69,56 @@ def test_subcircuit_wraps_lines():
     assert text.count("\n+ ") == 4
 
 
+def corners(path):
+    """Times and currents of an include file, either form."""
+    numbers = [float(word) for line in path.read_text().splitlines() if line.startswith("+ ") and line != "+ )"
+               for word in line[2:].replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_lead_in_repeats_the_end_of_the_period(tmp_path):
+    out = tmp_path / "p.spice"
+    assert main(["--order", "7", "--rate", "1e9", "--low", "0", "--high", "1", "--lead-in", "20",
+                 "--edge-ps", "100", "--name", "p", "--out", str(out)]) == 0
+    time, current = corners(out)
+    assert time[-1] == pytest.approx(147e-9)
+    held = np.interp((np.arange(147) + 0.5) * 1e-9, time, current)
+    sequence = bits(7, 127)
+    assert np.array_equal(held[:20], sequence[-20:])
+    assert np.array_equal(held[20:], sequence)
+
+
+def test_lead_in_longer_than_a_period(tmp_path, capsys):
+    assert main(["--order", "7", "--rate", "1e9", "--low", "0", "--high", "1", "--lead-in", "128",
+                 "--name", "p", "--out", str(tmp_path / "p.spice")]) == 1
+    assert "lead-in must lie between 0 and 127" in capsys.readouterr().err
+
+
+def test_behavioural_source_holds_the_same_corners(tmp_path):
+    common = ["--order", "7", "--rate", "622.08e6", "--low", "0", "--high", "2e-3", "--name", "p"]
+    assert main(common + ["--out", str(tmp_path / "i.spice")]) == 0
+    assert main(common + ["--behavioural", "--out", str(tmp_path / "b.spice")]) == 0
+    text = (tmp_path / "b.spice").read_text()
+    assert "bpd p n i=pwl(time," in text.splitlines()
+    for first, second in zip(corners(tmp_path / "i.spice"), corners(tmp_path / "b.spice")):
+        assert np.array_equal(first, second)
+
+
+def test_long_pattern_keeps_its_edges_to_a_tenth_of_a_picosecond(tmp_path):
+    out = tmp_path / "p.spice"
+    assert main(["--order", "15", "--rate", "622.08e6", "--low", "0", "--high", "1", "--lead-in", "256",
+                 "--behavioural", "--name", "p", "--out", str(out)]) == 0
+    time, _ = corners(out)
+    ui = 1 / 622.08e6
+    assert time[-1] == pytest.approx((32767 + 256) * ui, abs=1e-13)
+    edges = np.round((time[1:-1] + 0.1 * ui) / ui) * ui - 0.1 * ui
+    rising_or_falling = np.minimum(np.abs(time[1:-1] - edges), np.abs(time[1:-1] - edges - 0.2 * ui))
+    assert rising_or_falling.max() < 1e-13
+
+
 @pytest.mark.ngspice
-def test_source_in_ngspice(tmp_path):
+@pytest.mark.parametrize("form", [[], ["--behavioural"]], ids=["isource", "bsource"])
+def test_source_in_ngspice(tmp_path, form):
     # fails, never skips, without ngspice: the include file must run and drive node n
     import subprocess
 
@@ -79,7 +127,7 @@ def test_source_in_ngspice(tmp_path):
     from clevo.waveform import differential
 
     assert main(["--order", "7", "--rate", "1.25e9", "--low", "0", "--high", "50e-6",
-                 "--periods", "2", "--name", "prbs7_1g25", "--out", str(tmp_path / "p.spice")]) == 0
+                 "--periods", "2", "--name", "prbs7_1g25", "--out", str(tmp_path / "p.spice")] + form) == 0
     (tmp_path / "deck.cir").write_text(
         "* prbs source into 1 kohm\n.include p.spice\nx1 0 a prbs7_1g25\nr1 a 0 1k\n"
         ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"

@@ -1,0 +1,128 @@
+"""Inner eye height, Q and the sensitivity estimate of a range.
+
+The noise at the channel output is the transistors' input-referred density times
+their channel transfer, both from the model bench (noise_RANGE.txt, ac_RANGE.txt).
+The estimate is the peak-to-peak photocurrent at which the model's inner eye height,
+divided by twice that rms, reaches Q_TARGET.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from clevo.eye import window
+from clevo.waveform import WaveformError, read_wrdata, vector
+
+# bit-error ratio 1e-12
+Q_TARGET = 7.03
+
+# the transistors' .noise sweep ends at 10 GHz
+BAND = (1e5, 1e10)
+
+
+class SensitivityError(ValueError):
+    """An input that gives no estimate."""
+
+
+def inner_eye(time, value, start, ui, pattern, phases=64, max_shift=32):
+    """Largest inner eye height over the sampling phase and the latency.
+
+    The waveform holds a periodic pattern whose bit k starts at start + k UI, one
+    period from start onwards. Each phase p (UI) and latency s (bits) samples it at
+    start + (j + p) UI against bit j - s, taken round the period. The inner height
+    is the lowest sample of a 1 less the highest sample of a 0.
+    """
+    pattern = np.asarray(pattern) > 0
+    if pattern.all() or not pattern.any():
+        raise SensitivityError("the pattern needs both ones and zeros")
+    count = len(pattern)
+    window(time, start, ui, count)
+    best = None
+    for phase in np.arange(phases) / phases:
+        samples = np.interp(start + (np.arange(count) + phase) * ui, time, value)
+        for shift in range(max_shift + 1):
+            ones = np.roll(pattern, shift)
+            height = samples[ones].min() - samples[~ones].max()
+            if best is None or height > best["height"]:
+                best = {"height": float(height), "phase": float(phase), "latency": shift}
+    return best
+
+
+def _positive(name, number):
+    if not (math.isfinite(number) and number > 0):
+        raise SensitivityError(f"{name} must be positive and finite, got {number}")
+
+
+def q_factor(height, sigma):
+    """Inner eye height over twice the rms noise."""
+    _positive("sigma", sigma)
+    if not math.isfinite(height):
+        raise SensitivityError(f"eye height must be finite, got {height}")
+    return height / (2 * sigma)
+
+
+def amplitude_for_q(height, amplitude, sigma, q=Q_TARGET):
+    """Peak-to-peak current at which a linear channel's eye reaches q.
+
+    height is the inner eye height of a run at amplitude, and scales with it.
+    """
+    _positive("sigma", sigma)
+    _positive("amplitude", amplitude)
+    if not (math.isfinite(height) and height > 0):
+        raise SensitivityError(f"the eye is closed (inner height {height * 1e3:.4g} mV), so no amplitude reaches Q")
+    return amplitude * 2 * q * sigma / height
+
+
+def _log_interp(grid, frequency, values, name):
+    if np.any(values <= 0):
+        raise SensitivityError(f"{name} has a value that is not positive")
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
+
+
+def _band_grid(frequency, band, name, points):
+    low, high = band
+    if not 0 < low < high:
+        raise SensitivityError(f"bad band: {low:.4g} Hz to {high:.4g} Hz")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise SensitivityError(f"{name} covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
+                               f"not the band {low:.4g} Hz to {high:.4g} Hz")
+    return np.geomspace(low, high, points)
+
+
+def input_rms(noise_frequency, inoise, band=BAND, points=4000):
+    """rms of the input-referred density over band (A)."""
+    grid = _band_grid(noise_frequency, band, "the noise density", points)
+    density = _log_interp(grid, noise_frequency, inoise, "the noise density")
+    return math.sqrt(np.trapezoid(density**2, grid))
+
+
+def output_sigma(noise_frequency, inoise, frequency, transfer, band=BAND, points=4000):
+    """rms at the channel output (V): the input-referred density through |transfer|.
+
+    The ac sweep of the model bench starts at 1 MHz, above the band's foot. The channel
+    is dc-coupled, so its first value is held below that, as np.interp does.
+    """
+    grid = _band_grid(noise_frequency, band, "the noise density", points)
+    if frequency[-1] < band[1] * (1 - 1e-9):
+        raise SensitivityError(f"the channel transfer ends at {frequency[-1]:.4g} Hz, below the band's top {band[1]:.4g} Hz")
+    density = _log_interp(grid, noise_frequency, inoise, "the noise density")
+    gain = _log_interp(grid, frequency, np.abs(transfer), "the channel transfer")
+    return math.sqrt(np.trapezoid(density**2 * gain**2, grid))
+
+
+def read_transistors(folder, range_name):
+    """Noise frequency, input-referred density, ac frequency and channel transfer of one range."""
+    folder = Path(folder)
+    try:
+        path = folder / f"noise_{range_name}.txt"
+        noise = read_wrdata(path)
+        noise_frequency = vector(noise, "frequency", path)
+        inoise = vector(noise, "inoise_spectrum", path)
+        path = folder / f"ac_{range_name}.txt"
+        ac = read_wrdata(path)
+        frequency = vector(ac, "frequency", path)
+        channel = vector(ac, "real(channel)", path) + 1j * vector(ac, "imag(channel)", path)
+    except WaveformError as error:
+        raise SensitivityError(str(error)) from None
+    return noise_frequency, inoise, frequency, channel
