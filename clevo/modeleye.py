@@ -116,9 +116,9 @@ def simulate(eye, card, vdd, folder, osdi, max_steps=MAX_STEPS):
         "SOURCE": "pattern",
         "REFERENCE": f"{eye.amplitude / 2:.10g}",
         "OSDI": Path(osdi).resolve(),
-        "PRINT_STEP": f"{ui / PRINT_STEPS:.6e}",
+        "PRINT_STEP": f"{ui / PRINT_STEPS:.12e}",
         "STOP": f"{(LEAD_IN + PERIOD + 1) * ui:.9e}",
-        "MAX_STEP": f"{ui / max_steps:.6e}",
+        "MAX_STEP": f"{ui / max_steps:.12e}",
         "WAVEFORM": "eye.txt",
     }, folder, "model_eye")
     time, value = differential(folder / "eye.txt", "output")
