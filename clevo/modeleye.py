@@ -72,8 +72,12 @@ class Record:
         return sensitivity.inner_eye(self.time, self.value, self.start, self.ui, prbs.bits(ORDER, PERIOD))
 
     def settling(self):
-        """Largest difference between the lead-in's second half and the same bits at the period's end."""
-        offsets = np.arange(LEAD_IN // 2 * PRINT_STEPS) * self.ui / PRINT_STEPS
+        """Largest difference between the lead-in's second half and the same bits at the period's end.
+
+        The lead-in's last two bits are left out, because the edge into the period starts
+        there, while the source holds its level after the period.
+        """
+        offsets = np.arange((LEAD_IN // 2 - 2) * PRINT_STEPS) * self.ui / PRINT_STEPS
         lead = np.interp(self.start - LEAD_IN // 2 * self.ui + offsets, self.time, self.value)
         tail = np.interp(self.start + (PERIOD - LEAD_IN // 2) * self.ui + offsets, self.time, self.value)
         return float(np.abs(lead - tail).max())
