@@ -24,14 +24,14 @@ from clevo.waveform import differential
 ORDER = 15
 PERIOD = (1 << ORDER) - 1
 
-# bits sent ahead of the measured period, over 50 of the slowest time constants of the tt fit (4 ns)
+# bits sent ahead of the measured period, 205 ns or more, some 40 times the fits' slowest time constant
 LEAD_IN = 256
 
 # print grid and fixed maximum step, as fractions of a UI
 PRINT_STEPS = 64
 MAX_STEPS = 160
 
-# the sensitivity runs are scaled from this amplitude, where the model's two limiters are linear
+# the sensitivity runs are scaled from this amplitude, where the model's limiters are within 0.1% of linear
 REFERENCE = 5e-6
 
 RATES = {"high": 622.08e6, "low": 1.25e9}
