@@ -109,7 +109,7 @@ python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds`, then `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make tables` for the gm/ID tables and `make patterns` for the PRBS sources.
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds`, then `signoff run` on every configuration in `signoff/`. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, and `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`).
 
 ## Contents
 
