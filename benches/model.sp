@@ -47,6 +47,11 @@ noise v(xdut.tia_out, xdut.ref_out) ipd dec 20 1e5 1e10
 setplot previous
 wrdata noise_high.txt inoise_spectrum onoise_spectrum
 
+* noise at the channel outputs, with the post-amplifier's and buffer's own
+noise v(outp, outn) ipd dec 20 1e5 2e10
+setplot previous
+wrdata noise_channel_high.txt inoise_spectrum onoise_spectrum
+
 * dc transfer and supply current
 dc ipd 0 3m 10u
 wrdata dc_high.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
@@ -75,6 +80,11 @@ alter iref ac = 0
 noise v(xdut.tia_out, xdut.ref_out) ipd dec 20 1e5 1e10
 setplot previous
 wrdata noise_low.txt inoise_spectrum onoise_spectrum
+
+* noise at the channel outputs, with the post-amplifier's and buffer's own
+noise v(outp, outn) ipd dec 20 1e5 2e10
+setplot previous
+wrdata noise_channel_low.txt inoise_spectrum onoise_spectrum
 
 * dc transfer and supply current
 dc ipd 0 3m 10u

@@ -186,13 +186,13 @@ def sensitivities(args, fits):
     print(f"estimate_band = {band}")
     print(f"estimate_q = {sensitivity.Q_TARGET}")
 
-    # transistors' rms at the channel output and at the input
+    # transistors' rms at the channel output, and referred to the input through the low-frequency gain
     noise = {}
     for corner, folder in fits.items():
         for range_name in RATES:
-            noise_frequency, inoise, frequency, channel = sensitivity.read_transistors(folder, range_name)
-            sigma = sensitivity.output_sigma(noise_frequency, inoise, frequency, channel)
-            noise[corner, range_name] = (sigma, sensitivity.input_rms(noise_frequency, inoise))
+            frequency, onoise, channel = sensitivity.read_transistors(folder, range_name)
+            sigma = sensitivity.output_sigma(frequency, onoise)
+            noise[corner, range_name] = (sigma, sensitivity.input_equivalent(sigma, channel))
 
     # model at the reference amplitude, then scaled
     keys = list(noise)
@@ -209,7 +209,7 @@ def sensitivities(args, fits):
         estimates[corner, range_name] = estimate
         stem = f"estimate_{range_name}_{corner}"
         print(f"{stem}_sigma_mv = {sigma * 1e3:.4g}")
-        print(f"{stem}_input_rms_na = {rms * 1e9:.4g}")
+        print(f"{stem}_input_equivalent_na = {rms * 1e9:.4g}")
         print(f"{stem}_height_mv_at_{REFERENCE * 1e6:g}uapp = {inner['height'] * 1e3:.4g}")
         print(f"{stem}_sensitivity_uapp = {estimate * 1e6:.4g}")
         print(f"{stem}_simple_uapp = {2 * sensitivity.Q_TARGET * rms * 1e6:.4g}")

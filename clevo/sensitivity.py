@@ -1,7 +1,7 @@
 """Inner eye height, Q and the sensitivity estimate of a range.
 
-The noise at the channel output is the transistors' input-referred density times
-their channel transfer, both from the model bench (noise_RANGE.txt, ac_RANGE.txt).
+The noise at the channel output is the transistors' own, from the .noise run of the
+model bench at outp - outn (noise_channel_RANGE.txt).
 The estimate is the peak-to-peak photocurrent at which the model's inner eye height,
 divided by twice that rms, reaches Q_TARGET.
 """
@@ -17,8 +17,8 @@ from clevo.waveform import WaveformError, read_wrdata, vector
 # bit-error ratio 1e-12
 Q_TARGET = 7.03
 
-# the transistors' .noise sweep ends at 10 GHz
-BAND = (1e5, 1e10)
+# the transistors' .noise sweep at the outputs runs from 100 kHz to 20 GHz
+BAND = (1e5, 2e10)
 
 
 class SensitivityError(ValueError):
@@ -80,49 +80,37 @@ def _log_interp(grid, frequency, values, name):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
 
 
-def _band_grid(frequency, band, name, points):
+def output_sigma(frequency, onoise, band=BAND, points=4000):
+    """rms of the transistors' output noise density over band (V)."""
     low, high = band
     if not 0 < low < high:
         raise SensitivityError(f"bad band: {low:.4g} Hz to {high:.4g} Hz")
     if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise SensitivityError(f"{name} covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
+        raise SensitivityError(f"the noise density covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
                                f"not the band {low:.4g} Hz to {high:.4g} Hz")
-    return np.geomspace(low, high, points)
-
-
-def input_rms(noise_frequency, inoise, band=BAND, points=4000):
-    """rms of the input-referred density over band (A)."""
-    grid = _band_grid(noise_frequency, band, "the noise density", points)
-    density = _log_interp(grid, noise_frequency, inoise, "the noise density")
+    grid = np.geomspace(low, high, points)
+    density = _log_interp(grid, frequency, onoise, "the noise density")
     return math.sqrt(np.trapezoid(density**2, grid))
 
 
-def output_sigma(noise_frequency, inoise, frequency, transfer, band=BAND, points=4000):
-    """rms at the channel output (V): the input-referred density through |transfer|.
-
-    The ac sweep of the model bench starts at 1 MHz, above the band's foot. The channel
-    is dc-coupled, so its first value is held below that, as np.interp does.
-    """
-    grid = _band_grid(noise_frequency, band, "the noise density", points)
-    if frequency[-1] < band[1] * (1 - 1e-9):
-        raise SensitivityError(f"the channel transfer ends at {frequency[-1]:.4g} Hz, below the band's top {band[1]:.4g} Hz")
-    density = _log_interp(grid, noise_frequency, inoise, "the noise density")
-    gain = _log_interp(grid, frequency, np.abs(transfer), "the channel transfer")
-    return math.sqrt(np.trapezoid(density**2 * gain**2, grid))
+def input_equivalent(sigma, transfer):
+    """The output rms referred to the input through the channel's low-frequency gain (A)."""
+    gain = abs(transfer[0])
+    _positive("the channel's low-frequency gain", gain)
+    return sigma / gain
 
 
 def read_transistors(folder, range_name):
-    """Noise frequency, input-referred density, ac frequency and channel transfer of one range."""
+    """Frequency and output noise density at outp - outn, and the channel's ac transfer, of one range."""
     folder = Path(folder)
     try:
-        path = folder / f"noise_{range_name}.txt"
+        path = folder / f"noise_channel_{range_name}.txt"
         noise = read_wrdata(path)
         noise_frequency = vector(noise, "frequency", path)
-        inoise = vector(noise, "inoise_spectrum", path)
+        onoise = vector(noise, "onoise_spectrum", path)
         path = folder / f"ac_{range_name}.txt"
         ac = read_wrdata(path)
-        frequency = vector(ac, "frequency", path)
         channel = vector(ac, "real(channel)", path) + 1j * vector(ac, "imag(channel)", path)
     except WaveformError as error:
         raise SensitivityError(str(error)) from None
-    return noise_frequency, inoise, frequency, channel
+    return noise_frequency, onoise, channel

@@ -9,7 +9,7 @@ from clevo.eye import EyeError
 from clevo.modeleye import corner_vdd, main
 from clevo.prbs import bits
 from clevo.sensitivity import (
-    Q_TARGET, SensitivityError, amplitude_for_q, inner_eye, input_rms, output_sigma, q_factor, read_transistors,
+    Q_TARGET, SensitivityError, amplitude_for_q, inner_eye, input_equivalent, output_sigma, q_factor, read_transistors,
 )
 from synthetic import nrz
 
@@ -34,9 +34,11 @@ def write_columns(path, names, *columns):
 
 
 def write_transistors(folder, density=5e-12, gain=15000.0, corner_hz=1e9):
-    noise_frequency = np.logspace(5, 10, 101)
-    write_columns(folder / "noise_high.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"],
-                  noise_frequency, np.full_like(noise_frequency, density), np.full_like(noise_frequency, 1e-8))
+    """Output noise of a white input density through a one-pole channel, and its transfer."""
+    noise_frequency = np.logspace(5, math.log10(2e10), 101)
+    output = density * gain / np.sqrt(1 + (noise_frequency / corner_hz) ** 2)
+    write_columns(folder / "noise_channel_high.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                  noise_frequency, np.full_like(noise_frequency, density), output)
     frequency = np.logspace(6, math.log10(2e10), 400)
     channel = gain / (1 + 1j * frequency / corner_hz)
     write_columns(folder / "ac_high.txt", ["frequency", "real(tia)", "imag(tia)", "real(channel)", "imag(channel)"],
@@ -109,35 +111,36 @@ def test_q_refuses_bad_sigma():
 
 def test_known_output_sigma(tmp_path):
     write_transistors(tmp_path, density=5e-12, gain=15000.0, corner_hz=1e9)
-    noise_frequency, inoise, frequency, channel = read_transistors(tmp_path, "high")
-    band = (1e5, 1e10)
-    exact = 5e-12 * 15000.0 * math.sqrt(1e9 * (math.atan(1e10 / 1e9) - math.atan(1e5 / 1e9)))
-    assert output_sigma(noise_frequency, inoise, frequency, channel, band) == pytest.approx(exact, rel=1e-3)
-    assert input_rms(noise_frequency, inoise, band) == pytest.approx(5e-12 * math.sqrt(1e10 - 1e5), rel=1e-6)
+    frequency, onoise, channel = read_transistors(tmp_path, "high")
+    band = (1e5, 2e10)
+    exact = 5e-12 * 15000.0 * math.sqrt(1e9 * (math.atan(2e10 / 1e9) - math.atan(1e5 / 1e9)))
+    sigma = output_sigma(frequency, onoise, band)
+    assert sigma == pytest.approx(exact, rel=1e-3)
+    assert input_equivalent(sigma, channel) == pytest.approx(exact / 15000.0, rel=1e-3)
 
 
-def test_band_outside_the_files(tmp_path):
+def test_band_outside_the_file(tmp_path):
     write_transistors(tmp_path)
-    noise_frequency, inoise, frequency, channel = read_transistors(tmp_path, "high")
+    frequency, onoise, channel = read_transistors(tmp_path, "high")
     with pytest.raises(SensitivityError, match="not the band"):
-        output_sigma(noise_frequency, inoise, frequency, channel, (1e5, 2e10))
+        output_sigma(frequency, onoise, (1e5, 4e10))
     with pytest.raises(SensitivityError, match="not the band"):
-        input_rms(noise_frequency, inoise, (1e4, 1e10))
-    with pytest.raises(SensitivityError, match="channel transfer ends"):
-        output_sigma(noise_frequency, inoise, frequency[:-100], channel[:-100], (1e5, 1e10))
+        output_sigma(frequency, onoise, (1e4, 1e10))
     with pytest.raises(SensitivityError, match="not positive"):
-        output_sigma(noise_frequency, 0 * inoise, frequency, channel, (1e5, 1e10))
+        output_sigma(frequency, 0 * onoise, (1e5, 1e10))
+    with pytest.raises(SensitivityError, match="low-frequency gain"):
+        input_equivalent(1e-3, 0 * channel)
 
 
 def test_missing_and_garbled_transistor_files(tmp_path):
-    with pytest.raises(SensitivityError, match="noise_high.txt: no such waveform file"):
+    with pytest.raises(SensitivityError, match="noise_channel_high.txt: no such waveform file"):
         read_transistors(tmp_path, "high")
     write_transistors(tmp_path)
     (tmp_path / "ac_high.txt").write_text(" frequency real(channel) imag(channel)\n 1e6 15000 0\n 2e6 fifteen 0\n")
     with pytest.raises(SensitivityError, match="not a row of numbers"):
         read_transistors(tmp_path, "high")
-    write_columns(tmp_path / "noise_high.txt", ["frequency", "onoise_spectrum"], np.logspace(5, 10, 11), np.ones(11))
-    with pytest.raises(SensitivityError, match="no vector 'inoise_spectrum'"):
+    write_columns(tmp_path / "noise_channel_high.txt", ["frequency", "inoise_spectrum"], np.logspace(5, 10, 11), np.ones(11))
+    with pytest.raises(SensitivityError, match="no vector 'onoise_spectrum'"):
         read_transistors(tmp_path, "high")
 
 
