@@ -48,7 +48,7 @@ setplot previous
 wrdata noise_high.txt inoise_spectrum onoise_spectrum
 
 * noise at the channel outputs, with the post-amplifier's and buffer's own
-noise v(outp, outn) ipd dec 20 1e5 2e10
+noise v(outp, outn) ipd dec 20 1e5 3e10
 setplot previous
 wrdata noise_channel_high.txt inoise_spectrum onoise_spectrum
 
@@ -82,7 +82,7 @@ setplot previous
 wrdata noise_low.txt inoise_spectrum onoise_spectrum
 
 * noise at the channel outputs, with the post-amplifier's and buffer's own
-noise v(outp, outn) ipd dec 20 1e5 2e10
+noise v(outp, outn) ipd dec 20 1e5 3e10
 setplot previous
 wrdata noise_channel_low.txt inoise_spectrum onoise_spectrum
 

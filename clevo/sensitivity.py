@@ -17,7 +17,7 @@ from clevo.waveform import WaveformError, read_wrdata, vector
 # bit-error ratio 1e-12
 Q_TARGET = 7.03
 
-# the transistors' .noise sweep at the outputs runs from 100 kHz to 20 GHz
+# the transistors' .noise sweep at the outputs runs from 100 kHz to 30 GHz
 BAND = (1e5, 2e10)
 
 
