@@ -112,6 +112,8 @@ The picture is written by `make layout-plot` from the GDS of commit 835cac7.
 
 `model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, the replica and its filter, the post-amplifier and buffer poles, limiting at the transistors' swings, and input noise for `.noise`. Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the sign-off run of commit 51c8fb0 the model's channel bandwidth is within 1.47% of the transistors' in the high range and 0.49% in the low range at every corner, and its input noise within 5%.
 
+The model runs the long records that the transistors cannot. `make eyes-model` draws its PRBS15 eyes, and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`).
+
 Two planted circuit faults are caught in that run. The replica dummy on the replica output fails `pm_replica_high` (37.0 deg at ss_cold), and the feedback switch on the wrong decode phase fails `zt_high` (59.16 dBOhm at ff_cold) and moves the model's fitted zt, m and tau in both ranges (design review F2).
 
 ## Set-up and use

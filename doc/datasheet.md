@@ -218,7 +218,18 @@ The noise figures are at each corner's own temperature, so they differ from the 
 
 ## Sensitivity (estimate)
 
-The sensitivity estimate from the model's PRBS15 eyes is added with the model.
+The sensitivity is an estimate, because ngspice's devices make no noise in a transient. The behavioural model, fitted at each corner, is run with one period of PRBS15 at 5 uApp. Its inner eye height at the best sampling phase is set against the rms noise of the transistors at `outp − outn` from `.noise` (100 kHz to 20 GHz, front end, post-amplifier and buffer), and the estimate is the peak-to-peak photocurrent at which the eye height over twice the rms reaches Q = 7.03, a bit-error ratio of 1e-12. `make sensitivity` at commit fffaaf8 gave:
+
+| Range | Rate | tt | ss_hot | ss_cold | ff_cold | Worst |
+|---|---|---|---|---|---|---|
+| high | 622.08 Mb/s | 3.84 uApp | 3.51 uApp | 2.86 uApp | 3.76 uApp | 3.84 uApp at tt |
+| low | 1.25 Gb/s | 7.69 uApp | 6.95 uApp | 5.17 uApp | 8.12 uApp | 8.12 uApp at ff_cold |
+
+The estimates hold for nominal devices with `ref_in` at the pattern mean. A mismatch sample's offset, which the channel does not cancel, and the noise of the decision circuit that follows are not in them. `doc/notes/model_records.md` gives the rms, eye heights and checks.
+
+![Model eye, low range, 1.25 Gb/s PRBS15, 50 uApp, tt fit](eye_model_low_1g25_50u_tt.png)
+
+The model's low-range PRBS15 eye at 50 uApp opens 0.976 UI and 271 mV at the best phase (`make eyes-model`, commit 67a53ab). Its high-range eyes at 50 uApp and 2 mApp are in `doc/eye_model_high_622m_50u_tt.png` and `doc/eye_model_high_622m_2m_tt.png`. The model does not carry the transistors' fold-back at overload, so its open 2 mApp eye does not describe the channel there.
 
 ## Regenerating this datasheet
 
