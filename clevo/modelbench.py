@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from clevo import modelfit
-from clevo.waveform import WaveformError, read_wrdata, vector
+from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -113,7 +113,7 @@ def main(argv=None):
             path = folder / f"model_ac_{name}.txt"
             model_ac = read_wrdata(path)
             model_frequency = vector(model_ac, "frequency", path)
-            model_channel = vector(model_ac, "real(channel)", path) + 1j * vector(model_ac, "imag(channel)", path)
+            model_channel = complex_vector(model_ac, "channel", path)
             path = folder / f"model_noise_{name}.txt"
             model_noise = read_wrdata(path)
 

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar, nnls
 
-from clevo.waveform import WaveformError, read_wrdata, vector
+from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 RANGES = ("high", "low")
 SUFFIX = {"high": "hi", "low": "lo"}
@@ -59,10 +59,6 @@ class Run:
     supply_dc: np.ndarray
 
 
-def _complex(waveform, name, path):
-    return vector(waveform, f"real({name})", path) + 1j * vector(waveform, f"imag({name})", path)
-
-
 def read_run(folder, range_name):
     """The four files of one range, checked, as a Run."""
     folder = Path(folder)
@@ -70,10 +66,10 @@ def read_run(folder, range_name):
         path = folder / f"ac_{range_name}.txt"
         ac = read_wrdata(path)
         frequency = vector(ac, "frequency", path)
-        tia, channel = _complex(ac, "tia", path), _complex(ac, "channel", path)
+        tia, channel = complex_vector(ac, "tia", path), complex_vector(ac, "channel", path)
         path = folder / f"ref_{range_name}.txt"
         ref_wave = read_wrdata(path)
-        ref_frequency, ref = vector(ref_wave, "frequency", path), _complex(ref_wave, "tia", path)
+        ref_frequency, ref = vector(ref_wave, "frequency", path), complex_vector(ref_wave, "tia", path)
         path = folder / f"noise_{range_name}.txt"
         noise_wave = read_wrdata(path)
         noise_frequency = vector(noise_wave, "frequency", path)

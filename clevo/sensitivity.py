@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from clevo.eye import window
-from clevo.waveform import WaveformError, read_wrdata, vector
+from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 # bit-error ratio 1e-12
 Q_TARGET = 7.03
@@ -110,7 +110,7 @@ def read_transistors(folder, range_name):
         onoise = vector(noise, "onoise_spectrum", path)
         path = folder / f"ac_{range_name}.txt"
         ac = read_wrdata(path)
-        channel = vector(ac, "real(channel)", path) + 1j * vector(ac, "imag(channel)", path)
+        channel = complex_vector(ac, "channel", path)
     except WaveformError as error:
         raise SensitivityError(str(error)) from None
     return noise_frequency, onoise, channel

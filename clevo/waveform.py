@@ -62,6 +62,11 @@ def vector(waveform, name, path=""):
     raise WaveformError(f"{path}: no vector {name!r}; have {', '.join(waveform)}")
 
 
+def complex_vector(waveform, name, path=""):
+    """A complex vector written as its real(NAME) and imag(NAME) columns."""
+    return vector(waveform, f"real({name})", path) + 1j * vector(waveform, f"imag({name})", path)
+
+
 def differential(path, plus, minus=None):
     """Time and plus - minus (or plus alone) from a wrdata file."""
     waveform = read_wrdata(path)
