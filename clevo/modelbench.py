@@ -8,16 +8,15 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set, and prints its figures as
 """
 
 import argparse
-import math
 import os
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-import numpy as np
 
 from clevo import modelfit
+from clevo.sensitivity import SensitivityError, band_rms
 from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 SPICEINIT = """set num_threads=1
@@ -72,13 +71,6 @@ def run_deck(template, values, folder, name):
         raise BenchError(f"{deck}: ngspice failed ({detail}); see {log}")
 
 
-def band_rms(frequency, density, band=NOISE_BAND):
-    """Root of the integrated squared density over band, by the trapezoid rule in frequency."""
-    grid = np.geomspace(band[0], band[1], 400)
-    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density**2)))
-    return math.sqrt(np.trapezoid(power, grid))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and compare them.")
     parser.add_argument("--config", default="signoff/clevo.toml")
@@ -119,8 +111,9 @@ def main(argv=None):
 
             transistors = modelfit.bandwidth(run.frequency, run.channel)
             model = modelfit.bandwidth(model_frequency, model_channel)
-            noise_transistors = band_rms(run.noise_frequency, run.noise)
-            noise_model = band_rms(vector(model_noise, "frequency", path), vector(model_noise, "inoise_spectrum", path))
+            noise_transistors = band_rms(run.noise_frequency, run.noise, NOISE_BAND, points=400)
+            noise_model = band_rms(vector(model_noise, "frequency", path), vector(model_noise, "inoise_spectrum", path),
+                                   NOISE_BAND, points=400)
             fit = fits[name]
             figures.update({
                 f"bw_error_{name}_pct": abs(model - transistors) / transistors * 100,
@@ -138,7 +131,7 @@ def main(argv=None):
                 f"noise_error_{name}_pct": abs(noise_model - noise_transistors) / noise_transistors * 100,
                 f"fit_error_{name}_pct": errors[name]["signal"] * 100,
             })
-    except (BenchError, modelfit.FitError, WaveformError, OSError) as error:
+    except (BenchError, modelfit.FitError, SensitivityError, WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -191,7 +191,7 @@ def sensitivities(args, fits):
     for corner, folder in fits.items():
         for range_name in RATES:
             frequency, onoise, channel = sensitivity.read_transistors(folder, range_name)
-            sigma = sensitivity.output_sigma(frequency, onoise)
+            sigma = sensitivity.band_rms(frequency, onoise)
             noise[corner, range_name] = (sigma, sensitivity.input_equivalent(sigma, channel))
 
     # model at the reference amplitude, then scaled

@@ -80,8 +80,8 @@ def _log_interp(grid, frequency, values, name):
     return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(values)))
 
 
-def output_sigma(frequency, onoise, band=BAND, points=4000):
-    """rms of the transistors' output noise density over band (V)."""
+def band_rms(frequency, density, band=BAND, points=4000):
+    """rms of a noise density over band, from the trapezoid rule on a geometric grid."""
     low, high = band
     if not 0 < low < high:
         raise SensitivityError(f"bad band: {low:.4g} Hz to {high:.4g} Hz")
@@ -89,8 +89,7 @@ def output_sigma(frequency, onoise, band=BAND, points=4000):
         raise SensitivityError(f"the noise density covers {frequency[0]:.4g} Hz to {frequency[-1]:.4g} Hz, "
                                f"not the band {low:.4g} Hz to {high:.4g} Hz")
     grid = np.geomspace(low, high, points)
-    density = _log_interp(grid, frequency, onoise, "the noise density")
-    return math.sqrt(np.trapezoid(density**2, grid))
+    return math.sqrt(np.trapezoid(_log_interp(grid, frequency, density, "the noise density") ** 2, grid))
 
 
 def input_equivalent(sigma, transfer):

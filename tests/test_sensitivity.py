@@ -9,7 +9,7 @@ from clevo.eye import EyeError
 from clevo.modeleye import corner_vdd, main
 from clevo.prbs import bits
 from clevo.sensitivity import (
-    Q_TARGET, SensitivityError, amplitude_for_q, inner_eye, input_equivalent, output_sigma, q_factor, read_transistors,
+    Q_TARGET, SensitivityError, amplitude_for_q, inner_eye, input_equivalent, band_rms, q_factor, read_transistors,
 )
 from synthetic import nrz
 
@@ -109,12 +109,12 @@ def test_q_refuses_bad_sigma():
 
 # noise through the channel
 
-def test_known_output_sigma(tmp_path):
+def test_known_band_rms(tmp_path):
     write_transistors(tmp_path, density=5e-12, gain=15000.0, corner_hz=1e9)
     frequency, onoise, channel = read_transistors(tmp_path, "high")
     band = (1e5, 2e10)
     exact = 5e-12 * 15000.0 * math.sqrt(1e9 * (math.atan(2e10 / 1e9) - math.atan(1e5 / 1e9)))
-    sigma = output_sigma(frequency, onoise, band)
+    sigma = band_rms(frequency, onoise, band)
     assert sigma == pytest.approx(exact, rel=1e-3)
     assert input_equivalent(sigma, channel) == pytest.approx(exact / 15000.0, rel=1e-3)
 
@@ -123,11 +123,11 @@ def test_band_outside_the_file(tmp_path):
     write_transistors(tmp_path)
     frequency, onoise, channel = read_transistors(tmp_path, "high")
     with pytest.raises(SensitivityError, match="not the band"):
-        output_sigma(frequency, onoise, (1e5, 4e10))
+        band_rms(frequency, onoise, (1e5, 4e10))
     with pytest.raises(SensitivityError, match="not the band"):
-        output_sigma(frequency, onoise, (1e4, 1e10))
+        band_rms(frequency, onoise, (1e4, 1e10))
     with pytest.raises(SensitivityError, match="not positive"):
-        output_sigma(frequency, 0 * onoise, (1e5, 1e10))
+        band_rms(frequency, 0 * onoise, (1e5, 1e10))
     with pytest.raises(SensitivityError, match="low-frequency gain"):
         input_equivalent(1e-3, 0 * channel)
 
