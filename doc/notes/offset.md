@@ -17,4 +17,19 @@ Attempt 1 cut the post-amplifier's bandwidth to 0.88 GHz at ss_cold and was take
 
 ## Cause and what is left
 
-A 0.35 V drop across a small res_high_po mismatches by about a percent, which reaches the input divided by the stage-1 gain of about three. The remainder is the threshold mismatch of the TIA gain devices (120/0.15) and of the stage-1 pair (80/0.35). Growing either adds input capacitance to the gain node. With its 10 samples at each of the four corners (sign-off run of commit 9923d7b) the offset is 3.39 mV to 3.82 mV 1 sigma, worst at ss_hot, and the row `offset_sigma` stays on the pending list. The binding row `eye_low` holds at every sample and corner, with at least 0.875 UI.
+A 0.35 V drop across a small res_high_po mismatches by about a percent, which reaches the input divided by the stage-1 gain of about three. The remainder is the threshold mismatch of the TIA gain devices (120/0.15) and of the stage-1 pair (80/0.35). Growing either adds input capacitance to the gain node. With its 10 samples at each of the four corners (sign-off run of commit 9923d7b) the offset was 3.39 mV to 3.82 mV 1 sigma, worst at ss_hot, and the row `offset_sigma` stayed on the pending list. The binding row `eye_low` held at every sample and corner, with at least 0.875 UI.
+
+## Sigma from 100 samples
+
+Ten samples cannot tell the offset from the budget. For a normal offset, the 90% chi-square interval of a sigma from 10 samples runs from 0.73 to 1.64 times the sample's figure, which took the 4.17 mV of the sign-off run of commit 51c8fb0 from 3.0 mV to 6.9 mV. The bench is one operating point per sample, so the row `offset_sigma` now takes 100 samples, and the interval narrows to 0.90 to 1.13 times the figure (99 degrees of freedom).
+
+The figures below are from `signoff sim signoff/clevo.toml dcop --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit bc16c4c, with the extracted front end and the schematic post-amplifier, buffer and bias. They hold for the post-amplifier of that commit, and a new post-amplifier needs the run again. The run took 103 s of wall time on two cores.
+
+| Corner | Offset, 1 sigma (mV) | 90% interval (mV) | First 10 samples (mV) | TIA output alone (mV) |
+|---|---|---|---|---|
+| tt | 4.42 | 3.96 to 5.01 | 4.03 | 2.20 |
+| ss_hot | 4.68 | 4.20 to 5.31 | 4.17 | 2.29 |
+| ss_cold | 4.09 | 3.67 to 4.64 | 3.56 | 2.34 |
+| ff_cold | 4.25 | 3.81 to 4.82 | 3.99 | 2.13 |
+
+The first 10 samples are those of the sign-off run and read 6% to 13% below the figure of all 100. Every interval lies above the 3.5 mV budget, so the row is missed at all four corners, not at ss_hot alone. The last column is the sigma of `tia_offset_mv`, the offset between the signal and replica TIA outputs, which leaves the post-amplifier the larger share.
