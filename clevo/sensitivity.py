@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clevo.eye import window
+from clevo.eye import inner_eye  # noqa: F401
 from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 # bit-error ratio 1e-12
@@ -23,30 +23,6 @@ BAND = (1e5, 2e10)
 
 class SensitivityError(ValueError):
     """An input that gives no estimate."""
-
-
-def inner_eye(time, value, start, ui, pattern, phases=64, max_shift=32):
-    """Largest inner eye height over the sampling phase and the latency.
-
-    The waveform holds a periodic pattern whose bit k starts at start + k UI, one
-    period from start onwards. Each phase p (UI) and latency s (bits) samples it at
-    start + (j + p) UI against bit j - s, taken round the period. The inner height
-    is the lowest sample of a 1 less the highest sample of a 0.
-    """
-    pattern = np.asarray(pattern) > 0
-    if pattern.all() or not pattern.any():
-        raise SensitivityError("the pattern needs both ones and zeros")
-    count = len(pattern)
-    window(time, start, ui, count)
-    best = None
-    for phase in np.arange(phases) / phases:
-        samples = np.interp(start + (np.arange(count) + phase) * ui, time, value)
-        for shift in range(max_shift + 1):
-            ones = np.roll(pattern, shift)
-            height = samples[ones].min() - samples[~ones].max()
-            if best is None or height > best["height"]:
-                best = {"height": float(height), "phase": float(phase), "latency": shift}
-    return best
 
 
 def _positive(name, number):

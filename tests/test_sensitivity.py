@@ -71,7 +71,7 @@ def test_inner_eye_needs_the_whole_period():
 
 def test_inner_eye_needs_both_levels():
     time, value = periodic(0.1, 0.0, 0.0)
-    with pytest.raises(SensitivityError, match="both ones and zeros"):
+    with pytest.raises(EyeError, match="both ones and zeros"):
         inner_eye(time, value, 16 * UI, UI, np.ones(127))
 
 
