@@ -25,6 +25,7 @@ cloadn outn 0 100f
 * an extracted front end renumbers its devices, so currents, vds, vdsat, gm and cgs are read from copies
 * whose terminals follow the real nodes through unit vcvs and draw no current from the circuit
 * under mismatch each copy draws a sample of its own, so only the node voltages follow the real devices
+* their models and sizes are compared with ip/clevo_tia.spice by tests/test_dcop_shadows.py
 eshadow_in shadow_in 0 in 0 1
 eshadow_cas shadow_cas 0 xfront.xsignal.cas 0 1
 eshadow_out shadow_out 0 tia_out 0 1
