@@ -39,6 +39,7 @@ gds:
 	$(PYTHON) layout/clevo_front.py build/gds/clevo_front.gds
 
 # behavioural model
+# signoff/clevo.toml loads it and the drawn front end for every bench, so every target that simulates builds both
 model:
 	mkdir -p build/model
 	openvaf model/clevo.va -o build/model/clevo.osdi
@@ -59,27 +60,27 @@ signoff: gds model
 test: pytest signoff
 
 # the main job: the channel at typical and its eye plot
-eye-plot: gds
+eye-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml eye --corner $(CORNER) --samples 0 --out build/eye-plot
 	$(PYTHON) -m clevo.eyeplot build/eye-plot/spec/eye/$(CORNER)/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_$(CORNER).png \
 	  --title "low range, 1.25 Gb/s PRBS7, 50 uApp, $(CORNER), extracted front end"
 
 # transimpedance of both ranges at one corner
-zt-plot: gds
+zt-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml ac --corner $(CORNER) --out build/zt-plot
 	$(PYTHON) -m clevo.ztplot build/zt-plot/spec/ac/$(CORNER)/zt_high.txt build/zt-plot/spec/ac/$(CORNER)/zt_low.txt \
 	  --out doc/zt_$(CORNER).png --title "transimpedance, $(CORNER), extracted front end"
 
 # input-referred noise density of the high range at 85 c, typical and the noise row's worst corner
-noise-plot: gds
+noise-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml noise --corner tt,ff_cold -j 2 --out build/noise-plot
 	$(PYTHON) -m clevo.noiseplot build/noise-plot/spec/noise/tt_temp_85/noise_in.txt build/noise-plot/spec/noise/ff_cold_temp_85/noise_in.txt \
 	  --label "tt, 85 C" --label "ff_cold, 85 C" --out doc/noise_in.png \
 	  --title "input-referred noise density, high range, 85 C, extracted front end"
 
 # low-range eye at ss_hot over the mismatch samples of eye_low, drawn for the sample with the least eye
-eye-plot-worst: gds
+eye-plot-worst: gds model
 	$(SIGNOFF) sim signoff/clevo.toml eye --corner ss_hot -j 2 --out build/eye-plot-worst
 	@set -e; run=$$($(PYTHON) -m clevo.worst build/eye-plot-worst eye_low --bench eye); \
 	  echo "$(PYTHON) -m clevo.eyeplot $$run/eye.txt"; \
@@ -88,7 +89,7 @@ eye-plot-worst: gds
 	    --title "low range, 1.25 Gb/s PRBS7, 50 uApp, ss_hot, mismatch sample $${run##*_}, extracted front end"
 
 # overload eye at its worst corner, with the settings of the overload bench's post line
-overload-plot: gds
+overload-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
 	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/overload.txt --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 1607.51 --start-ns 204.154 --uis 127 --out doc/eye_overload_ss_hot.png \
@@ -102,12 +103,12 @@ datasheet:
 	$(PYTHON) -m clevo.datasheet doc/datasheet.md --channel $(CHANNEL_DIR) --channel-config signoff/clevo.toml --run "$(RUN)" \
 	  --front $(FRONT_DIR) --front-config signoff/clevo_front.toml --front-run "$(FRONT_RUN)"
 
-sim:
+sim: gds model
 	$(SIGNOFF) sim signoff/clevo.toml $(BENCH) --corner $(CORNER)
 
 # each block's bench at the crossings of process, supply, temperature and passives, outside make test
 # a missed row does not stop the sweep, because the misses are what it records
-crossings: gds
+crossings: gds model
 	mkdir -p build/crossings
 	cp benches/crossings.toml build/crossings/crossings.toml
 	$(SIGNOFF) validate build/crossings/crossings.toml
