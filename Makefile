@@ -96,10 +96,16 @@ overload-plot: gds model
 	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, ss_hot, extracted front end"
 
 # tables of doc/datasheet.md from the output folders of a sign-off run of both configurations
-# RUN and FRONT_RUN name the runs in the datasheet, e.g. RUN="signoff run signoff/clevo.toml, commit 0d6d941"
+# RUN and FRONT_RUN name the runs in the datasheet; by default both runs are taken to be of the checked-out commit
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)
+ifneq ($(COMMIT),)
+RUN ?= signoff run signoff/clevo.toml, commit $(COMMIT)
+FRONT_RUN ?= signoff run signoff/clevo_front.toml, commit $(COMMIT)
+endif
 CHANNEL_DIR ?= build/signoff/clevo
 FRONT_DIR ?= build/signoff/clevo_front
 datasheet:
+	@test -n "$(RUN)" -a -n "$(FRONT_RUN)" || { echo 'datasheet: no git commit to name the runs by; set RUN and FRONT_RUN, e.g. RUN="signoff run signoff/clevo.toml, commit 0d6d941"' >&2; exit 1; }
 	$(PYTHON) -m clevo.datasheet doc/datasheet.md --channel $(CHANNEL_DIR) --channel-config signoff/clevo.toml --run "$(RUN)" \
 	  --front $(FRONT_DIR) --front-config signoff/clevo_front.toml --front-run "$(FRONT_RUN)"
 

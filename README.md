@@ -125,7 +125,15 @@ python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet, `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, and `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`).
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet (after `signoff run` of both configurations, whose runs it names by the checked-out commit unless `RUN` and `FRONT_RUN` are given), `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, and `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`).
+
+Three targets take minutes and stay outside `make test`:
+
+| Target | Wall time | Run |
+|---|---|---|
+| `make eyes-model` | 139 s | commit 67a53ab |
+| `make sensitivity` | 394 s | commit fffaaf8 |
+| `make crossings` | about 70 min on two cores | commit 49ae70a, before the offset row took 100 samples, which add an estimated 3 min |
 
 ## Contents
 
