@@ -89,8 +89,9 @@ eye-plot-worst: gds model
 	    --title "low range, 1.25 Gb/s PRBS7, 50 uApp, ss_hot, mismatch sample $${run##*_}, extracted front end"
 
 # overload eye at its worst corner, with the settings of the overload bench's post line
+# the eye script rejects this waveform, whose crossings come from overshoot, so the sim's failure is passed over to draw it
 overload-plot: gds model
-	$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
+	-$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
 	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/overload.txt --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 1607.51 --start-ns 204.154 --uis 127 --out doc/eye_overload_ss_hot.png \
 	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, ss_hot, extracted front end"
