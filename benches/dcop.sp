@@ -70,7 +70,7 @@ let gain_headroom_mv = (@m.xshadow_gain.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x
 let cascode_headroom_mv = (@m.xshadow_casc.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xshadow_casc.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
 let load_headroom_mv = (abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
 let bleed_headroom_mv = (abs(@m.xshadow_bleed.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xshadow_bleed.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let tail1_headroom_mv = (abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let tail1_headroom_mv = (@m.xpost.xm1t.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm1t.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 let tail2_headroom_mv = (@m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vds] - @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 echo "gain_headroom_mv = $&gain_headroom_mv"
 echo "cascode_headroom_mv = $&cascode_headroom_mv"
@@ -78,18 +78,40 @@ echo "load_headroom_mv = $&load_headroom_mv"
 echo "bleed_headroom_mv = $&bleed_headroom_mv"
 echo "tail1_headroom_mv = $&tail1_headroom_mv"
 echo "tail2_headroom_mv = $&tail2_headroom_mv"
-let pair1_headroom_mv = (abs(@m.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let pair2_headroom_mv = (@m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let stage1_out_v = v(xpost.s1a)
-let stage1_tail_v = v(xpost.t1)
-let stage2_tail_v = v(xpost.t2)
+
+* post-amplifier, the worse side of each pair of devices
+let sourcep_mv = (abs(@m.xpost.xsourcep.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xsourcep.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let sourcen_mv = (abs(@m.xpost.xsourcen.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xsourcen.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let followp_mv = (abs(@m.xpost.xfollowp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xfollowp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let follown_mv = (abs(@m.xpost.xfollown.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpost.xfollown.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let pair1a_mv = (@m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let pair1b_mv = (@m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let pair2a_mv = (@m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let pair2b_mv = (@m.xpost.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xpost.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let source_headroom_mv = min(sourcep_mv, sourcen_mv)
+let follower_headroom_mv = min(followp_mv, follown_mv)
+let pair1_headroom_mv = min(pair1a_mv, pair1b_mv)
+let pair2_headroom_mv = min(pair2a_mv, pair2b_mv)
+echo "source_headroom_mv = $&source_headroom_mv"
+echo "follower_headroom_mv = $&follower_headroom_mv"
 echo "pair1_headroom_mv = $&pair1_headroom_mv"
 echo "pair2_headroom_mv = $&pair2_headroom_mv"
-echo "stage1_out_v = $&stage1_out_v"
-echo "stage1_tail_v = $&stage1_tail_v"
-echo "stage2_tail_v = $&stage2_tail_v"
-let stage1_ma = abs(@m.xpost.xm1t.msky130_fd_pr__pfet_01v8_lvt[id])*1e3
+
+* post-amplifier ladder and currents
+let shift_v = v(xpost.shiftp)
+let stage1_tail_v = v(xpost.t1)
+let stage1_out_v = v(xpost.s1a)
+let stage2_tail_v = v(xpost.t2)
+let postamp_out_v = v(postp)
+let follower_ua = abs(@m.xpost.xsourcep.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let stage1_ma = @m.xpost.xm1t.msky130_fd_pr__nfet_01v8[id]*1e3
 let stage2_ma = @m.xpost.xm2t.msky130_fd_pr__nfet_01v8[id]*1e3
+echo "shift_v = $&shift_v"
+echo "stage1_tail_v = $&stage1_tail_v"
+echo "stage1_out_v = $&stage1_out_v"
+echo "stage2_tail_v = $&stage2_tail_v"
+echo "postamp_out_v = $&postamp_out_v"
+echo "follower_ua = $&follower_ua"
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
@@ -115,5 +137,24 @@ echo "offset_mv = $&offset_mv"
 ac lin 1 20e9 20e9
 let gain_node_ff = 1/(2*pi*20e9*mag(v(tia_out)))*1e15
 echo "gain_node_ff = $&gain_node_ff"
+
+* post-amplifier gain at zero light against the 25 ua mean, each from a 1 ua step of the signal input
+alter ipd dc = 0
+alter iref dc = 0
+op
+let post_dark = v(postp) - v(postn)
+let tia_dark = v(ref_out) - v(tia_out)
+let tia_out_dark_v = v(tia_out)
+alter ipd dc = 1u
+op
+let post_gain_mean = (op2.postp - op2.postn - op1.postp + op1.postn)/(op2.ref_out - op2.tia_out - op1.ref_out + op1.tia_out)
+let post_gain_dark = (v(postp) - v(postn) - op3.post_dark)/(v(ref_out) - v(tia_out) - op3.tia_dark)
+let postamp_gain_mean_db = db(post_gain_mean)
+let postamp_gain_dark_db = db(post_gain_dark)
+let postamp_gain_shift_db = abs(postamp_gain_dark_db - postamp_gain_mean_db)
+echo "tia_out_dark_v = $&op3.tia_out_dark_v"
+echo "postamp_gain_mean_db = $&postamp_gain_mean_db"
+echo "postamp_gain_dark_db = $&postamp_gain_dark_db"
+echo "postamp_gain_shift_db = $&postamp_gain_shift_db"
 .endc
 .end
