@@ -114,7 +114,17 @@ while k < n
   let k = k + 1
 end
 
+let in_mag = mag(v(postp) - v(postn))
+let stage1_db = 20 * log10(mag(v(xdut.d1p) - v(xdut.d1n))[0] / in_mag[0])
+let stage2_db = 20 * log10(mag(v(xdut.d2p) - v(xdut.d2n))[0] / mag(v(xdut.d1p) - v(xdut.d1n))[0])
+let stage3_db = 20 * log10(mag(v(xdut.d3p) - v(xdut.d3n))[0] / mag(v(xdut.d2p) - v(xdut.d2n))[0])
+let stage4_db = 20 * log10(g0 * in_mag[0] / mag(v(xdut.d3p) - v(xdut.d3n))[0])
+
 echo "gain_db = $&gain_db"
+echo "stage1_db = $&stage1_db"
+echo "stage2_db = $&stage2_db"
+echo "stage3_db = $&stage3_db"
+echo "stage4_db = $&stage4_db"
 echo "gain_phase_deg = $&gain_phase_deg"
 echo "peaking_db = $&peaking_db"
 echo "bw_mhz = $&bw_mhz"
