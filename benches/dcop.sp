@@ -16,7 +16,8 @@ iref 0 ref_in 25u
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
-xbuffer postp postn outp outn vbn vdd 0 clevo_buffer
+xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
+xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
 iprobe 0 tia_out dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f
@@ -122,18 +123,12 @@ let load_cgs_ff = abs(@m.xshadow_load.msky130_fd_pr__pfet_01v8_lvt[cgs])*1e15
 echo "load_gm_ms = $&load_gm_ms"
 echo "load_cgs_ff = $&load_cgs_ff"
 
-* offset referred to the tia output, from a 1 ua step of the signal input
+* tia pair offset, and the post-amplifier's gain from a 1 ua step of the signal input
 let tia_offset_mv = (v(ref_out) - v(tia_out))*1e3
-let out_zero = v(outp) - v(outn)
 let tia_zero = v(ref_out) - v(tia_out)
 alter ipd dc = 26u
 op
-let gain_dc = (v(outp) - v(outn) - op1.out_zero)/(v(ref_out) - v(tia_out) - op1.tia_zero)
-let offset_mv = op1.out_zero/gain_dc*1e3
 echo "tia_offset_mv = $&op1.tia_offset_mv"
-let channel_gain_db = db(gain_dc)
-echo "channel_gain_db = $&channel_gain_db"
-echo "offset_mv = $&offset_mv"
 * gain node, for the peaking factor
 ac lin 1 20e9 20e9
 let gain_node_ff = 1/(2*pi*20e9*mag(v(tia_out)))*1e15
@@ -157,5 +152,17 @@ echo "tia_out_dark_v = $&op3.tia_out_dark_v"
 echo "postamp_gain_mean_db = $&postamp_gain_mean_db"
 echo "postamp_gain_dark_db = $&postamp_gain_dark_db"
 echo "postamp_gain_shift_db = $&postamp_gain_shift_db"
+
+* channel offset referred to the tia output
+* the limiting amplifier saturates on a step, so the offset is the tia difference at equal inputs
+* less the difference at the signal current that nulls outp - outn
+alter ipd dc = 25u
+alter iref dc = 25u
+dc ipd 15u 35u 0.02u
+let out_diff = v(outp) - v(outn)
+let tia_diff = v(ref_out) - v(tia_out)
+meas dc tia_null find tia_diff when out_diff=0
+let offset_mv = (op1.tia_zero - tia_null)*1e3
+echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,6 +1,7 @@
 front: transimpedance and bandwidth of the front end alone, both ranges
 .include ip/clevo_bias.spice
 .include ip/clevo_postamp.spice
+.include ip/clevo_limamp.spice
 .include ip/clevo_buffer.spice
 .include benches/photodiode.inc
 .param hi=1
@@ -22,7 +23,8 @@ xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_fron
 * schematic bias and channel load
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
-xbuffer postp postn outp outn vbn vdd 0 clevo_buffer
+xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
+xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
 cloadp outp 0 100f
 cloadn outn 0 100f
 

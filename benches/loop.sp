@@ -17,7 +17,8 @@ iref 0 ref_in 25u
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 xfront in fb ref_in ref_fb tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
-xbuffer postp postn outp outn vbn vdd 0 clevo_buffer
+xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
+xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
 cloadp outp 0 100f
 cloadn outn 0 100f
 

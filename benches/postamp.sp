@@ -18,8 +18,9 @@ rsrcn srcn inn 100
 
 xdut inp inn outp outn vbp vbt vdd_block 0 clevo_postamp
 
-* output buffer
-xbuffer outp outn bufp bufn vbn vdd 0 clevo_buffer
+* limiting amplifier and output buffer
+xlimamp outp outn limp limn vbn vdd 0 clevo_limamp
+xbuffer limp limn bufp bufn vbn vdd 0 clevo_buffer
 cbp bufp 0 100f
 cbn bufn 0 100f
 

@@ -4,5 +4,6 @@
 xbias ibias vbn vbp vbt vbleed vcas vdd vss clevo_bias
 xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd vss clevo_front
 xpost ref_out tia_out postp postn vbp vbt vdd vss clevo_postamp
-xbuffer postp postn outp outn vbn vdd vss clevo_buffer
+xlimamp postp postn limp limn vbn vdd vss clevo_limamp
+xbuffer limp limn outp outn vbn vdd vss clevo_buffer
 .ends
