@@ -155,14 +155,27 @@ echo "postamp_gain_shift_db = $&postamp_gain_shift_db"
 
 * channel offset referred to the tia output
 * the limiting amplifier saturates on a step, so the offset is the tia difference at equal inputs
-* less the difference at the signal current that nulls outp - outn
-alter ipd dc = 25u
+* less the difference at the signal current that nulls outp - outn, found by bisection because
+* a dc sweep through the limiting amplifier needs gmin stepping at every point
 alter iref dc = 25u
-dc ipd 15u 35u 0.02u
-let out_diff = v(outp) - v(outn)
-let tia_diff = v(ref_out) - v(tia_out)
-meas dc tia_null find tia_diff when out_diff=0
+set low = 15e-6
+set high = 35e-6
+repeat 18
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter ipd dc = $middle
+  op
+  let out_diff = v(outp) - v(outn)
+  if out_diff > 0
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let tia_null = v(ref_out) - v(tia_out)
+let null_out_mv = (v(outp) - v(outn))*1e3
 let offset_mv = (op1.tia_zero - tia_null)*1e3
+echo "null_out_mv = $&null_out_mv"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

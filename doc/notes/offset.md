@@ -33,3 +33,18 @@ The figures below are from `signoff sim signoff/clevo.toml dcop --corner tt,ss_h
 | ff_cold | 4.25 | 3.81 to 4.82 | 3.99 | 2.13 |
 
 The first 10 samples are those of the sign-off run and read 6% to 13% below the figure of all 100. Every interval lies above the 3.5 mV budget, so the row is missed at all four corners, not at ss_hot alone. The last column is the sigma of `tia_offset_mv`, the offset between the signal and replica TIA outputs, which leaves the post-amplifier the larger share.
+
+## With the restructured post-amplifier and the limiting amplifier
+
+The channel now has about 50 dB of gain after the TIA, so a 1 uA step of the signal input drives the limiting amplifier into limiting and the step can no longer give the gain. `benches/dcop.sp` therefore finds, by bisection of the signal current, the input at which `outp − outn` is zero, and takes the offset as the TIA difference at equal inputs less the TIA difference at that input. The limiting amplifier's own offset is included, divided by the post-amplifier's gain. A DC sweep of the signal current would give the same crossing, but ngspice needs gmin stepping at every point of it and one run took more than two minutes.
+
+From `signoff sim signoff/clevo.toml dcop --corner tt,ss_hot,ss_cold,ff_cold -j 4` at commit 0a59b1e (extracted front end, schematic post-amplifier, limiting amplifier, buffer and bias, 100 samples a corner, 5.1 minutes of wall time on four cores):
+
+| Corner | Offset, 1 sigma (mV) | 90% interval (mV) |
+|---|---|---|
+| tt | 4.16 | 3.73 to 4.72 |
+| ss_hot | 4.27 | 3.83 to 4.84 |
+| ss_cold | 4.26 | 3.82 to 4.83 |
+| ff_cold | 4.08 | 3.65 to 4.63 |
+
+The row stays missed at every corner. The new first stage trades the old pair's share for the followers' and the wider nMOS pair's, and the total moved by less than its interval. The offset-cancellation loop will enclose the post-amplifier and the limiting amplifier, and its own row holds the residual against the limited swing.
