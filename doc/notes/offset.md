@@ -38,7 +38,7 @@ The first 10 samples are those of the sign-off run and read 6% to 13% below the 
 
 The channel now has about 50 dB of gain after the TIA, so a 1 uA step of the signal input drives the limiting amplifier into limiting and the step can no longer give the gain. `benches/dcop.sp` therefore finds, by bisection of the signal current, the input at which `outp − outn` is zero, and takes the offset as the TIA difference at equal inputs less the TIA difference at that input. The limiting amplifier's own offset is included, divided by the post-amplifier's gain. A DC sweep of the signal current would give the same crossing, but ngspice needs gmin stepping at every point of it and one run took more than two minutes.
 
-From `signoff sim signoff/clevo.toml dcop --corner tt,ss_hot,ss_cold,ff_cold -j 4` at commit 0a59b1e (extracted front end, schematic post-amplifier, limiting amplifier, buffer and bias, 100 samples a corner, 5.1 minutes of wall time on four cores):
+From `signoff sim signoff/clevo.toml dcop --corner tt,ss_hot,ss_cold,ff_cold -j 4` on the circuits and bench of commit 7740ec1 (extracted front end, schematic post-amplifier, limiting amplifier, buffer and bias, 100 samples a corner, 5.1 minutes of wall time on four cores):
 
 | Corner | Offset, 1 sigma (mV) | 90% interval (mV) |
 |---|---|---|
