@@ -119,7 +119,7 @@ crossings: gds model
 	mkdir -p build/crossings
 	cp benches/crossings.toml build/crossings/crossings.toml
 	$(SIGNOFF) validate build/crossings/crossings.toml
-	-$(SIGNOFF) sim build/crossings/crossings.toml ac loop noise dcop postamp buffer powerup --corner $(CROSSINGS) \
+	-$(SIGNOFF) sim build/crossings/crossings.toml ac loop noise dcop supply postamp limamp buffer powerup psrr --corner $(CROSSINGS) \
 	  --samples 0 -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml dcop --corner $(CROSSINGS) -j 2 --out build/crossings/offset > build/crossings/offset.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml link --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/link > build/crossings/link.log 2>&1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, and the second phase's review of the forward path added N1 and N2. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +60,8 @@ Before design work the plan was checked by working concrete cases through it by 
    * - S2
      - At ss_cold the TIA output (0.66 V) plus the stage-1 pair's VSG (0.76 V) leaves 0.2 V for the stage-1 tail on 1.62 V, so the plan's 150 mV of tail headroom cannot be reached by sizing.
      - budget only, channel rows met
-     - None yet. A lower TIA output level or an input level shift would change the structure and come back to review.
-     - ``dcop`` row ``tail1_headroom`` (pending, 52.7 mV).
+     - The first stage is restructured (N1): pfet_01v8_lvt followers lift both inputs into nfet_01v8_lvt pairs with tails.
+     - ``dcop`` rows ``tail1_headroom`` and ``tail2_headroom``: 497.7 and 519.6 mV at ss_cold (commit 7740ec1).
    * - S3
      - ``ac``, ``loop`` and ``noise`` drove ``range_hi`` from a fixed 1.8 V, so at ss_hot and ss_cold the pin sat 0.18 V above the 1.62 V supply, a level that no driver on the same supply can give.
      - bench fault, rows unaffected
@@ -75,8 +75,8 @@ Before design work the plan was checked by working concrete cases through it by 
    * - C1
      - At ff, 85 C and 1.62 V the stage-1 pair of ``clevo_postamp`` runs in triode (VSD − VDSAT of −106 mV), because the pfet_01v8_lvt threshold falls to 0.11 V while the diode-tracked load holds its drain up. Post-amplifier gain falls to 10 dB and the smallest decision margin to 49 mV, though the channel decides every bit and the low-range eye opens 0.760 UI at its worst sample (``make crossings`` on the drawn front end).
      - budget only, channel rows met
-     - None yet. No stage-1 load value saturates both the pair and the stage-2 tail there. A level shift between the stages mends it but halves the stage bandwidth at ss_hot and changes the structure, so it waits with the post-amplifier budgets of S2.
-     - Row ``pair1_headroom_ff_hot`` of ``signoff/clevo.toml`` (ff_cold at 85 C and 1.62 V, pending). ``make crossings`` runs every block bench at eight crossings, recorded in ``doc/notes/crossings.md``.
+     - The first stage is restructured (N1), so the pfet pair is gone and every post-amplifier device has a headroom row at ss_cold and at ff, 85 C, 1.62 V.
+     - Row ``pair1_headroom_ff_hot`` (ff_cold at 85 C and 1.62 V): 1044.7 mV, and the least post-amplifier figure there is the first tail's 103.8 mV (commit 7740ec1). ``dcop``, ``postamp`` and ``limamp`` at the eight crossings are recorded in ``doc/notes/crossings.md``.
    * - M1
      - At ff_cold the high range's channel response lies between −2.5 and −2.9 dB from 700 MHz to 1.1 GHz, so 0.15 dB of model error moves its −3 dB frequency by 5%. A fit of the transfer alone, within 0.5% rms, missed the bandwidth by 5.0%.
      - blocks model_bw_high
@@ -97,3 +97,43 @@ Before design work the plan was checked by working concrete cases through it by 
      - stretch rows overload_eye and overload_function
      - None yet. A clamp that is monotonic to 2 mA (one that takes the excess photocurrent past the gain device) or a slicing level taken from the output's mid-level (the offset-cancellation loop of later work) changes the drawn front end, and waits for the next change to it. The datasheet states the failure beside the row.
      - ``overload`` decides the same waveform at zero (``clevo.decide``) and prints ``bit_errors``, held by the project's stretch row ``overload_function``: 64 errors in 127 bits at tt (``signoff sim signoff/clevo.toml overload --corner tt``, commit fca4910). ``make overload-plot`` draws the ss_hot eye (``doc/eye_overload_ss_hot.png``).
+   * - V1
+     - The README's first command stopped on a fresh clone at ``spice.osdi: there is no file build/model/clevo.osdi``, because ``signoff/clevo.toml`` loads the compiled model and the drawn front end for every bench, and the plot and sim targets built neither.
+     - blocks a newcomer's first run
+     - Every target that simulates depends on ``gds`` and ``model``. ``.ci/run`` runs the README's first command on its clean checkout before ``make test`` builds anything.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - V2
+     - ``make datasheet`` failed as the README listed it (``--run must name the sign-off run``).
+     - documentation
+     - ``RUN`` and ``FRONT_RUN`` default to the sign-off runs of the checked-out commit, and without git the target names both variables. The README lists the targets that take minutes.
+     - ``make datasheet`` after ``signoff run`` of both configurations.
+   * - V3
+     - ``clevo.eye`` passed an eye made of overshoot crossings alone, 0.743 UI at tt on the 2 mApp waveform whose every bit decides as a zero.
+     - stretch row overload_eye read as met
+     - The eye script needs the PRBS order, checks the zero crossings against the pattern's 64 transitions UI by UI, fails when they differ, and prints the inner eye height at the best phase.
+     - ``tests/test_eye.py``, with the overload shape as a case that must fail. ``overload`` now fails its eye at every corner (62, 64, 60 and 30 crossings, 64 of 127 bit boundaries wrong at tt, ss_hot, ss_cold and ff_cold, commit 7740ec1), so ``overload_eye`` and ``overload_function`` read as not measured, both stretch rows.
+   * - V4
+     - ``benches/dcop.sp`` restated the TIA's device sizes in shadow copies that nothing checked, and under mismatch they draw their own samples.
+     - budget rows could read the wrong device
+     - ``tests/test_dcop_shadows.py`` compares every shadow's model and sizes with ``ip/clevo_tia.spice`` and fails on a difference. The headroom rows run without mismatch samples, and the offset row uses node voltages only.
+     - ``make test``, with changed sizes, a changed model and a missing shadow as cases that must fail.
+   * - V5
+     - ``offset_sigma`` took 10 samples, whose 90% interval (0.73 to 1.64 times the figure) could not tell 4.17 mV from the 3.5 mV budget.
+     - budget row undecided
+     - 100 samples (0.90 to 1.13 times the figure).
+     - ``dcop`` at the four corners: 4.08 to 4.27 mV, every interval above the budget (pending, ``doc/notes/offset.md``).
+   * - V6
+     - No bench measured supply rejection, and the replica's 55 MHz filter stops tracking the TIA's supply ripple above its corner.
+     - project rows psrr_*
+     - ``benches/psrr.sp`` puts ripple on ``vdd`` and prints its ratio to ``outp − outn`` at 10 MHz, 300 MHz and at worst from 1 MHz to 1 GHz in both ranges. Every figure misses its 20 dB row: the TIA difference is amplified by the post-amplifier and the limiting amplifier.
+     - ``psrr`` at the four corners (pending, ``doc/notes/psrr.md``).
+   * - N1
+     - A pseudo-differential common-source first stage biased from ``tia_out`` loses about three quarters of its current as the inputs fall 79 mV at a 50 uApp mean, and the first phase's pfet pair had 52 mV of tail headroom at ss_cold and ran in triode at ff, 85 C, 1.62 V.
+     - blocks the post-amplifier budgets
+     - pfet_01v8_lvt source followers at 0.36 uA/um (L 0.5) lift both inputs into two nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, each follower bypassed by 4 pF so its pole does not limit the stage. The pfet pairs with pFET output followers of the plan's other structure would put about 125 um of gate on the TIA output at a gm/ID near 10 (an estimated 250 to 400 fF), so they were not built. See ``doc/notes/postamp_headroom.md``.
+     - ``dcop``: every post-amplifier device 177 mV or more at ss_cold and 103.8 mV or more at ff, 85 C, 1.62 V, gain shift 0.05 dB from zero light to the 25 uA mean. ``postamp``: 21.1 dB and 2560 MHz at worst with the limiting amplifier as load (commit 7740ec1).
+   * - N2
+     - Three or four limiting stages of 2.5 GHz each give the block 1.1 to 1.3 GHz and take the channel's bandwidth below the TIA's.
+     - blocks limamp_bw and the channel bandwidth
+     - Four nfet_01v8_lvt stages of about 9 dB, each pair's gate-drain capacitance cancelled by cross-coupled MIM capacitors, so each stage reaches about 4.6 GHz at ss_hot. See ``doc/notes/limamp_first_cut.md``.
+     - ``limamp``: 32.0 dB and 2432 MHz at worst (ss_hot for bandwidth), limited swing 443 to 660 mVpp (commit 7740ec1). ``eye``: 0.934 UI at the worst of 20 samples at ss_hot and ff_cold.

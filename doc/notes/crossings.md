@@ -21,7 +21,7 @@ The four sign-off corners of `signoff/clevo.limits.toml` pair the slow process w
 
 | Group | Command | Output under `build/crossings/` |
 |---|---|---|
-| block benches | `signoff sim build/crossings/crossings.toml ac loop noise dcop postamp buffer powerup --corner C --samples 0` | `blocks`, `blocks.log` |
+| block benches | `signoff sim build/crossings/crossings.toml ac loop noise dcop supply postamp limamp buffer powerup psrr --corner C --samples 0` | `blocks`, `blocks.log` |
 | offset | `signoff sim build/crossings/crossings.toml dcop --corner C` | `offset`, `offset.log` |
 | channel | `signoff sim build/crossings/crossings.toml link --corner C --samples 0` | `link`, `link.log` |
 | low-range eye | `signoff sim build/crossings/crossings.toml eye --corner C` | `eye`, `eye.log` |
@@ -351,3 +351,26 @@ The level shift separates the pair's drain level from the stage-2 input level, a
 | offset_sigma (mV) | 3.56 | 5.40 | 3.61 | 4.01 | 4.05 | 6.78 | 3.89 | 6.83 |
 
 The post-amplifier and buffer block rows hold no front end, so their figures are those of the first run. Every locked row still holds at every crossing. The drawn front end costs the same share of bandwidth here as at the sign-off corners, so the stretch row `bw_low_stretch` now misses at `ff_high_rc_hot_1v62` (1284 MHz against 1300 MHz, printed and gating nothing), and the high-range bandwidth comes down to 659 MHz at the two ff crossings with high resistors at 85 C (500 MHz limit). The low-range eye keeps 0.760 UI at its worst sample (`ff_hot_1v62`, sample 8) against 0.7 UI, the least margin of any locked row at the crossings. The post-amplifier's first pair still runs in triode at ff and 85 C, and the offset at those crossings rises to 5.40 to 6.83 mV 1 sigma.
+
+## Restructured post-amplifier and limiting amplifier
+
+The post-amplifier's first stage is now a pair of pfet_01v8_lvt followers into nfet_01v8_lvt pairs with tails, and `clevo_limamp` sits between it and the buffer. `dcop`, `postamp`, `limamp` and `supply` were run at the eight crossings with `signoff sim build/crossings/crossings.toml dcop postamp limamp supply --corner C --samples 0 -j 4` on the circuits of commit 7740ec1, with the extracted front end (5.3 minutes of wall time on four cores). Headroom figures are VDS − VDSAT in mV, at a 25 uA mean on both inputs in the high range.
+
+| Row | `ss_cold` | `ff_hot_1v62` | `ss_low_rc_cold` | `ss_low_rc_hot` | `ff_high_rc_cold` | `ff_high_rc_hot` | `ff_high_rc_cold_1v62` | `ff_high_rc_hot_1v62` |
+|---|---|---|---|---|---|---|---|---|
+| follower source (mV) | 177.2 | 586.8 | 157.0 | 354.1 | 752.4 | 940.9 | 418.7 | 610.2 |
+| follower (mV) | 1237 | 682.8 | 1258 | 949.4 | 991.9 | 683.9 | 969.6 | 658.7 |
+| first tail (mV) | 497.7 | 103.8 | 519.1 | 276.5 | 342.2 | 112.2 | 310.0 | 78.7 |
+| first pair (mV) | 699.9 | 1045 | 743.4 | 886.0 | 1175 | 1300 | 875.3 | 1000 |
+| second tail (mV) | 519.6 | 626.5 | 583.9 | 567.2 | 899.4 | 885.7 | 572.5 | 557.2 |
+| second pair (mV) | 664.5 | 474.6 | 661.4 | 559.0 | 585.1 | 470.5 | 589.3 | 472.8 |
+| post-amplifier gain (dB) | 24.76 | 17.00 | 20.44 | 17.25 | 25.03 | 21.90 | 24.15 | 21.13 |
+| gain shift, zero light to 25 uA (dB) | 0.05 | 0.09 | 0.04 | 0.04 | 0.06 | 0.11 | 0.06 | 0.13 |
+| post-amplifier bandwidth (MHz) | 3061 | 2871 | 2942 | 2607 | 3625 | 2957 | 3429 | 2820 |
+| limiting amplifier gain (dB) | 40.33 | 25.56 | 32.26 | 26.68 | 38.98 | 33.86 | 37.99 | 32.89 |
+| limiting amplifier bandwidth (MHz) | 2872 | 2785 | 2764 | 2541 | 3336 | 2770 | 3183 | 2664 |
+| limited swing at +-1 mV (mVpp) | 637.1 | 217.1 | 422.5 | 250.9 | 655.6 | 624.1 | 615.4 | 573.1 |
+| limited swing at +-300 mV (mVpp) | 625.4 | 493.1 | 476.2 | 498.9 | 650.1 | 681.5 | 614.3 | 650.5 |
+| channel supply, no light (mA) | 5.36 | 6.37 | 5.41 | 5.77 | 7.14 | 7.29 | 5.95 | 6.25 |
+
+Every post-amplifier device stays saturated at every crossing and keeps 150 mV or more at `ss_cold`. The least margin is the first tail's 78.7 mV at `ff_high_rc_hot_1v62`, where the follower's VSG is smallest. The mended structure keeps the first stage's gain, but at the two crossings of fast transistors or slow transistors with low resistors at 85 C the gain of both blocks falls with the load resistors (17.0 dB and 25.6 dB at `ff_hot_1v62`). There the ±1 mV input is no longer limited (217 mVpp and 251 mVpp against the 400 mVpp of the sign-off corners' row), while ±300 mV still limits within 400 to 800 mVpp. The channel's supply current exceeds the 7.2 mA budget only at the high-supply crossings (7.29 mA at `ff_high_rc_hot`), which the budget, set at tt, does not cover. The TIA rows of this run are unchanged from the table above, since the front end did not change.
