@@ -373,4 +373,6 @@ The post-amplifier's first stage is now a pair of pfet_01v8_lvt followers into n
 | limited swing at +-300 mV (mVpp) | 625.4 | 493.1 | 476.2 | 498.9 | 650.1 | 681.5 | 614.3 | 650.5 |
 | channel supply, no light (mA) | 5.36 | 6.37 | 5.41 | 5.77 | 7.14 | 7.29 | 5.95 | 6.25 |
 
-Every post-amplifier device stays saturated at every crossing and keeps 150 mV or more at `ss_cold`. The least margin is the first tail's 78.7 mV at `ff_high_rc_hot_1v62`, where the follower's VSG is smallest. The mended structure keeps the first stage's gain, but at the two crossings of fast transistors or slow transistors with low resistors at 85 C the gain of both blocks falls with the load resistors (17.0 dB and 25.6 dB at `ff_hot_1v62`). There the ±1 mV input is no longer limited (217 mVpp and 251 mVpp against the 400 mVpp of the sign-off corners' row), while ±300 mV still limits within 400 to 800 mVpp. The channel's supply current exceeds the 7.2 mA budget only at the high-supply crossings (7.29 mA at `ff_high_rc_hot`), which the budget, set at tt, does not cover. The new first stage loads the TIA output with about 195 fF instead of 153 fF. `signoff sim build/crossings/crossings.toml ac loop noise --corner C --samples 0 -j 4` at the same commit gives, at worst over the eight crossings, 67.55 dBOhm and 59.57 dBOhm of transimpedance, 749 MHz and 1323 MHz of bandwidth (both at `ff_high_rc_hot_1v62`, where the previous table had 659 MHz and 1284 MHz), phase margins of 57.5 deg and 54.6 deg (`ss_cold`), replica margins of 86.1 deg and 80.1 deg, and 124.1 nA of noise (`ss_low_rc_cold`). Every locked row among them holds, and the stretch row `bw_low_stretch` is met again. The eyes, `link` and the offset samples were not rerun at the crossings.
+Every post-amplifier device stays saturated at every crossing and keeps 150 mV or more at `ss_cold`. The least margin is the first tail's 78.7 mV at `ff_high_rc_hot_1v62`, where the follower's VSG is smallest. The mended structure keeps the first stage's gain, but at the two crossings of fast transistors or slow transistors with low resistors at 85 C the gain of both blocks falls with the load resistors (17.0 dB and 25.6 dB at `ff_hot_1v62`). There the ±1 mV input is no longer limited (217 mVpp and 251 mVpp against the 400 mVpp of the sign-off corners' row), while ±300 mV still limits within 400 to 800 mVpp. Among the crossings the channel's supply current exceeds the 7.2 mA budget only at `ff_high_rc_hot` (7.29 mA), and at the sign-off corners only at ff_cold (7.36 mA), both at 1.98 V, which the budget, set at tt, does not cover.
+
+The new first stage loads the TIA output with about 195 fF instead of 153 fF. `signoff sim build/crossings/crossings.toml ac loop noise --corner C --samples 0 -j 4` at the same commit gives, at worst over the eight crossings, 67.55 dBOhm and 59.57 dBOhm of transimpedance, 749 MHz and 1323 MHz of bandwidth (both at `ff_high_rc_hot_1v62`, where the previous table had 659 MHz and 1284 MHz), phase margins of 57.5 deg and 54.6 deg (`ss_cold`), replica margins of 86.1 deg and 80.1 deg, and 124.1 nA of noise (`ss_low_rc_cold`). Every locked row among them holds, and the stretch row `bw_low_stretch` is met again. The eyes, `link` and the offset samples were not rerun at the crossings.
