@@ -20,3 +20,16 @@ Each TIA output carries −20 dB to −24 dB of the supply ripple at low frequen
 ## What is left
 
 No fix has been tried. The ripple could be cut at the TIA loads, or the replica filter could carry the same ripple as the TIA, for example with part of its capacitor to `vdd` in the ratio of the TIA output's supply gain, which holds only as far as that gain stays flat, up to about 50 MHz. A limiting amplifier between the post-amplifier and the buffer adds its small-signal gain to the ripple as to the signal, so these figures fall further until the front end changes.
+
+## With the limiting amplifier
+
+`signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the circuits of commit 7740ec1, with the restructured post-amplifier and the limiting amplifier, gives the figures below in dB. The small-signal gain after the TIA is now 50 dB to 65 dB, so every row misses by 35 dB or more. The rejection at the TIA outputs, from the `tia` column of the same runs, shows that the front end, not the new blocks, sets the figure.
+
+| Corner | High 10 MHz | High 300 MHz | High worst | Low 10 MHz | Low 300 MHz | Low worst | TIA outputs, high 10 MHz / 300 MHz | TIA outputs, low 10 MHz / 300 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | −22.3 | −39.0 | −43.8 | −22.0 | −23.7 | −39.5 | 31.8 / 15.0 | 32.1 / 30.3 |
+| ss_hot | −25.4 | −42.0 | −46.6 | −23.9 | −29.5 | −44.6 | 30.0 / 13.4 | 31.6 / 25.9 |
+| ss_cold | −35.8 | −49.2 | −55.6 | −34.0 | −35.4 | −54.2 | 28.1 / 14.7 | 29.9 / 28.5 |
+| ff_cold | −18.2 | −34.9 | −38.8 | −18.4 | −15.6 | −33.4 | 33.7 / 16.9 | 33.6 / 36.2 |
+
+At 10 MHz the TIA outputs now reject the ripple by 28 dB to 34 dB, against the 20 dB a decade rise from 58.5 dB at 1 MHz that the first post-amplifier left. The replica output drives the second follower's 4 pF bypass capacitor through its 5 kOhm filter resistor, and the follower's shifted node carries supply ripple through the well and source capacitances of its current source, so the replica side takes ripple that the low-impedance signal side does not. Rows met at the outputs need 20 dB more than the post-amplifier and limiting amplifier gain at the TIA outputs, that is 70 dB or more, which a pseudo-differential front end cannot give without a supply-tracking replica path. The rows stay on the pending list.
