@@ -32,4 +32,4 @@ No fix has been tried. The ripple could be cut at the TIA loads, or the replica 
 | ss_cold | −35.8 | −49.2 | −55.6 | −34.0 | −35.4 | −54.2 | 28.1 / 14.7 | 29.9 / 28.5 |
 | ff_cold | −18.2 | −34.9 | −38.8 | −18.4 | −15.6 | −33.4 | 33.7 / 16.9 | 33.6 / 36.2 |
 
-At 10 MHz the TIA outputs now reject the ripple by 28 dB to 34 dB, against the 20 dB a decade rise from 58.5 dB at 1 MHz that the first post-amplifier left. The replica output drives the second follower's 4 pF bypass capacitor through its 5 kOhm filter resistor, and the follower's shifted node carries supply ripple through the well and source capacitances of its current source, so the replica side takes ripple that the low-impedance signal side does not. Rows met at the outputs need 20 dB more than the post-amplifier and limiting amplifier gain at the TIA outputs, that is 70 dB or more, which a pseudo-differential front end cannot give without a supply-tracking replica path. The rows stay on the pending list.
+At 10 MHz the TIA outputs now reject the ripple by 28 dB to 34 dB, against the 20 dB a decade rise from 58.5 dB at 1 MHz that the first post-amplifier left. That loss was not traced. A likely path is the follower bypass: the replica output reaches its follower's 4 pF bypass capacitor through the 5 kOhm filter resistor, so ripple on the shifted node couples back onto the replica side more than onto the low-impedance signal side. Rows met at the outputs need 20 dB more than the post-amplifier and limiting amplifier gain at the TIA outputs, that is 70 dB or more, which a pseudo-differential front end cannot give without a supply-tracking replica path. The rows stay on the pending list.
