@@ -57,6 +57,8 @@ let in_cm_v = (v(postp) + v(postn)) / 2
 let out_cm_v = (v(limp) + v(limn)) / 2
 let in_drop_v = v(vdd) - in_cm_v
 let out_drop_v = v(vdd) - out_cm_v
+let stage1_drop_v = v(vdd) - (v(xdut.d1p) + v(xdut.d1n)) / 2
+let stage3_drop_v = v(vdd) - (v(xdut.d3p) + v(xdut.d3n)) / 2
 let tail1 = v(xdut.t1) - @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vdsat]
 let tail2 = v(xdut.t2) - @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 let tail3 = v(xdut.t3) - @m.xdut.xt3.msky130_fd_pr__nfet_01v8[vdsat]
@@ -74,6 +76,8 @@ echo "in_cm_v = $&in_cm_v"
 echo "out_cm_v = $&out_cm_v"
 echo "in_drop_v = $&in_drop_v"
 echo "out_drop_v = $&out_drop_v"
+echo "stage1_drop_v = $&stage1_drop_v"
+echo "stage3_drop_v = $&stage3_drop_v"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "pair_headroom_mv = $&pair_headroom_mv"
 echo "window_low_tail_headroom_mv = $&window_low_tail_headroom_mv"
@@ -206,6 +210,12 @@ let swing_large_mvpp = 1000 * (large_top - large_bottom)
 let block_swing_large_mvpp = 1000 * (large_block_top - large_block_bottom)
 echo "swing_large_mvpp = $&swing_large_mvpp"
 echo "block_swing_large_mvpp = $&block_swing_large_mvpp"
+
+* settled levels at the ends of the last low and high bits, without the edges' overshoot
+meas tran settled_low find swing at=11.35n
+meas tran settled_high find swing at=12.15n
+let settled_large_mvpp = 1000 * (settled_high - settled_low)
+echo "settled_large_mvpp = $&settled_large_mvpp"
 .endc
 
 .end
