@@ -74,10 +74,11 @@ def test_row_of_no_spec_fails(tmp_path, capsys):
 
 def test_netlists_of_the_channel():
     config = read_config("signoff/clevo.toml", PROJECT)
-    channel = "extracted clevo_front (C only) with schematic clevo_postamp, clevo_buffer and clevo_bias"
-    for bench in ("ac", "loop", "noise", "eye", "overload", "link", "powerup", "dcop"):
+    channel = "extracted clevo_front (C only) with schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
+    for bench in ("ac", "loop", "noise", "eye", "overload", "link", "powerup", "dcop", "supply", "psrr"):
         assert netlist(bench, config) == channel
-    assert netlist("postamp", config) == "schematic clevo_postamp, clevo_buffer and clevo_bias"
+    for bench in ("postamp", "limamp"):
+        assert netlist(bench, config) == "schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
     assert netlist("buffer", config) == "schematic clevo_buffer and clevo_bias"
     assert netlist("model", config) == "Verilog-A model against the transistors"
 
