@@ -7,7 +7,7 @@ xm1a d1n inp t1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03
 xm1b d1p inn t1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ matched to xm1a
 xr1a vdd d1p vss sky130_fd_pr__res_high_po w=1 l=6.2 $ about 2.35 kohm, a 0.29 v drop gives about 10 db and the common mode
 xr1b vdd d1n vss sky130_fd_pr__res_high_po w=1 l=6.2 $ matched to xr1a
-xc1a inp d1p sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ about 3.3 ff against 2 ff of cgd, so the next stage's miller load shrinks; 1.5 um peaks 4 db at ss_cold
+xc1a inp d1p sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ about 3.1 ff against 2 ff of cgd, so the next stage's miller load shrinks; 1.5 um peaks 4 db at ss_cold
 xc1b inn d1n sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ matched to xc1a
 
 * stage 2

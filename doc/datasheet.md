@@ -2,7 +2,7 @@
 
 Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130 (sky130A). It turns the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential voltage for the clock and data recovery that follows. One die serves two line rates, 622 Mb/s in the high range and 1.25 Gb/s in the low range, selected by the `range_hi` pin.
 
-The signal path is a shunt-feedback TIA whose gain stage is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. The load behaves as an inductance of about Rg·Cgs/gm, far larger than a spiral could give on chip, and peaks the response of the feedback loop. `range_hi` switches the feedback resistor RF and Rg together through transmission gates, so each range has its own transimpedance and peaking. A replica TIA with a 600 fF dummy on its input sets the slicing reference, and a two-stage post-amplifier and two source followers drive 100 fF per output. Every device is a kit transistor, a res_high_po resistor or a MIM capacitor.
+The signal path is a shunt-feedback TIA whose gain stage is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. The load behaves as an inductance of about Rg·Cgs/gm, far larger than a spiral could give on chip, and peaks the response of the feedback loop. `range_hi` switches the feedback resistor RF and Rg together through transmission gates, so each range has its own transimpedance and peaking. A replica TIA with a 600 fF dummy on its input sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET source followers, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per output with a limited swing. Every device is a kit transistor, a res_high_po resistor or a MIM capacitor.
 
 ## Features
 
@@ -11,15 +11,17 @@ The signal path is a shunt-feedback TIA whose gain stage is loaded by an active 
 - Pseudo-differential path with a matched replica TIA, so the output is differential from a single-ended photodiode.
 - Diode-connected clamp across each RF, which carries the current of a 2 mApp overload.
 - One 50 uA reference current sets every bias.
+- Limiting amplifier after the post-amplifier, so the output swing is set by the last stage rather than by the input (about 440 to 660 mVpp differential over the corners).
 - Differential output into 100 fF per side.
 
 ## Block diagram
 
 ```
               1 nH, Q 20
- photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ─────────┐
- 600 fF       fb ─┘        RF bank, active-inductor load          ├─[ clevo_postamp ]─[ clevo_buffer ]── outp, outn
-                                                                   │    2 stages          2 followers      100 fF each
+ photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ──────────┐
+ 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]── outp, outn
+                                                                   │   followers and      4 stages         2 followers      100 fF each
+                                                                   │   2 stages
  ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘
  ref_fb ──┘
  range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together)
@@ -30,7 +32,8 @@ The signal path is a shunt-feedback TIA whose gain stage is loaded by an active 
 |---|---|---|
 | `clevo_front` | `ip/clevo_front.spice`, drawn by `layout/clevo_front.py` | signal and replica `clevo_tia`, 600 fF MIM dummy on `ref_in`, replica RC filter (about 5 kOhm and 580 fF), range decode |
 | `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active-inductor load with switched Rg, bleed source, switched res_high_po feedback bank, overload clamp |
-| `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt pair with resistor and diode loads, then an nfet_01v8_lvt pair with resistor loads |
+| `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt source followers with 4 pF bypass capacitors, then two nfet_01v8_lvt pairs with tails and res_high_po loads to vdd |
+| `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
 | `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in` |
@@ -48,7 +51,7 @@ The loops of both TIAs are closed inside `clevo`, so `fb` and `ref_fb` are not p
 | `ibias` | analog input | 50 uA reference current into the bias diode |
 | `vdd`, `vss` | supply | supply and ground |
 
-A photocurrent flows in one direction only, so the signal TIA output sits below the replica output by RF times the average photocurrent. The slicing threshold is centred when `ref_in` carries that average. This version has no offset-cancellation loop. Every testbench drives `ref_in` from a fixed current equal to the mean of its pattern (25 uA for 50 uApp, 1 mA for 2 mApp), so the mismatch offsets of the two TIAs and the post-amplifier are not cancelled and appear in the eyes below.
+A photocurrent flows in one direction only, so the signal TIA output sits below the replica output by RF times the average photocurrent. The slicing threshold is centred when `ref_in` carries that average. This version has no offset-cancellation loop. Every testbench drives `ref_in` from a fixed current equal to the mean of its pattern (25 uA for 50 uApp, 1 mA for 2 mApp), so the mismatch offsets of the two TIAs, the post-amplifier and the limiting amplifier are not cancelled and appear in the eyes below.
 
 ## Operating conditions
 
@@ -86,7 +89,7 @@ The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias`
 
 ## Electrical characteristics
 
-Every figure in this section comes from one sign-off run of the whole channel. The corner of the worst figure is given, with the mismatch sample where the row has samples, and the typical column gives the tt figure or the spread of the tt samples. The Netlist column names what the figure is simulated on. Rows of the testbenches `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup` and `dcop` simulate the capacitance-only extraction of the drawn `clevo_front` with the schematic post-amplifier, buffer and bias. signoff marks every row of the run "met on the schematic" or "missed on the schematic", because three of the four blocks are not drawn yet, and the tables give the status without that suffix. A stretch row is printed and judged but gates no release. Rows that the run did not measure are printed as not measured.
+Every figure in this section comes from one sign-off run of the whole channel. The corner of the worst figure is given, with the mismatch sample where the row has samples, and the typical column gives the tt figure or the spread of the tt samples. The Netlist column names what the figure is simulated on. Rows of the testbenches `ac`, `loop`, `noise`, `eye`, `overload`, `link`, `powerup` and `dcop` simulate the capacitance-only extraction of the drawn `clevo_front` with the schematic post-amplifier, limiting amplifier, buffer and bias, and so do `supply` and `psrr`. signoff marks every row of the run "met on the schematic" or "missed on the schematic", because four of the five blocks are not drawn yet, and the tables give the status without that suffix. A stretch row is printed and judged but gates no release. Rows that the run did not measure are printed as not measured.
 
 The rows of the specification:
 
@@ -198,14 +201,14 @@ The differential output of this testbench swings between −804 mV and +11 mV an
 
 ## Behavioural model
 
-`model/clevo.va` is a Verilog-A model of the channel for system simulation, module `clevo_model`, compiled by `make model` with OpenVAF into `build/model/clevo.osdi`. Its pins are `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd` and `vss`. The 600 fF photodiode and the 1 nH bond wire are inside it, so a photocurrent source drives `in` directly. It carries the input pole of the photodiode and bond wire, the shunt-peaked transfer of each range (transimpedance zt, peaking factor m = L/(R²C) and time constant tau), the replica and its filter, the post-amplifier and buffer poles, limiting at the transistors' swings, and white, flicker and capacitive input noise for `.noise`. It makes no noise in a transient. Equations and limits are in `doc/notes/model.md`.
+`model/clevo.va` is a Verilog-A model of the channel for system simulation, module `clevo_model`, compiled by `make model` with OpenVAF into `build/model/clevo.osdi`. Its pins are `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd` and `vss`. The 600 fF photodiode and the 1 nH bond wire are inside it, so a photocurrent source drives `in` directly. It carries the input pole of the photodiode and bond wire, the shunt-peaked transfer of each range (transimpedance zt, peaking factor m = L/(R²C) and time constant tau), the replica and its filter, the poles of the post-amplifier, limiting amplifier and buffer (three fitted poles stand for them), limiting at the transistors' swings, and white, flicker and capacitive input noise for `.noise`. It makes no noise in a transient. Equations and limits are in `doc/notes/model.md`.
 
 ```
 .model clevo_fit clevo_model zt_hi=2881.9 m_hi=1.380 tau_hi=117.9p ...
 nrx in ref_in outp outn range_hi vdd 0 clevo_fit
 ```
 
-The parameters are not fixed values. At every corner of the sign-off run, the `model` testbench simulates the transistors (extracted `clevo_front`, schematic post-amplifier, buffer and bias), fits the model to them with `clevo/modelfit.py`, writes the card `clevo_fit.lib` into its run folder and simulates the model with it. The figure judged is the −3 dB frequency from the photocurrent to `outp − outn`, model against transistors. The sign-off run of commit 51c8fb0 gave:
+The parameters are not fixed values. At every corner of the sign-off run, the `model` testbench simulates the transistors (extracted `clevo_front`, schematic post-amplifier, limiting amplifier, buffer and bias), fits the model to them with `clevo/modelfit.py`, writes the card `clevo_fit.lib` into its run folder and simulates the model with it. The figure judged is the −3 dB frequency from the photocurrent to `outp − outn`, model against transistors. The sign-off run of commit 51c8fb0 gave:
 
 | Corner | High range, transistors / model | Error | Low range, transistors / model | Error | Input noise 1 to 500 MHz, high range, transistors / model | Low range |
 |---|---|---|---|---|---|---|

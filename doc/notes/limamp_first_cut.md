@@ -2,15 +2,15 @@
 
 ## Design
 
-`clevo_limamp` is four resistively loaded differential stages between the post-amplifier and the buffer. Each stage is an nfet_01v8_lvt pair with an nfet_01v8 tail mirrored from `vbn` and res_high_po loads to vdd. Stages 1 to 3 run at 0.25 mA into 2.35 kOhm loads. Their 0.29 V drop sets the common mode near vdd - 0.3 V and gives about 10 dB per stage at tt. Stage 4 is the limiter. It runs at 0.3 mA into 944 Ohm loads, so it swings about 0.28 V per side when fully switched, and a shared 506 Ohm resistor from vdd takes the rest of the drop so that its output common mode equals that of the other stages. Stage 4 adds about 4 dB. The block has 33.7 dB at tt and draws 1.04 mA.
+`clevo_limamp` is four resistively loaded differential stages between the post-amplifier and the buffer. Each stage is an nfet_01v8_lvt pair with an nfet_01v8 tail mirrored from `vbn` and res_high_po loads to vdd. Stages 1 to 3 run at 0.25 mA into 2.35 kOhm loads. Their 0.29 V drop sets the common mode near vdd - 0.3 V and gives about 10 dB per stage at tt. Stage 4 is the limiter. It runs at 0.3 mA into 944 Ohm loads, so it swings about 0.29 V per side when fully switched, and a shared 506 Ohm resistor from vdd takes the rest of the drop so that its output common mode equals that of the other stages. Stage 4 adds about 4 dB. The block has 33.7 dB at tt and draws 1.04 mA.
 
-Each stage carries two MIM capacitors of about 3.3 fF, from each gate to the drain that moves in phase with it. They cancel the pair's 2 fF of gate-drain overlap and a little more, so the Miller load that each stage puts on the one before it shrinks. Without them the block reaches only 1.56 GHz at ss_hot, with them 2.43 GHz, at the same gain and current. Larger capacitors peak (see below).
+Each stage carries two MIM capacitors of about 3.1 fF, from each gate to the drain that moves in phase with it. They cancel the pair's 2 fF of gate-drain overlap and a little more, so the Miller load that each stage puts on the one before it shrinks. Without them the block reaches only 1.56 GHz at ss_hot, with them 2.43 GHz, at the same gain and current. Larger capacitors peak (see below).
 
 The drains are named for their phase against `inp - inn`. The device gated by the positive side drives the negative drain, so four inverting stages put `outp - outn` in phase with the input (`gain_phase_deg` is 0 within 0.06 degrees).
 
 | Pin | Direction | Function |
 |---|---|---|
-| `inp`, `inn` | input | post-amplifier outputs, common mode vdd - 0.5 V to vdd - 0.15 V |
+| `inp`, `inn` | input | post-amplifier outputs, common mode checked from vdd - 0.47 V to vdd - 0.15 V |
 | `outp`, `outn` | output | limited outputs into the buffer, common mode near vdd - 0.3 V |
 | `vbn` | input | NMOS mirror gate from the bias tree (w 8 l 0.5 diode at 50 uA, 6.25 uA/um) |
 | `vdd`, `vss` | supply | 1.62 V to 1.98 V |
@@ -23,15 +23,15 @@ The drains are named for their phase against `inp - inn`. The device gated by th
 | `xr1a` to `xr3b` | res_high_po | 1 / 6.2 | | 2.35 kOhm, 0.29 V drop, gain and common mode |
 | `xr4a`, `xr4b` | res_high_po | 2 / 4.69 | | 944 Ohm, the limited swing |
 | `xr4c` | res_high_po | 4 / 5.08 | | 506 Ohm, the remaining 0.15 V of common-mode drop |
-| `xc1a` to `xc4b` | cap_mim_m3_1 | 1.1 / 1.1 | | 3.3 fF at typical, 4.2 fF at the high cap corner, against about 2 fF of Cgd |
+| `xc1a` to `xc4b` | cap_mim_m3_1 | 1.1 / 1.1 | | about 3.1 fF at typical and 4.1 fF at the high cap corner, against about 2 fF of Cgd |
 
 Each internal node and each output carries an estimated wire load (4 fF and 6 fF). The drain junctions take the inner diffusion strips with 0.29 um per strip, so the outputs carry the smaller junction.
 
 ## Sizing
 
-A stage's gain is its pair's gm/ID times the drop across one load, and its bandwidth falls with the load, so the common mode chosen for the chain fixes the gain available from each stage. The drop of 0.29 V puts the common mode in the middle of the post-amplifier's new output window (vdd - 0.35 V to vdd - 0.15 V). The limiter cannot use that drop, because its load times its tail current is the swing, so it runs at a lower density than it could and gives 4 dB. The gain target was set by the smallest input. A +-1 mV input behind a 20 dB post-amplifier reaches 400 mVpp after the buffer at ff_cold only with about 30 dB in this block there, since the limiter is still compressing softly at 85 % of its limit.
+A stage's gain is its pair's gm/ID times the drop across one load, and its bandwidth falls with the load, so the common mode chosen for the chain fixes the gain available from each stage. The drop of 0.29 V puts the common mode in the middle of the post-amplifier's new output window (vdd - 0.35 V to vdd - 0.15 V). The limiter cannot use that drop, because its load times its tail current is the swing, so its loads drop only 0.14 V and it gives 4 dB. The gain target was set by the smallest input. At ff_cold a +-1 mV input behind a 20 dB post-amplifier must reach 400 mVpp of a 495 mVpp limit, more than 80 % of it, where the limiter still compresses softly. With 32 dB in this block there, +-10 mV at its input gives 436 mVpp.
 
-The neutralizing capacitors were sized on copies of the cell with only their size changed, run with `signoff sim signoff/clevo.toml limamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at 7bbcb66. Peaking grows quickly above 1.25 um, most at ss_cold, where the stage gain is highest. 1.1 um keeps all four corners flat and holds 0.4 dB or less for about 20 % more capacitance.
+The neutralizing capacitors were sized on copies of the cell with only their size changed, run with `signoff sim signoff/clevo.toml limamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at 35f6e19. Peaking grows quickly above 1.25 um, most at ss_cold, where the stage gain is highest. 1.1 um keeps all four corners flat and holds 0.4 dB or less with about 25 % more capacitance (1.25 um).
 
 | MIM w = l (um) | bw_mhz tt | bw_mhz ss_hot | bw_mhz ss_cold | bw_mhz ff_cold | Largest peaking (dB) |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The neutralizing capacitors were sized on copies of the cell with only their siz
 | 1.5 | 3327 | 2896 | 3397 | 3823 | 4.4 (ss_cold) |
 | 1.75 | 3528 | 2881 | 3236 | 4240 | 19.8 (ss_cold) |
 
-The row "none" was run at 35f6e19 with the eight capacitors removed.
+The row "none" had the eight capacitors removed.
 
 ## Testbench
 
@@ -58,7 +58,7 @@ The swings are the peak-to-peak of `outp - outn` at the buffer outputs from 6.4 
 
 ## Results
 
-All figures are from `signoff sim signoff/clevo.toml limamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at 35f6e19, with the committed (first-phase) post-amplifier as the source.
+All figures are from `signoff sim signoff/clevo.toml limamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at ae8de3b, with the committed (first-phase) post-amplifier as the source.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The input common-mode window was checked on the second copy:
 | `window_high_bw_mhz` | 2688 | 2437 | 2876 | 3179 |
 | `window_low_tail_headroom_mv` | 549 | 319 | 331 | 787 |
 
-The limited swing follows the resistor corner, from 495 mVpp at ff_cold to 658 mVpp at ss_hot, centred at 571 mVpp. The edges overshoot by about 13 % at +-300 mV. Stage 3 swings 1.2 Vpp into the limiter, and the limiter's tail node rises by several hundred millivolts as its input crosses over. The charge for the tail node's capacitance flows through the device that turns on and drives its output past the settled level. Removing stage 4's neutralizing capacitors left the overshoot unchanged.
+The limited swing follows the resistor corner, from 495 mVpp at ff_cold to 658 mVpp at ss_hot, centred at 571 mVpp. The edges overshoot by about 13 % at +-300 mV. Stage 3 swings 1.2 Vpp into the limiter, and the limiter's tail node dips by about 0.15 V as its input crosses over (0.91 V to 0.77 V at tt, read from a copy of the deck that writes the waveforms). While the tail node recovers, the device that turns on carries its charge on top of the tail current and drives its output past the settled level for about 150 ps. Removing stage 4's neutralizing capacitors left the overshoot unchanged.
 
 The stages' common modes agree within 7 mV at every corner, and the output sits 0.25 V to 0.34 V below vdd. The gain and bandwidth are the same within 0.05 dB and 1 % from vdd - 0.47 V (the first-phase post-amplifier at ss_hot) to vdd - 0.15 V, and the first tail keeps 319 mV of headroom at vdd - 0.35 V at ss_hot.
 
@@ -97,7 +97,7 @@ With the first-phase post-amplifier (15.4 dB to 20.4 dB), the +-1 mV swing is 35
 
 ## Mismatch
 
-`signoff sim signoff/clevo.toml limamp --corner tt --samples 10 -j 2` at 57b96f5 gave an input-referred offset (`offset_mv`) of -7.7 mV to 14.1 mV, sigma 6.1 mV. Behind 20 dB of post-amplifier that is 0.6 mV at the TIA output. The offset loop encloses it. Without that loop, the block's 32 dB to 40 dB puts the post-amplifier's and its own offsets into limiting, so in most samples `gain_db` is measured at a compressed operating point (-38 dB to 29.6 dB over the ten samples). The rows are therefore judged at the corners without mismatch. The supply current spread is 1.004 mA to 1.071 mA.
+`signoff sim signoff/clevo.toml limamp --corner tt --samples 10 -j 2` at 57b96f5 gave an input-referred offset (`offset_mv`) of -7.7 mV to 14.1 mV, sigma 6.1 mV. Behind 20 dB of post-amplifier that is 0.6 mV at the TIA output, and the offset-cancellation loop of the second phase is to enclose it. Without that loop, the block's 32 dB to 40 dB puts the post-amplifier's and its own offsets into limiting, so in most samples `gain_db` is measured at a compressed operating point (-38 dB to 29.6 dB over the ten samples). The rows are therefore judged at the corners without mismatch. The supply current spread is 1.004 mA to 1.071 mA.
 
 ## Crossings
 
@@ -113,13 +113,15 @@ With the first-phase post-amplifier (15.4 dB to 20.4 dB), the +-1 mV swing is 35
 | ff_high_rc_cold_1v62 | 37.95 | 3178 | 556.3 | 585.1 | 613.0 | 365 |
 | ff_high_rc_hot_1v62 | 32.88 | 2657 | 244.9 | 548.4 | 649.2 | 317 |
 
-Gain, bandwidth, large swing and headroom hold at every crossing, and no crossing peaks. Hot with low resistors is the weak case for small inputs: the loads' drop and the pairs' gm/ID fall together, so the block has 25.6 dB at ff_hot_1v62, and +-10 mV at its input gives only 292 mVpp there.
+Gain, bandwidth, large swing and headroom hold at every crossing, and no crossing peaks. Hot with low resistors is the weak case for small inputs, because the loads' drop and the pairs' gm/ID fall together. The block has 25.6 dB at ff_hot_1v62, and +-10 mV at its input gives only 292 mVpp there.
 
 ## Failures met
 
+The first row was run with `signoff sim signoff/clevo.toml limamp --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on earlier, uncommitted versions of the cell and of the deck, which printed the same gain, bandwidth and swing figures.
+
 | Case | Cause | Fix |
 |---|---|---|
-| First cut (stages 1 to 3 at 0.25 mA with 6 um pairs and 1.8 kOhm loads, limiter at 0.4 mA with 10 um pairs, no capacitors): 2010 MHz and 29.2 dB at ss_hot, 26.8 dB at ff_cold | The gain-bandwidth of one stage was about 11 GHz at ss_hot, and the wider limiter pair made stage 3 the slowest pole. | The limiter pair was narrowed, which gave 2370 MHz at ss_hot but only 24.4 dB at ff_cold. The neutralizing capacitors then gave the bandwidth back, and the drop was raised from 0.24 V to 0.29 V for the gain. |
+| First cut (stages 1 to 3 at 0.25 mA with 6 um pairs and 1.8 kOhm loads, limiter at 0.4 mA with 10 um pairs, no capacitors): 2010 MHz and 29.2 dB at ss_hot, 26.8 dB at ff_cold | One stage's gain-bandwidth was about 11 GHz at ss_hot, and the wider limiter pair made stage 3 the slowest pole. | Stage 3 was raised to 0.3 mA and the limiter pair narrowed to 8 um, which gave 2370 MHz at ss_hot but only 24.4 dB at ff_cold. The neutralizing capacitors then gave the bandwidth back, the drop was raised from 0.24 V to 0.29 V for the gain, and the currents were set to 0.25 mA in stages 1 to 3 and 0.3 mA in the limiter. |
 | 1.5 um neutralizing capacitors peaked 4.4 dB at ss_cold, 1.75 um 19.8 dB | Beyond the pair's Cgd, the capacitors give each stage a negative input conductance near its pole, which grows with the stage gain. | 1.1 um, flat at every corner and crossing. |
 | The operating-point lines failed with "RHS invalid" | The deck's `save` list left out the inner nodes and device vectors that the headroom lines read. | They were added to the `save` list. |
 
