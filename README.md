@@ -39,59 +39,68 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of commit 51c8fb0, and its curves by the plot targets that it names.
+The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 0c00eff, and its curves by the plot targets that it names.
 
-Every figure below is from the sign-off run `signoff run signoff/clevo.toml` of commit 51c8fb0, whose circuits and layout are those of commit 835cac7 and give the same figures. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other three blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 0c00eff (a clean clone with an empty HOME). In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other four blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | High range transimpedance | 66 dBOhm or more | 67.75 dBOhm | ff_cold | 67.75 to 70.40 | extracted front end | met |
-| High range −3 dB bandwidth | 500 MHz or more | 955.5 MHz | ss_hot | 955.5 to 1333.9 | extracted front end | met |
+| High range −3 dB bandwidth | 500 MHz or more | 875.1 MHz | ss_hot | 875.1 to 1274.3 | extracted front end | met |
 | Low range transimpedance | 58 dBOhm or more | 59.16 dBOhm | ff_cold | 59.16 to 62.43 | extracted front end | met |
-| Low range −3 dB bandwidth | 1000 MHz or more | 1482 MHz | ss_hot | 1482 to 2420 | extracted front end | met |
-| Low range bandwidth, stretch | 1300 MHz or more | 1482 MHz | ss_hot | 1482 to 2420 | extracted front end | met |
-| Signal loop phase margin, high range | 50 deg or more | 62.9 deg | ss_cold | 62.9 to 79.9 | extracted front end | met |
-| Signal loop phase margin, low range | 50 deg or more | 60.0 deg | ss_cold | 60.0 to 71.3 | extracted front end | met |
-| Replica loop phase margin, high range | 50 deg or more | 89.9 deg | ss_cold | 89.9 to 97.1 | extracted front end | met |
-| Replica loop phase margin, low range | 50 deg or more | 82.9 deg | ss_cold | 82.9 to 89.1 | extracted front end | met |
-| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 101.8 nA | ff_cold | 92.9 to 101.8 | extracted front end | met |
-| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.850 UI | ss_hot | 0.850 to 0.986 | extracted front end | met |
-| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | 0.641 UI | ss_hot | 0.641 to 0.895 | extracted front end | met, but see below |
-| Power at tt | 26 mW or less | 10.3 mW | tt | | extracted front end | met |
-| Settling after the supply ramp, from the ramp's start | 2 us or less | 1.007 us | ss_hot | 0.991 to 1.007 | extracted front end | met |
+| Low range −3 dB bandwidth | 1000 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
+| Low range bandwidth, stretch | 1300 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
+| Signal loop phase margin, high range | 50 deg or more | 57.5 deg | ss_cold | 57.5 to 73.8 | extracted front end | met |
+| Signal loop phase margin, low range | 50 deg or more | 54.6 deg | ss_cold | 54.6 to 66.6 | extracted front end | met |
+| Replica loop phase margin, high range | 50 deg or more | 90.0 deg | ss_cold | 90.0 to 97.1 | extracted front end | met |
+| Replica loop phase margin, low range | 50 deg or more | 82.9 deg | ss_cold | 82.9 to 89.0 | extracted front end | met |
+| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 120.8 nA | ff_cold | 106.6 to 120.8 | extracted front end | met |
+| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.934 UI | ss_hot, sample 4 | 0.934 to 0.983 | extracted front end | met |
+| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | not measured | every corner | | extracted front end | missed (stretch), see below |
+| Power at tt | 26 mW or less | 11.8 mW | tt | | extracted front end | met |
+| Settling after the supply ramp, from the ramp's start | 2 us or less | 1.226 us | ss_cold | 1.055 to 1.226 | extracted front end | met |
 | Bit errors, PRBS7 in both ranges, tt | 0 | 0 | tt | | extracted front end | met |
 | Bit errors, PRBS7 in both ranges | 0 | 0 | every corner | | extracted front end | met |
-| Model against transistors, high range bandwidth | 10% or less | 1.47% | ff_cold | 0.09 to 1.47 | Verilog-A model against the extracted front end | met |
-| Model against transistors, low range bandwidth | 10% or less | 0.49% | ff_cold | 0.07 to 0.49 | Verilog-A model against the extracted front end | met |
+| Model against transistors, high range bandwidth | 10% or less | 1.22% | ss_cold | 0.10 to 1.22 | Verilog-A model against the extracted front end | met |
+| Model against transistors, low range bandwidth | 10% or less | 2.69% | ss_cold | 0.55 to 2.69 | Verilog-A model against the extracted front end | met |
 
 The model rows compare the −3 dB frequency from the photocurrent to `outp − outn` of the Verilog-A model, fitted at each corner, with that of the transistors (see the model section below).
 
-The overload eye row is met by its figure, but the channel does not decide the 2 mApp pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles about 50 mV below zero and the eye's zero crossings come from edge overshoot alone. The project's stretch row below decides that waveform at zero (design review O1).
+The channel does not decide the 2 mApp overload pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles below the replica output and every bit decides as a zero (64 errors in 127 bits at every corner, from `clevo.decide` in the same run's logs). The eye script counts the zero crossings against the pattern's transitions, finds that they do not follow the data (62, 64, 60 and 30 crossings against 64 at tt, ss_hot, ss_cold and ff_cold), and gives no figure, so both stretch rows on that waveform read as not measured (design review O1 and V3). The offset-cancellation loop, which sets the slicing level from the output, is the planned mend.
 
-The project adds rows for the plan's budgets, for one crossing of the corners and for the overload decisions. Six binding rows are not met and are listed in `signoff/pending` with their reasons, and the stretch row is printed in every run. The post-amplifier and buffer rows come from their block benches, which hold no front end.
+The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches that hold no front end, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range.
 
 | Budget row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Gain device VDS − VDSAT | 150 mV or more at ss_cold | 156.7 mV | ss_cold | extracted front end | met |
 | Cascode VDS − VDSAT | 150 mV or more at ss_cold | 320.6 mV | ss_cold | extracted front end | met |
-| Post-amplifier first tail VDS − VDSAT | 150 mV or more at ss_cold | 51.8 mV | ss_cold | extracted front end | missed |
-| Post-amplifier second tail VDS − VDSAT | 150 mV or more at ss_cold | 107.5 mV | ss_cold | extracted front end | missed |
-| Post-amplifier first pair VSD − VDSAT, ff at 85 C and 1.62 V | 0 mV or more | −105.8 mV | ff, 85 C, 1.62 V | extracted front end | missed |
-| Channel offset at the TIA output, 1 sigma | 3.5 mV or less | 4.17 mV | ss_hot | extracted front end | missed |
-| Post-amplifier gain | 20 dB or more | 15.4 dB | ss_hot | schematic | missed |
-| Post-amplifier bandwidth | 2000 MHz or more | 1909 MHz | ss_cold | schematic | missed |
+| Post-amplifier follower sources, followers, tails and pairs, VDS − VDSAT | 150 mV or more at ss_cold | 177.2 mV (follower source) | ss_cold | extracted front end | met |
+| The same devices at ff, 85 C, 1.62 V | 0 mV or more | 103.8 mV (first tail) | ff, 85 C, 1.62 V | extracted front end | met |
+| Post-amplifier gain shift, zero light to 25 uA mean, high range | 1 dB or less | 0.054 dB | tt | extracted front end | met |
+| Channel offset at the TIA output, 1 sigma of 100 samples | 3.5 mV or less | 4.27 mV | ss_hot | extracted front end | missed |
+| Post-amplifier gain, limiting amplifier as load | 20 dB or more | 21.1 dB | ff_cold | schematic | met |
+| Post-amplifier bandwidth, limiting amplifier as load | 2000 MHz or more | 2560 MHz | ss_hot | schematic | met |
+| Limiting amplifier gain, buffer as load | 20 dB or more | 32.0 dB | ff_cold | schematic | met |
+| Limiting amplifier bandwidth, buffer as load | 2000 MHz or more | 2432 MHz | ss_hot | schematic | met |
+| Limited swing at `outp − outn`, ±1 mV at the post-amplifier input | 400 to 800 mVpp | 442.8 mVpp | ff_cold | schematic | met |
+| Limited swing at `outp − outn`, ±300 mV at the post-amplifier input | 400 to 800 mVpp | 496.0 to 660.3 mVpp | ff_cold, ss_hot | schematic | met |
+| Limiting amplifier supply current at tt | 1.3 mA or less | 1.05 mA | tt | schematic | met |
+| Channel supply current at tt with no light | 7.2 mA or less | 6.38 mA | tt | extracted front end | met |
 | Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | schematic | met |
-| Bit errors at 2 mApp overload, high range, stretch | 0 | 64 of 127 | every corner | extracted front end | missed (stretch) |
+| Supply ripple over `outp − outn`, both ranges, 10 MHz, 300 MHz and worst from 1 MHz to 1 GHz (six rows) | 20 dB or more | −55.6 dB (high range, worst) | ss_cold | extracted front end | missed |
+| Bit errors at 2 mApp overload, high range, stretch | 0 | not measured (64 of 127 in the log) | every corner | extracted front end | missed (stretch) |
 
-Against the schematic with estimated wire loads (sign-off run of commit 3178e6c), the drawn front end loses 13% of its high-range bandwidth to capacitance across the feedback resistor, and its phase margins rise. `doc/notes/front_layout.md` compares every row that moved.
+The supply rejection rows measure the ripple at the outputs, behind 50 dB to 65 dB of post-amplifier and limiting-amplifier gain. At the TIA outputs the ripple is 28 dB to 34 dB below the supply at 10 MHz and 13 dB to 17 dB at 300 MHz, because the replica's filter does not carry the TIA's supply ripple above its 55 MHz corner (`doc/notes/psrr.md`, runs on the circuits of commit 7740ec1, which the CI run repeats figure for figure).
+
+The restructured post-amplifier loads the TIA output with about 195 fF instead of 153 fF, so against the run of commit 51c8fb0 the worst high-range bandwidth fell from 955.5 MHz to 875.1 MHz, the low range from 1482 MHz to 1333 MHz, and the signal loops' margins from 62.9 and 60.0 deg to 57.5 and 54.6 deg, all at their worst corners. The input noise rose from 101.8 nA to 120.8 nA with the followers' noise. The low-range eye, now taken behind the limiting amplifier, rose from 0.850 UI to 0.934 UI at its worst sample. `doc/notes/postamp_headroom.md` and `doc/notes/limamp_first_cut.md` give the design of both blocks, and `doc/notes/crossings.md` their figures at eight crossings of the corners.
 
 ![Transimpedance at tt](doc/zt_tt.png)
 
-The transimpedance above is written by `make zt-plot` (extracted front end, tt, commit 835cac7). The high range dips by 1.6 dB near 450 MHz before the active inductor's peaking lifts it back to 1.2 dB below its low-frequency value near 840 MHz.
+The transimpedance above is written by `make zt-plot` (extracted front end, tt, commit 835cac7, with the first-phase post-amplifier). The high range dips by 1.6 dB near 450 MHz before the active inductor's peaking lifts it back to 1.2 dB below its low-frequency value near 840 MHz.
 
 ![Low-range eye at tt](doc/eye_low_tt.png)
 
-The eye above is written by `make eye-plot` (extracted front end, tt, no mismatch, commit 835cac7, 0.983 UI).
+The eye above is written by `make eye-plot` (extracted front end, tt, no mismatch, commit 0c00eff, 0.985 UI, with the limiting amplifier).
 
 ## Layout of the front end
 
@@ -112,9 +121,9 @@ The picture is written by `make layout-plot` from the GDS of commit 835cac7.
 
 ## Behavioural model
 
-`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, the replica and its filter, the post-amplifier and buffer poles, limiting at the transistors' swings, and input noise for `.noise`. Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the sign-off run of commit 51c8fb0 the model's channel bandwidth is within 1.47% of the transistors' in the high range and 0.49% in the low range at every corner, and its input noise within 5%.
+`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, the replica and its filter, three poles that stand for the post-amplifier, limiting amplifier and buffer, limiting at the transistors' swings, and input noise for `.noise`. Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the CI run of commit 0c00eff the model's channel bandwidth is within 1.22% of the transistors' in the high range and 2.69% in the low range at every corner. Its high-range input noise is within 5%, but its low-range noise reads 12% to 19% low since the post-amplifier was restructured (within 5% in the run of commit 51c8fb0), a difference not yet traced. The model needed no stage of its own for the limiting amplifier to meet its rows.
 
-The model runs the long records that the transistors cannot. `make eyes-model` draws its PRBS15 eyes, and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`).
+The model runs the long records that the transistors cannot. `make eyes-model` draws its PRBS15 eyes, and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`). Both records were made on the first-phase forward path, without the limiting amplifier, and have not been rerun.
 
 Two planted circuit faults are caught in that run. The replica dummy on the replica output fails `pm_replica_high` (37.0 deg at ss_cold), and the feedback switch on the wrong decode phase fails `zt_high` (59.16 dBOhm at ff_cold) and moves the model's fitted zt, m and tau in both ranges (design review F2).
 
