@@ -66,4 +66,4 @@ The transistors' TIA output falls by about 0.54 V and then rises again above 1 m
 
 ## Refit with the limiting amplifier
 
-With the restructured post-amplifier and the limiting amplifier, the channel has 50 dB to 65 dB of gain and six more poles after the TIA. The fit was left as it was: its three post-amplifier poles and one output limit now stand for the post-amplifier, the limiting amplifier and the buffer together, and `apost` carries the whole small-signal gain (about 510 at tt). In the CI run of commit 0c00eff the bandwidth error is 0.10% to 1.22% in the high range and 0.55% to 2.69% in the low range over the four corners, so the model needed no stage of its own for the limiting amplifier. The rms error of the TIA transfer fit rose to about 11% (high) and 18% (low) at tt, and the model's low-range input noise reads 12% to 19% below the transistors' (152 to 202 nA over the corners), against 5% before. Neither has been traced yet.
+With the restructured post-amplifier and the limiting amplifier, the channel has 50 dB to 65 dB of gain and six more poles after the TIA. The fit was left as it was: its three post-amplifier poles and one output limit now stand for the post-amplifier, the limiting amplifier and the buffer together, and `apost` carries the whole small-signal gain (about 510 at tt). In the CI run of commit 0c00eff the bandwidth error is 0.10% to 1.22% in the high range and 0.55% to 2.69% in the low range over the four corners, so the model needed no stage of its own for the limiting amplifier. The rms error of the TIA transfer fit (`fit_error_*_pct`) is 8.7% to 12.5% in the high range and 15.9% to 18.8% in the low range over the corners, and no earlier run recorded it for comparison. The model's low-range input noise reads 12% to 19% below the transistors' (152 to 202 nA over the corners), against 5% before. Neither has been traced yet.
