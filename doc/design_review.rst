@@ -135,5 +135,5 @@ Before design work the plan was checked by working concrete cases through it by 
    * - N2
      - Three or four limiting stages of 2.5 GHz each give the block 1.1 to 1.3 GHz and take the channel's bandwidth below the TIA's.
      - blocks limamp_bw and the channel bandwidth
-     - Four nfet_01v8_lvt stages of about 9 dB, each pair's gate-drain capacitance cancelled by cross-coupled MIM capacitors, so each stage reaches about 4.6 GHz at ss_hot. See ``doc/notes/limamp_first_cut.md``.
-     - ``limamp``: 32.0 dB and 2432 MHz at worst (ss_hot for bandwidth), limited swing 443 to 660 mVpp (commit 7740ec1). ``eye``: 0.934 UI at the worst of 20 samples at ss_hot and ff_cold.
+     - Three nfet_01v8_lvt stages of about 10 dB and a limiter stage of about 4 dB, each pair's gate-drain capacitance cancelled by cross-coupled MIM capacitors of about 3.1 fF, which raise the block from 1.56 GHz to 2.43 GHz at ss_hot. See ``doc/notes/limamp_first_cut.md``.
+     - ``limamp``: 32.0 dB and 2432 MHz at worst (ss_hot for bandwidth), limited swing 443 to 660 mVpp. ``eye``: 0.934 UI at the worst of 40 samples (CI run of commit 0c00eff). The planted fault ``tests/faults/limamp_neutralization_crossed.patch`` (stage 2's capacitors on the opposite drains) fails ``limamp_bw``.
