@@ -187,7 +187,7 @@ The DRC, LVS, area and wiring lines are read from the run's `report.json`, and t
 
 ## Curves
 
-Each curve is written by a make target that runs `signoff sim` on one testbench at the corners named, on the capacitance-only extraction of `clevo_front` with the schematic post-amplifier, limiting amplifier, buffer and bias. The transimpedance, noise and overload curves were run on the circuits of commit 0c00eff, the circuits of the CI run above, and their figures equal those of that run. The caption of each eye names its run.
+Each curve is written by a make target that runs `signoff sim` on one testbench at the corners named, on the capacitance-only extraction of `clevo_front` with the schematic post-amplifier, limiting amplifier, buffer and bias. Every curve was run on the circuits of commit 0c00eff, the circuits of the CI run above, and its figures equal those of that run.
 
 ### Transimpedance
 
@@ -213,7 +213,7 @@ Low-range eye at tt with no mismatch, written by `make eye-plot` in the CI run o
 
 ![Low-range eye at ss_hot, worst mismatch sample](eye_low_ss_hot_worst.png)
 
-Low-range eye at ss_hot for mismatch sample 8 of the first-phase forward path, written by `make eye-plot-worst` before the limiting amplifier was added (0.8498 UI, commit 0d6d941). It has not been redrawn. With the limiting amplifier the worst sample of the CI run of commit 0c00eff is sample 4 at ss_hot, with 0.9339 UI.
+Low-range eye at ss_hot for mismatch sample 4, written by `make eye-plot-worst` on the circuits of commit 0c00eff. The target runs the `eye` testbench at ss_hot over the 10 fixed-seed samples of the `eye_low` row and draws the sample with the least eye. The testbench printed 0.9339 UI for sample 4, the least of the 10 samples (0.9339 UI to 0.9758 UI) and the worst figure of the CI run. The limiting amplifier holds the output near ±290 mV, and the uncancelled offset of this sample moves the traces' crossing about 100 mV below the zero threshold at which the eye is measured, which narrows the horizontal opening.
 
 ![Overload eye at ss_hot](eye_overload_ss_hot.png)
 
