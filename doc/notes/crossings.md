@@ -33,6 +33,8 @@ The offset and eye groups run the 10 fixed-seed mismatch samples of their rows. 
 
 ## Summary
 
+The summary and the tables that follow it are of the first-phase post-amplifier. The last section gives the restructured post-amplifier and the limiting amplifier at the same crossings.
+
 Every row of the locked limits holds at every crossing. The channel decides PRBS7 in both ranges with no bit error, the low-range eye opens at least 0.831 UI over all 80 samples, and the overload eye at least 0.705 UI. The least margins against the locked rows are the high-range transimpedance (67.55 dBOhm at `ss_low_rc_cold`), the low-range transimpedance (59.57 dBOhm at `ff_hot_1v62`) and the stretch bandwidth of the low range (1356 MHz at `ff_high_rc_hot_1v62`).
 
 The project's budget rows fare worse:
