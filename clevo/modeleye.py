@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from clevo import eyeplot, prbs, sensitivity
-from clevo.eye import eye_opening
+from clevo.eye import eye_opening, inner_eye
 from clevo.modelbench import SPICEINIT, BenchError, run_deck
 from clevo.waveform import differential
 
@@ -69,7 +69,7 @@ class Record:
         return eye_opening(self.time, self.value, self.start, self.ui, PERIOD)
 
     def inner(self):
-        return sensitivity.inner_eye(self.time, self.value, self.start, self.ui, prbs.bits(ORDER, PERIOD))
+        return inner_eye(self.time, self.value, self.start, self.ui, prbs.bits(ORDER, PERIOD))
 
     def settling(self):
         """Largest difference between the lead-in's second half and the same bits at the period's end.

@@ -11,7 +11,6 @@ from pathlib import Path
 
 import numpy as np
 
-from clevo.eye import inner_eye  # noqa: F401
 from clevo.waveform import WaveformError, complex_vector, read_wrdata, vector
 
 # bit-error ratio 1e-12

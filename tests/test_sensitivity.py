@@ -5,11 +5,11 @@ import numpy as np
 import pytest
 from scipy.special import erfc
 
-from clevo.eye import EyeError
+from clevo.eye import EyeError, inner_eye
 from clevo.modeleye import corner_vdd, main
 from clevo.prbs import bits
 from clevo.sensitivity import (
-    Q_TARGET, SensitivityError, amplitude_for_q, inner_eye, input_equivalent, band_rms, q_factor, read_transistors,
+    Q_TARGET, SensitivityError, amplitude_for_q, input_equivalent, band_rms, q_factor, read_transistors,
 )
 from synthetic import nrz
 
