@@ -176,6 +176,12 @@ let tia_null = v(ref_out) - v(tia_out)
 let null_out_mv = (v(outp) - v(outn))*1e3
 let offset_mv = (op1.tia_zero - tia_null)*1e3
 echo "null_out_mv = $&null_out_mv"
-echo "offset_mv = $&offset_mv"
+
+* a search that never brackets a null ends at a limited output, and then gives no offset
+if abs(null_out_mv) < 50
+  echo "offset_mv = $&offset_mv"
+else
+  echo "no null of outp - outn between 15 ua and 35 ua"
+end
 .endc
 .end
