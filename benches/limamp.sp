@@ -157,26 +157,30 @@ echo "window_high_gain_db = $&window_high_gain_db"
 echo "window_high_bw_mhz = $&window_high_bw_mhz"
 
 * offset referred to the block input, the input that nulls its output
-* a search by hand, since a stage without current leaves no crossing for meas to find
-dc vnull -0.4 0.4 0.2m
-let null_in = v(postp) - v(limin)
-let null_out = v(limp) - v(limn)
-let n = length(null_out)
-let k = 1
-let found = 0
-while k < n
-  if null_out[k-1] * null_out[k] < 0
-    let offset_mv = -1000 * (null_in[k-1] + (null_in[k] - null_in[k-1]) * null_out[k-1] / (null_out[k-1] - null_out[k]))
-    let found = 1
-    break
+* found by bisection of vnull, since a dc sweep through the limiting stages needs gmin stepping at every point;
+* a stage without current leaves no null, and the search then ends at a limited output and gives no offset
+set low = -0.4
+set high = 0.4
+repeat 20
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vnull dc = $middle
+  op
+  let null_out = v(limp) - v(limn)
+  if null_out > 0
+    set high = "$middle"
+  else
+    set low = "$middle"
   end
-  let k = k + 1
 end
-if found > 0
+let null_out_mv = 1000 * (v(limp) - v(limn))
+let offset_mv = -1000 * (v(postp) - v(limin))
+if abs(null_out_mv) < 50
   echo "offset_mv = $&offset_mv"
 else
-  echo "no null within the sweep"
+  echo "no null within +-0.4 V"
 end
+alter vnull dc = 0
 
 * limited swing, last four cycles of 1010 at +-1 mV
 tran 5p 12.8n

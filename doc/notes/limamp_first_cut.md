@@ -50,7 +50,7 @@ The row "none" had the eight capacitors removed.
 
 - an operating point, for the supply current of the block alone, the common modes, the stages' drops and the tail and pair headroom;
 - an AC sweep from 1 MHz to 100 GHz, for the gain from the block input to the block output, each stage's gain, the peaking and the -3 dB frequency, with the second copy at an input common mode of vdd - 0.35 V, then again at vdd - 0.15 V;
-- a DC sweep of the 0 V source over +-0.4 V, for the input-referred offset (the block input that nulls its output, found by a search in the deck);
+- a bisection of the 0 V source over +-0.4 V, for the input-referred offset (the block input that nulls its output). A DC sweep in 0.2 mV steps gave the same nulls (within 1 uV on three tt samples) but needed gmin stepping at each of its 4000 points and took about two minutes a run, against a few seconds;
 - a transient of a 1010 pattern at 1.25 Gb/s (625 MHz square wave, 160 ps edges from 0 to 100 %) with a peak differential input of +-1 mV at the post-amplifier (`inp - inn` = +-1 mV), and the second copy driven with +-10 mV at vdd - 0.25 V, which stands for +-1 mV behind 20 dB of post-amplifier;
 - the same transient at +-300 mV.
 
