@@ -41,7 +41,7 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 0c00eff, and its curves by the plot targets that it names.
 
-Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 0c00eff (a clean clone with an empty HOME). The CI run of commit d64504e, whose circuits are the same, gave the same figures. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other four blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 0c00eff (a clean clone with an empty HOME). The CI runs of commits d64504e and f9d5fa9, whose circuits are the same, gave the same figures. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other four blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
