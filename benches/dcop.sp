@@ -7,6 +7,10 @@ ibias vdd ibias 50u
 vrange rsrc 0 {vdd}
 rrange rsrc range_hi 10k
 
+* offset-cancellation loop off, the replica fed by the bench
+vdcoc dcsrc 0 0
+rdcoc dcsrc dcoc_en 10k
+
 * both inputs at the pattern mean
 ipd 0 pd 25u
 xpd pd in photodiode
@@ -18,6 +22,7 @@ xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_fron
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
 xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
 xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
+xdcoc outp outn ref_in dcoc_en range_hi vbn vbp vdd 0 clevo_dcoc
 iprobe 0 tia_out dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f

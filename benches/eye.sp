@@ -9,12 +9,16 @@ ibias vdd ibias 50u
 vrange rsrc 0 0
 rrange rsrc range_hi 10k
 
+* offset-cancellation loop off, the replica fed by the bench
+vdcoc dcsrc 0 0
+rdcoc dcsrc dcoc_en 10k
+
 * pattern into the photodiode, replica at the pattern mean
 xpattern 0 pd prbs7_1g25_50u
 xpd pd in photodiode
 iref 0 ref_in 25u
 
-xdut in ref_in outp outn range_hi ibias vdd 0 clevo
+xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
 cloadn outn 0 100f
 

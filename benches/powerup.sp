@@ -8,12 +8,16 @@ ibias vdd ibias pwl(0 0 1u 50u)
 vrange rsrc 0 pwl(0 0 1u {vdd})
 rrange rsrc range_hi 10k
 
+* offset-cancellation loop off, the replica fed by the bench
+vdcoc dcsrc 0 0
+rdcoc dcsrc dcoc_en 10k
+
 * photocurrents at the pattern mean
 ipd 0 pd pwl(0 0 1u 25u)
 xpd pd in photodiode
 iref 0 ref_in pwl(0 0 1u 25u)
 
-xdut in ref_in outp outn range_hi ibias vdd 0 clevo
+xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
 cloadn outn 0 100f
 
