@@ -88,13 +88,13 @@ eye-plot-worst: gds model
 	    --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_ss_hot_worst.png \
 	    --title "low range, 1.25 Gb/s PRBS7, 50 uApp, ss_hot, mismatch sample $${run##*_}, extracted front end"
 
-# overload eye at its worst corner, with the settings of the overload bench's post line
-# the eye script rejects this waveform, whose crossings come from overshoot, so the sim's failure is passed over to draw it
+# overload eye at its worst corner, loop on, from the integrator state that the overload bench's search finds
+# the window is the bench's decided period, 3 ns at the mean and 24 lead-in bits after the start
 overload-plot: gds model
-	-$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
-	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/overload.txt --vector 'v(outp)' --minus 'v(outn)' \
-	  --ui-ps 1607.51 --start-ns 204.154 --uis 127 --out doc/eye_overload_ss_hot.png \
-	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, ss_hot, extracted front end"
+	$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
+	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/high_2m.txt --vector 'v(outp)' --minus 'v(outn)' \
+	  --ui-ps 1607.51 --start-ns 41.580 --uis 127 --out doc/eye_overload_ss_hot.png \
+	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, loop on, ss_hot, extracted front end"
 
 # tables of doc/datasheet.md from the output folders of a sign-off run of both configurations
 # RUN and FRONT_RUN name the runs in the datasheet; by default both runs are taken to be of the checked-out commit

@@ -67,7 +67,7 @@ CASES = {
 def pattern_points(case):
     """PWL corners: the pattern mean for HOLD, then LEAD_IN bits and one decided period.
 
-    The first edge ramps from the mean into bit 0 of the lead-in, so the operating point
+    The first edge ramps from the mean into the first bit, so the operating point
     of the transient is the one at the mean photocurrent.
     """
     pattern = bits(ORDER, PERIOD)

@@ -72,3 +72,4 @@ def test_decisions_of_the_sent_pattern_are_right():
     value = np.interp(time, points[:, 0], points[:, 1]) - case.mean
     assert decisions(time, value, case)["errors"] == 0
     assert decisions(time, -value, case)["errors"] > 0
+

@@ -2,19 +2,21 @@
 
 Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130. It converts the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential signal for the clock and data recovery that follows. One die runs at 622 Mb/s in the high range (66 dBOhm, 500 MHz) or at 1.25 Gb/s in the low range (58 dBOhm, 1 GHz), on 1.62 V to 1.98 V and from −40 C to 85 C.
 
-The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. Every block is kit transistors, res_high_po resistors and MIM capacitors.
+The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. An offset-cancellation loop integrates `outp − outn` and drives a current into the replica input until the output's mean is zero, so the slicing level follows the mean photocurrent from 10 uApp to 2 mApp with nothing on `ref_in`. Every block is kit transistors, res_high_po resistors and MIM capacitors.
 
 ## Block diagram
 
 ```
               1 nH, Q 20
  photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ──────────┐
- 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]── outp, outn
-                                                                   │   followers and      4 stages         2 followers      100 fF each
-                                                                   │   2 stages
- ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘
- ref_fb ──┘
- range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together)
+ 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]─┬─ outp, outn
+                                                                   │   followers and      4 stages         2 followers    │  100 fF each
+                                                                   │   2 stages                                           │
+ ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘                                                      │
+ ref_fb ──┘      ▲                                                                                                        │
+                 └──────────── injected current ◄──[ clevo_dcoc ]◄── integral of outp − outn ─────────────────────────────┘
+ dcoc_en ─────────────────────────────────────────────────┘
+ range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together), and the loop's range settings
  ibias ──[ clevo_bias ]── mirror gate voltages to every block
 ```
 
@@ -26,14 +28,16 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 | `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
-| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in` |
+| `clevo_dcoc` | `ip/clevo_dcoc.spice` | res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into the replica input with an offset sink, reset while disabled or unbiased, range settings and a fast acquisition mode |
+| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in`, closes the offset-cancellation loop from the outputs to `ref_in` |
 
 | Pin | Function |
 |---|---|
 | `in` | photodiode input, current into the pin |
-| `ref_in` | replica input, takes the average photocurrent |
+| `ref_in` | replica input; left open with the loop on, takes the average photocurrent with the loop off |
 | `outp`, `outn` | differential output, 100 fF per side |
 | `range_hi` | 1 selects the high range, 0 the low range |
+| `dcoc_en` | 1 closes the offset-cancellation loop; 0 holds its integrator in reset with no current into `ref_in` |
 | `ibias` | 50 uA reference current into the bias diode |
 | `vdd`, `vss` | supply, 1.62 V to 1.98 V |
 
