@@ -1,6 +1,7 @@
 clevo_buffer block testbench
 
-.param in_cm = {vdd - 0.45}
+* input level, replaced by the limiting amplifier's output common mode before the first figure
+.param in_cm = {vdd - 0.3}
 
 vsupply vdd 0 {vdd}
 
@@ -17,12 +18,27 @@ rsourcen srcn inn 1k
 
 xdut inp inn outp outn vbn vdd 0 clevo_buffer
 
+* limiting amplifier for its output level only, on its own supply so that supply_ma stays the buffer's and the bias tree's
+* its inputs sit at the post-amplifier's output level
+vlimsupply vlim 0 {vdd}
+vlimin limin 0 {vdd - 0.25}
+xlevel limin limin levelp leveln vbn vlim 0 clevo_limamp
+
 * cdr input
 cloadp outp 0 100f
 cloadn outn 0 100f
 
 .control
-save v(inp) v(outp) v(outn) v(srcp) i(vsupply) i(vinp)
+save v(inp) v(outp) v(outn) v(srcp) v(vdd) i(vsupply) i(vinp) v(levelp) v(leveln)
+
+* input level from the limiting amplifier's operating point
+op
+let level = (v(levelp) + v(leveln)) / 2
+set level_text = "$&level"
+let limamp_drop_v = v(vdd) - level
+print limamp_drop_v
+alterparam in_cm = $level_text
+reset
 
 * input levels
 * vectors die with their plot, so the levels are kept as text variables for alter

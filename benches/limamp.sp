@@ -1,10 +1,8 @@
 clevo_limamp block bench
 
-* input common mode of the post-amplifier
-.param vcm=0.62
-
-* peak differential input at the post-amplifier, inp - inn = +-amplitude
-.param amplitude=1m
+* range and the levels of the tia outputs, found from the front end below before each case
+.param hi=1
+.param sig_a=0.65 sig_b=0.65 ref_level=0.65
 
 vsupply vdd 0 {vdd}
 vblock vdd vdd_block 0
@@ -13,14 +11,29 @@ vblock vdd vdd_block 0
 ibias vdd ibias 50u
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
 
-* input drive, 1010 at 1.25 Gb/s with 160 ps edges
-vsrcp srcp 0 dc {vcm} ac 0.5 pulse({vcm - amplitude / 2} {vcm + amplitude / 2} 0.2n 160p 160p 640p 1.6n)
-vsrcn srcn 0 dc {vcm} ac 0.5 180 pulse({vcm + amplitude / 2} {vcm - amplitude / 2} 0.2n 160p 160p 640p 1.6n)
-rsrcp srcp inp 100
-rsrcn srcn inn 100
+* front end for the levels only, with its own bias tree
+vrange rsrc 0 {hi*vdd}
+rrange rsrc range_hi 10k
+ilevel vdd lbias 50u
+xlbias lbias lvbn lvbp lvbt lvbleed lvcas vdd 0 clevo_bias
+ilight 0 lin dc 0
+ireplica 0 lref dc 0
+xlevels lin lin lref lref ltia lrefout range_hi lvbleed lvcas vdd 0 clevo_front
 
-* post-amplifier
-xpost inp inn postp postn vbp vbt vdd 0 clevo_postamp
+* signal side as tia_out, 1010 at 1.25 gb/s with 160 ps edges
+* 55 ohm is the tia's output impedance below 100 mhz at tt. Its rise near 1 ghz is left out, because a series inductor
+* against the post-amplifier's input capacitance rings far more than the tia does.
+vsig sigsrc 0 dc {sig_a} ac 1 pulse({sig_a} {sig_b} 0.2n 160p 160p 640p 1.6n)
+rsig sigsrc sig 55
+
+* reference side through a copy of the replica filter
+vref refsrc 0 dc {ref_level}
+rref refsrc refraw 55
+xrfilt refraw ref 0 sky130_fd_pr__res_high_po w=1 l=14
+xcfilt ref 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* post-amplifier, reference on inp as in the channel
+xpost ref sig postp postn vbp vbt vdd 0 clevo_postamp
 
 * zero in the operating point, swept for the offset
 vnull postn limin 0
@@ -42,13 +55,55 @@ cwp woutp 0 100f
 cwn woutn 0 100f
 
 .control
-save postp postn limin limp limn outp outn winp winn wlimp wlimn woutp woutn vdd vblock#branch
+set wr_singlescale
+set wr_vecnames
+save postp postn limin limp limn outp outn winp winn wlimp wlimn woutp woutn vdd vblock#branch ltia
 save xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.d1p xdut.d1n xdut.d2p xdut.d2n xdut.d3p xdut.d3n xwindow.t1
 save @m.xdut.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xt3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt4.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm4a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xwindow.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+
+* tia output levels in both ranges at zero light, 10 uA, 20 uA and 2 mA
+* 20 uapp swings from zero to 20 ua against the replica at the 10 ua mean
+* 2 mapp swings from zero to 2 ma against the midpoint of its levels, the offset loop's null for a waveform without fold-back
+foreach range 1 0
+  alterparam hi = $range
+  reset
+  alter ilight dc = 0
+  op
+  let zero = v(ltia)
+  set zero_$range = "$&zero"
+  set zero_text = "$&zero"
+  alter ilight dc = 10u
+  op
+  let level = v(ltia)
+  set mean_$range = "$&level"
+  alter ilight dc = 20u
+  op
+  let level = v(ltia)
+  set small_$range = "$&level"
+  alter ilight dc = 2m
+  op
+  let level = v(ltia)
+  set large_$range = "$&level"
+  let level = ($zero_text + v(ltia)) / 2
+  set middle_$range = "$&level"
+end
+echo "tia_zero_high_v = $zero_1"
+echo "tia_20u_high_v = $small_1"
+echo "tia_2m_high_v = $large_1"
+echo "tia_zero_low_v = $zero_0"
+echo "tia_20u_low_v = $small_0"
+echo "tia_2m_low_v = $large_0"
+
+* both sides at the 10 ua mean of the high range for the operating point, gain and offset
+alterparam hi = 1
+alterparam sig_a = $mean_1
+alterparam sig_b = $mean_1
+alterparam ref_level = $mean_1
+reset
 
 * operating point
 op
@@ -182,44 +237,102 @@ else
 end
 alter vnull dc = 0
 
-* limited swing, last four cycles of 1010 at +-1 mV
-tran 5p 12.8n
-let swing = v(outp) - v(outn)
-let block_swing = v(limp) - v(limn)
-meas tran small_top max swing from=6.4n to=12.8n
-meas tran small_bottom min swing from=6.4n to=12.8n
-meas tran small_block_top max block_swing from=6.4n to=12.8n
-meas tran small_block_bottom min block_swing from=6.4n to=12.8n
-let swing_small_mvpp = 1000 * (small_top - small_bottom)
-let block_swing_small_mvpp = 1000 * (small_block_top - small_block_bottom)
-let direct_swing = v(woutp) - v(woutn)
-meas tran direct_top max direct_swing from=6.4n to=12.8n
-meas tran direct_bottom min direct_swing from=6.4n to=12.8n
-let swing_10mv_mvpp = 1000 * (direct_top - direct_bottom)
-echo "swing_small_mvpp = $&swing_small_mvpp"
-echo "block_swing_small_mvpp = $&block_swing_small_mvpp"
-echo "swing_10mv_mvpp = $&swing_10mv_mvpp"
+* limited swing at 20 uapp and 2 mapp in both ranges
+* the settled level is the mean over the last 20% of each bit, bits 7 to 14 of 1010, after the output's own delay
+* a bit ends where the next input edge starts, half an edge (80 ps) before the output's crossing
+* case 1 is the low range at 20 uapp (swing_small), 2 the high range at 20 uapp, 3 the high range at 2 mapp (swing_large), 4 the low range at 2 mapp
+foreach case 1 2 3 4
+  if $case = 1
+    alterparam hi = 0
+    alterparam sig_a = $zero_0
+    alterparam sig_b = $small_0
+    alterparam ref_level = $mean_0
+    set label = swing_small
+  end
+  if $case = 2
+    alterparam hi = 1
+    alterparam sig_a = $zero_1
+    alterparam sig_b = $small_1
+    alterparam ref_level = $mean_1
+    set label = swing_small_high
+  end
+  if $case = 3
+    alterparam hi = 1
+    alterparam sig_a = $zero_1
+    alterparam sig_b = $large_1
+    alterparam ref_level = $middle_1
+    set label = swing_large
+  end
+  if $case = 4
+    alterparam hi = 0
+    alterparam sig_a = $zero_0
+    alterparam sig_b = $large_0
+    alterparam ref_level = $middle_0
+    set label = swing_large_low
+  end
+  reset
+  tran 5p 12.8n
+  let swing = v(outp) - v(outn)
+  let block_swing = v(limp) - v(limn)
+  wrdata limamp_{$label}.txt swing block_swing
+  meas tran top max swing from=6.4n to=12.8n
+  meas tran bottom min swing from=6.4n to=12.8n
+  let middle = (top + bottom) / 2
 
-* same at +-300 mV
-alterparam amplitude = 0.3
-reset
-tran 5p 12.8n
-let swing = v(outp) - v(outn)
-let block_swing = v(limp) - v(limn)
-meas tran large_top max swing from=6.4n to=12.8n
-meas tran large_bottom min swing from=6.4n to=12.8n
-meas tran large_block_top max block_swing from=6.4n to=12.8n
-meas tran large_block_bottom min block_swing from=6.4n to=12.8n
-let swing_large_mvpp = 1000 * (large_top - large_bottom)
-let block_swing_large_mvpp = 1000 * (large_block_top - large_block_bottom)
-echo "swing_large_mvpp = $&swing_large_mvpp"
-echo "block_swing_large_mvpp = $&block_swing_large_mvpp"
-
-* settled levels at the ends of the last low and high bits, without the edges' overshoot
-meas tran settled_low find swing at=11.35n
-meas tran settled_high find swing at=12.15n
-let settled_large_mvpp = 1000 * (settled_high - settled_low)
-echo "settled_large_mvpp = $&settled_large_mvpp"
+  * delay from the input edge at 6.68 ns to the output's crossing of its middle
+  let n = length(time)
+  let k = 1
+  let delay = -1
+  while k < n
+    if time[k] > 6.68e-9
+      if (swing[k] - middle) * (swing[k-1] - middle) <= 0
+        let delay = time[k] - 6.68e-9
+        break
+      end
+    end
+    let k = k + 1
+  end
+  if delay < 0
+    echo "no output transition in the {$label} case"
+  else
+    let even = 0
+    let odd = 0
+    let block_even = 0
+    let block_odd = 0
+    let bit = 7
+    while bit < 15
+      let bit_end = 0.2e-9 + 0.8e-9 * (bit + 1) + delay
+      let window_start = bit_end - 0.16e-9
+      set from_text = "$&window_start"
+      set to_text = "$&bit_end"
+      meas tran settled avg swing from=$from_text to=$to_text
+      meas tran block_settled avg block_swing from=$from_text to=$to_text
+      if bit % 2 = 0
+        let even = even + settled / 4
+        let block_even = block_even + block_settled / 4
+      else
+        let odd = odd + settled / 4
+        let block_odd = block_odd + block_settled / 4
+      end
+      let bit = bit + 1
+    end
+    let settled_mvpp = 1000 * abs(even - odd)
+    let block_settled_mvpp = 1000 * abs(block_even - block_odd)
+    let overshoot_pct = 100 * (1000 * (top - bottom) / settled_mvpp - 1)
+    let delay_ps = 1e12 * delay
+    echo "{$label}_mvpp = $&settled_mvpp"
+    echo "{$label}_overshoot_pct = $&overshoot_pct"
+    echo "block_{$label}_mvpp = $&block_settled_mvpp"
+    echo "{$label}_delay_ps = $&delay_ps"
+  end
+  if $case = 1
+    let direct_swing = v(woutp) - v(woutn)
+    meas tran direct_top max direct_swing from=6.4n to=12.8n
+    meas tran direct_bottom min direct_swing from=6.4n to=12.8n
+    let swing_10mv_mvpp = 1000 * (direct_top - direct_bottom)
+    echo "swing_10mv_mvpp = $&swing_10mv_mvpp"
+  end
+end
 .endc
 
 .end

@@ -1,4 +1,4 @@
-psrr: supply ripple to outp - outn in both ranges
+psrr: supply ripple at outp - outn referred to the photocurrent, both ranges
 .include ip/clevo.spice
 .include benches/photodiode.inc
 .param hi=1
@@ -11,7 +11,7 @@ erange rsrc 0 vdd 0 {hi}
 rrange rsrc range_hi 10k
 
 * both inputs at the mean of a 50 uapp pattern
-ipd 0 pd 25u
+ipd 0 pd dc 25u ac 0
 xpd pd in photodiode
 iref 0 ref_in 25u
 
@@ -20,32 +20,94 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 .control
-save v(vdd) v(outp) v(outn) v(xdut.tia_out) v(xdut.ref_out)
+save v(vdd) v(outp) v(outn) v(xdut.tia_out) v(xdut.ref_out) v(xdut.xfront.ref_raw)
+save v(xdut.xpost.shiftp) v(xdut.xpost.shiftn) v(xdut.postp) v(xdut.postn) v(xdut.limp) v(xdut.limn)
 set wr_singlescale
 set wr_vecnames
 
-* high range
+* high range, the ripple run and then the photocurrent run on the same grid
+* the ratio needs both complex runs, so the ripple run's vectors are read from its own plot
 ac dec 40 1e6 1e9
-let psrr = db(v(vdd)) - db(v(outp) - v(outn))
-meas ac psrr_high_10m_db find psrr at=10e6
-meas ac psrr_high_300m_db find psrr at=300e6
-let psrr_high_worst_db = vecmin(psrr)
-echo "psrr_high_worst_db = $&psrr_high_worst_db"
-let tia = db(v(vdd)) - db(v(xdut.tia_out) - v(xdut.ref_out))
-let tia_ripple = db(v(xdut.tia_out)) - db(v(vdd))
-wrdata psrr_high.txt psrr tia tia_ripple
+let ripple_high = v(outp) - v(outn)
+let tia_high = db(v(vdd)) - db(v(xdut.tia_out) - v(xdut.ref_out))
+let tia_ripple_high = db(v(xdut.tia_out)) - db(v(vdd))
+let trace_tia_high = v(xdut.tia_out) - v(xdut.ref_out)
+let trace_shift_high = v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn)
+let trace_post_high = v(xdut.postp) - v(xdut.postn)
+let trace_lim_high = v(xdut.limp) - v(xdut.limn)
+let trace_sig_high = v(xdut.tia_out)
+let trace_ref_high = v(xdut.ref_out)
+let trace_raw_high = v(xdut.xfront.ref_raw)
+set ripple_plot = $curplot
+alter @vdd[acmag] = 0
+alter @ipd[acmag] = 1
+ac dec 40 1e6 1e9
+let zt = v(outp) - v(outn)
+let uav = 1e6 * mag({$ripple_plot}.ripple_high) / mag(zt)
+let zt_dbohm = db(zt)
+let tia = {$ripple_plot}.tia_high
+let tia_ripple = {$ripple_plot}.tia_ripple_high
+meas ac psrr_high_10m_uav find uav at=10e6
+meas ac psrr_high_300m_uav find uav at=300e6
+meas ac psrr_high_worst_uav max uav
+meas ac psrr_high_worst_hz max_at uav
+meas ac tia_psrr_high_10m_db find tia at=10e6
+meas ac tia_psrr_high_300m_db find tia at=300e6
+wrdata psrr_high.txt uav zt_dbohm tia tia_ripple
+
+* trace: the ripple referred to the photocurrent at each stage's differential output, in ua/v,
+* and the ripple on tia_out, ref_out and the unfiltered replica output, in db
+let at_tia = 1e6 * mag({$ripple_plot}.trace_tia_high) / mag(v(xdut.tia_out) - v(xdut.ref_out))
+let at_shift = 1e6 * mag({$ripple_plot}.trace_shift_high) / mag(v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn))
+let at_post = 1e6 * mag({$ripple_plot}.trace_post_high) / mag(v(xdut.postp) - v(xdut.postn))
+let at_lim = 1e6 * mag({$ripple_plot}.trace_lim_high) / mag(v(xdut.limp) - v(xdut.limn))
+let sig = db({$ripple_plot}.trace_sig_high)
+let ref = db({$ripple_plot}.trace_ref_high)
+let raw = db({$ripple_plot}.trace_raw_high)
+wrdata trace_high.txt at_tia at_shift at_post at_lim uav sig ref raw
 
 * low range
 alterparam hi=0
 reset
+alter @vdd[acmag] = 1
+alter @ipd[acmag] = 0
 ac dec 40 1e6 1e9
-let psrr = db(v(vdd)) - db(v(outp) - v(outn))
-meas ac psrr_low_10m_db find psrr at=10e6
-meas ac psrr_low_300m_db find psrr at=300e6
-let psrr_low_worst_db = vecmin(psrr)
-echo "psrr_low_worst_db = $&psrr_low_worst_db"
-let tia = db(v(vdd)) - db(v(xdut.tia_out) - v(xdut.ref_out))
-let tia_ripple = db(v(xdut.tia_out)) - db(v(vdd))
-wrdata psrr_low.txt psrr tia tia_ripple
+let ripple_low = v(outp) - v(outn)
+let tia_low = db(v(vdd)) - db(v(xdut.tia_out) - v(xdut.ref_out))
+let tia_ripple_low = db(v(xdut.tia_out)) - db(v(vdd))
+let trace_tia_low = v(xdut.tia_out) - v(xdut.ref_out)
+let trace_shift_low = v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn)
+let trace_post_low = v(xdut.postp) - v(xdut.postn)
+let trace_lim_low = v(xdut.limp) - v(xdut.limn)
+let trace_sig_low = v(xdut.tia_out)
+let trace_ref_low = v(xdut.ref_out)
+let trace_raw_low = v(xdut.xfront.ref_raw)
+set ripple_plot = $curplot
+alter @vdd[acmag] = 0
+alter @ipd[acmag] = 1
+ac dec 40 1e6 1e9
+let zt = v(outp) - v(outn)
+let uav = 1e6 * mag({$ripple_plot}.ripple_low) / mag(zt)
+let zt_dbohm = db(zt)
+let tia = {$ripple_plot}.tia_low
+let tia_ripple = {$ripple_plot}.tia_ripple_low
+meas ac psrr_low_10m_uav find uav at=10e6
+meas ac psrr_low_300m_uav find uav at=300e6
+meas ac psrr_low_worst_uav max uav
+meas ac psrr_low_worst_hz max_at uav
+meas ac tia_psrr_low_10m_db find tia at=10e6
+meas ac tia_psrr_low_300m_db find tia at=300e6
+wrdata psrr_low.txt uav zt_dbohm tia tia_ripple
+
+* trace: the ripple referred to the photocurrent at each stage's differential output, in ua/v,
+* and the ripple on tia_out, ref_out and the unfiltered replica output, in db
+let at_tia = 1e6 * mag({$ripple_plot}.trace_tia_low) / mag(v(xdut.tia_out) - v(xdut.ref_out))
+let at_shift = 1e6 * mag({$ripple_plot}.trace_shift_low) / mag(v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn))
+let at_post = 1e6 * mag({$ripple_plot}.trace_post_low) / mag(v(xdut.postp) - v(xdut.postn))
+let at_lim = 1e6 * mag({$ripple_plot}.trace_lim_low) / mag(v(xdut.limp) - v(xdut.limn))
+let sig = db({$ripple_plot}.trace_sig_low)
+let ref = db({$ripple_plot}.trace_ref_low)
+let raw = db({$ripple_plot}.trace_raw_low)
+wrdata trace_low.txt at_tia at_shift at_post at_lim uav sig ref raw
 .endc
 .end
