@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, and the second phase's review of the forward path added N1 and N2. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, the second phase's review of the forward path added N1 and N2, and the review of the forward path as built added W2 to W4. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,18 @@ Before design work the plan was checked by working concrete cases through it by 
      - blocks limamp_bw and the channel bandwidth
      - Three nfet_01v8_lvt stages of about 10 dB and a limiter stage of about 4 dB, each pair's gate-drain capacitance cancelled by cross-coupled MIM capacitors of about 3.1 fF, which raise the block from 1.56 GHz to 2.43 GHz at ss_hot. See ``doc/notes/limamp_first_cut.md``.
      - ``limamp``: 32.0 dB and 2432 MHz at worst (ss_hot for bandwidth), limited swing 443 to 660 mVpp. ``eye``: 0.934 UI at the worst of 40 samples (CI run of commit 0c00eff). The planted fault ``tests/faults/limamp_neutralization_crossed.patch`` (stage 2's capacitors on the opposite drains) fails ``limamp_bw``.
+   * - W2
+     - The six supply-rejection rows took the ratio of the supply ripple to ``outp − outn`` and asked for 20 dB, and all missed by 35 dB or more (−55.6 dB at worst, ss_cold). That ratio counts the 43 to 65 dB of gain after the TIA against the channel, although the same gain acts on the signal, and in limiting a small-signal ratio at the outputs has no meaning. The decision sees the ripple as an error against the photocurrent, so the input-referred ripple current is the figure.
+     - rows that measured the wrong figure
+     - The rows take the ripple at ``outp − outn`` divided by the channel's transimpedance at the same frequency, from an AC run from ``vdd`` and one from the photocurrent in the same deck, 100 uA/V or less at 10 MHz, at 300 MHz and at the worst from 1 MHz to 1 GHz, both ranges, every corner. The rejection at the TIA outputs stays printed. The worst rows miss at 1 GHz, because the replica filter takes the supply ripple off ``ref_out`` while ``tia_out`` keeps it, and the post-amplifier and limiting amplifier add none. See ``doc/notes/psrr.md``.
+     - ``psrr`` at the four corners (commit 5149f96): 12.3 and 68.2 uA/V at worst at 10 MHz and 300 MHz in the high range, 24.1 and 39.1 uA/V in the low range, all met. The worst rows read 189.6 uA/V (high) and 224.6 uA/V (low), both at ss_hot and 1 GHz (pending).
+   * - W3
+     - With the post-amplifier's bypass capacitors shrunk, the rejection at the TIA outputs at 10 MHz rose by about 6 dB, because the reference follower and its 4 pF bypass hang on the replica filter's 5 kOhm and 580 fF.
+     - supply rejection
+     - Not built. The reference follower fed through an ideal unity buffer from ``ref_out``, an upper bound for a low-impedance drive, lowers the 10 MHz figure from 8.4 to 4.6 uA/V in the high range at tt, but raises the worst from 135.2 to 157.6 uA/V in the high range and from 153.7 to 169.8 uA/V in the low range, because the ripple that the bypass puts on ``ref_out`` is the only part of the reference that follows ``tia_out`` above the filter's corner. The worst rows need a change to the front end, proposed in ``doc/notes/psrr.md``.
+     - Probe decks on a schematic copy of the front end at tt and ss_hot, outside the project's benches (``doc/notes/psrr.md``). ``psrr`` writes the ripple at each stage and on ``tia_out``, ``ref_out`` and ``ref_raw`` to ``trace_high.txt`` and ``trace_low.txt``.
+   * - W4
+     - The block benches read other figures than their rows name. The swing rows took max − min, with 12 to 13% of edge overshoot. ``postamp`` and ``limamp`` drove the reference side through 100 Ohm rather than the replica filter, and both sides at once. ``buffer`` ran at vdd − 0.45 V while the limiting amplifier's outputs sit 0.25 to 0.34 V below vdd.
+     - rows met on the wrong quantity
+     - ``postamp`` and ``limamp`` find the TIA output levels from a copy of the front end in each range, and drive the signal side from a source at those levels behind 55 Ohm and the reference side through a res_high_po and MIM copy of the replica filter, the signal side alone moving. 20 uApp swings from zero light to 20 uA against the replica at the 10 uA level. 2 mApp swings from zero light to 2 mA against the midpoint of those two levels. The swing rows read the mean over the last 20% of each bit, both polarities, and print the overshoot. New rows ``limamp_swing_small_high`` and ``limamp_swing_large_low`` cover the other range. ``buffer`` runs at the output level of a limiting amplifier in the same deck.
+     - ``limamp``, ``postamp`` and ``buffer`` at the four corners (commit 5149f96). Settled swing 438.8 to 583.5 mVpp over the four swing rows (ff_cold lowest, ss_hot highest), overshoot 12.8 to 14.7%. ``postamp``: 21.14 dB and 2553 MHz at worst. At 2 mApp the first tail keeps 61.1 mV at ss_hot. ``buffer``: 4998 MHz at ss_hot at an input 0.339 V below vdd.

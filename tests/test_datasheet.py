@@ -77,9 +77,10 @@ def test_netlists_of_the_channel():
     channel = "extracted clevo_front (C only) with schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
     for bench in ("ac", "loop", "noise", "eye", "overload", "link", "powerup", "dcop", "supply", "psrr"):
         assert netlist(bench, config) == channel
+    # the block benches hold a front end or a limiting amplifier for their drive levels
     for bench in ("postamp", "limamp"):
-        assert netlist(bench, config) == "schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
-    assert netlist("buffer", config) == "schematic clevo_buffer and clevo_bias"
+        assert netlist(bench, config) == channel
+    assert netlist("buffer", config) == "schematic clevo_limamp, clevo_buffer and clevo_bias"
     assert netlist("model", config) == "Verilog-A model against the transistors"
 
 

@@ -68,7 +68,7 @@ The model rows compare the −3 dB frequency from the photocurrent to `outp − 
 
 The channel does not decide the 2 mApp overload pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles below the replica output and every bit decides as a zero (64 errors in 127 bits at every corner, from `clevo.decide` in the same run's logs). The eye script counts the zero crossings against the pattern's transitions, finds that they do not follow the data (62, 64, 60 and 30 crossings against 64 at tt, ss_hot, ss_cold and ff_cold), and gives no figure, so both stretch rows on that waveform read as not measured (design review O1 and V3). The offset-cancellation loop, which sets the slicing level from the output, is the planned mend.
 
-The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches that hold no front end, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range.
+The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range. The post-amplifier and limiting-amplifier benches take the TIA output levels at 20 uApp and 2 mApp in each range from a copy of the front end, drive the signal side from a source at those levels and the reference side through a copy of the replica filter, and read the limited swing as settled levels at the ends of the bits. The buffer bench runs at the limiting amplifier's output level.
 
 | Budget row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ The project adds rows for the plan's budgets, the new blocks, supply current and
 | Supply ripple over `outp − outn`, both ranges, 10 MHz, 300 MHz and worst from 1 MHz to 1 GHz (six rows) | 20 dB or more | −55.6 dB (high range, worst) | ss_cold | extracted front end | missed |
 | Bit errors at 2 mApp overload, high range, stretch | 0 | not measured (64 of 127 in the log) | every corner | extracted front end | missed (stretch) |
 
-The supply rejection rows measure the ripple at the outputs, behind 50 dB to 65 dB of post-amplifier and limiting-amplifier gain. At the TIA outputs the ripple is 28 dB to 34 dB below the supply at 10 MHz and 13 dB to 17 dB at 300 MHz, because the replica's filter does not carry the TIA's supply ripple above its 55 MHz corner (`doc/notes/psrr.md`, runs on the circuits of commit 7740ec1, which the CI run repeats figure for figure).
+The supply rejection rows refer the ripple at `outp − outn` to the input, as the photocurrent that gives the same output, in uA per volt of supply ripple. The worst rows miss near 1 GHz because the replica's filter takes the supply ripple off `ref_out` above its 55 MHz corner while `tia_out` keeps the TIA's own (`doc/notes/psrr.md`).
 
 The restructured post-amplifier loads the TIA output with about 195 fF instead of 153 fF, so against the run of commit 51c8fb0 the worst high-range bandwidth fell from 955.5 MHz to 875.1 MHz, the low range from 1482 MHz to 1333 MHz, and the signal loops' margins from 62.9 and 60.0 deg to 57.5 and 54.6 deg, all at their worst corners. The input noise rose from 101.8 nA to 120.8 nA with the followers' noise. The low-range eye, now taken behind the limiting amplifier, rose from 0.850 UI to 0.934 UI at its worst sample. `doc/notes/postamp_headroom.md` and `doc/notes/limamp_first_cut.md` give the design of both blocks, and `doc/notes/crossings.md` their figures at eight crossings of the corners.
 

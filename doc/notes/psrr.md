@@ -1,35 +1,44 @@
 # Supply rejection
 
-`benches/psrr.sp` puts an AC ripple on `vdd` of the top-level `clevo`, with both inputs at the 25 uA mean of a 50 uApp pattern, 100 fF on each output and the range pin taken from the rippled supply through 10k in the high range. It prints the ratio of the ripple to `outp − outn` from 1 MHz to 1 GHz, in dB, at 10 MHz, at 300 MHz and at its worst over the band. The project's rows ask for 20 dB or more at every corner.
+`benches/psrr.sp` puts an AC ripple on `vdd` of the top-level `clevo`, with both inputs at the 25 uA mean of a 50 uApp pattern, 100 fF on each output and the range pin taken from the rippled supply through 10k in the high range. In each range it makes two AC runs on the same grid, one from the supply and one from the photocurrent, and divides the ripple at `outp − outn` by the channel's transimpedance at the same frequency. The result is the photocurrent that would give the same output, in uA per volt of ripple. The rows ask for 100 uA/V or less at 10 MHz, at 300 MHz and at the worst from 1 MHz to 1 GHz, in both ranges and at every corner. At that figure 10 mVpp of ripple looks like 1 uApp of light, a tenth of the 10 uApp sensitivity.
 
-## Failure
+The bench also prints the rejection at the TIA outputs (`tia_psrr_*_db`, the supply over `tia_out − ref_out`) and writes two files into each run's folder. `psrr_high.txt` and `psrr_low.txt` hold the referred ripple, the channel's transimpedance, the TIA-output rejection and the ripple on `tia_out`. `trace_high.txt` and `trace_low.txt` hold the ripple referred to the photocurrent at the TIA outputs, the shifted nodes, the post-amplifier outputs, the limiting-amplifier outputs and `outp − outn`, and the ripple on `tia_out`, `ref_out` and the unfiltered replica output `ref_raw`, in dB against the supply.
 
-The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit c656f90, with the extracted front end and the schematic post-amplifier, buffer and bias. Only the high range at 10 MHz meets its row.
+## Why the figure changed
 
-| Corner | High, 10 MHz (dB) | High, 300 MHz (dB) | High, worst (dB) | Low, 10 MHz (dB) | Low, 300 MHz (dB) | Low, worst (dB) |
-|---|---|---|---|---|---|---|
-| tt | 24.9 | −0.1 | −1.2 at 531 MHz | 23.5 | 9.2 | 8.5 at 150 MHz |
-| ss_hot | 24.0 | −0.1 | −0.7 at 447 MHz | 20.4 | 9.0 | 1.7 at 1 GHz |
-| ss_cold | 22.1 | −4.3 | −5.7 at 596 MHz | 16.2 | 7.1 | −3.0 at 1 GHz |
-| ff_cold | 27.8 | 1.1 | −0.4 at 596 MHz | 27.5 | 10.3 | 9.8 at 178 MHz |
+The first rows took the ratio of the supply ripple to `outp − outn` in dB and asked for 20 dB. That ratio counts the 43 dB to 65 dB of gain after the TIA against the channel, although the same gain acts on the signal, so every row missed by 35 dB or more. In limiting, a small-signal ratio at the outputs has no meaning either. The decision sees the ripple as an error against the photocurrent, so the rows refer it to the input. Those first runs are kept in the design review (W2).
+
+## Results
+
+The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 5149f96, with the extracted front end and the schematic post-amplifier, limiting amplifier, buffer and bias. The circuits are those of commit 48b34c4. The rows at 10 MHz and 300 MHz are met with a margin of 1.5 or more, and both worst rows miss at every corner, worst at 1 GHz, the top of the band.
+
+| Corner | High 10 MHz (uA/V) | High 300 MHz (uA/V) | High worst (uA/V) | Low 10 MHz (uA/V) | Low 300 MHz (uA/V) | Low worst (uA/V) | TIA outputs, high 10 / 300 MHz (dB) | TIA outputs, low 10 / 300 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8.9 | 67.2 | 141.9 at 1 GHz | 22.7 | 29.2 | 178.2 at 1 GHz | 31.8 / 15.0 | 32.1 / 30.3 |
+| ss_hot | 9.5 | 68.2 | 189.6 at 1 GHz | 20.1 | 39.1 | 224.6 at 1 GHz | 30.0 / 13.4 | 31.6 / 25.9 |
+| ss_cold | 12.3 | 60.3 | 160.7 at 1 GHz | 24.1 | 28.9 | 215.8 at 1 GHz | 28.1 / 14.7 | 29.9 / 28.5 |
+| ff_cold | 8.4 | 64.5 | 115.7 at 1 GHz | 22.9 | 17.8 | 145.4 at 1 GHz | 33.7 / 16.9 | 33.6 / 36.2 |
 
 ## Cause
 
-Each TIA output carries −20 dB to −24 dB of the supply ripple at low frequency, through its pFET load and bleed source, and −10 dB to −13 dB near 1 GHz in the high range. The signal and replica TIAs are the same cell and carry the same ripple, but the replica's output passes through the 5 kOhm and 580 fF filter to ground before it reaches the post-amplifier. The difference `tia_out − ref_out` is therefore the TIA's ripple times jωRC/(1 + jωRC). It rises at 20 dB a decade from 1 MHz (58.5 dB of rejection at tt) and holds the whole TIA ripple above the 55 MHz corner (14.5 dB at 300 MHz in the high range at tt). The post-amplifier and buffer add their differential gain of 14.6 dB at tt and 19.3 dB at ss_cold to it, and little ripple of their own, since at 1 MHz the rejection at the outputs is that at the TIA outputs less the high range's DC gain of `benches/dcop.sp`, within 0.1 dB in the high range and 1.3 dB in the low range at every corner. The bench writes the rejection at the outputs (`psrr`), at the TIA outputs (`tia`) and the ripple on `tia_out` (`tia_ripple`) to `psrr_high.txt` and `psrr_low.txt` in each run's folder.
+The trace files show the same referred ripple at every stage's output, within a relative 1e-9 at every corner and frequency. The post-amplifier, limiting amplifier and buffer therefore add no ripple of their own, and the whole figure is set by `tia_out − ref_out`.
+
+The ripple on `tia_out` rises from 20 dB to 24 dB below the supply at 1 MHz to 7 dB to 16 dB below it at 1 GHz over the corners and ranges. It follows the TIA's output impedance, which a probe deck outside the project's benches found at 54 Ohm to 60 Ohm below 100 MHz and 140 Ohm to 280 Ohm at 1 GHz at tt (38 Ohm to 454 Ohm over the corners), so the load and bleed source inject a ripple current of roughly 1.2 to 1.5 mA/V at every frequency (estimated from those figures at tt). The replica carries the same ripple at `ref_raw`, but the filter's 5 kOhm and 580 fF take it off `ref_out` above 55 MHz. What remains on `ref_out` above 100 MHz is nearly flat, 21 dB to 26 dB below the supply. The buffer probe below removes the reference follower's 4 pF bypass from that node and the figures above 100 MHz rise, which points to the bypass, driven from the shifted node, as its path. At 1 GHz, high range, tt, `tia_out` carries −7.9 dB, `ref_out` −21.8 dB and `ref_raw` −10.1 dB.
+
+A probe deck at tt, outside the project's benches, fed the reference follower from the unfiltered replica output on a schematic copy of the front end. The referred ripple in the high range fell to 1.07 uA/V at its worst, so the replica filter alone makes the miss.
+
+## Attempts
+
+Both were run as probe decks on a schematic copy of the front end, high and low range at tt and ss_hot, and neither was kept.
+
+| Change | Worst high, tt / ss_hot (uA/V) | Worst low, tt / ss_hot (uA/V) | Note |
+|---|---|---|---|
+| none (probe's own baseline) | 135.2 / 154.5 | 153.7 / 198.2 | the probe's front end is not extracted, so it reads lower than the bench |
+| reference follower fed through an ideal unity buffer from `ref_out` | 157.6 / 180.2 | 169.8 / 220.6 | 10 MHz falls from 8.4 to 4.6 uA/V (high, tt), 100 MHz to 1 GHz rise |
+| 100 fF to 450 fF from `ref_out` to `vdd` | 68.7 at 200 fF / 64.1 at 300 fF | 153.7 at 0 fF / 175.5 at 100 fF | the best value differs by range and corner, and the low range misses with every value |
+
+The first is the mend that the review proposed (W3), to stop the bypass from loading the filter node. The buffer is an upper bound for it, because it adds no ripple of its own. It helps at 10 MHz, as the review found, but it also takes away the ripple that the bypass puts on `ref_out`, and that ripple is the only part of the reference that follows `tia_out` above the filter's corner. The difference then grows from 300 MHz up. The second makes the filter carry part of the supply. It brings the high range's worst figure below 100 uA/V at tt and ss_hot, but in the low range, where `tia_out` carries less ripple (12.6 dB below the supply at 1 GHz at tt against 7.9 dB), no value meets the row, so at least the capacitor would have to switch with the range.
 
 ## What is left
 
-No fix has been tried. The ripple could be cut at the TIA loads, or the replica filter could carry the same ripple as the TIA, for example with part of its capacitor to `vdd` in the ratio of the TIA output's supply gain, which holds only as far as that gain stays flat, up to about 50 MHz. A limiting amplifier between the post-amplifier and the buffer adds its small-signal gain to the ripple as to the signal, so these figures fall further until the front end changes.
-
-## With the limiting amplifier
-
-`signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0` on the circuits of commit 7740ec1, with the restructured post-amplifier and the limiting amplifier, gives the figures below in dB. The small-signal gain after the TIA is now 50 dB to 65 dB, so every row misses by 35 dB or more. The rejection at the TIA outputs, from the `tia` column of the same runs, shows that the front end, not the new blocks, sets the figure.
-
-| Corner | High 10 MHz | High 300 MHz | High worst | Low 10 MHz | Low 300 MHz | Low worst | TIA outputs, high 10 MHz / 300 MHz | TIA outputs, low 10 MHz / 300 MHz |
-|---|---|---|---|---|---|---|---|---|
-| tt | −22.3 | −39.0 | −43.8 | −22.0 | −23.7 | −39.5 | 31.8 / 15.0 | 32.1 / 30.3 |
-| ss_hot | −25.4 | −42.0 | −46.6 | −23.9 | −29.5 | −44.6 | 30.0 / 13.4 | 31.6 / 25.9 |
-| ss_cold | −35.8 | −49.2 | −55.6 | −34.0 | −35.4 | −54.2 | 28.1 / 14.7 | 29.9 / 28.5 |
-| ff_cold | −18.2 | −34.9 | −38.8 | −18.4 | −15.6 | −33.4 | 33.7 / 16.9 | 33.6 / 36.2 |
-
-At 10 MHz the TIA outputs now reject the ripple by 28 dB to 34 dB, against the 20 dB a decade rise from 58.5 dB at 1 MHz that the first post-amplifier left. That loss was not traced. A likely path is the follower bypass: the replica output reaches its follower's 4 pF bypass capacitor through the 5 kOhm filter resistor, so ripple on the shifted node couples back onto the replica side more than onto the low-impedance signal side. Rows met at the outputs need 20 dB more than the post-amplifier and limiting amplifier gain at the TIA outputs, that is 70 dB or more, which a pseudo-differential front end cannot give without a supply-tracking replica path. The rows stay on the pending list.
+The fix lies in the front end, which is drawn, so it waits for its redraw. Two changes could meet the worst rows, and neither has been tried on the front end. The first is a TIA whose load and bleed source inject less ripple at high frequency, for example from a filtered supply for both TIAs. The second is a replica filter whose capacitor is split between `vss` and `vdd`, switched with the range, in the ratio of the TIA output's ripple near 1 GHz in each range. The rows at 10 MHz and 300 MHz are met.
