@@ -151,4 +151,4 @@ Before design work the plan was checked by working concrete cases through it by 
      - The block benches read other figures than their rows name. The swing rows took max − min, with 12 to 13% of edge overshoot. ``postamp`` and ``limamp`` drove the reference side through 100 Ohm rather than the replica filter, and both sides at once. ``buffer`` ran at vdd − 0.45 V while the limiting amplifier's outputs sit 0.25 to 0.34 V below vdd.
      - rows met on the wrong quantity
      - ``postamp`` and ``limamp`` find the TIA output levels from a copy of the front end in each range, and drive the signal side from a source at those levels behind 55 Ohm and the reference side through a res_high_po and MIM copy of the replica filter, the signal side alone moving. 20 uApp swings from zero light to 20 uA against the replica at the 10 uA level. 2 mApp swings from zero light to 2 mA against the midpoint of those two levels. The swing rows read the mean over the last 20% of each bit, both polarities, and print the overshoot. New rows ``limamp_swing_small_high`` and ``limamp_swing_large_low`` cover the other range. ``buffer`` runs at the output level of a limiting amplifier in the same deck.
-     - ``limamp``, ``postamp`` and ``buffer`` at the four corners (commit 5149f96). Settled swing 438.8 to 583.5 mVpp over the four swing rows (ff_cold lowest, ss_hot highest), overshoot 12.8 to 14.7%. ``postamp``: 21.14 dB and 2553 MHz at worst. At 2 mApp the first tail keeps 61.1 mV at ss_hot. ``buffer``: 4998 MHz at ss_hot at an input 0.339 V below vdd.
+     - ``limamp``, ``postamp`` and ``buffer`` at the four corners (commit 5149f96). Settled swing 438.8 to 583.5 mVpp over the four swing rows (ff_cold lowest, ss_hot highest), overshoot 12.8 to 14.7%. ``postamp``: 21.14 dB and 2553 MHz at worst. At 2 mApp the first tail keeps 61.1 mV at ss_hot, and at ff, 85 C, 1.62 V it reads −49.4 mV, where the gain is 16.95 dB (``signoff sim signoff/clevo.toml postamp --corner ff_cold --at temp=85 --at vdd=1.62``, commit a68fcbb, no row at that crossing). ``buffer``: 4998 MHz at ss_hot at an input 0.339 V below vdd.
