@@ -38,6 +38,8 @@ let trace_lim_high = v(xdut.limp) - v(xdut.limn)
 let trace_sig_high = v(xdut.tia_out)
 let trace_ref_high = v(xdut.ref_out)
 let trace_raw_high = v(xdut.xfront.ref_raw)
+let trace_shiftp_high = v(xdut.xpost.shiftp)
+let trace_shiftn_high = v(xdut.xpost.shiftn)
 set ripple_plot = $curplot
 alter @vdd[acmag] = 0
 alter @ipd[acmag] = 1
@@ -56,7 +58,7 @@ meas ac tia_psrr_high_300m_db find tia at=300e6
 wrdata psrr_high.txt uav zt_dbohm tia tia_ripple
 
 * trace: the ripple referred to the photocurrent at each stage's differential output, in ua/v,
-* and the ripple on tia_out, ref_out and the unfiltered replica output, in db
+* and the ripple on tia_out, ref_out, the unfiltered replica output and the shifted nodes, in db
 let at_tia = 1e6 * mag({$ripple_plot}.trace_tia_high) / mag(v(xdut.tia_out) - v(xdut.ref_out))
 let at_shift = 1e6 * mag({$ripple_plot}.trace_shift_high) / mag(v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn))
 let at_post = 1e6 * mag({$ripple_plot}.trace_post_high) / mag(v(xdut.postp) - v(xdut.postn))
@@ -64,7 +66,9 @@ let at_lim = 1e6 * mag({$ripple_plot}.trace_lim_high) / mag(v(xdut.limp) - v(xdu
 let sig = db({$ripple_plot}.trace_sig_high)
 let ref = db({$ripple_plot}.trace_ref_high)
 let raw = db({$ripple_plot}.trace_raw_high)
-wrdata trace_high.txt at_tia at_shift at_post at_lim uav sig ref raw
+let shiftp = db({$ripple_plot}.trace_shiftp_high)
+let shiftn = db({$ripple_plot}.trace_shiftn_high)
+wrdata trace_high.txt at_tia at_shift at_post at_lim uav sig ref raw shiftp shiftn
 
 * low range
 alterparam hi=0
@@ -82,6 +86,8 @@ let trace_lim_low = v(xdut.limp) - v(xdut.limn)
 let trace_sig_low = v(xdut.tia_out)
 let trace_ref_low = v(xdut.ref_out)
 let trace_raw_low = v(xdut.xfront.ref_raw)
+let trace_shiftp_low = v(xdut.xpost.shiftp)
+let trace_shiftn_low = v(xdut.xpost.shiftn)
 set ripple_plot = $curplot
 alter @vdd[acmag] = 0
 alter @ipd[acmag] = 1
@@ -100,7 +106,7 @@ meas ac tia_psrr_low_300m_db find tia at=300e6
 wrdata psrr_low.txt uav zt_dbohm tia tia_ripple
 
 * trace: the ripple referred to the photocurrent at each stage's differential output, in ua/v,
-* and the ripple on tia_out, ref_out and the unfiltered replica output, in db
+* and the ripple on tia_out, ref_out, the unfiltered replica output and the shifted nodes, in db
 let at_tia = 1e6 * mag({$ripple_plot}.trace_tia_low) / mag(v(xdut.tia_out) - v(xdut.ref_out))
 let at_shift = 1e6 * mag({$ripple_plot}.trace_shift_low) / mag(v(xdut.xpost.shiftp) - v(xdut.xpost.shiftn))
 let at_post = 1e6 * mag({$ripple_plot}.trace_post_low) / mag(v(xdut.postp) - v(xdut.postn))
@@ -108,6 +114,8 @@ let at_lim = 1e6 * mag({$ripple_plot}.trace_lim_low) / mag(v(xdut.limp) - v(xdut
 let sig = db({$ripple_plot}.trace_sig_low)
 let ref = db({$ripple_plot}.trace_ref_low)
 let raw = db({$ripple_plot}.trace_raw_low)
-wrdata trace_low.txt at_tia at_shift at_post at_lim uav sig ref raw
+let shiftp = db({$ripple_plot}.trace_shiftp_low)
+let shiftn = db({$ripple_plot}.trace_shiftn_low)
+wrdata trace_low.txt at_tia at_shift at_post at_lim uav sig ref raw shiftp shiftn
 .endc
 .end
