@@ -10,7 +10,7 @@ The first rows took the ratio of the supply ripple to `outp − outn` in dB and 
 
 ## Results
 
-The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 5149f96 (the shifted nodes' columns of the trace files were added after it and read at tt, with the same figures), with the extracted front end and the schematic post-amplifier, limiting amplifier, buffer and bias. The circuits are those of commit 48b34c4. The rows at 10 MHz and 300 MHz are met with a margin of 1.5 or more, and both worst rows miss at every corner, worst at 1 GHz, the top of the band.
+The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 5149f96, and again at commit 97d092e, which added the shifted nodes to the trace files, with the same figures, with the extracted front end and the schematic post-amplifier, limiting amplifier, buffer and bias. The circuits are those of commit 48b34c4. The rows at 10 MHz and 300 MHz are met with a margin of 1.5 or more, and both worst rows miss at every corner, worst at 1 GHz, the top of the band.
 
 | Corner | High 10 MHz (uA/V) | High 300 MHz (uA/V) | High worst (uA/V) | Low 10 MHz (uA/V) | Low 300 MHz (uA/V) | Low worst (uA/V) | TIA outputs, high 10 / 300 MHz (dB) | TIA outputs, low 10 / 300 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -23,7 +23,7 @@ The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_h
 
 The trace files show the same referred ripple at every stage's output, within a relative 1e-9 at every corner and frequency. The post-amplifier, limiting amplifier and buffer therefore add no ripple of their own, and the whole figure is set by `tia_out − ref_out`.
 
-The ripple on `tia_out` rises from 20 dB to 24 dB below the supply at 1 MHz to 7 dB to 16 dB below it at 1 GHz over the corners and ranges. It follows the TIA's output impedance, which a probe deck outside the project's benches found at 54 Ohm to 60 Ohm below 100 MHz and 140 Ohm to 280 Ohm at 1 GHz at tt (38 Ohm to 454 Ohm over the corners), so the load and bleed source inject a ripple current of roughly 1.2 to 1.5 mA/V at every frequency (estimated from those figures at tt). The replica carries the same ripple at `ref_raw`, but the filter's 5 kOhm and 580 fF take it off `ref_out` above 55 MHz. What remains on `ref_out` above 100 MHz is nearly flat, 21 dB to 26 dB below the supply. It comes through the reference follower's 4 pF bypass from `shiftp`, which carries 20.7 dB below the supply at 1 GHz (high range, tt), 1.1 dB more than `ref_out` as the divider of 4 pF against 580 fF gives. On that node the only device tied to `vdd` is the follower's current source (`xsourcep`), whose drain junction faces its `vdd` well and whose gate overlap faces `vbp`, which is bypassed to `vdd`. It is the likely source, though the two were not separated. On the signal side `shiftn` follows `tia_out` within 0.1 dB at 1 GHz, since `tia_out` is the stronger driver. At 1 GHz, high range, tt, `tia_out` carries −7.9 dB, `ref_out` −21.8 dB and `ref_raw` −10.1 dB.
+The ripple on `tia_out` rises from 20 dB to 24 dB below the supply at 1 MHz to 7 dB to 16 dB below it at 1 GHz over the corners and ranges. It follows the TIA's output impedance, which a probe deck outside the project's benches found at 54 Ohm to 60 Ohm below 100 MHz and 140 Ohm to 280 Ohm at 1 GHz at tt (38 Ohm to 454 Ohm over the corners), so the load and bleed source inject a ripple current of roughly 1.2 to 1.5 mA/V at every frequency (estimated from those figures at tt). The replica carries the same ripple at `ref_raw`, but the filter's 5 kOhm and 580 fF take it off `ref_out` above 55 MHz. What remains on `ref_out` above 100 MHz is nearly flat, 21 dB to 26 dB below the supply. It comes through the reference follower's 4 pF bypass from `shiftp`, which carries 20.7 dB below the supply at 1 GHz (high range, tt). `ref_out` sits 1.1 dB below `shiftp` at 1 GHz at every corner and in both ranges, as the divider of 4 pF against 580 fF gives. On that node the only device tied to `vdd` is the follower's current source (`xsourcep`), whose drain junction faces its `vdd` well and whose gate overlap faces `vbp`, which is bypassed to `vdd`. It is the likely source, though the shares of its junction and its overlap were not separated. On the signal side `shiftn` follows `tia_out` within 0.1 dB at 1 GHz, since `tia_out` is the stronger driver. At 1 GHz, high range, tt, `tia_out` carries −7.9 dB, `ref_out` −21.8 dB and `ref_raw` −10.1 dB.
 
 A probe deck at tt, outside the project's benches, fed the reference follower from the unfiltered replica output on a schematic copy of the front end. The referred ripple in the high range fell to 1.07 uA/V at its worst, so the replica filter alone makes the miss.
 
