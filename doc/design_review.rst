@@ -145,7 +145,7 @@ Before design work the plan was checked by working concrete cases through it by 
    * - W3
      - With the post-amplifier's bypass capacitors shrunk, the rejection at the TIA outputs at 10 MHz rose by about 6 dB, because the reference follower and its 4 pF bypass hang on the replica filter's 5 kOhm and 580 fF.
      - supply rejection
-     - Not built. The reference follower fed through an ideal unity buffer from ``ref_out``, an upper bound for a low-impedance drive, lowers the 10 MHz figure from 8.4 to 4.6 uA/V in the high range at tt, but raises the worst from 135.2 to 157.6 uA/V in the high range and from 153.7 to 169.8 uA/V in the low range, because the ripple that the bypass puts on ``ref_out`` is the only part of the reference that follows ``tia_out`` above the filter's corner. The worst rows need a change to the front end, proposed in ``doc/notes/psrr.md``.
+     - Not built. The reference follower fed through an ideal unity buffer from ``ref_out``, an upper bound for a low-impedance drive, lowers the 10 MHz figure from 8.4 to 4.6 uA/V in the high range at tt, but raises the worst from 135.2 to 157.6 uA/V in the high range and from 153.7 to 169.8 uA/V in the low range, because above the filter's corner the ripple that the bypass puts on ``ref_out`` is the only supply ripple left on the reference, where it partly cancels that of ``tia_out``. The worst rows need a change to the front end, proposed in ``doc/notes/psrr.md``.
      - Probe decks on a schematic copy of the front end at tt and ss_hot, outside the project's benches (``doc/notes/psrr.md``). ``psrr`` writes the ripple at each stage and on ``tia_out``, ``ref_out`` and ``ref_raw`` to ``trace_high.txt`` and ``trace_low.txt``.
    * - W4
      - The block benches read other figures than their rows name. The swing rows took max − min, with 12 to 13% of edge overshoot. ``postamp`` and ``limamp`` drove the reference side through 100 Ohm rather than the replica filter, and both sides at once. ``buffer`` ran at vdd − 0.45 V while the limiting amplifier's outputs sit 0.25 to 0.34 V below vdd.

@@ -10,7 +10,7 @@ The first rows took the ratio of the supply ripple to `outp − outn` in dB and 
 
 ## Results
 
-The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 5149f96, and again at commit 97d092e, which added the shifted nodes to the trace files, with the same figures, with the extracted front end and the schematic post-amplifier, limiting amplifier, buffer and bias. The circuits are those of commit 48b34c4. The rows at 10 MHz and 300 MHz are met with a margin of 1.5 or more, and both worst rows miss at every corner, worst at 1 GHz, the top of the band.
+The figures below are from `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 5149f96, with the extracted front end and the schematic post-amplifier, limiting amplifier, buffer and bias. The run at commit 97d092e, which added the shifted nodes to the trace files, gave the same figures. The circuits are those of commit 48b34c4. The rows at 10 MHz and 300 MHz are met with a margin of 1.4 or more, and both worst rows miss at every corner, worst at 1 GHz, the top of the band.
 
 | Corner | High 10 MHz (uA/V) | High 300 MHz (uA/V) | High worst (uA/V) | Low 10 MHz (uA/V) | Low 300 MHz (uA/V) | Low worst (uA/V) | TIA outputs, high 10 / 300 MHz (dB) | TIA outputs, low 10 / 300 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Both were run as probe decks on a schematic copy of the front end, high and low 
 | reference follower fed through an ideal unity buffer from `ref_out` | 157.6 / 180.2 | 169.8 / 220.6 | 10 MHz falls from 8.4 to 4.6 uA/V (high, tt), 100 MHz to 1 GHz rise |
 | 100 fF to 450 fF from `ref_out` to `vdd` | 68.7 at 200 fF / 64.1 at 300 fF | 153.7 at 0 fF / 175.5 at 100 fF | the best value differs by range and corner, and the low range misses with every value |
 
-The first is the mend that the review proposed (W3), to stop the bypass from loading the filter node. The buffer is an upper bound for it, because it adds no ripple of its own. It helps at 10 MHz, as the review found, but it also takes away the ripple that the bypass puts on `ref_out`, and that ripple is the only part of the reference that follows `tia_out` above the filter's corner. The difference then grows from 300 MHz up. The second makes the filter carry part of the supply. It brings the high range's worst figure below 100 uA/V at tt and ss_hot, but in the low range, where `tia_out` carries less ripple (12.6 dB below the supply at 1 GHz at tt against 7.9 dB), no value meets the row, so at least the capacitor would have to switch with the range.
+The first is the mend that the review proposed (W3), to stop the bypass from loading the filter node. The buffer is an upper bound for it, because it adds no ripple of its own. It helps at 10 MHz, as the review found, but it also takes away the ripple that the bypass puts on `ref_out`, and above the filter's corner that ripple is the only supply ripple left on the reference, where it partly cancels that of `tia_out`. The difference then grows from 100 MHz up. The second makes the filter carry part of the supply. It brings the high range's worst figure below 100 uA/V at tt and ss_hot, but in the low range, where `tia_out` carries less ripple (12.6 dB below the supply at 1 GHz at tt against 7.9 dB), no value meets the row, so at least the capacitor would have to switch with the range.
 
 ## What is left
 
