@@ -10,14 +10,14 @@ ibias vdd ibias 50u
 erange rsrc 0 vdd 0 {hi}
 rrange rsrc range_hi 10k
 
-* offset-cancellation loop off, the replica fed by the bench
-vdcoc dcsrc 0 0
+* offset-cancellation loop on, as in use, its enable taken from the rippled supply
+* the injection's ripple into ref_in makes the 10 mhz figures about 4 ua/v worse than with the loop off at tt
+erdcoc dcsrc 0 vdd 0 1
 rdcoc dcsrc dcoc_en 10k
 
-* both inputs at the mean of a 50 uapp pattern
+* photodiode at the mean of a 50 uapp pattern, ref_in open
 ipd 0 pd dc 25u ac 0
 xpd pd in photodiode
-iref 0 ref_in 25u
 
 xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
