@@ -111,10 +111,18 @@ def read_config(path, root):
         "root": root,
         "locked": [dict(spec, locked=True) for spec in included.get("spec", [])],
         "budgets": [dict(spec, locked=False) for spec in config.get("spec", [])],
-        "benches": {bench["name"]: bench.get("deck") for bench in config.get("bench", [])},
+        "benches": {bench["name"]: bench.get("deck") or command_cells(bench) for bench in config.get("bench", [])},
         "cells": cells,
         "schematic": library.get("schematic", "ip/{cell}.spice"),
     }
+
+
+def command_cells(bench):
+    """The cells that a command bench simulates, as a list; None when it names none."""
+    cells = bench.get("cell")
+    if not cells:
+        return None
+    return [cells] if isinstance(cells, str) else list(cells)
 
 
 def subcircuits(text):
@@ -169,10 +177,16 @@ def netlist(bench, config):
         return COMPARED[bench]
     if bench not in config["benches"]:
         return "no bench in the configuration"
-    if config["benches"][bench] is None:
+    entry = config["benches"][bench]
+    if entry is None:
         return f"command bench {bench}"
 
-    blocks = blocks_of(config["benches"][bench], config)
+    if isinstance(entry, list):
+        order = list(config["cells"])
+        named = sorted(entry, key=lambda name: order.index(name) if name in order else len(order))
+        blocks = [(name, name in config["cells"] and config["cells"][name]["layout"] is not None) for name in named]
+    else:
+        blocks = blocks_of(entry, config)
     extracted = [name for name, drawn in blocks if drawn]
     schematic = [name for name, drawn in blocks if not drawn]
     parts = []

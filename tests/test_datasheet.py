@@ -74,12 +74,15 @@ def test_row_of_no_spec_fails(tmp_path, capsys):
 
 def test_netlists_of_the_channel():
     config = read_config("signoff/clevo.toml", PROJECT)
-    channel = "extracted clevo_front (C only) with schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
-    for bench in ("ac", "loop", "noise", "eye", "overload", "link", "powerup", "dcop", "supply", "psrr"):
+    channel = ("extracted clevo_front (C only) with schematic clevo_postamp, clevo_limamp, clevo_buffer, clevo_bias "
+               "and clevo_dcoc")
+    for bench in ("ac", "loop", "noise", "eye", "overload", "link", "powerup", "dcop", "supply", "psrr", "range",
+                  "range_mismatch"):
         assert netlist(bench, config) == channel
     # the block benches hold a front end or a limiting amplifier for their drive levels
+    forward = "extracted clevo_front (C only) with schematic clevo_postamp, clevo_limamp, clevo_buffer and clevo_bias"
     for bench in ("postamp", "limamp"):
-        assert netlist(bench, config) == channel
+        assert netlist(bench, config) == forward
     assert netlist("buffer", config) == "schematic clevo_limamp, clevo_buffer and clevo_bias"
     assert netlist("model", config) == "Verilog-A model against the transistors"
 
