@@ -119,16 +119,18 @@ crossings: gds model
 	mkdir -p build/crossings
 	cp benches/crossings.toml build/crossings/crossings.toml
 	$(SIGNOFF) validate build/crossings/crossings.toml
-	-$(SIGNOFF) sim build/crossings/crossings.toml ac loop noise dcop supply postamp limamp buffer powerup psrr --corner $(CROSSINGS) \
+	-$(SIGNOFF) sim build/crossings/crossings.toml ac loop noise dcop supply postamp limamp buffer powerup psrr dcoc_loop dcoc_ac dcoc_start --corner $(CROSSINGS) \
 	  --samples 0 -j 2 --out build/crossings/blocks > build/crossings/blocks.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml dcop --corner $(CROSSINGS) -j 2 --out build/crossings/offset > build/crossings/offset.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml link --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/link > build/crossings/link.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml eye --corner $(CROSSINGS) -j 2 --out build/crossings/eye > build/crossings/eye.log 2>&1
 	-$(SIGNOFF) sim build/crossings/crossings.toml overload --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/overload > build/crossings/overload.log 2>&1
-	@for log in blocks offset link eye overload; do \
+	-$(SIGNOFF) sim build/crossings/crossings.toml range --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/range > build/crossings/range.log 2>&1
+	@for log in blocks offset link eye overload range; do \
 	  grep -q '^row' build/crossings/$$log.log || { echo "crossings: no row in build/crossings/$$log.log" >&2; exit 1; }; \
 	done
-	grep -h '^row' build/crossings/blocks.log build/crossings/offset.log build/crossings/link.log build/crossings/eye.log build/crossings/overload.log
+	grep -h '^row' build/crossings/blocks.log build/crossings/offset.log build/crossings/link.log build/crossings/eye.log build/crossings/overload.log \
+	  build/crossings/range.log
 
 # prbs15 eyes of the behavioural model at the tt fit, outside make test
 eyes-model: gds model

@@ -3,7 +3,7 @@ range: one case of the dynamic-range bench, offset-cancellation loop on, ref_in 
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/clevo.spice
 .include $ROOT/benches/photodiode.inc
-$PATTERN_INCLUDE
+.include $PATTERN_FILE
 
 * supply, range pin, loop enabled
 vdd vdd 0 {vdd}
@@ -14,13 +14,12 @@ vdcoc dcsrc 0 {vdd}
 rdcoc dcsrc dcoc_en 10k
 
 * photocurrent, nothing on ref_in
-$SOURCE
+xpattern 0 pd $PATTERN_SUBCKT
 xpd pd in photodiode
 
 xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
 cloadn outn 0 100f
-$INITIAL
 
 .control
 $ANALYSIS

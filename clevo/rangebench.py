@@ -8,13 +8,14 @@ SIGNOFF_HEADER and SIGNOFF_NETLIST set. Every case drives PRBS7 (ideal extinctio
 zeros at no light) at its range's rate and decides one whole period. A linear case
 (10 or 50 uApp) starts from the operating point with the photocurrent at the pattern
 mean, which is the loop's settled state. At 2 mApp the compressed levels do not average
-to the level at the mean current, so the integrator's start (set by .ic, the circuit
-unchanged) is searched for a zero mean of outp - outn over the decided period, and the
-clamp is returned when the mean never changes sign. Any failed simulation exits non-zero.
+to the level at the mean current, so the integrator's start is searched for a zero mean
+of outp - outn over the decided period, and the clamp is returned when the mean never
+changes sign. The start is set through the operating point, by the steady photocurrent
+that the source holds before the pattern, because .ic on the integrator stalls ngspice's
+first steps at some corners; the circuit is unchanged. Any failed simulation exits non-zero.
 """
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,17 +65,18 @@ CASES = {
 }
 
 
-def pattern_points(case):
-    """PWL corners: the pattern mean for HOLD, then LEAD_IN bits and one decided period.
+def pattern_points(case, hold=None):
+    """PWL corners: a steady current for HOLD, then LEAD_IN bits and one decided period.
 
-    The first edge ramps from the mean into the first bit, so the operating point
-    of the transient is the one at the mean photocurrent.
+    The steady current (the pattern mean unless hold is given) sets the operating point of
+    the transient, and the first edge ramps from it into the first bit.
     """
+    hold = case.mean if hold is None else hold
     pattern = bits(ORDER, PERIOD)
     sent = np.concatenate((pattern[PERIOD - LEAD_IN:], pattern, pattern[:1]))
     points = pwl_points(sent, case.ui, 0.0, case.amplitude, delay=HOLD)
     ramp = 0.2 * case.ui
-    return [(0.0, case.mean), (HOLD - ramp / 2, case.mean), (HOLD + ramp / 2, points[0][1])] + points[2:]
+    return [(0.0, hold), (HOLD - ramp / 2, hold), (HOLD + ramp / 2, points[0][1])] + points[2:]
 
 
 def window(case):
@@ -145,35 +147,14 @@ class Runner:
         self.template = root / "benches/range.sp"
         self.count = 0
 
-    def run(self, name, case, source, analysis, pattern="", initial=""):
-        self.count += 1
-        run_deck(self.template, {
-            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
-            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
-            "ROOT": self.root,
-            "PATTERN_INCLUDE": pattern,
-            "RANGE_HI": case.range_hi,
-            "SOURCE": source,
-            "INITIAL": initial,
-            "ANALYSIS": analysis,
-        }, self.folder, name)
-        return self.folder / f"{name}.log"
-
-    def integrator_at(self, name, case, current):
-        """Integrator voltage at the operating point with a steady photocurrent."""
-        log = self.run(name, case, f"ipd 0 pd {current:.6e}", f"op\nprint v({INTEGRATOR})")
-        match = re.search(r"v\(" + re.escape(INTEGRATOR) + r"\)\s*=\s*(\S+)", log.read_text(), re.I)
-        if not match:
-            raise BenchError(f"{log}: no integrator voltage printed")
-        return float(match.group(1))
-
-    def transient(self, name, case, step, start=None, extra=()):
-        """PRBS transient of one case; returns the waveform file's vectors."""
+    def transient(self, name, case, step, hold=None, extra=()):
+        """PRBS transient of one case from the operating point at the hold current; its vectors."""
         pattern = self.folder / f"{name}_pattern.spice"
-        pattern.write_text(subcircuit(f"pattern_{name}", pattern_points(case), "clevo.rangebench"))
+        points = pattern_points(case, hold)
+        pattern.write_text(subcircuit(f"pattern_{name}", points, "clevo.rangebench"))
         begin, length = window(case)
         stop = begin + length + case.ui
-        vectors = " ".join(["v(outp)", "v(outn)", *extra])
+        vectors = " ".join(["v(outp)", "v(outn)", f"v({INTEGRATOR})", *extra])
         analysis = "\n".join([
             f"save {vectors}",
             f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
@@ -181,8 +162,16 @@ class Runner:
             "set wr_vecnames",
             f"wrdata {name}.txt {vectors}",
         ])
-        initial = "" if start is None else f".ic v({INTEGRATOR})={start:.6f}"
-        self.run(name, case, f"xpattern 0 pd pattern_{name}", analysis, f".include {pattern.name}", initial)
+        self.count += 1
+        run_deck(self.template, {
+            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
+            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+            "ROOT": self.root,
+            "PATTERN_FILE": pattern.name,
+            "PATTERN_SUBCKT": f"pattern_{name}",
+            "RANGE_HI": case.range_hi,
+            "ANALYSIS": analysis,
+        }, self.folder, name)
         return read_wrdata(self.folder / f"{name}.txt")
 
 
@@ -192,30 +181,33 @@ def difference(waveform):
 
 
 def settled_start(runner, name, case, step, runs):
-    """Integrator start of a 2 mApp case: its search between zero light and the clamp."""
-    low = runner.integrator_at(f"{name}_op_dark", case, 0.0)
-    high = runner.integrator_at(f"{name}_op_clamp", case, 1.5 * case.amplitude)
+    """Hold current of a 2 mApp case whose operating point starts the loop at its null.
+
+    The search runs between no light and 1.5 times the amplitude, where the loop sits at
+    its clamp, and returns that end when the mean never changes sign.
+    """
     begin, length = window(case)
     trial = iter(range(1, runs + 1))
 
-    def evaluate(start):
-        time, value = difference(runner.transient(f"{name}_search{next(trial)}", case, step, start))
+    def evaluate(hold):
+        time, value = difference(runner.transient(f"{name}_search{next(trial)}", case, step, hold))
         return period_mean(time, value, begin, length)
 
-    return bisect(evaluate, low, high, runs)
+    return bisect(evaluate, 0.0, 1.5 * case.amplitude, runs)
 
 
 def run_case(runner, name, case, args):
     """Figures of one case."""
     figures = {}
-    start = None
+    hold = None
     if case.overload:
-        start, error, found = settled_start(runner, name, case, args.search_step_ps * 1e-12, args.search_runs)
-        figures.update({f"{name}_vint_v": start, f"{name}_mean_mv": error * 1e3, f"{name}_null": int(found)})
+        hold, error, found = settled_start(runner, name, case, args.search_step_ps * 1e-12, args.search_runs)
+        figures.update({f"{name}_hold_ua": hold * 1e6, f"{name}_mean_mv": error * 1e3, f"{name}_null": int(found)})
     step = (args.eye_step_ps if args.eye else args.step_ps) * 1e-12
     extra = ("v(xdut.tia_out)", "v(xdut.ref_out)", "v(xdut.xpost.t1)", TAIL) if case.overload else ()
-    waveform = runner.transient(name, case, step, start, extra)
+    waveform = runner.transient(name, case, step, hold, extra)
     time, value = difference(waveform)
+    figures[f"{name}_vint_v"] = float(vector(waveform, f"v({INTEGRATOR})")[0])
     result = decisions(time, value, case)
     figures.update({f"{name}_bit_errors": result["errors"], f"{name}_margin_mv": result["margin_mv"]})
 

@@ -73,3 +73,14 @@ def test_decisions_of_the_sent_pattern_are_right():
     assert decisions(time, value, case)["errors"] == 0
     assert decisions(time, -value, case)["errors"] > 0
 
+
+
+def test_pattern_holds_the_given_current_before_the_bits():
+    case = CASES["high_2m"]
+    points = np.array(pattern_points(case, hold=0.3e-3))
+    assert points[0, 1] == pytest.approx(0.3e-3)
+    assert np.interp(HOLD * 0.9, points[:, 0], points[:, 1]) == pytest.approx(0.3e-3)
+    begin, _ = window(case)
+    middles = begin + (np.arange(PERIOD) + 0.5) * case.ui
+    levels = np.interp(middles, points[:, 0], points[:, 1])
+    assert np.array_equal(levels > case.mean, bits(7, PERIOD) > 0)

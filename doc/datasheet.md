@@ -2,7 +2,7 @@
 
 Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130 (sky130A). It turns the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential voltage for the clock and data recovery that follows. One die serves two line rates, 622 Mb/s in the high range and 1.25 Gb/s in the low range, selected by the `range_hi` pin.
 
-The signal path is a shunt-feedback TIA whose gain stage is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. The load behaves as an inductance of about Rg·Cgs/gm, far larger than a spiral could give on chip, and peaks the response of the feedback loop. `range_hi` switches the feedback resistor RF and Rg together through transmission gates, so each range has its own transimpedance and peaking. A replica TIA with a 600 fF dummy on its input sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET source followers, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per output with a limited swing. Every device is a kit transistor, a res_high_po resistor or a MIM capacitor.
+The signal path is a shunt-feedback TIA whose gain stage is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. The load behaves as an inductance of about Rg·Cgs/gm, far larger than a spiral could give on chip, and peaks the response of the feedback loop. `range_hi` switches the feedback resistor RF and Rg together through transmission gates, so each range has its own transimpedance and peaking. A replica TIA with a 600 fF dummy on its input sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET source followers, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per output with a limited swing. An offset-cancellation loop integrates `outp − outn` and drives a current into the replica input until the output's mean is zero, so the slicing level follows the mean photocurrent with nothing connected to `ref_in`. Every device is a kit transistor, a res_high_po resistor or a MIM capacitor.
 
 ## Features
 
@@ -13,18 +13,21 @@ The signal path is a shunt-feedback TIA whose gain stage is loaded by an active 
 - One 50 uA reference current sets every bias.
 - Limiting amplifier after the post-amplifier, so the output swing is set by the last stage rather than by the input (about 440 to 660 mVpp differential over the corners).
 - Differential output into 100 fF per side.
+- Offset-cancellation loop from the outputs to the replica input, enabled by `dcoc_en`, which sets the slicing level from 10 uApp to 2 mApp with `ref_in` open.
 
 ## Block diagram
 
 ```
               1 nH, Q 20
  photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ──────────┐
- 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]── outp, outn
-                                                                   │   followers and      4 stages         2 followers      100 fF each
-                                                                   │   2 stages
- ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘
- ref_fb ──┘
- range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together)
+ 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]─┬─ outp, outn
+                                                                   │   followers and      4 stages         2 followers    │  100 fF each
+                                                                   │   2 stages                                           │
+ ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘                                                      │
+ ref_fb ──┘      ▲                                                                                                        │
+                 └──────────── injected current ◄──[ clevo_dcoc ]◄── integral of outp − outn ─────────────────────────────┘
+ dcoc_en ─────────────────────────────────────────────────┘
+ range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together), and the loop's range settings
  ibias ──[ clevo_bias ]── mirror gate voltages to every block
 ```
 
@@ -36,7 +39,8 @@ The signal path is a shunt-feedback TIA whose gain stage is loaded by an active 
 | `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
-| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in` |
+| `clevo_dcoc` | `ip/clevo_dcoc.spice` | offset-cancellation loop: res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into `ref_in` with an offset sink, reset while disabled or unbiased, range settings and a fast acquisition mode |
+| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in`, closes the offset-cancellation loop from the outputs to `ref_in` |
 
 The loops of both TIAs are closed inside `clevo`, so `fb` and `ref_fb` are not pins of the top level.
 
@@ -45,13 +49,23 @@ The loops of both TIAs are closed inside `clevo`, so `fb` and `ref_fb` are not p
 | Pin | Direction | Function |
 |---|---|---|
 | `in` | analog input | photodiode anode side, photocurrent into the pin |
-| `ref_in` | analog input | replica input, must carry the average photocurrent |
+| `ref_in` | analog input | replica input; open with the loop on, the average photocurrent with the loop off |
 | `outp`, `outn` | analog output | differential output, `outp` above `outn` while the photocurrent exceeds the current in `ref_in` |
 | `range_hi` | static input | `vdd` selects the high range, `vss` the low range |
+| `dcoc_en` | static input | `vdd` closes the offset-cancellation loop, `vss` holds it in reset with no current into `ref_in` |
 | `ibias` | analog input | 50 uA reference current into the bias diode |
 | `vdd`, `vss` | supply | supply and ground |
 
-A photocurrent flows in one direction only, so the signal TIA output sits below the replica output by RF times the average photocurrent. The slicing threshold is centred when `ref_in` carries that average. This version has no offset-cancellation loop. Every testbench drives `ref_in` from a fixed current equal to the mean of its pattern (25 uA for 50 uApp, 1 mA for 2 mApp), so the mismatch offsets of the two TIAs, the post-amplifier and the limiting amplifier are not cancelled and appear in the eyes below.
+A photocurrent flows in one direction only, so the signal TIA output sits below the replica output by RF times the average photocurrent. The slicing threshold is centred when the replica input carries that average.
+
+## Modes
+
+| `dcoc_en` | `ref_in` | Slicing level | Used for |
+|---|---|---|---|
+| `vdd` | open | the loop integrates `outp − outn` and injects the replica current that nulls its mean, which also cancels the offsets of both TIAs, the post-amplifier and the limiting amplifier | normal operation |
+| `vss` | the average photocurrent from outside | set by `ref_in`; the integrator is held in reset and injects nothing, so the offsets are not cancelled | the specification's low-range eye row (no offset cancellation) and the start-up and power rows |
+
+The loop's integrator is also held in reset until the bias tree is up, so a power-up with `dcoc_en` high starts from the same state as an enable. The closed loop is a high-pass from the photocurrent to the output, with its corner at 100 kHz or less, so a run of 15 identical bits at 622 Mb/s droops by 1.5% or less. Acquisition after power-up, an enable, a range change or a step of the mean is slower than a transistor transient and is recorded on the behavioural model (see Offset cancellation below).
 
 ## Operating conditions
 
