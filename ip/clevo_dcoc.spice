@@ -1,33 +1,55 @@
 .subckt clevo_dcoc sensp sensn inject dcoc_en range_hi vbn vbp vdd vss
 
 * sense resistors
-xrsensep sensp gp vss sky130_fd_pr__res_high_po w=0.5 l=100 $ about 70 kohm, keeps the pair's gate capacitance off the outputs
-xrsensen sensn gn vss sky130_fd_pr__res_high_po w=0.5 l=100 $ matched to xrsensep
+xrsensep sensp gp vss sky130_fd_pr__res_high_po w=0.5 l=36 $ about 25 kohm, keeps the pairs' gate capacitance off the outputs, a pole near 2 mhz
+xrsensen sensn gn vss sky130_fd_pr__res_high_po w=0.5 l=36 $ matched to xrsensep
 
 * integrator transconductor
-xpairp vint gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ weak inversion near a na, area for about 1 mv sigma; lvt keeps the tail inside the supply at ss_cold
-xpairn mirror gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xpairp
-xcascn mirror mirror cascmid vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, so vint's level gives no systematic offset
-xloadn cascmid cascmid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ area for the load's share of the offset
-xcascp vint mirror cascout vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xcascn
-xloadp cascout cascmid vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xloadn
+xpairp vint gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ weak inversion near a na, area for about 0.5 mv sigma, long so vint's level moves its current little; lvt keeps the tail inside the supply at ss_cold
+xpairn mirror gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matched to xpairp
+xcascn mirror mirror cascmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, so vint's level gives little systematic offset; narrow for a small drain junction
+xloadn cascmid cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ area for the load's share of the offset, about 0.7 mv sigma
+xcascp vint mirror cascout vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcascn; its junction leaks a few pa at 85 c, against a tail of 0.5 na
+xloadp cascout cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matched to xloadn
 
-* tail current
-xdivide divide vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 0.13 ua from the 6.25 ua/um reference
-xdivdiode divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ wide, so the tail's share is small
-xtaila taildiv divide vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, a long narrow device for about 1 na
-xtailb tail divide taildiv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half of the tail
+* tail currents
+* every ratio is between devices of one length, so the tail holds near 0.75 na over the corners
+xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.63 ua from the 1.25 ua/um reference
+xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ wide, so its copy's share is small
+xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 29 na
+xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=1 nf=38 ad=11 as=11 pd=98 ps=98 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios
+xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.75 na
+xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=64 ad=18.6 as=18.6 pd=165 ps=165 $ 64 fingers, 64 times the tracking tail
+xfastsw tail fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
-* to vdd, so the injection's vsg holds against supply ripple
-xcint1 vdd vint vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide
-xcint2 vdd vint vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ second half of the 34 pf
+xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide, inverted over vint's whole range
+xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other three, 68 pf for a corner below 100 khz at ss_cold
+xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third quarter
+xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth quarter
+
+* gate driver
+* vint stays inside the integrator's output range, so this stage spreads it over the injection's gate range
+xdrive gate vint drivesrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 28 ua at the clamp; lvt holds vint near the load mirror's level, so the pair's drains match
+xdrivedeg drivesrc vss vss sky130_fd_pr__res_high_po w=1 l=23 $ about 8 kohm, keeps vint below the integrator's ceiling at ss_cold
+xgateload vdd gate vss sky130_fd_pr__res_high_po w=1 l=150 $ about 50 kohm, about 1.4 v of gate range at 28 ua
+xgateoff gate active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the injection off while inactive
+xgatecap gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf to vdd, with the gates a pole near 2 mhz that filters the driver's noise and holds the vsg against ripple
 
 * injection
-xinject inject vint source vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ 0.7 ma at the low range's clamp with vsg inside the ss_cold headroom
-xdeghigh vdd source vss sky130_fd_pr__res_high_po w=2 l=9 $ about 1.7 kohm, sets the gm and noise of the injection
-xdeglow lowside source vss sky130_fd_pr__res_high_po w=2 l=9 $ parallel in the low range, about 0.85 kohm in all
-xlowsw lowside rangeh vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=22.6 ps=22.6 $ on in the low range, small against 1.7 kohm
+xinject inject gate source vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ lvt and wide, so 0.33 ma keeps its vdsat inside the ss_hot headroom
+xdeg vdd source vss sky130_fd_pr__res_high_po w=2 l=9 $ about 1.7 kohm, sets the gm and noise of the injection
+xinjectlow inject gate sourcelow vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ second unit, added in the low range
+xdeglow lowside sourcelow vss sky130_fd_pr__res_high_po w=2 l=9 $ matched to xdeg
+xlowsw lowside rangeh vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ on in the low range, small against 1.7 kohm
+
+* clamp
+* an eighth-size copy of one unit against an eighth of 0.33 ma; above it the copy pulls vint down
+xcopy over gate copysrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14.6 ps=14.6 $ an eighth of xinject
+xcopydeg vdd copysrc vss sky130_fd_pr__res_high_po w=2 l=79 $ about 13.3 kohm, eight times xdeg
+xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 ad=1.91 as=1.91 pd=15.2 ps=15.2 $ 41 ua, an eighth of the 0.33 ma clamp of each unit
+xpull vint over vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while the copy is below its limit, outruns the fast tail above it; long and narrow for little leakage into vint
+xcover over vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, a slow node keeps the clamp's own loop stable
 
 * offset sink
 xsink inject vbn sinkdeg vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ wide, so vbn less its vgs leaves about 0.1 v over the degeneration
@@ -35,7 +57,10 @@ xsinkdeg sinkdeg sinksw vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kohm, ab
 xsinksw sinksw active vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while disabled or unbiased
 
 * reset
-xreset vint active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and narrow, so its leakage is small against the tail
+* vint is held at the driver's threshold rather than at vss, so an enable starts the ramp without a dead time
+xreset vint active_b rest vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, so its leakage stays small against the tail
+xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua from the 1.25 ua/um reference
+xrestdiode rest rest vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdrive, whose 1 ua through 8 kohm leaves the injection off
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
@@ -48,12 +73,58 @@ xactp1 actmid enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xactp2 active unbiased actmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half of the nor
 xactn1 active enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 xactn2 active unbiased vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xactbn active_b active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xactbp active_b active vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
 
 * range decode
 xrngn rangeb range_hi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 xrngp rangeb range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
 xrngbn rangeh rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 xrngbp rangeh rangeb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
+
+* fast-mode window
+* each side's mean share of the detector tail against nine tenths of it, so a limited output with few transitions sets fast mode
+xdetp deta gp dettail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, moderate inversion widens the window beyond the tracking offsets
+xdetn detb gn dettail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xdetp
+xdettail dettail divide vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 nf=27 ad=7.83 as=7.83 pd=70 ps=70 $ 27 fingers, about 20 na
+xdetda deta deta vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion diode, area for the threshold ratio
+xdetdb detb detb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xdetda
+xdetma wina deta vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side a
+xdetmb winb detb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side b
+xdetra wina divide vdd vdd sky130_fd_pr__pfet_01v8 w=48.6 l=1 nf=27 ad=7.05 as=7.05 pd=66 ps=66 $ nine tenths of the detector tail
+xdetrb winb divide vdd vdd sky130_fd_pr__pfet_01v8 w=48.6 l=1 nf=27 ad=7.05 as=7.05 pd=66 ps=66 $ matched to xdetra
+xcwina wina vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, averages the data over many runs of bits
+xcwinb winb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcwina
+xwinpa window wina vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of the two sides, window high on either
+xwinpb window winb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel half of the nand
+xwinna window wina winmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the nand
+xwinnb winmid winb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the nand
+
+* fast-mode timer
+* cleared while inactive and on each range edge, then charged for about 0.2 ms
+xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 0.9 pf of gate oxide
+xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=13 ps=13 $ five fingers, about 3.8 na
+xtimeclr timer active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the timer at zero while inactive
+xtimerise timer rangeh riseclr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears on a rising range edge
+xtimerisd riseclr delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half
+xtimefall timer rangeb fallclr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears on a falling range edge
+xtimefald fallclr delay vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half
+xtimelon timing timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so the slow edge draws little through the inverter
+xtimelop timing timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, as xtimelon
+
+* range edge delay
+xrdelay rangeh delayrc vss sky130_fd_pr__res_high_po w=0.5 l=100 $ about 70 kohm into 200 ff, an edge pulse near 15 ns
+xcdelay delayrc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff
+xdlybn delay_b delayrc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xdlybp delay_b delayrc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
+xdlyn delay delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xdlyp delay delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
+
+* fast-mode select
+xfastp1 fastmid timing vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of timing and window
+xfastp2 fast_b window fastmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half of the nor
+xfastn1 fast_b timing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastn2 fast_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 
 * wire load, estimate
 cwinject inject vss 10f
