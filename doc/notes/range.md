@@ -5,7 +5,7 @@ The `range` bench (`python3 -m clevo.rangebench`, deck template `benches/range.s
 The loop's time constant is milliseconds, so a transistor transient of a few hundred nanoseconds must start from the loop's settled state.
 
 - At 10 and 50 uApp the TIA is linear, and the operating point with the photocurrent at the pattern mean is that state. The transient's operating point is taken with the source at the mean, because the pattern starts 3 ns in.
-- At 2 mApp the compressed levels do not average to the level at the mean current. The integrator's start is searched instead. Two operating points give the ends of the search: the integrator voltage at no light, and its voltage with 3 mA of steady light, where the loop winds up to its clamp. Each search run sets the integrator by `.ic` (the circuit unchanged) and takes the mean of `outp − outn` over the decided period. Regula falsi with the Illinois step brackets the zero mean in at most 8 runs. When the mean has one sign at both ends, no null exists inside the clamp and the clamp is returned. The decided run then starts from the state found, with the loop free.
+- At 2 mApp the compressed levels do not average to the level at the mean current. The integrator's start is searched instead. Each search run holds a steady photocurrent for the first 3 ns, so the operating point puts the integrator where the loop balances that current, and takes the mean of `outp − outn` over the decided period. The held current runs from none to 3 mA, where the loop winds up to its clamp. Regula falsi with the Illinois step brackets the zero mean in at most 8 runs. When the mean has one sign at both ends, no null exists inside the clamp and the clamp is returned. The decided run then starts from the state found, with the loop free, and the bench prints the integrator's voltage at its start.
 
 The 2 mApp cases also print the post-amplifier's input level (the mean of `tia_out` and `ref_out` over the period) and the first tail's VDS − VDSAT, mean and least over the period (W1, D4). They get a row with gain control.
 
@@ -14,6 +14,10 @@ The `overload` bench runs the high-range 2 mApp case through the same search and
 ## First runs
 
 `signoff sim signoff/clevo.toml range --corner tt --samples 0` on the first cut of `clevo_dcoc` (uncommitted tree after commit 2a5438d, extracted front end) decided every case with no error, with 257 mV of margin in each linear case. Neither 2 mApp search found a null: the mean stayed at +63 mV (high range) and +60 mV (low range) with the integrator at its lowest voltage, so the bench returned the clamp, and both cases still decided every bit right. At that state the post-amplifier's inputs sat near 0.31 V and 0.32 V and the first tail's headroom averaged 77 mV and 85 mV but fell to −37 mV and −21 mV during the runs of ones, the region that W1 describes. The run took 4 minutes on one core (14 simulations).
+
+## The integrator set by .ic
+
+The first search set the integrator by `.ic` on its node. At ss_hot the transient then stopped within the first picosecond with ngspice's "timestep too small" (at 0.099 V and at 0.3 V, with gear integration, a 1 ps first step, a larger gmin or looser tolerances alike), while the same deck without `.ic` ran. Holding a photocurrent through the operating point sets the same state with no forced node, and ran at every corner tried. The circuit is unchanged either way.
 
 ## The link through a range change
 
