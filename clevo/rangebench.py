@@ -41,6 +41,7 @@ class Case:
     range_hi: int
     rate: float
     amplitude: float
+    search_top: float = 0.0
 
     @property
     def ui(self):
@@ -58,10 +59,10 @@ class Case:
 CASES = {
     "high_10u": Case(1, 622.08e6, 10e-6),
     "high_50u": Case(1, 622.08e6, 50e-6),
-    "high_2m": Case(1, 622.08e6, 2e-3),
+    "high_2m": Case(1, 622.08e6, 2e-3, search_top=0.4e-3),
     "low_10u": Case(0, 1.25e9, 10e-6),
     "low_50u": Case(0, 1.25e9, 50e-6),
-    "low_2m": Case(0, 1.25e9, 2e-3),
+    "low_2m": Case(0, 1.25e9, 2e-3, search_top=0.8e-3),
 }
 
 
@@ -112,29 +113,23 @@ def bisect(evaluate, low, high, runs):
     """Integrator start with zero mean, from a sign change between low and high.
 
     evaluate(x) returns the mean error at start x. With no sign change the high end,
-    the clamp, is returned. Regula falsi with the Illinois step, at most runs calls;
-    the start with the least error is returned, with its error and whether a null was
+    the clamp, is returned. Plain bisection, at most runs calls, since the mean of a
+    limited 2 mApp output can jump by most of the swing over a few microamperes; the
+    start with the least error is returned, with its error and whether a null was
     bracketed.
     """
     f_low, f_high = evaluate(low), evaluate(high)
     tried = [(abs(f_low), low, f_low), (abs(f_high), high, f_high)]
     if np.sign(f_low) == np.sign(f_high):
         return high, f_high, False
-    side = 0
     for _ in range(runs - 2):
-        x = high - f_high * (high - low) / (f_high - f_low)
-        f_x = evaluate(x)
-        tried.append((abs(f_x), x, f_x))
-        if np.sign(f_x) == np.sign(f_high):
-            high, f_high = x, f_x
-            if side == 1:
-                f_low /= 2
-            side = 1
+        middle = (low + high) / 2
+        f_middle = evaluate(middle)
+        tried.append((abs(f_middle), middle, f_middle))
+        if np.sign(f_middle) == np.sign(f_high):
+            high, f_high = middle, f_middle
         else:
-            low, f_low = x, f_x
-            if side == -1:
-                f_high /= 2
-            side = -1
+            low, f_low = middle, f_middle
     _, best, f_best = min(tried)
     return best, f_best, True
 
@@ -183,8 +178,11 @@ def difference(waveform):
 def settled_start(runner, name, case, step, runs):
     """Hold current of a 2 mApp case whose operating point starts the loop at its null.
 
-    The search runs between no light and 1.5 times the amplitude, where the loop sits at
-    its clamp, and returns that end when the mean never changes sign.
+    A held current below the signal TIA's fold is matched by the same current from the
+    loop, up to its clamp, so the search runs from no light to the case's search_top, short
+    of the fold at every corner and above the clamp, and returns that end when the mean
+    never changes sign. Past the fold the TIA output rises again and a larger held
+    current would start the loop below its clamp.
     """
     begin, length = window(case)
     trial = iter(range(1, runs + 1))
@@ -193,7 +191,7 @@ def settled_start(runner, name, case, step, runs):
         time, value = difference(runner.transient(f"{name}_search{next(trial)}", case, step, hold))
         return period_mean(time, value, begin, length)
 
-    return bisect(evaluate, 0.0, 1.5 * case.amplitude, runs)
+    return bisect(evaluate, 0.0, case.search_top, runs)
 
 
 def run_case(runner, name, case, args):

@@ -30,9 +30,15 @@ def test_bisect_finds_the_null_from_either_order():
 
         start, residual, found = bisect(error, low, high, 8)
         assert found
-        assert start == pytest.approx(0.9, abs=1e-3)
-        assert abs(residual) < 1e-3
-        assert len(calls) <= 8
+        assert start == pytest.approx(0.9, abs=1.2 / 2**6)
+        assert abs(residual) < 0.3 * 1.2 / 2**6
+        assert len(calls) == 8
+
+
+def test_bisect_brackets_a_step():
+    start, residual, found = bisect(lambda x: 0.09 if x < 0.147e-3 else -0.17, 0.0, 0.4e-3, 8)
+    assert found
+    assert start == pytest.approx(0.147e-3, abs=0.4e-3 / 2**6)
 
 
 def test_bisect_returns_the_clamp_without_a_sign_change():

@@ -5,7 +5,7 @@ The `range` bench (`python3 -m clevo.rangebench`, deck template `benches/range.s
 The loop's time constant is milliseconds, so a transistor transient of a few hundred nanoseconds must start from the loop's settled state.
 
 - At 10 and 50 uApp the TIA is linear, and the operating point with the photocurrent at the pattern mean is that state. The transient's operating point is taken with the source at the mean, because the pattern starts 3 ns in.
-- At 2 mApp the compressed levels do not average to the level at the mean current. The integrator's start is searched instead. Each search run holds a steady photocurrent for the first 3 ns, so the operating point puts the integrator where the loop balances that current, and takes the mean of `outp − outn` over the decided period. The held current runs from none to 3 mA, where the loop winds up to its clamp. Regula falsi with the Illinois step brackets the zero mean in at most 8 runs. When the mean has one sign at both ends, no null exists inside the clamp and the clamp is returned. The decided run then starts from the state found, with the loop free, and the bench prints the integrator's voltage at its start.
+- At 2 mApp the compressed levels do not average to the level at the mean current. The integrator's start is searched instead. Each search run holds a steady photocurrent for the first 3 ns, so the operating point puts the integrator where the loop balances that current, and takes the mean of `outp − outn` over the decided period. Below the signal TIA's fold the loop answers a held current with the same current into the replica, up to its clamp, so the held current runs from none to 0.4 mA in the high range and 0.8 mA in the low range, short of the fold at every corner and above the clamp. Bisection brackets the zero mean in 8 runs (the mean of a limited output can jump by most of its swing over a few microamperes, which stalls regula falsi). When the mean has one sign at both ends, no null exists inside the clamp and the clamp is returned. The decided run then starts from the state found, with the loop free, and the bench prints the integrator's voltage at its start.
 
 The 2 mApp cases also print the post-amplifier's input level (the mean of `tia_out` and `ref_out` over the period) and the first tail's VDS − VDSAT, mean and least over the period (W1, D4). They get a row with gain control.
 
@@ -18,6 +18,10 @@ The `overload` bench runs the high-range 2 mApp case through the same search and
 ## The integrator set by .ic
 
 The first search set the integrator by `.ic` on its node. At ss_hot the transient then stopped within the first picosecond with ngspice's "timestep too small" (at 0.099 V and at 0.3 V, with gear integration, a 1 ps first step, a larger gmin or looser tolerances alike), while the same deck without `.ic` ran. Holding a photocurrent through the operating point sets the same state with no forced node, and ran at every corner tried. The circuit is unchanged either way.
+
+## The search past the fold
+
+The first search ran the held current up to 3 mA, taking that end for the clamp. At ss_hot both 2 mApp cases then returned that end with the mean at +98 mV and +110 mV and decided 32 bits wrong. A sweep of a fixed replica current with the loop off (high range, ss_hot) put the duty null between 0.13 mA (+93 mV) and 0.16 mA (−167 mV), well inside the loop's range. At 3 mA the signal TIA is past its fold, its output back up near 0.26 V, and the loop matches that level with a replica current below the null, so the end of the search was a balance and not the clamp. The search now stops short of the fold.
 
 ## The link through a range change
 
