@@ -114,24 +114,23 @@ def bisect(evaluate, low, high, runs):
 
     evaluate(x) returns the mean error at start x. With no sign change the high end,
     the clamp, is returned. Plain bisection, at most runs calls, since the mean of a
-    limited 2 mApp output can jump by most of the swing over a few microamperes; the
-    start with the least error is returned, with its error and whether a null was
-    bracketed.
+    limited 2 mApp output can jump by most of the swing over a few microamperes. The
+    end of the last bracket with the smaller error is returned, with its error and
+    whether a null was bracketed.
     """
     f_low, f_high = evaluate(low), evaluate(high)
-    tried = [(abs(f_low), low, f_low), (abs(f_high), high, f_high)]
     if np.sign(f_low) == np.sign(f_high):
         return high, f_high, False
     for _ in range(runs - 2):
         middle = (low + high) / 2
         f_middle = evaluate(middle)
-        tried.append((abs(f_middle), middle, f_middle))
         if np.sign(f_middle) == np.sign(f_high):
             high, f_high = middle, f_middle
         else:
             low, f_low = middle, f_middle
-    _, best, f_best = min(tried)
-    return best, f_best, True
+    if abs(f_low) <= abs(f_high):
+        return low, f_low, True
+    return high, f_high, True
 
 
 class Runner:
