@@ -53,13 +53,23 @@ foreach h 1 0
   let ret_db = db(ret)
   let ret_deg = cph(ret)*180/pi
   let sign_dc = real(ret[0])/abs(real(ret[0]))
-  meas ac fc when ret_db=0 fall=1
-  meas ac phase_fc find ret_deg at=fc
-  let margin = phase_fc + 180
-  if margin > 180
-    let margin = margin - 360
+
+  * a loop whose gain never crosses unity has no margin; the measures run only where a crossing exists
+  let margin = -180
+  let fc_khz = 0
+  let db_max = vecmax(ret_db)
+  let db_min = vecmin(ret_db)
+  if db_max > 0
+    if db_min < 0
+      meas ac fc when ret_db=0 fall=1
+      meas ac phase_fc find ret_deg at=fc
+      let margin = phase_fc + 180
+      if margin > 180
+        let margin = margin - 360
+      end
+      let fc_khz = fc/1e3
+    end
   end
-  let fc_khz = fc/1e3
   let gain_dc = mag(ret[0])
   set margin_$h = "$&margin"
   set sign_$h = "$&sign_dc"

@@ -30,11 +30,11 @@ xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd
 
 * gate driver
 * vint stays inside the integrator's output range, so this stage spreads it over the injection's gate range
-xdrive gate vint drivesrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 28 ua at the clamp; lvt holds vint near the load mirror's level, so the pair's drains match
-xdrivedeg drivesrc vss vss sky130_fd_pr__res_high_po w=1 l=23 $ about 8 kohm, keeps vint below the integrator's ceiling at ss_cold
-xgateload vdd gate vss sky130_fd_pr__res_high_po w=1 l=150 $ about 50 kohm, about 1.4 v of gate range at 28 ua
+xdrive gate vint drivesrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ about 90 ua at the clamp; a high gm and a small degeneration keep the noise referred to vint near 8 nv/rthz; lvt holds vint near the load mirror's level
+xdrivedeg drivesrc vss vss sky130_fd_pr__res_high_po w=1 l=5 $ about 2 kohm, keeps vint below the integrator's ceiling at ss_cold
+xgateload vdd gate vss sky130_fd_pr__res_high_po w=1 l=44 $ about 15 kohm, about 1.4 v of gate range at 90 ua
 xgateoff gate active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the injection off while inactive
-xgatecap gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf to vdd, with the gates a pole near 2 mhz that filters the driver's noise and holds the vsg against ripple
+xgatecap gate vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pf to vdd, with the gates a pole near 2 mhz that filters the driver's noise and holds the vsg against ripple
 
 * injection
 xinject inject gate source vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ lvt and wide, so 0.33 ma keeps its vdsat inside the ss_hot headroom
@@ -60,7 +60,7 @@ xsinksw sinksw active vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 * vint is held at the driver's threshold rather than at vss, so an enable starts the ramp without a dead time
 xreset vint active_b rest vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, so its leakage stays small against the tail
 xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua from the 1.25 ua/um reference
-xrestdiode rest rest vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xdrive, whose 1 ua through 8 kohm leaves the injection off
+xrestdiode rest rest vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xdrive, whose 1 ua through 2 kohm leaves the injection off
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
