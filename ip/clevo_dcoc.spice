@@ -23,7 +23,7 @@ xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=64 ad=18.
 xfastsw tail fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
-xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide, inverted over vint's whole range
+xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide in inversion; to vss, like the driver that vint sets
 xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other three, 68 pf for a corner below 100 khz at ss_cold
 xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third quarter
 xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth quarter
@@ -38,15 +38,17 @@ xgatecap gate vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pf to vdd, with the
 
 * injection
 xinject inject gate source vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ lvt and wide, so 0.33 ma keeps its vdsat inside the ss_hot headroom
-xdeg vdd source vss sky130_fd_pr__res_high_po w=2 l=9 $ about 1.7 kohm, sets the gm and noise of the injection
+xsupply supply active_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=11.6 pd=85 ps=85 $ opens the injection's supply while inactive, since the lvt units leak about 1 ua with vsg 0 at ff and 85 c; about 25 ohm
+xdeg supply source vss sky130_fd_pr__res_high_po w=2 l=9 $ about 1.7 kohm, sets the gm and noise of the injection
 xinjectlow inject gate sourcelow vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ second unit, added in the low range
 xdeglow lowside sourcelow vss sky130_fd_pr__res_high_po w=2 l=9 $ matched to xdeg
-xlowsw lowside rangeh vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ on in the low range, small against 1.7 kohm
+xlowsw lowside rangeh supply vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ on in the low range, small against 1.7 kohm
 
 * clamp
 * an eighth-size copy of one unit against an eighth of 0.33 ma; above it the copy pulls vint down
 xcopy over gate copysrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14.6 ps=14.6 $ an eighth of xinject
-xcopydeg vdd copysrc vss sky130_fd_pr__res_high_po w=2 l=79 $ about 13.3 kohm, eight times xdeg
+xcopysupply copysupply active_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ an eighth of xsupply
+xcopydeg copysupply copysrc vss sky130_fd_pr__res_high_po w=2 l=79 $ about 13.3 kohm, eight times xdeg
 xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 ad=1.91 as=1.91 pd=15.2 ps=15.2 $ 41 ua, an eighth of the 0.33 ma clamp of each unit
 xpull vint over vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while the copy is below its limit, outruns the fast tail above it; long and narrow for little leakage into vint
 xcover over vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, a slow node keeps the clamp's own loop stable
@@ -93,8 +95,8 @@ xdetma wina deta vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xdetmb winb detb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies side b
 xdetra wina divide vdd vdd sky130_fd_pr__pfet_01v8 w=48.6 l=1 nf=27 ad=7.05 as=7.05 pd=66 ps=66 $ nine tenths of the detector tail
 xdetrb winb divide vdd vdd sky130_fd_pr__pfet_01v8 w=48.6 l=1 nf=27 ad=7.05 as=7.05 pd=66 ps=66 $ matched to xdetra
-xcwina wina vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 ff, averages the data over many runs of bits
-xcwinb winb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matched to xcwina
+xcwina wina vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, averages the data over many runs of bits and answers a limited output within about 50 us
+xcwinb winb vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcwina
 xwinpa window wina vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand of the two sides, window high on either
 xwinpb window winb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel half of the nand
 xwinna window wina winmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series half of the nand
@@ -103,7 +105,7 @@ xwinnb winmid winb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 * fast-mode timer
 * cleared while inactive and on each range edge, then charged for about 0.2 ms
 xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 0.9 pf of gate oxide
-xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.45 as=1.45 pd=13 ps=13 $ five fingers, about 3.8 na
+xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two fingers, about 1.5 na
 xtimeclr timer active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the timer at zero while inactive
 xtimerise timer rangeh riseclr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears on a rising range edge
 xtimerisd riseclr delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half
