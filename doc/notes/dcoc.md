@@ -18,7 +18,7 @@
 | Window | a detector pair on the sense gates, each side's share of its 20 nA tail averaged on 50 fF against nine tenths of the tail | on while the mean share of either side exceeds 90%, a limited output with few transitions |
 | Timer | 0.9 pF of gate oxide charged by 1.5 nA | about 0.19 ms after the enable, after the bias tree comes up, and after each range edge |
 
-The integrator is a pfet pair with a cascoded mirror load. The pole of the load mirror lies in only one half of the signal, so it gives a pole-zero doublet of at most 19.5 degrees instead of a second pole, and the loop stays first-order at any tail current. The pair's tail therefore sets the tracking rate alone, and the fast mode raises it 64 times without a new pole. The tail comes from `vbp` through a chain in which every ratio is between devices of one length, made of 2 um fingers, because ratios between lengths or widths moved the tail by 9:1 over the corners in weak inversion.
+The integrator is a pfet pair with a cascoded mirror load. The pole of the load mirror lies in only one half of the signal, so it gives a pole-zero doublet of at most 19.5 degrees instead of a second pole, and the loop stays first-order at any tail current. The pair's tail therefore sets the tracking rate alone, and the fast mode raises it 64 times without adding a pole inside the integrator. The tail comes from `vbp` through a chain in which every ratio is between devices of one length, made of 2 um fingers, because ratios between lengths or widths moved the tail by 9:1 over the corners in weak inversion.
 
 Every current of the block is derived from `vbn` or `vbp`. The noise injected into the replica comes from the offset sink, from the injection's degeneration and from the gate driver. The driver's noise referred to `vint` is that of its degeneration plus 1/gm, about 8 nV/rtHz, and its gain to the gate is filtered above about 2 MHz. The replica's 55 MHz filter removes most of the rest.
 
@@ -26,7 +26,7 @@ The clamp compares a copy of one injection unit with a fixed current, so the lim
 
 ## Measured figures
 
-Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`. The loop, corner and start figures are from commit f058ca0. The offset figures are from 100 fixed-seed mismatch samples at commit 41fcf08, whose integrator, sense and loop are those of f058ca0 (the later commit adds the supply switch and changes the timer and the window).
+Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`. The loop, corner and start figures are from commit f058ca0. The offset figures are from 100 fixed-seed mismatch samples at commit 41fcf08, whose integrator, sense and loop are those of f058ca0 (the later commit adds the supply switch and changes the timer and the window). At f058ca0 the worst sample was run again at tt (2.74 mV) and ss_hot (3.49 mV).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
