@@ -114,4 +114,4 @@ The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resist
 
 ## Open points
 
-The fast mode's own stability was not simulated: its loop crosses near 64 times the tracking crossing (about 1 to 3 MHz), close to the 2 MHz poles of the sense resistors and of the gate, and an acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
+The fast mode is not stable at the largest loop gain. With the fast tail forced on in a scratch copy of commit a5ad724's block, `dcoc_loop` printed a margin of 32.2 degrees (high) and 47.1 degrees (low) at tt, with crossings at 732 and 362 kHz, and -36.6 degrees (high) and 20.8 degrees (low) at ss_cold, with crossings at 2.58 and 1.22 MHz. The crossing lies near the 2 MHz poles of the sense resistors and of the gate, and there is more lag than those two poles give. A trial with 50 times the tail, 8.6 kOhm sense resistors and 2.2 pF on the gate still gave -34.2 degrees at ss_cold (crossing at 3.36 MHz) and was not kept. The fast mode needs its boost to fall with the loop gain, or the extra lag traced, before acquisition can rely on it at ss_cold in the high range. An acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
