@@ -56,6 +56,10 @@ wrdata noise_channel_high.txt inoise_spectrum onoise_spectrum
 dc ipd 0 3m 10u
 wrdata dc_high.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
 
+* dc transfer of the replica
+dc iref 0 3m 10u
+wrdata dcref_high.txt v(xdut.ref_out) v(xdut.tia_out)
+
 * low range
 alterparam hi=0
 reset
@@ -89,5 +93,9 @@ wrdata noise_channel_low.txt inoise_spectrum onoise_spectrum
 * dc transfer and supply current
 dc ipd 0 3m 10u
 wrdata dc_low.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+
+* dc transfer of the replica
+dc iref 0 3m 10u
+wrdata dcref_low.txt v(xdut.ref_out) v(xdut.tia_out)
 .endc
 .end

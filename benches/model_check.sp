@@ -28,6 +28,10 @@ wrdata model_ac_high.txt real(channel) imag(channel)
 noise v(outp, outn) ipd dec 20 1e5 1e10
 setplot previous
 wrdata model_noise_high.txt inoise_spectrum onoise_spectrum
+dc ipd 0 3m 10u
+wrdata model_dc_high.txt v(nrx#peak)
+dc iref 0 3m 10u
+wrdata model_dcref_high.txt v(nrx#filtered)
 
 * low range
 alterparam hi=0
@@ -38,5 +42,9 @@ wrdata model_ac_low.txt real(channel) imag(channel)
 noise v(outp, outn) ipd dec 20 1e5 1e10
 setplot previous
 wrdata model_noise_low.txt inoise_spectrum onoise_spectrum
+dc ipd 0 3m 10u
+wrdata model_dc_low.txt v(nrx#peak)
+dc iref 0 3m 10u
+wrdata model_dcref_low.txt v(nrx#filtered)
 .endc
 .end

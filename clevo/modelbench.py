@@ -14,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 
 from clevo import modelfit
 from clevo.sensitivity import SensitivityError, band_rms
@@ -28,6 +29,10 @@ set ngbehavior=hsa
 
 # the band of the noise row
 NOISE_BAND = (1e6, 500e6)
+
+# the tia levels are compared at the ones of a 2 mApp pattern, and the replica's at the 2 mApp mean
+ONES = 2e-3
+MEAN = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -114,6 +119,15 @@ def main(argv=None):
             noise_transistors = band_rms(run.noise_frequency, run.noise, NOISE_BAND, points=400)
             noise_model = band_rms(vector(model_noise, "frequency", path), vector(model_noise, "inoise_spectrum", path),
                                    NOISE_BAND, points=400)
+            path = folder / f"model_dc_{name}.txt"
+            model_dc = read_wrdata(path)
+            model_level = -np.interp(ONES, next(iter(model_dc.values())), vector(model_dc, "nrx#peak", path))
+            path = folder / f"model_dcref_{name}.txt"
+            model_dcref = read_wrdata(path)
+            model_ref_level = -np.interp(MEAN, next(iter(model_dcref.values())), vector(model_dcref, "nrx#filtered", path))
+            level = np.interp(ONES, run.current, run.tia_dc) - run.tia_dc[0]
+            ref_level = np.interp(MEAN, run.ref_current, run.ref_sweep) - run.ref_sweep[0]
+
             fit = fits[name]
             figures.update({
                 f"bw_error_{name}_pct": abs(model - transistors) / transistors * 100,
@@ -124,12 +138,19 @@ def main(argv=None):
                 f"tau_{name}_ps": fit["tau"] * 1e12,
                 f"rin_{name}_ohm": fit["rin"],
                 f"post_gain_{name}": abs(fit["apost"]),
-                f"vsat_{name}_mv": fit["vsat"] * 1e3,
+                f"level_2m_transistors_{name}_mv": level * 1e3,
+                f"level_2m_model_{name}_mv": model_level * 1e3,
+                f"level_2m_error_{name}_pct": abs(model_level - level) / abs(level) * 100,
+                f"ref_level_1m_error_{name}_pct": abs(model_ref_level - ref_level) / abs(ref_level) * 100,
+                f"dc_fit_error_{name}_mv": errors[name]["dc"] * 1e3,
+                f"dc_ref_fit_error_{name}_mv": errors[name]["dc_ref"] * 1e3,
+                f"floor_{name}_mv": fit["floor"] * 1e3,
                 f"vosat_{name}_mv": fit["vosat"] * 1e3,
                 f"noise_transistors_{name}_na": noise_transistors * 1e9,
                 f"noise_model_{name}_na": noise_model * 1e9,
                 f"noise_error_{name}_pct": abs(noise_model - noise_transistors) / noise_transistors * 100,
                 f"fit_error_{name}_pct": errors[name]["signal"] * 100,
+                f"noise_fit_error_{name}_pct": errors[name]["noise"] * 100,
             })
     except (BenchError, modelfit.FitError, SensitivityError, WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

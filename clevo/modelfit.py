@@ -1,8 +1,9 @@
 """Fit the parameters of model/clevo.va to the transistor runs of benches/model.sp.
 
-Each range is fitted on its own from four wrdata files: ac_RANGE.txt (signal transfer
+Each range is fitted on its own from five wrdata files: ac_RANGE.txt (signal transfer
 at the tia outputs and at the channel outputs), ref_RANGE.txt (reference transfer),
-noise_RANGE.txt (input-referred noise density) and dc_RANGE.txt (dc transfer).
+noise_RANGE.txt (input-referred noise density), dc_RANGE.txt (dc transfer of the
+photocurrent) and dcref_RANGE.txt (dc transfer of the replica current).
 The transfer functions below are the small-signal equations of the Verilog-A module.
 """
 
@@ -23,6 +24,12 @@ PHOTODIODE = {"cd": 600e-15, "lb": 1e-9, "rb": 0.314}
 ROUT = 10.0
 CLOAD = 100e-15
 BIAS_CURRENT = 25e-6
+
+# the dc sweeps run from zero light past the 2 mApp pattern's ones
+DC_SPAN = 2.5e-3
+
+# the band-pass noise's corners are searched on this grid (Hz)
+BAND_CORNERS = np.geomspace(3e5, 5e8, 60)
 
 # a fit takes the frequencies down to FIT_FLOOR_DB below the low-frequency value,
 # and up to FIT_SPAN times the -3 dB frequency
@@ -57,6 +64,8 @@ class Run:
     in_dc: np.ndarray
     ref_in_dc: np.ndarray
     supply_dc: np.ndarray
+    ref_current: np.ndarray
+    ref_sweep: np.ndarray
 
 
 def read_run(folder, range_name):
@@ -81,8 +90,12 @@ def read_run(folder, range_name):
             frequency, tia, channel, ref_frequency, ref, noise_frequency, noise, current,
             vector(dc, "xdut.tia_out", path), vector(dc, "xdut.ref_out", path),
             vector(dc, "outp", path), vector(dc, "outn", path), vector(dc, "in", path),
-            vector(dc, "ref_in", path), vector(dc, "i(vdd)", path),
+            vector(dc, "ref_in", path), vector(dc, "i(vdd)", path), None, None,
         )
+        path = folder / f"dcref_{range_name}.txt"
+        dcref = read_wrdata(path)
+        run.ref_current = next(iter(dcref.values()))
+        run.ref_sweep = vector(dcref, "xdut.ref_out", path)
     except WaveformError as error:
         raise FitError(str(error)) from None
 
@@ -90,8 +103,10 @@ def read_run(folder, range_name):
         raise FitError(f"{folder}/ac_{range_name}.txt: needs 1 MHz to 5 GHz, has {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
     if np.any(noise <= 0):
         raise FitError(f"{folder}/noise_{range_name}.txt: a noise density is not positive")
-    if current[0] > BIAS_CURRENT or current[-1] < 1e-3:
-        raise FitError(f"{folder}/dc_{range_name}.txt: the sweep must run from below 25 uA to 1 mA or more")
+    if current[0] != 0 or current[-1] < DC_SPAN:
+        raise FitError(f"{folder}/dc_{range_name}.txt: the sweep must run from 0 to {DC_SPAN * 1e3:g} mA or more")
+    if run.ref_current[0] != 0 or run.ref_current[-1] < DC_SPAN:
+        raise FitError(f"{folder}/dcref_{range_name}.txt: the sweep must run from 0 to {DC_SPAN * 1e3:g} mA or more")
     return run
 
 
@@ -245,50 +260,106 @@ def refine(p, frequency, tia, channel):
     return dict(p, **dict(zip(names, np.exp(result.x))))
 
 
+def level(current, zt, base, slope, curve, knee):
+    """A tia output against its level at zero light, as the module's level function."""
+    line = -zt * np.asarray(current)
+    bottom = base + slope * current + curve * current**2
+    joined = 0.5 * (line + bottom + np.sqrt((line - bottom) ** 2 + knee**2))
+    return joined - 0.5 * (base + math.sqrt(base**2 + knee**2))
+
+
+FOLD_KEYS = ("floor", "slope", "curve", "knee")
+
+
+def fit_fold(current, output, zt):
+    """Floor, its slope and curvature, and the knee of one tia's dc transfer, with zt from the ac fit."""
+    current, output = np.asarray(current), np.asarray(output)
+    if len(current) < 50 or np.any(np.diff(current) <= 0) or not np.all(np.isfinite(output)):
+        raise FitError("a dc sweep needs 50 or more increasing, finite points")
+    data = output - output[0]
+    lowest = int(np.argmin(data))
+    if lowest == len(data) - 1:
+        raise FitError("the dc sweep never reaches the tia's floor")
+
+    def residual(x):
+        return level(current, zt, *x) - data
+
+    tail = current > current[lowest]
+    rise = np.polyfit(current[tail], data[tail], 1)[0] if tail.sum() > 2 else 0.0
+    best = None
+    for knee in (0.01, 0.05, 0.15):
+        x0 = [data[lowest] - rise * current[lowest], rise, 0.0, knee]
+        result = least_squares(residual, x0, bounds=([-3.0, -1e3, -1e6, 1e-4], [-1e-3, 1e3, 1e6, 1.0]),
+                               x_scale=[0.1, 10.0, 1e3, 0.01])
+        if best is None or result.cost < best.cost:
+            best = result
+    error = float(np.sqrt(np.mean(best.fun**2)))
+    if not np.isfinite(error):
+        raise FitError("the fit of the dc transfer did not converge")
+    return dict(zip(FOLD_KEYS, best.x)), error
+
+
 def fit_dc(run, zt, apost):
-    """Levels at the 25 uA operating point and the two limiting swings."""
+    """Levels at the 25 uA operating point, both tias' dc transfers and the output's limiting swing."""
     current = run.current
     at = lambda values: float(np.interp(BIAS_CURRENT, current, values))  # noqa: E731
-    ref_level = at(run.ref_dc)
-    drop = run.tia_dc - ref_level
-    excess = current - BIAS_CURRENT
-
-    def tia_error(level):
-        return float(np.sum((drop + level * np.tanh(zt * excess / level)) ** 2))
-
-    vsat = minimize_scalar(tia_error, bounds=(0.02, 2.0), method="bounded").x
+    signal, signal_error = fit_fold(current, run.tia_dc, zt)
+    replica, replica_error = fit_fold(run.ref_current, run.ref_sweep, zt)
+    drop = run.tia_dc - at(run.ref_dc)
     output = run.outp_dc - run.outn_dc
     vos = at(output)
 
-    def output_error(level):
-        return float(np.sum((output - vos - level * np.tanh(apost * drop / level)) ** 2))
+    def output_error(limit):
+        return float(np.sum((output - vos - limit * np.tanh(apost * drop / limit)) ** 2))
 
     vosat = minimize_scalar(output_error, bounds=(0.02, 2.0), method="bounded").x
-    return {
+    params = {
         "vin": at(run.in_dc),
         "vref": at(run.ref_in_dc),
         "vcm": at((run.outp_dc + run.outn_dc) / 2),
         "vos": vos,
         "idd": -at(run.supply_dc),
-        "vsat": float(vsat),
         "vosat": float(vosat),
     }
+    params.update(signal)
+    params.update({f"{key}_ref": value for key, value in replica.items()})
+    return params, {"dc": signal_error, "dc_ref": replica_error}
+
+
+NOISE_KEYS = ("nwhite", "nflicker", "ncap", "nref", "nband")
+
+
+def band_shape(frequency, low, high):
+    """|s tlow / ((1 + s tlow)(1 + s thigh))|^2 of the band-pass source, corners in Hz."""
+    x, y = np.asarray(frequency) / low, np.asarray(frequency) / high
+    return x**2 / ((1 + x**2) * (1 + y**2))
 
 
 def noise_basis(p, frequency):
-    """Input-referred densities of unit white, flicker, capacitive and replica sources."""
+    """Input-referred densities of unit white, flicker, capacitive, replica and band-pass sources."""
     ratio = np.abs(reference_transfer(p, frequency) / signal_transfer(p, frequency)) ** 2
-    return np.column_stack([np.ones_like(frequency), 1 / frequency, (frequency / 1e9) ** 2, ratio])
+    low, high = (1 / (2 * math.pi * p[key]) for key in ("tband_low", "tband_high"))
+    return np.column_stack([np.ones_like(frequency), 1 / frequency, (frequency / 1e9) ** 2, ratio,
+                            band_shape(frequency, low, high)])
 
 
 def fit_noise(p, frequency, density):
-    """Non-negative densities that fit the squared input noise in relative terms."""
+    """Non-negative densities that fit the squared input noise in relative terms, with the
+    band-pass source's corners searched on a grid."""
     power = density**2
-    basis = noise_basis(p, frequency)
-    weights, _ = nnls(basis / power[:, None], np.ones_like(power))
-    model = basis @ weights
-    error = float(np.sqrt(np.mean((model / power - 1) ** 2)))
-    return dict(zip(("nwhite", "nflicker", "ncap", "nref"), weights)), error
+    best = None
+    for index, low in enumerate(BAND_CORNERS):
+        for high in BAND_CORNERS[index:]:
+            trial = dict(p, tband_low=1 / (2 * math.pi * low), tband_high=1 / (2 * math.pi * high))
+            basis = noise_basis(trial, frequency)
+            weights, _ = nnls(basis / power[:, None], np.ones_like(power))
+            error = float(np.sqrt(np.mean((basis @ weights / power - 1) ** 2)))
+            if best is None or error < best[0]:
+                best = (error, trial, weights)
+    error, trial, weights = best
+    fitted = dict(zip(NOISE_KEYS, weights))
+    fitted.update(tband_low=trial["tband_low"], tband_high=trial["tband_high"])
+    return fitted, error
 
 
 def fit_range(run):
@@ -301,18 +372,19 @@ def fit_range(run):
     params = refine(params, run.frequency, run.tia, run.channel)
     band = _band(run.frequency, run.tia)
     signal_error = float(np.sqrt(np.mean(_log_residual(signal_transfer(params, run.frequency[band]), run.tia[band]) ** 2)))
-    params.update(fit_dc(run, params["zt"], params["apost"]))
+    levels, dc_errors = fit_dc(run, params["zt"], params["apost"])
+    params.update(levels)
     noise, noise_error = fit_noise(params, run.noise_frequency, run.noise)
     params.update(noise)
-    errors = {"signal": signal_error, "reference": ref_error, "post": post_error, "noise": noise_error}
+    errors = {"signal": signal_error, "reference": ref_error, "post": post_error, "noise": noise_error, **dc_errors}
     return params, errors
 
 
 MODEL_KEYS = (
     "vin", "vref", "vcm", "vos", "idd", "zt", "rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast",
-    "m", "tau", "vsat",
+    "m", "tau", "floor", "slope", "curve", "knee", "floor_ref", "slope_ref", "curve_ref", "knee_ref",
     "tref1", "tref2", "apost", "tpost1", "tpost2", "tbuffer", "vosat",
-    "nwhite", "nflicker", "ncap", "nref",
+    "nwhite", "nflicker", "ncap", "nref", "nband", "tband_low", "tband_high",
 )
 
 

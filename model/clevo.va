@@ -16,8 +16,8 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     // post-amplifier and buffer poles
     electrical post1, post2, buffer;
 
-    // noise voltage for the capacitive input noise
-    electrical noise_node;
+    // noise voltage for the capacitive input noise, and the band-pass noise's two sections
+    electrical noise_node, band_low, band_pass;
 
     // photodiode, bond wire, input sensing
     parameter real cd = 600e-15 from (0:inf);
@@ -43,7 +43,17 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real tpole_fast_hi = 1e-10 from (0:inf), tpole_fast_lo = 1e-10 from (0:inf);
     parameter real m_hi = 1.4 from (0:inf), m_lo = 1.3 from (0:inf);
     parameter real tau_hi = 130e-12 from (0:inf), tau_lo = 80e-12 from (0:inf);
-    parameter real vsat_hi = 0.5 from (0:inf), vsat_lo = 0.5 from (0:inf);
+
+    // dc transfer of each tia: the output follows the linear drop zt*i down to a floor
+    // floor + slope*i + curve*i^2 (volts from the level at zero light), joined over a knee
+    parameter real floor_hi = -0.54 from (-inf:0), floor_lo = -0.52 from (-inf:0);
+    parameter real slope_hi = 0, slope_lo = 0;
+    parameter real curve_hi = 0, curve_lo = 0;
+    parameter real knee_hi = 0.05 from (0:inf), knee_lo = 0.05 from (0:inf);
+    parameter real floor_ref_hi = -0.54 from (-inf:0), floor_ref_lo = -0.52 from (-inf:0);
+    parameter real slope_ref_hi = 0, slope_ref_lo = 0;
+    parameter real curve_ref_hi = 0, curve_ref_lo = 0;
+    parameter real knee_ref_hi = 0.05 from (0:inf), knee_ref_lo = 0.05 from (0:inf);
 
     // replica and its filter
     parameter real tref1_hi = 3e-9 from (0:inf), tref1_lo = 3e-9 from (0:inf);
@@ -57,21 +67,37 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real vosat_hi = 0.7 from (0:inf), vosat_lo = 0.7 from (0:inf);
 
     // input noise densities: white (A^2/Hz), flicker (A^2 at 1 Hz), capacitive (A^2/Hz at 1 GHz),
-    // and the replica's white current, which its filter shapes
+    // the replica's white current, which its filter shapes, and a band-pass density
+    // (A^2/Hz at the top of s*tband_low/((1 + s*tband_low)(1 + s*tband_high)))
     parameter real nwhite_hi = 0 from [0:inf), nwhite_lo = 0 from [0:inf);
     parameter real nflicker_hi = 0 from [0:inf), nflicker_lo = 0 from [0:inf);
     parameter real ncap_hi = 0 from [0:inf), ncap_lo = 0 from [0:inf);
     parameter real nref_hi = 0 from [0:inf), nref_lo = 0 from [0:inf);
+    parameter real nband_hi = 0 from [0:inf), nband_lo = 0 from [0:inf);
+    parameter real tband_low_hi = 1e-8 from (0:inf), tband_low_lo = 1e-8 from (0:inf);
+    parameter real tband_high_hi = 1e-8 from (0:inf), tband_high_lo = 1e-8 from (0:inf);
 
-    real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, vsat, tref1, tref2;
+    real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
-    real iph, iref, itia, vslow, vfast, ctank, lcoil, vtia, vout;
+    real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
     analog function real mix;
         input sel, high, low;
         real sel, high, low;
         mix = sel*high + (1.0 - sel)*low;
+    endfunction
+
+    // level of a tia output against its level at zero light: the larger of the linear drop and the floor
+    analog function real level;
+        input i, zt, base, slope, curve, knee;
+        real i, zt, base, slope, curve, knee, line, bottom;
+        begin
+            line = -zt*i;
+            bottom = base + slope*i + curve*i*i;
+            level = 0.5*(line + bottom + sqrt((line - bottom)*(line - bottom) + knee*knee))
+                - 0.5*(base + sqrt(base*base + knee*knee));
+        end
     endfunction
 
     analog function real limit;
@@ -92,7 +118,6 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         tpole_fast = mix(sel, tpole_fast_hi, tpole_fast_lo);
         m = mix(sel, m_hi, m_lo);
         tau = mix(sel, tau_hi, tau_lo);
-        vsat = mix(sel, vsat_hi, vsat_lo);
         tref1 = mix(sel, tref1_hi, tref1_lo);
         tref2 = mix(sel, tref2_hi, tref2_lo);
         apost = mix(sel, apost_hi, apost_lo);
@@ -122,12 +147,22 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         I(noise_node, vss) <+ V(noise_node, vss);
         I(noise_node, vss) <+ white_noise(mix(sel, ncap_hi, ncap_lo)/pow(2.0*`M_PI*1e9*cnoise, 2), "capacitive");
         I(pd, vss) <+ ddt(cnoise*V(noise_node, vss));
+        tband_low = mix(sel, tband_low_hi, tband_low_lo);
+        I(band_low, vss) <+ V(band_low, vss) + ddt(mix(sel, tband_high_hi, tband_high_lo)*V(band_low, vss));
+        I(band_low, vss) <+ white_noise(mix(sel, nband_hi, nband_lo), "band");
+        I(band_pass, vss) <+ V(band_pass, vss) + ddt(tband_low*V(band_pass, vss)) - ddt(tband_low*V(band_low, vss));
+        I(pd, vss) <+ V(band_pass, vss);
 
-        // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia current, a slow one and one
-        // near the loop's crossover, each a gain k plus (1 - k) through a pole, with k = tzero/tpole;
-        // their nodes carry zt times the current, so they sit at volts
-        I(slow, vss) <+ V(slow, vss) - zt*itia + ddt(tpole_slow*V(slow, vss));
-        vslow = tzero_slow/tpole_slow*zt*itia + (1.0 - tzero_slow/tpole_slow)*V(slow, vss);
+        // each tia's drop at dc, which folds back at a large current
+        drop = -level(itia, zt, mix(sel, floor_hi, floor_lo), mix(sel, slope_hi, slope_lo),
+            mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
+        drop_ref = -level(iref, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
+            mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
+
+        // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia's drop, a slow one and one
+        // near the loop's crossover, each a gain k plus (1 - k) through a pole, with k = tzero/tpole
+        I(slow, vss) <+ V(slow, vss) - drop + ddt(tpole_slow*V(slow, vss));
+        vslow = tzero_slow/tpole_slow*drop + (1.0 - tzero_slow/tpole_slow)*V(slow, vss);
         I(fast, vss) <+ V(fast, vss) - vslow + ddt(tpole_fast*V(fast, vss));
         vfast = tzero_fast/tpole_fast*vslow + (1.0 - tzero_fast/tpole_fast)*V(fast, vss);
 
@@ -140,12 +175,12 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         V(inductor) <+ ddt(lcoil*I(inductor));
 
         // replica and its filter
-        I(reference, vss) <+ -iref + V(reference, vss)/zt + ddt(tref1/zt*V(reference, vss));
+        I(reference, vss) <+ -drop_ref/zt + V(reference, vss)/zt + ddt(tref1/zt*V(reference, vss));
         I(reference, vss) <+ white_noise(mix(sel, nref_hi, nref_lo), "replica");
         I(filtered, vss) <+ V(filtered, vss) - V(reference, vss) + ddt(tref2*V(filtered, vss));
 
-        // the difference of the two tia outputs limits at the transistors' swing
-        vtia = -limit(V(peak, vss) - V(filtered, vss), vsat);
+        // tia_out - ref_out
+        vtia = V(filtered, vss) - V(peak, vss);
 
         // post-amplifier poles, its limiting, buffer pole
         I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));

@@ -7,10 +7,15 @@ from clevo.modelfit import FitError
 # two sets of parameters of the size that the transistors give
 HIGH = dict(modelfit.PHOTODIODE, zt=2880.0, rin=36.0, tzero_slow=2.4e-9, tpole_slow=2.7e-9, tzero_fast=2.2e-11,
             tpole_fast=2.9e-10, m=1.43, tau=116e-12, tref1=4.3e-9, tref2=3.9e-11, apost=-5.4, tpost1=6e-11,
-            tpost2=3e-11, tbuffer=1e-11, vsat=0.43, vosat=0.71, vos=-1e-3, vcm=0.676, vin=0.695, vref=0.694,
-            idd=5.7e-3, nwhite=1.2e-23, nflicker=2e-19, ncap=2.2e-23, nref=9.5e-24)
+            tpost2=3e-11, tbuffer=1e-11, vosat=0.71, vos=-1e-3, vcm=0.676, vin=0.695, vref=0.694,
+            idd=5.7e-3, nwhite=1.2e-23, nflicker=2e-19, ncap=2.2e-23, nref=9.5e-24, nband=1.6e-22,
+            tband_low=1 / (2 * np.pi * 12e6), tband_high=1 / (2 * np.pi * 25e6),
+            floor=-0.54, slope=20.0, curve=1.5e4, knee=0.03, floor_ref=-0.50, slope_ref=35.0, curve_ref=5e3, knee_ref=0.06)
 LOW = dict(HIGH, zt=1090.0, rin=42.0, tzero_slow=3.5e-9, tpole_slow=3.8e-9, tzero_fast=2.6e-11, tpole_fast=1.8e-10,
-           m=0.48, tau=80e-12, apost=-5.8, vsat=0.46, vosat=0.73, nwhite=3.2e-23, nflicker=9e-19, nref=7.7e-23)
+           m=0.48, tau=80e-12, apost=-5.8, vosat=0.73, nwhite=3.2e-23, nflicker=9e-19, nref=7.7e-23, nband=1.1e-21,
+           floor=-0.52, slope=-10.0, curve=2.5e4, knee=0.08, floor_ref=-0.56, slope_ref=0.0, curve_ref=1e4, knee_ref=0.02)
+
+FOLD = ("floor", "slope", "curve", "knee")
 
 
 def write(path, columns):
@@ -22,7 +27,7 @@ def write(path, columns):
 
 
 def write_range(folder, name, p):
-    """The four files of one range, as benches/model.sp writes them, from known parameters."""
+    """The five files of one range, as benches/model.sp writes them, from known parameters."""
     frequency = np.geomspace(1e6, 2e10, 174)
     tia = modelfit.signal_transfer(p, frequency)
     channel = tia * modelfit.post_transfer(p, frequency)
@@ -33,24 +38,34 @@ def write_range(folder, name, p):
 
     noise_frequency = np.geomspace(1e5, 1e10, 101)
     basis = modelfit.noise_basis(p, noise_frequency)
-    density = np.sqrt(basis @ [p["nwhite"], p["nflicker"], p["ncap"], p["nref"]])
+    density = np.sqrt(basis @ [p[key] for key in modelfit.NOISE_KEYS])
     write(folder / f"noise_{name}.txt", {"frequency": noise_frequency, "inoise_spectrum": density,
                                           "onoise_spectrum": density * p["zt"]})
 
     current = np.linspace(0, 3e-3, 301)
-    ref_level = 0.6155
-    tia_dc = ref_level - p["vsat"] * np.tanh(p["zt"] * (current - 25e-6) / p["vsat"])
+    dark = 0.6875
+    tia_dc = dark + modelfit.level(current, p["zt"], *(p[key] for key in FOLD))
+    ref_sweep = dark + modelfit.level(current, p["zt"], *(p[f"{key}_ref"] for key in FOLD))
+    ref_level = np.interp(25e-6, current, ref_sweep)
     output = p["vos"] + p["vosat"] * np.tanh(p["apost"] * (tia_dc - ref_level) / p["vosat"])
     write(folder / f"dc_{name}.txt", {
         "i-sweep": current, "v(xdut.tia_out)": tia_dc, "v(xdut.ref_out)": np.full_like(current, ref_level),
         "v(outp)": p["vcm"] + output / 2, "v(outn)": p["vcm"] - output / 2, "v(in)": np.full_like(current, p["vin"]),
         "v(ref_in)": np.full_like(current, p["vref"]), "i(vdd)": np.full_like(current, -p["idd"]),
     })
+    write(folder / f"dcref_{name}.txt", {"i-sweep": current, "v(xdut.ref_out)": ref_sweep,
+                                          "v(xdut.tia_out)": np.full_like(current, ref_level)})
 
 
 def assert_recovered(fit, p):
-    for key in ("zt", "m", "tau", "vsat", "vosat", "apost"):
+    for key in ("zt", "m", "tau", "vosat", "apost"):
         assert fit[key] == pytest.approx(p[key], rel=0.02), key
+    current = np.linspace(0, 3e-3, 61)
+    for suffix in ("", "_ref"):
+        expected = modelfit.level(current, p["zt"], *(p[key + suffix] for key in FOLD))
+        fitted = modelfit.level(current, fit["zt"], *(fit[key + suffix] for key in FOLD))
+        assert np.max(np.abs(fitted - expected)) < 2e-3
+        assert fit["floor" + suffix] == pytest.approx(p["floor" + suffix], rel=0.02)
     frequency = np.geomspace(1e6, 2e10, 2000)
     corner = modelfit.bandwidth(frequency, modelfit.channel_transfer(p, frequency))
     fitted = modelfit.bandwidth(frequency, modelfit.channel_transfer(fit, frequency))
@@ -69,9 +84,56 @@ def test_both_ranges_in_both_orders_are_recovered(tmp_path, first, second):
 
 def test_noise_densities_are_recovered(tmp_path):
     write_range(tmp_path, "high", HIGH)
-    fit, _ = modelfit.fit_range(modelfit.read_run(tmp_path, "high"))
+    fit, errors = modelfit.fit_range(modelfit.read_run(tmp_path, "high"))
     for key in ("nwhite", "nflicker", "ncap"):
-        assert fit[key] == pytest.approx(HIGH[key], rel=0.02), key
+        assert fit[key] == pytest.approx(HIGH[key], rel=0.05), key
+    assert errors["noise"] < 0.03
+    # the band-pass source sits where the synthetic one does, within a step of the corner grid
+    frequency = np.geomspace(1e6, 5e8, 200)
+    expected = HIGH["nband"] * modelfit.band_shape(frequency, 12e6, 25e6)
+    fitted = fit["nband"] * modelfit.band_shape(frequency, 1 / (2 * np.pi * fit["tband_low"]), 1 / (2 * np.pi * fit["tband_high"]))
+    assert np.trapezoid(fitted, frequency) == pytest.approx(np.trapezoid(expected, frequency), rel=0.1)
+
+
+def test_band_noise_is_needed(tmp_path):
+    # with the band-pass source removed from the data, the fit gives it nothing
+    write_range(tmp_path, "high", dict(HIGH, nband=0.0))
+    fit, _ = modelfit.fit_range(modelfit.read_run(tmp_path, "high"))
+    assert fit["nband"] < 0.02 * HIGH["nband"]
+
+
+def test_fold_is_recovered_in_both_orders():
+    current = np.linspace(0, 3e-3, 301)
+    for zt, first, second in ((2880.0, HIGH, LOW), (1090.0, LOW, HIGH)):
+        for p in (first, second):
+            data = 0.69 + modelfit.level(current, zt, *(p[key] for key in FOLD))
+            fit, error = modelfit.fit_fold(current, data, zt)
+            assert error < 1e-4
+            assert fit["floor"] == pytest.approx(p["floor"], rel=0.02)
+            assert fit["knee"] == pytest.approx(p["knee"], rel=0.1)
+
+
+def test_level_folds_back():
+    current = np.array([0.0, 1e-4, 5e-4, 2e-3])
+    levels = modelfit.level(current, 2880.0, -0.54, 50.0, 0.0, 0.02)
+    assert levels[0] == pytest.approx(0.0, abs=1e-12)
+    assert levels[1] == pytest.approx(-0.288, abs=2e-3)
+    assert levels[2] < levels[3] < 0
+
+
+def test_fold_of_a_garbled_or_short_sweep_fails():
+    current = np.linspace(0, 3e-3, 301)
+    data = 0.69 + modelfit.level(current, 2880.0, -0.54, 50.0, 0.0, 0.02)
+    garbled = data.copy()
+    garbled[100] = np.nan
+    with pytest.raises(FitError, match="finite"):
+        modelfit.fit_fold(current, garbled, 2880.0)
+    with pytest.raises(FitError, match="50 or more"):
+        modelfit.fit_fold(current[:20], data[:20], 2880.0)
+    # a fine sweep that stops before the floor
+    early = np.linspace(0, 0.15e-3, 100)
+    with pytest.raises(FitError, match="floor"):
+        modelfit.fit_fold(early, 0.69 + modelfit.level(early, 2880.0, -0.54, 50.0, 0.0, 0.02), 2880.0)
 
 
 def test_card_holds_both_ranges(tmp_path):
@@ -109,6 +171,18 @@ def test_run_with_a_missing_vector_fails(tmp_path):
     path = tmp_path / "dc_high.txt"
     path.write_text(path.read_text().replace("v(ref_in)", "v(other)"))
     with pytest.raises(FitError, match="ref_in"):
+        modelfit.read_run(tmp_path, "high")
+
+
+def test_short_dc_sweeps_fail(tmp_path):
+    write_range(tmp_path, "high", HIGH)
+    path = tmp_path / "dcref_high.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:150]) + "\n")
+    with pytest.raises(FitError, match="dcref_high.txt: the sweep must run"):
+        modelfit.read_run(tmp_path, "high")
+    (tmp_path / "dcref_high.txt").unlink()
+    with pytest.raises(FitError, match="no such waveform file"):
         modelfit.read_run(tmp_path, "high")
 
 
