@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
-    inout in, ref_in, outp, outn, range_hi, vdd, vss;
-    electrical in, ref_in, outp, outn, range_hi, vdd, vss;
+module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
+    inout in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss;
+    electrical in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss;
 
     // photodiode and bond wire
     electrical pd, bond;
@@ -18,6 +18,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
 
     // noise voltage for the capacitive input noise, and the band-pass noise's two sections
     electrical noise_node, band_low, band_pass;
+
+    // offset-cancellation loop: integrator, bias start, fast-mode timer, range and transition detectors
+    electrical store, bias, fast_time, range_seen, recent, activity;
 
     // photodiode, bond wire, input sensing
     parameter real cd = 600e-15 from (0:inf);
@@ -77,8 +80,28 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real tband_low_hi = 1e-8 from (0:inf), tband_low_lo = 1e-8 from (0:inf);
     parameter real tband_high_hi = 1e-8 from (0:inf), tband_high_lo = 1e-8 from (0:inf);
 
+    // offset-cancellation loop
+    // offset: input-referred offset of the forward path, in V at tia_out - ref_out
+    // rate: integrator slope per volt of outp - outn (1/s), linear within vlin, then slewing
+    // gm_inject: injected current per volt of integrator; isink: the fixed sink while enabled
+    // iclamp: largest injected current, switched with the range
+    // fast mode: kfast times the rate for tfast after enable, power-up or a range change, and while
+    // the output rests beyond vquiet with no transitions (activity below vquiet over tquiet)
+    parameter real offset = 0;
+    parameter real rate_hi = 400 from (0:inf), rate_lo = 400 from (0:inf);
+    parameter real vlin = 0.07 from (0:inf);
+    parameter real gm_inject_hi = 0.6e-3 from (0:inf), gm_inject_lo = 1.2e-3 from (0:inf);
+    parameter real isink = 30e-6 from [0:inf);
+    parameter real iclamp_hi = 0.4e-3 from (0:inf), iclamp_lo = 0.7e-3 from (0:inf);
+    parameter real kfast = 50 from [1:inf);
+    parameter real tfast = 20e-6 from (0:inf);
+    parameter real vquiet = 0.1 from (0:inf);
+    parameter real tactivity = 20e-9 from (0:inf), tquiet = 200e-9 from (0:inf);
+    parameter real vbias_on = 1.2 from (0:inf), tbias = 2e-6 from (0:inf);
+
     real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
+    real active, gm_inject, top, error, deviation, quiet, timed, change, speed, iinject;
     real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
@@ -100,6 +123,18 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         end
     endfunction
 
+    analog function real relu;
+        input x, width;
+        real x, width;
+        relu = 0.5*(x + sqrt(x*x + width*width));
+    endfunction
+
+    analog function real step;
+        input x, width;
+        real x, width;
+        step = 0.5*(1.0 + tanh(x/width));
+    endfunction
+
     analog function real limit;
         input x, level;
         real x, level;
@@ -107,7 +142,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     endfunction
 
     analog begin
-        sel = 0.5*(1.0 + tanh((V(range_hi, vss) - 0.5*V(vdd, vss))/0.02));
+        sel = step(V(range_hi, vss) - 0.5*V(vdd, vss), 0.02);
         vin0 = mix(sel, vin_hi, vin_lo);
         vref0 = mix(sel, vref_hi, vref_lo);
         zt = mix(sel, zt_hi, zt_lo);
@@ -153,10 +188,38 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         I(band_pass, vss) <+ V(band_pass, vss) + ddt(tband_low*V(band_pass, vss)) - ddt(tband_low*V(band_low, vss));
         I(pd, vss) <+ V(band_pass, vss);
 
+        // loop: enabled once the bias is up, and held in reset otherwise
+        I(bias, vss) <+ V(bias, vss) - step(V(vdd, vss) - vbias_on, 0.02) + ddt(tbias*V(bias, vss));
+        active = step(V(dcoc_en, vss) - 0.5*V(vdd, vss), 0.02)*step(V(bias, vss) - 0.5, 0.02);
+        gm_inject = mix(sel, gm_inject_hi, gm_inject_lo);
+        top = (mix(sel, iclamp_hi, iclamp_lo) + isink)/gm_inject;
+        error = V(outp, outn);
+
+        // fast mode after a range change, enable or power-up, for tfast
+        I(range_seen, vss) <+ V(range_seen, vss) - sel + ddt(20e-9*V(range_seen, vss));
+        change = tanh(pow((sel - V(range_seen, vss))/0.05, 2));
+        // the timer charges towards 1 and passes one half tfast after its release
+        I(fast_time, vss) <+ ddt(tfast/ln(2.0)*V(fast_time, vss)) - active*(1.0 - V(fast_time, vss));
+        I(fast_time, vss) <+ (1e4*(1.0 - active) + 1e5*change)*V(fast_time, vss);
+        timed = step(0.5 - V(fast_time, vss), 0.01);
+
+        // fast mode while the output rests at one level
+        I(recent, vss) <+ V(recent, vss) - error + ddt(tactivity*V(recent, vss));
+        deviation = sqrt(pow(error - V(recent, vss), 2) + 1e-6);
+        I(activity, vss) <+ V(activity, vss) - deviation + ddt(tquiet*V(activity, vss));
+        quiet = step(vquiet - V(activity, vss), 0.1*vquiet)*step(abs(error) - vquiet, 0.1*vquiet);
+        speed = 1.0 + (kfast - 1.0)*(1.0 - (1.0 - timed)*(1.0 - quiet));
+
+        // integrator between its reset level and the clamp; its reset and clamp outrun the fast mode
+        I(store, vss) <+ ddt(V(store, vss)) - active*speed*mix(sel, rate_hi, rate_lo)*vlin*tanh(error/vlin);
+        I(store, vss) <+ 1e8*(1.0 - active)*V(store, vss);
+        I(store, vss) <+ 1e6*(relu(V(store, vss) - top, 1e-5) - relu(-V(store, vss), 1e-5));
+        iinject = active*(gm_inject*relu(V(store, vss), 1e-3) - isink);
+
         // each tia's drop at dc, which folds back at a large current
         drop = -level(itia, zt, mix(sel, floor_hi, floor_lo), mix(sel, slope_hi, slope_lo),
             mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
-        drop_ref = -level(iref, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
+        drop_ref = -level(iref + iinject, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
             mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
 
         // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia's drop, a slow one and one
@@ -180,7 +243,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         I(filtered, vss) <+ V(filtered, vss) - V(reference, vss) + ddt(tref2*V(filtered, vss));
 
         // tia_out - ref_out
-        vtia = V(filtered, vss) - V(peak, vss);
+        vtia = V(filtered, vss) - V(peak, vss) + offset;
 
         // post-amplifier poles, its limiting, buffer pole
         I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));
