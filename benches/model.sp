@@ -3,7 +3,7 @@ model: transistor runs that the behavioural model is fitted to
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/clevo.spice
 .include $ROOT/benches/photodiode.inc
-.param hi=1
+.param hi=1 dcoc=0
 
 * supply, reference, range pin
 vdd vdd 0 {vdd}
@@ -11,14 +11,14 @@ ibias vdd ibias 50u
 vrange rsrc 0 {hi*vdd}
 rrange rsrc range_hi 10k
 
-* offset-cancellation loop off, the replica fed by the bench
-vdcoc dcsrc 0 0
+* offset-cancellation loop, off for the forward path with the replica fed by the bench
+vdcoc dcsrc 0 {dcoc*vdd}
 rdcoc dcsrc dcoc_en 10k
 
 * photodiode at the mean of a 50 uapp pattern
 ipd 0 pd dc 25u ac 1
 xpd pd in photodiode
-iref 0 ref_in dc 25u ac 0
+iref 0 ref_in dc {25u*(1-dcoc)} ac 0
 
 xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
@@ -64,6 +64,15 @@ wrdata dc_high.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_i
 dc iref 0 3m 10u
 wrdata dcref_high.txt v(xdut.ref_out) v(xdut.tia_out)
 
+* loop on, replica open: the channel's high-pass
+alterparam dcoc=1
+reset
+ac dec 20 100 1e7
+let channel = v(outp) - v(outn)
+wrdata loop_ac_high.txt real(channel) imag(channel)
+alterparam dcoc=0
+reset
+
 * low range
 alterparam hi=0
 reset
@@ -101,5 +110,14 @@ wrdata dc_low.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in
 * dc transfer of the replica
 dc iref 0 3m 10u
 wrdata dcref_low.txt v(xdut.ref_out) v(xdut.tia_out)
+
+* loop on, replica open: the channel's high-pass
+alterparam dcoc=1
+reset
+ac dec 20 100 1e7
+let channel = v(outp) - v(outn)
+wrdata loop_ac_low.txt real(channel) imag(channel)
+alterparam dcoc=0
+reset
 .endc
 .end

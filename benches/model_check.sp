@@ -1,18 +1,20 @@
 model check: the fitted behavioural model in both ranges
 .include $MODEL_CARD
 .param vdd=$VDD
-.param hi=1
+.param hi=1 dcoc=0
 
-* supply and range pin
+* supply, range pin and offset-cancellation pin
 vdd vdd 0 {vdd}
 vrange rsrc 0 {hi*vdd}
 rrange rsrc range_hi 10k
+vdcoc dcsrc 0 {dcoc*vdd}
+rdcoc dcsrc dcoc_en 10k
 
 * photocurrent straight into the model, which holds the photodiode and bond wire
 ipd 0 in dc 25u ac 1
-iref 0 ref_in dc 25u
+iref 0 ref_in dc {25u*(1-dcoc)}
 
-nrx in ref_in outp outn range_hi vdd 0 clevo_fit
+nrx in ref_in outp outn range_hi dcoc_en vdd 0 clevo_fit
 cloadp outp 0 100f
 cloadn outn 0 100f
 
@@ -32,6 +34,12 @@ dc ipd 0 3m 10u
 wrdata model_dc_high.txt v(nrx#peak)
 dc iref 0 3m 10u
 wrdata model_dcref_high.txt v(nrx#filtered)
+alterparam dcoc=1
+reset
+ac dec 20 100 1e7
+let channel = v(outp) - v(outn)
+wrdata model_loop_ac_high.txt real(channel) imag(channel)
+alterparam dcoc=0
 
 * low range
 alterparam hi=0
@@ -46,5 +54,10 @@ dc ipd 0 3m 10u
 wrdata model_dc_low.txt v(nrx#peak)
 dc iref 0 3m 10u
 wrdata model_dcref_low.txt v(nrx#filtered)
+alterparam dcoc=1
+reset
+ac dec 20 100 1e7
+let channel = v(outp) - v(outn)
+wrdata model_loop_ac_low.txt real(channel) imag(channel)
 .endc
 .end

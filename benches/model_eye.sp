@@ -13,7 +13,8 @@ rrange rsrc range_hi 10k
 xpattern 0 in $SOURCE
 iref 0 ref_in dc $REFERENCE
 
-nrx in ref_in outp outn range_hi vdd 0 clevo_fit
+vdcoc dcoc_en 0 0
+nrx in ref_in outp outn range_hi dcoc_en vdd 0 clevo_fit
 cloadp outp 0 100f
 cloadn outn 0 100f
 

@@ -76,6 +76,19 @@ def run_deck(template, values, folder, name):
         raise BenchError(f"{deck}: ngspice failed ({detail}); see {log}")
 
 
+def printed(log):
+    """The "name = number" lines of an ngspice log."""
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            try:
+                figures[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                continue
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and compare them.")
     parser.add_argument("--config", default="signoff/clevo.toml")
@@ -97,6 +110,26 @@ def main(argv=None):
         fits, errors = {}, {}
         for name, run in runs.items():
             fits[name], errors[name] = modelfit.fit_range(run)
+        # the loop's block alone, at the channel's output and replica levels
+        common, replica = fits["high"]["vcm"], fits["high"]["vref"]
+        run_deck(root / "benches/model_dcoc.sp", {
+            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
+            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+            "VDD": environment("SIGNOFF_VDD"),
+            "VCM": f"{common:.6f}", "VREF": f"{replica:.6f}",
+            "SENSE_LOW": f"{common - 0.15:.6f}", "SENSE_HIGH": f"{common + 0.15:.6f}",
+        }, folder, "dcoc")
+        limits = printed(folder / "dcoc.log")
+        for name in modelfit.RANGES:
+            loop = read_wrdata(folder / f"loop_ac_{name}.txt")
+            inject = read_wrdata(folder / f"dcoc_inject_{name}.txt")
+            sense = read_wrdata(folder / f"dcoc_sense_{name}.txt")
+            fits[name].update(modelfit.fit_loop(
+                vector(loop, "frequency"), complex_vector(loop, "channel", f"loop_ac_{name}.txt"),
+                next(iter(inject.values())), vector(inject, "i(vinject)", f"dcoc_inject_{name}.txt"),
+                next(iter(sense.values())) - common, vector(sense, "i(vforce)", f"dcoc_sense_{name}.txt"),
+                limits, name))
+
         card = folder / "clevo_fit.lib"
         card.write_text(modelfit.model_card(fits))
 
@@ -128,7 +161,23 @@ def main(argv=None):
             level = np.interp(ONES, run.current, run.tia_dc) - run.tia_dc[0]
             ref_level = np.interp(MEAN, run.ref_current, run.ref_sweep) - run.ref_sweep[0]
 
+            path = folder / f"model_loop_ac_{name}.txt"
+            model_loop = read_wrdata(path)
+            model_corner = modelfit.highpass_corner(vector(model_loop, "frequency", path),
+                                                    complex_vector(model_loop, "channel", path))
+
             fit = fits[name]
+            figures.update({
+                f"dcoc_corner_transistors_{name}_khz": fit["corner"] / 1e3,
+                f"dcoc_corner_model_{name}_khz": model_corner / 1e3,
+                f"dcoc_corner_error_{name}_pct": abs(model_corner - fit["corner"]) / fit["corner"] * 100,
+                f"dcoc_rate_{name}_per_s": fit["rate"],
+                f"dcoc_gm_inject_{name}_ua_per_v": fit["gm_inject"] * 1e6,
+                f"dcoc_clamp_{name}_ua": fit["iclamp"] * 1e6,
+                f"dcoc_sink_{name}_ua": fit["isink"] * 1e6,
+                f"dcoc_vlin_{name}_mv": fit["vlin"] * 1e3,
+                f"dcoc_slew_{name}_na_per_us": fit["rate"] * fit["vlin"] * fit["gm_inject"] * 1e3,
+            })
             figures.update({
                 f"bw_error_{name}_pct": abs(model - transistors) / transistors * 100,
                 f"bw_transistors_{name}_mhz": transistors / 1e6,

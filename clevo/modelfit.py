@@ -380,12 +380,90 @@ def fit_range(run):
     return params, errors
 
 
+# the loop's closed-loop corner is read against the channel's transfer at this frequency
+LOOP_REFERENCE = 1e6
+
+# fast mode of the loop: the factor and time that the model carries (s)
+FAST = {"kfast": 50.0, "tfast": 20e-6}
+
+
+def highpass_corner(frequency, response, reference=LOOP_REFERENCE):
+    """Lowest frequency at which the closed loop's transfer reaches 1/sqrt(2) of its value at reference."""
+    frequency, magnitude = np.asarray(frequency), np.abs(response)
+    if frequency[0] >= reference / 100 or frequency[-1] < reference:
+        raise FitError(f"the loop's transfer must run from {reference / 100:.3g} Hz to {reference:.3g} Hz or more")
+    target = np.interp(np.log(reference), np.log(frequency), magnitude) / math.sqrt(2)
+    above = np.nonzero(magnitude >= target)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise FitError("the loop's transfer shows no high-pass corner in its sweep")
+    k = above[0]
+    x = np.log10(frequency[k - 1 : k + 1])
+    y = magnitude[k - 1 : k + 1] - target
+    return float(10 ** (x[0] - y[0] * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def fit_pair(error, current):
+    """Integrator current against the error at the outputs: itail*tanh((error - centre)/vlin),
+    either sign; returns itail, vlin and the centre."""
+    error, current = np.asarray(error), np.asarray(current)
+    if len(error) < 20 or not np.all(np.isfinite(current)):
+        raise FitError("the integrator's sweep needs 20 or more finite points")
+    sign = -1.0 if current[-1] < current[0] else 1.0
+    span = float(np.max(np.abs(current)))
+    if span <= 0:
+        raise FitError("the integrator's sweep carries no current")
+
+    def residual(x):
+        return (sign * x[0] * np.tanh((error - x[2]) / x[1]) - current) / span
+
+    result = least_squares(residual, [span, 0.05, 0.0], bounds=([0.0, 1e-3, -0.1], [10 * span, 1.0, 0.1]))
+    if np.sqrt(np.mean(result.fun**2)) > 0.05:
+        raise FitError("the integrator's current does not follow a tanh of the error")
+    return {"itail": float(result.x[0]), "vlin": float(result.x[1]), "centre": float(result.x[2])}
+
+
+def fit_inject(level, current, top, sink):
+    """Injected current per volt of integrator, over the middle of its range between the sink and the clamp."""
+    level, current = np.asarray(level), np.asarray(current)
+    middle = (current > 0.2 * top) & (current < 0.8 * top)
+    if middle.sum() < 5 or top <= 0 or sink <= 0:
+        raise FitError("the injection's sweep does not span its range between the sink and the clamp")
+    return float(abs(np.polyfit(level[middle], current[middle], 1)[0]))
+
+
+def fit_loop(loop_frequency, loop_channel, inject_level, inject_current, error, pair_current, limits, range_name):
+    """The loop's parameters of one range, with the integrator's rate from the transistors' closed-loop corner."""
+    try:
+        top, bottom = limits[f"inject_top_{range_name}"], limits[f"inject_bottom_{range_name}"]
+        reset = limits[f"inject_reset_{range_name}"]
+    except KeyError as missing:
+        raise FitError(f"no {missing} from the loop's block run") from None
+    if abs(reset) > 1e-7:
+        raise FitError(f"the injection carries {reset * 1e6:.3g} uA in reset")
+    gm = fit_inject(inject_level, inject_current, top, -bottom)
+    pair = fit_pair(error, pair_current)
+    corner = highpass_corner(loop_frequency, loop_channel)
+    gain = float(np.interp(np.log(LOOP_REFERENCE), np.log(loop_frequency), np.abs(loop_channel)))
+    return {
+        "rate": 2 * math.pi * corner / (gm * gain),
+        "gm_inject": gm,
+        "iclamp": float(top),
+        "isink": float(-bottom),
+        "vlin": pair["vlin"],
+        "corner": corner,
+    }
+
+
 MODEL_KEYS = (
     "vin", "vref", "vcm", "vos", "idd", "zt", "rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast",
     "m", "tau", "floor", "slope", "curve", "knee", "floor_ref", "slope_ref", "curve_ref", "knee_ref",
     "tref1", "tref2", "apost", "tpost1", "tpost2", "tbuffer", "vosat",
     "nwhite", "nflicker", "ncap", "nref", "nband", "tband_low", "tband_high",
+    "rate", "gm_inject", "iclamp",
 )
+
+# the loop's parameters that have no range
+SHARED_KEYS = ("vlin", "isink")
 
 
 def model_card(fits, name="clevo_fit"):
@@ -397,6 +475,10 @@ def model_card(fits, name="clevo_fit"):
     for key, value in PHOTODIODE.items():
         lines.append(f"+ {key}={value:.6g}")
     lines.append(f"+ rout={ROUT:.6g}")
+    for key in SHARED_KEYS:
+        lines.append(f"+ {key}={np.mean([fits[r][key] for r in RANGES]):.8g}")
+    for key, value in FAST.items():
+        lines.append(f"+ {key}={value:.6g}")
     for range_name in RANGES:
         for key in MODEL_KEYS:
             lines.append(f"+ {key}_{SUFFIX[range_name]}={fits[range_name][key]:.8g}")

@@ -1,0 +1,92 @@
+model dcoc: the offset-cancellation block alone, for the loop's parameters in the behavioural model
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.param vdd=$VDD hi=1 force=1 sense=0
+
+* supply, bias tree, range and enable
+vdd vdd 0 {vdd}
+ibias vdd ibias 50u
+xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
+vrange range_hi 0 {hi*vdd}
+ven dcoc_en 0 {vdd}
+
+* outputs at their common mode with a differential error, the replica input at its level
+vsensep sensp 0 {$VCM + sense/2}
+vsensen sensn 0 {$VCM - sense/2}
+vinject inject 0 $VREF
+
+* the integrator is held by this source, or left free through a teraohm
+vforce held 0 {vdd/2}
+rforce held xdcoc.vint {1/force - 1 + 1m}
+
+xdcoc sensp sensn inject dcoc_en range_hi vbn vbp vdd 0 clevo_dcoc
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* high range
+alterparam hi = 1
+alterparam force = 1
+alterparam sense = 0
+reset
+
+* injected current against the integrator's level
+dc vforce 0 $VDD 5m
+wrdata dcoc_inject_high.txt i(vinject)
+
+* integrator current against the error at the outputs, integrator at mid-supply
+dc vsensep $SENSE_LOW $SENSE_HIGH 1m
+wrdata dcoc_sense_high.txt i(vforce)
+
+* integrator free: the largest current each way, and none in reset
+alterparam force = 1e-15
+alterparam sense = 0.3
+reset
+op
+let inject_top_high = i(vinject)
+print inject_top_high
+alterparam sense = -0.3
+reset
+op
+let inject_bottom_high = i(vinject)
+print inject_bottom_high
+alter ven dc = 0
+op
+let inject_reset_high = i(vinject)
+print inject_reset_high
+alter ven dc = $VDD
+
+* low range
+alterparam hi = 0
+alterparam force = 1
+alterparam sense = 0
+reset
+
+* injected current against the integrator's level
+dc vforce 0 $VDD 5m
+wrdata dcoc_inject_low.txt i(vinject)
+
+* integrator current against the error at the outputs, integrator at mid-supply
+dc vsensep $SENSE_LOW $SENSE_HIGH 1m
+wrdata dcoc_sense_low.txt i(vforce)
+
+* integrator free: the largest current each way, and none in reset
+alterparam force = 1e-15
+alterparam sense = 0.3
+reset
+op
+let inject_top_low = i(vinject)
+print inject_top_low
+alterparam sense = -0.3
+reset
+op
+let inject_bottom_low = i(vinject)
+print inject_bottom_low
+alter ven dc = 0
+op
+let inject_reset_low = i(vinject)
+print inject_reset_low
+alter ven dc = $VDD
+.endc
+.end
