@@ -11,7 +11,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_link_50u.spice
 
 .PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot noise-plot eye-plot-worst \
-        overload-plot datasheet sim crossings eyes-model sensitivity clean
+        overload-plot datasheet sim crossings eyes-model sensitivity acquisition clean
 
 all: patterns
 
@@ -130,10 +130,10 @@ crossings: gds model
 	done
 	grep -h '^row' build/crossings/blocks.log build/crossings/offset.log build/crossings/link.log build/crossings/eye.log build/crossings/overload.log
 
-# prbs15 eyes of the behavioural model at the tt fit, outside make test
+# prbs15 eyes of the behavioural model at the tt fit, loop on, outside make test
 eyes-model: gds model
 	$(SIGNOFF) sim signoff/clevo.toml model --corner tt --out build/records/eyes/model
-	$(PYTHON) -m clevo.modeleye eyes --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc
+	$(PYTHON) -m clevo.modeleye eyes --loop --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc
 
 # sensitivity estimate of each range at the sign-off corners, outside make test
 sensitivity: gds model
@@ -141,8 +141,19 @@ sensitivity: gds model
 	  echo "== $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner"; \
 	  $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner --out build/records/sensitivity/model_$$corner; \
 	done
-	$(PYTHON) -m clevo.modeleye sensitivity --out build/records/sensitivity \
+	$(PYTHON) -m clevo.modeleye sensitivity --loop --out build/records/sensitivity \
 	  $(foreach corner,$(MODEL_CORNERS),--fit $(corner)=build/records/sensitivity/model_$(corner)/spec/model/$(corner))
+
+# acquisition of the offset-cancellation loop on the model, at the largest loop gain (ss_cold, high range)
+# and the smallest (ff_cold, low range), outside make test
+acquisition: gds model
+	@set -e; for corner in ss_cold ff_cold; do \
+	  echo "== $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner"; \
+	  $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner --out build/records/acquisition/model_$$corner; \
+	done
+	$(PYTHON) -m clevo.acquisition --offset-mv 11 --out build/records/acquisition \
+	  --set largest=ss_cold:high:build/records/acquisition/model_ss_cold/spec/model/ss_cold \
+	  --set smallest=ff_cold:low:build/records/acquisition/model_ff_cold/spec/model/ff_cold
 
 clean:
 	rm -rf build

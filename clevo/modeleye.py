@@ -98,8 +98,9 @@ def corner_vdd(config, corner):
     raise BenchError(f"{config}: no corner {corner!r}")
 
 
-def simulate(eye, card, vdd, folder, osdi, max_steps=MAX_STEPS):
-    """One period of PRBS15 after the lead-in, through the model; the differential output."""
+def simulate(eye, card, vdd, folder, osdi, max_steps=MAX_STEPS, loop=False):
+    """One period of PRBS15 after the lead-in, through the model; the differential output.
+    With loop, ref_in is open and dcoc_en high, and the run starts from the loop's balance at the pattern mean."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -119,6 +120,7 @@ def simulate(eye, card, vdd, folder, osdi, max_steps=MAX_STEPS):
         "HIGH": 1 if eye.range_name == "high" else 0,
         "SOURCE": "pattern",
         "REFERENCE": f"{eye.amplitude / 2:.10g}",
+        "LOOP": 1 if loop else 0,
         "OSDI": Path(osdi).resolve(),
         "PRINT_STEP": f"{ui / PRINT_STEPS:.12e}",
         "STOP": f"{(LEAD_IN + PERIOD + 1) * ui:.9e}",
@@ -164,7 +166,7 @@ def eyes(args, fits):
     chosen = [eye for eye in EYES if not args.only or eye.name in args.only]
     out = Path(args.out)
     records = run_all(args.jobs, [
-        (simulate, (eye, folder / "clevo_fit.lib", vdd, out / eye.name, args.osdi, args.max_steps)) for eye in chosen
+        (simulate, (eye, folder / "clevo_fit.lib", vdd, out / eye.name, args.osdi, args.max_steps, args.loop)) for eye in chosen
     ])
 
     for eye, record in zip(chosen, records):
@@ -199,7 +201,7 @@ def sensitivities(args, fits):
     results = run_all(args.jobs, [
         (measure, (Eye(f"{range_name}_{corner}", range_name, RATES[range_name], REFERENCE),
                     fits[corner] / "clevo_fit.lib", corner_vdd(args.config, corner),
-                    out / f"{range_name}_{corner}", args.osdi, args.max_steps))
+                    out / f"{range_name}_{corner}", args.osdi, args.max_steps, args.loop))
         for corner, range_name in keys
     ])
     estimates = {}
@@ -225,7 +227,7 @@ def sensitivities(args, fits):
         results = run_all(args.jobs, [
             (measure, (Eye(f"{range_name}_tt_check", range_name, RATES[range_name], estimates["tt", range_name]),
                         fits["tt"] / "clevo_fit.lib", corner_vdd(args.config, "tt"),
-                        out / f"{range_name}_tt_check", args.osdi, args.max_steps))
+                        out / f"{range_name}_tt_check", args.osdi, args.max_steps, args.loop))
             for range_name in checks
         ])
         for range_name, (inner, _) in zip(checks, results):
@@ -246,6 +248,7 @@ def main(argv=None):
     parser.add_argument("--only", action="append", help="this eye alone, by name")
     parser.add_argument("--max-steps", type=int, default=MAX_STEPS, help="the fixed maximum step is UI over this")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--loop", action="store_true", help="offset-cancellation loop on, ref_in open")
     args = parser.parse_args(argv)
     try:
         fits = parse_fits(args.fit)

@@ -67,10 +67,14 @@ def pwl_points(pattern, ui, low, high, edge=None, delay=0.0):
     return points
 
 
-def subcircuit(name, points, command, behavioural=False):
-    """Text of the include file: a comment, then one subcircuit with the PWL source."""
+def subcircuit(name, points, command, behavioural=False, repeat=False):
+    """Text of the include file: a comment, then one subcircuit with the PWL source.
+    With repeat, the B source looks the pattern up at the time modulo its last corner."""
+    if repeat and not behavioural:
+        raise ValueError("only the B source repeats its pattern")
     if behavioural:
-        device, source, comma, gap = "bpd", "bpd p n i=pwl(time,", ",", ", "
+        clock = f"time-{points[-1][0]:.12e}*floor(time/{points[-1][0]:.12e})" if repeat else "time"
+        device, source, comma, gap = "bpd", f"bpd p n i=pwl({clock},", ",", ", "
     else:
         device, source, comma, gap = "ipd", "ipd p n pwl(", "", "  "
     lines = [
@@ -106,6 +110,8 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true",
                         help="a B source with pwl(time, ...), which ngspice looks up by bisection; an I source "
                              "scans its corners from the first at every step, so a PRBS15 period runs in quadratic time")
+    parser.add_argument("--repeat", action="store_true",
+                        help="the B source repeats the pattern without end, so a long record needs one period")
     parser.add_argument("--name", required=True, help="subcircuit name")
     parser.add_argument("--out", required=True, help="include file to write")
     args = parser.parse_args(argv)
@@ -127,7 +133,7 @@ def main(argv=None):
         command = "python3 -m clevo.prbs " + " ".join(argv if argv is not None else sys.argv[1:])
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(subcircuit(args.name, points, command, args.behavioural))
+        out.write_text(subcircuit(args.name, points, command, args.behavioural, args.repeat))
     except (ValueError, OSError) as error:
         print(f"clevo.prbs: {error}", file=sys.stderr)
         return 1

@@ -140,9 +140,12 @@ def test_card_holds_both_ranges(tmp_path):
     write_range(tmp_path, "high", HIGH)
     write_range(tmp_path, "low", LOW)
     fits = {name: modelfit.fit_range(modelfit.read_run(tmp_path, name))[0] for name in modelfit.RANGES}
+    for name in modelfit.RANGES:
+        fits[name].update(modelfit.fit_loop(*loop_runs(LOOP), "high"))
     card = modelfit.model_card(fits)
     assert card.startswith(".model clevo_fit clevo_model")
     assert "+ m_hi=" in card and "+ m_lo=" in card
+    assert "+ rate_hi=" in card and "+ iclamp_lo=" in card and "+ vlin=" in card and "+ kfast=" in card
     with pytest.raises(FitError, match="low range"):
         modelfit.model_card({"high": fits["high"]})
 
@@ -199,3 +202,54 @@ def test_flat_response_has_no_bandwidth():
     frequency = np.geomspace(1e6, 1e10, 50)
     with pytest.raises(FitError, match="never falls 3 dB"):
         modelfit.bandwidth(frequency, np.ones(50))
+
+
+LOOP = dict(corner=8.4e3, gain=1.4e6, gm=343e-6, top=221e-6, sink=34.5e-6, itail=0.76e-9, vlin=0.077)
+
+
+def loop_runs(p, points=121):
+    frequency = np.geomspace(100, 1e7, points)
+    s = 1j * frequency / p["corner"]
+    channel = p["gain"] * s / (1 + s)
+    level = np.linspace(0, 1.8, 361)
+    current = np.clip(p["gm"] * (1.0 - level) - p["sink"], -p["sink"], p["top"])
+    error = np.linspace(-0.15, 0.15, 301)
+    pair = -p["itail"] * np.tanh(error / p["vlin"])
+    limits = {"inject_top_high": p["top"], "inject_bottom_high": -p["sink"], "inject_reset_high": 1e-12}
+    return frequency, channel, level, current, error, pair, limits
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.5, 2.0])
+def test_loop_is_recovered(scale):
+    p = dict(LOOP, corner=LOOP["corner"] * scale, gm=LOOP["gm"] / scale)
+    fit = modelfit.fit_loop(*loop_runs(p), "high")
+    assert fit["corner"] == pytest.approx(p["corner"], rel=0.01)
+    assert fit["gm_inject"] == pytest.approx(p["gm"], rel=0.01)
+    assert fit["vlin"] == pytest.approx(p["vlin"], rel=0.01)
+    assert fit["iclamp"] == pytest.approx(p["top"])
+    assert fit["isink"] == pytest.approx(p["sink"])
+    assert fit["rate"] == pytest.approx(2 * np.pi * p["corner"] / (p["gm"] * p["gain"]), rel=0.02)
+
+
+def test_highpass_corner_is_not_the_reference():
+    frequency, channel, *_ = loop_runs(LOOP)
+    assert modelfit.highpass_corner(frequency, channel) == pytest.approx(LOOP["corner"], rel=0.01)
+    # a transfer with no high-pass has no corner
+    with pytest.raises(FitError, match="no high-pass corner"):
+        modelfit.highpass_corner(frequency, np.full(len(frequency), 1e6 + 0j))
+
+
+def test_loop_with_short_garbled_or_missing_runs_fails():
+    frequency, channel, level, current, error, pair, limits = loop_runs(LOOP)
+    with pytest.raises(FitError, match="must run from"):
+        modelfit.fit_loop(frequency[60:], channel[60:], level, current, error, pair, limits, "high")
+    garbled = pair.copy()
+    garbled[10] = np.nan
+    with pytest.raises(FitError, match="finite"):
+        modelfit.fit_loop(frequency, channel, level, current, error, garbled, limits, "high")
+    with pytest.raises(FitError, match="inject_top_low"):
+        modelfit.fit_loop(frequency, channel, level, current, error, pair, limits, "low")
+    with pytest.raises(FitError, match="in reset"):
+        modelfit.fit_loop(frequency, channel, level, current, error, pair, dict(limits, inject_reset_high=5e-6), "high")
+    with pytest.raises(FitError, match="does not span"):
+        modelfit.fit_loop(frequency, channel, level, np.zeros_like(current), error, pair, limits, "high")

@@ -177,3 +177,14 @@ def test_committed_patterns_are_current(path, tmp_path):
 
 def test_patterns_are_there():
     assert len(list((Path(__file__).parent.parent / "benches/patterns").glob("*.spice"))) == 3
+
+
+def test_repeated_pattern(tmp_path, capsys):
+    out = tmp_path / "p.spice"
+    assert main(["--order", "7", "--rate", "1.25e9", "--low", "0", "--high", "1", "--repeat", "--behavioural",
+                 "--name", "unit", "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert "bpd p n i=pwl(time-1.016000000000e-07*floor(time/1.016000000000e-07)," in lines
+    assert main(["--order", "7", "--rate", "1.25e9", "--low", "0", "--high", "1", "--repeat",
+                 "--name", "unit", "--out", str(out)]) == 1
+    assert "only the B source" in capsys.readouterr().err
