@@ -2,19 +2,21 @@
 
 Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130. It converts the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential signal for the clock and data recovery that follows. One die runs at 622 Mb/s in the high range (66 dBOhm, 500 MHz) or at 1.25 Gb/s in the low range (58 dBOhm, 1 GHz), on 1.62 V to 1.98 V and from −40 C to 85 C.
 
-The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. Every block is kit transistors, res_high_po resistors and MIM capacitors.
+The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. An offset-cancellation loop integrates `outp − outn` and drives a current into the replica input until the output's mean is zero, so the slicing level follows the mean photocurrent from 10 uApp to 2 mApp with nothing on `ref_in`. Every block is kit transistors, res_high_po resistors and MIM capacitors.
 
 ## Block diagram
 
 ```
               1 nH, Q 20
  photodiode ──────┬─ in ──[ clevo_tia signal ]── tia_out ──────────┐
- 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]── outp, outn
-                                                                   │   followers and      4 stages         2 followers      100 fF each
-                                                                   │   2 stages
- ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘
- ref_fb ──┘
- range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together)
+ 600 fF       fb ─┘        RF bank, active-inductor load           ├─[ clevo_postamp ]─[ clevo_limamp ]─[ clevo_buffer ]─┬─ outp, outn
+                                                                   │   followers and      4 stages         2 followers    │  100 fF each
+                                                                   │   2 stages                                           │
+ ref_in ──┬─ 600 fF dummy ─[ clevo_tia replica ]── RC ── ref_out ──┘                                                      │
+ ref_fb ──┘      ▲                                                                                                        │
+                 └──────────── injected current ◄──[ clevo_dcoc ]◄── integral of outp − outn ─────────────────────────────┘
+ dcoc_en ─────────────────────────────────────────────────┘
+ range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together), and the loop's range settings
  ibias ──[ clevo_bias ]── mirror gate voltages to every block
 ```
 
@@ -26,14 +28,16 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 | `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
-| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in` |
+| `clevo_dcoc` | `ip/clevo_dcoc.spice` | res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into the replica input with an offset sink, reset while disabled or unbiased, range settings and a fast acquisition mode |
+| `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in`, closes the offset-cancellation loop from the outputs to `ref_in` |
 
 | Pin | Function |
 |---|---|
 | `in` | photodiode input, current into the pin |
-| `ref_in` | replica input, takes the average photocurrent |
+| `ref_in` | replica input; left open with the loop on, takes the average photocurrent with the loop off |
 | `outp`, `outn` | differential output, 100 fF per side |
 | `range_hi` | 1 selects the high range, 0 the low range |
+| `dcoc_en` | 1 closes the offset-cancellation loop; 0 holds its integrator in reset with no current into `ref_in` |
 | `ibias` | 50 uA reference current into the bias diode |
 | `vdd`, `vss` | supply, 1.62 V to 1.98 V |
 
@@ -68,7 +72,7 @@ The model rows compare the −3 dB frequency from the photocurrent to `outp − 
 
 The channel does not decide the 2 mApp overload pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles below the replica output and every bit decides as a zero (64 errors in 127 bits at every corner, from `clevo.decide` in the same run's logs). The eye script counts the zero crossings against the pattern's transitions, finds that they do not follow the data (62, 64, 60 and 30 crossings against 64 at tt, ss_hot, ss_cold and ff_cold), and gives no figure, so both stretch rows on that waveform read as not measured (design review O1 and V3). The offset-cancellation loop, which sets the slicing level from the output, is the planned mend.
 
-The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches that hold no front end, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range.
+The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range. The post-amplifier and limiting-amplifier benches take the TIA output levels at 20 uApp and 2 mApp in each range from a copy of the front end, drive the signal side from a source at those levels and the reference side through a copy of the replica filter, and read the limited swing as settled levels at the ends of the bits. The buffer bench runs at the limiting amplifier's output level.
 
 | Budget row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -90,7 +94,7 @@ The project adds rows for the plan's budgets, the new blocks, supply current and
 | Supply ripple over `outp − outn`, both ranges, 10 MHz, 300 MHz and worst from 1 MHz to 1 GHz (six rows) | 20 dB or more | −55.6 dB (high range, worst) | ss_cold | extracted front end | missed |
 | Bit errors at 2 mApp overload, high range, stretch | 0 | not measured (64 of 127 in the log) | every corner | extracted front end | missed (stretch) |
 
-The supply rejection rows measure the ripple at the outputs, behind 50 dB to 65 dB of post-amplifier and limiting-amplifier gain. At the TIA outputs the ripple is 28 dB to 34 dB below the supply at 10 MHz and 13 dB to 17 dB at 300 MHz, because the replica's filter does not carry the TIA's supply ripple above its 55 MHz corner (`doc/notes/psrr.md`, runs on the circuits of commit 7740ec1, which the CI run repeats figure for figure).
+The supply rejection rows refer the ripple at `outp − outn` to the input, as the photocurrent that gives the same output, in uA per volt of supply ripple. The worst rows miss near 1 GHz because the replica's filter takes the supply ripple off `ref_out` above its 55 MHz corner while `tia_out` keeps the TIA's own (`doc/notes/psrr.md`).
 
 The restructured post-amplifier loads the TIA output with about 195 fF instead of 153 fF, so against the run of commit 51c8fb0 the worst high-range bandwidth fell from 955.5 MHz to 875.1 MHz, the low range from 1482 MHz to 1333 MHz, and the signal loops' margins from 62.9 and 60.0 deg to 57.5 and 54.6 deg, all at their worst corners. The input noise rose from 101.8 nA to 120.8 nA with the followers' noise. The low-range eye, now taken behind the limiting amplifier, rose from 0.850 UI to 0.934 UI at its worst sample. `doc/notes/postamp_headroom.md` and `doc/notes/limamp_first_cut.md` give the design of both blocks, and `doc/notes/crossings.md` their figures at eight crossings of the corners.
 
