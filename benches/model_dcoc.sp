@@ -1,7 +1,7 @@
 model dcoc: the offset-cancellation block alone, for the loop's parameters in the behavioural model
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param vdd=$VDD hi=1 force=1 sense=0
+.param vdd=$VDD hi=1 force=1
 
 * supply, bias tree, range and enable
 vdd vdd 0 {vdd}
@@ -11,8 +11,8 @@ vrange range_hi 0 {hi*vdd}
 ven dcoc_en 0 {vdd}
 
 * outputs at their common mode with a differential error, the replica input at its level
-vsensep sensp 0 {$VCM + sense/2}
-vsensen sensn 0 {$VCM - sense/2}
+vsensep sensp 0 $VCM
+vsensen sensn 0 $VCM
 vinject inject 0 $VREF
 
 * the integrator is held by this source, or left free through a teraohm
@@ -28,7 +28,6 @@ set wr_vecnames
 * high range
 alterparam hi = 1
 alterparam force = 1
-alterparam sense = 0
 reset
 
 * injected current against the integrator's level
@@ -39,28 +38,19 @@ wrdata dcoc_inject_high.txt i(vinject)
 dc vsensep $SENSE_LOW $SENSE_HIGH 1m
 wrdata dcoc_sense_high.txt i(vforce)
 
-* integrator free: the largest current each way, and none in reset
+* integrator free: the injected current at either end of the error, and in reset
 alterparam force = 1e-15
-alterparam sense = 0.3
 reset
-op
-let inject_top_high = i(vinject)
-print inject_top_high
-alterparam sense = -0.3
-reset
-op
-let inject_bottom_high = i(vinject)
-print inject_bottom_high
+dc vsensep $FREE_LOW $FREE_HIGH $FREE_STEP
+wrdata dcoc_free_high.txt i(vinject)
 alter ven dc = 0
-op
-let inject_reset_high = i(vinject)
-print inject_reset_high
+dc vsensep $FREE_LOW $FREE_HIGH $FREE_STEP
+wrdata dcoc_reset_high.txt i(vinject)
 alter ven dc = $VDD
 
 * low range
 alterparam hi = 0
 alterparam force = 1
-alterparam sense = 0
 reset
 
 * injected current against the integrator's level
@@ -71,22 +61,14 @@ wrdata dcoc_inject_low.txt i(vinject)
 dc vsensep $SENSE_LOW $SENSE_HIGH 1m
 wrdata dcoc_sense_low.txt i(vforce)
 
-* integrator free: the largest current each way, and none in reset
+* integrator free: the injected current at either end of the error, and in reset
 alterparam force = 1e-15
-alterparam sense = 0.3
 reset
-op
-let inject_top_low = i(vinject)
-print inject_top_low
-alterparam sense = -0.3
-reset
-op
-let inject_bottom_low = i(vinject)
-print inject_bottom_low
+dc vsensep $FREE_LOW $FREE_HIGH $FREE_STEP
+wrdata dcoc_free_low.txt i(vinject)
 alter ven dc = 0
-op
-let inject_reset_low = i(vinject)
-print inject_reset_low
+dc vsensep $FREE_LOW $FREE_HIGH $FREE_STEP
+wrdata dcoc_reset_low.txt i(vinject)
 alter ven dc = $VDD
 .endc
 .end

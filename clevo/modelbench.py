@@ -76,19 +76,6 @@ def run_deck(template, values, folder, name):
         raise BenchError(f"{deck}: ngspice failed ({detail}); see {log}")
 
 
-def printed(log):
-    """The "name = number" lines of an ngspice log."""
-    figures = {}
-    for line in Path(log).read_text().splitlines():
-        parts = line.split("=")
-        if len(parts) == 2:
-            try:
-                figures[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                continue
-    return figures
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the behavioural model to the transistors and compare them.")
     parser.add_argument("--config", default="signoff/clevo.toml")
@@ -118,8 +105,16 @@ def main(argv=None):
             "VDD": environment("SIGNOFF_VDD"),
             "VCM": f"{common:.6f}", "VREF": f"{replica:.6f}",
             "SENSE_LOW": f"{common - 0.15:.6f}", "SENSE_HIGH": f"{common + 0.15:.6f}",
+            "FREE_LOW": f"{common - 0.3:.6f}", "FREE_HIGH": f"{common + 0.3:.6f}", "FREE_STEP": "0.6",
         }, folder, "dcoc")
-        limits = printed(folder / "dcoc.log")
+        limits = {}
+        for name in modelfit.RANGES:
+            free = vector(read_wrdata(folder / f"dcoc_free_{name}.txt"), "i(vinject)", f"dcoc_free_{name}.txt")
+            reset = vector(read_wrdata(folder / f"dcoc_reset_{name}.txt"), "i(vinject)", f"dcoc_reset_{name}.txt")
+            if len(free) != 2 or len(reset) != 2:
+                raise BenchError(f"dcoc_free_{name}.txt and dcoc_reset_{name}.txt must hold the two ends of the error")
+            limits.update({f"inject_top_{name}": float(free[-1]), f"inject_bottom_{name}": float(free[0]),
+                           f"inject_reset_{name}": float(reset[np.argmax(np.abs(reset))])})
         for name in modelfit.RANGES:
             loop = read_wrdata(folder / f"loop_ac_{name}.txt")
             inject = read_wrdata(folder / f"dcoc_inject_{name}.txt")

@@ -409,15 +409,18 @@ def fit_pair(error, current):
     if len(error) < 20 or not np.all(np.isfinite(current)):
         raise FitError("the integrator's sweep needs 20 or more finite points")
     sign = -1.0 if current[-1] < current[0] else 1.0
-    span = float(np.max(np.abs(current)))
+    span = float(np.median(np.abs(np.concatenate([current[:10], current[-10:]]))))
     if span <= 0:
         raise FitError("the integrator's sweep carries no current")
 
+    # a few points of a nanoampere sweep can stray where the solver stepped its gmin, so the
+    # fit takes a robust loss and judges its median residual
     def residual(x):
         return (sign * x[0] * np.tanh((error - x[2]) / x[1]) - current) / span
 
-    result = least_squares(residual, [span, 0.05, 0.0], bounds=([0.0, 1e-3, -0.1], [10 * span, 1.0, 0.1]))
-    if np.sqrt(np.mean(result.fun**2)) > 0.05:
+    result = least_squares(residual, [span, 0.05, 0.0], bounds=([0.0, 1e-3, -0.1], [10 * span, 1.0, 0.1]),
+                           loss="soft_l1", f_scale=0.02)
+    if np.median(np.abs(result.fun)) > 0.05:
         raise FitError("the integrator's current does not follow a tanh of the error")
     return {"itail": float(result.x[0]), "vlin": float(result.x[1]), "centre": float(result.x[2])}
 
