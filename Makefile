@@ -144,16 +144,16 @@ sensitivity: gds model
 	$(PYTHON) -m clevo.modeleye sensitivity --loop --out build/records/sensitivity \
 	  $(foreach corner,$(MODEL_CORNERS),--fit $(corner)=build/records/sensitivity/model_$(corner)/spec/model/$(corner))
 
-# acquisition of the offset-cancellation loop on the model, at the largest loop gain (ss_cold, high range)
-# and the smallest (ff_cold, low range), outside make test
+# acquisition of the offset-cancellation loop on the model, at the largest loop gain of the fits (ss_cold, high range)
+# and the smallest (ss_hot, low range), outside make test
 acquisition: gds model
-	@set -e; for corner in ss_cold ff_cold; do \
+	@set -e; for corner in ss_cold ss_hot; do \
 	  echo "== $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner"; \
 	  $(SIGNOFF) sim signoff/clevo.toml model --corner $$corner --out build/records/acquisition/model_$$corner; \
 	done
 	$(PYTHON) -m clevo.acquisition --offset-mv 11 --out build/records/acquisition \
 	  --set largest=ss_cold:high:build/records/acquisition/model_ss_cold/spec/model/ss_cold \
-	  --set smallest=ff_cold:low:build/records/acquisition/model_ff_cold/spec/model/ff_cold
+	  --set smallest=ss_hot:low:build/records/acquisition/model_ss_hot/spec/model/ss_hot
 
 clean:
 	rm -rf build

@@ -231,6 +231,17 @@ def test_loop_is_recovered(scale):
     assert fit["rate"] == pytest.approx(2 * np.pi * p["corner"] / (p["gm"] * p["gain"]), rel=0.02)
 
 
+def test_integrator_fit_passes_over_stray_points():
+    *_, error, pair, _ = loop_runs(LOOP)
+    strays = pair.copy()
+    strays[[75, 150, 175]] = [60e-9, 7e-9, -12e-9]
+    fit = modelfit.fit_pair(error, strays)
+    assert fit["vlin"] == pytest.approx(LOOP["vlin"], rel=0.02)
+    assert fit["itail"] == pytest.approx(LOOP["itail"], rel=0.02)
+    with pytest.raises(FitError, match="tanh"):
+        modelfit.fit_pair(error, LOOP["itail"] * np.sign(np.sin(error * 200)))
+
+
 def test_highpass_corner_is_not_the_reference():
     frequency, channel, *_ = loop_runs(LOOP)
     assert modelfit.highpass_corner(frequency, channel) == pytest.approx(LOOP["corner"], rel=0.01)
