@@ -234,13 +234,20 @@ def main(argv=None):
             raise BenchError("no case chosen")
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             futures = [(task[0], pool.submit(simulate, *task[1:])) for task in tasks]
-            results = [(name, future.result()) for name, future in futures]
     except (BenchError, AcquisitionError, ValueError, OSError) as error:
         print(f"clevo.acquisition: {error}", file=sys.stderr)
         return 1
 
+    # a case whose run or record fails counts as not acquired, and the others still print
     failed = False
-    for name, result in results:
+    for name, future in futures:
+        try:
+            result = future.result()
+        except (BenchError, AcquisitionError, ValueError, OSError) as error:
+            print(f"clevo.acquisition: {name}: {error}", file=sys.stderr)
+            print(f"{name}_acquired = 0")
+            failed = True
+            continue
         for key in ("acquisition", "null"):
             value = result[key]
             print(f"{name}_{key}_us = {value * 1e6:.4g}" if value is not None else f"{name}_{key}_us = none")

@@ -197,7 +197,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
 
         // fast mode after a range change, enable or power-up, for tfast
         I(range_seen, vss) <+ V(range_seen, vss) - sel + ddt(20e-9*V(range_seen, vss));
-        change = tanh(pow((sel - V(range_seen, vss))/0.05, 2));
+        change = tanh((sel - V(range_seen, vss))*(sel - V(range_seen, vss))/0.0025);
         // the timer charges towards 1 and passes one half tfast after its release
         I(fast_time, vss) <+ ddt(tfast/ln(2.0)*V(fast_time, vss)) - active*(1.0 - V(fast_time, vss));
         I(fast_time, vss) <+ (1e4*(1.0 - active) + 1e5*change)*V(fast_time, vss);
@@ -205,9 +205,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
 
         // fast mode while the output rests at one level
         I(recent, vss) <+ V(recent, vss) - error + ddt(tactivity*V(recent, vss));
-        deviation = sqrt(pow(error - V(recent, vss), 2) + 1e-6);
+        deviation = sqrt((error - V(recent, vss))*(error - V(recent, vss)) + 1e-6);
         I(activity, vss) <+ V(activity, vss) - deviation + ddt(tquiet*V(activity, vss));
-        quiet = step(vquiet - V(activity, vss), 0.1*vquiet)*step(abs(error) - vquiet, 0.1*vquiet);
+        quiet = step(vquiet - V(activity, vss), 0.1*vquiet)*step(sqrt(error*error + 1e-6) - vquiet, 0.1*vquiet);
         speed = 1.0 + (kfast - 1.0)*(1.0 - (1.0 - timed)*(1.0 - quiet));
 
         // integrator between its reset level and the clamp; its reset and clamp outrun the fast mode
