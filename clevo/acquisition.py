@@ -117,6 +117,8 @@ def judge_window(time, output, tia, start, ui, count):
 
     The place is 0 at the highest sample of a one and 1 at the lowest sample of a zero
     (a one lowers tia_out - ref_out); None when the eye at the tia is closed."""
+    first, last = np.searchsorted(time, [start - ui, start + (count + 1) * ui])
+    time, output, tia = time[first:last], output[first:last], tia[first:last]
     try:
         result = decide(time, output, start, ui, count, PATTERN)
     except (ValueError, IndexError, ZeroDivisionError):
@@ -144,8 +146,8 @@ def judge(time, output, tia, event, rate, limit):
     for start in starts:
         errors, place = judge_window(time, output, tia, start, ui, WINDOW)
         good.append(errors == 0 and place is not None and CENTRAL[0] <= place <= CENTRAL[1])
-        inside = (time >= start) & (time < start + WINDOW * ui)
-        near.append(abs(np.mean(output[inside])) <= NULL_SHARE * limit)
+        first, last = np.searchsorted(time, [start, start + WINDOW * ui])
+        near.append(abs(np.mean(output[first:last])) <= NULL_SHARE * limit)
     last_errors, last_place = judge_window(time, output, tia, starts[-1], ui, WINDOW)
 
     def settled(flags):
@@ -159,7 +161,7 @@ def judge(time, output, tia, event, rate, limit):
     return {"acquisition": settled(good), "null": settled(near), "errors": last_errors, "place": last_place}
 
 
-def simulate(case, card, vdd, folder, osdi, rate):
+def simulate(case, card, vdd, folder, osdi, rate, offset):
     """Run one case and judge it; its raw file is removed once judged."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -178,7 +180,7 @@ def simulate(case, card, vdd, folder, osdi, rate):
     try:
         time = vectors["time"]
         output = vectors["v(outp)"] - vectors["v(outn)"]
-        tia = vectors["v(nrx#filtered)"] - vectors["v(nrx#peak)"]
+        tia = vectors["v(nrx#filtered)"] - vectors["v(nrx#peak)"] + offset
     except KeyError as missing:
         raise AcquisitionError(f"{raw}: no vector {missing}") from None
     limit = float(np.percentile(np.abs(output), 99))
@@ -229,7 +231,7 @@ def main(argv=None):
             for case in cases(range_name, vdd, args.record_us * 1e-6):
                 if not args.only or case.name in args.only:
                     tasks.append((f"{set_name}_{case.name}", case, card, vdd, out / set_name / case.name,
-                                  args.osdi, RATES[range_name]))
+                                  args.osdi, RATES[range_name], args.offset_mv * 1e-3))
         if not tasks:
             raise BenchError("no case chosen")
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

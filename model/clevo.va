@@ -70,8 +70,8 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     parameter real vosat_hi = 0.7 from (0:inf), vosat_lo = 0.7 from (0:inf);
 
     // input noise densities: white (A^2/Hz), flicker (A^2 at 1 Hz), capacitive (A^2/Hz at 1 GHz),
-    // the replica's white current, which its filter shapes, and a band-pass density
-    // (A^2/Hz at the top of s*tband_low/((1 + s*tband_low)(1 + s*tband_high)))
+    // the replica's white current, which its filter shapes, and a band-pass density,
+    // nband times |s*tband_low/((1 + s*tband_low)(1 + s*tband_high))|^2 (A^2/Hz)
     parameter real nwhite_hi = 0 from [0:inf), nwhite_lo = 0 from [0:inf);
     parameter real nflicker_hi = 0 from [0:inf), nflicker_lo = 0 from [0:inf);
     parameter real ncap_hi = 0 from [0:inf), ncap_lo = 0 from [0:inf);

@@ -1,13 +1,13 @@
 # PRBS15 records of the behavioural model
 
-The fitted behavioural model (`model/clevo.va`, card `clevo_fit.lib` from the `model` bench) is driven with one whole period of PRBS15, 32767 bits, after a lead-in. Its eyes are drawn for the three cases of the specification at the tt fit. With the transistors' `.noise` results from the same bench, the model's inner eye gives an estimate of each range's sensitivity at the four sign-off corners.
+The fitted behavioural model (`model/clevo.va`, card `clevo_fit.lib` from the `model` bench) is driven with one whole period of PRBS15, 32767 bits, after a lead-in, with the offset-cancellation loop on and `ref_in` open. Its eyes are drawn for the three cases of the specification at the tt fit. With the transistors' `.noise` results from the same bench, the model's inner eye gives an estimate of each range's sensitivity at the four sign-off corners.
 
 ## Running
 
 | Target | Commands | Output |
 |---|---|---|
-| `make eyes-model` | `signoff sim signoff/clevo.toml model --corner tt --out build/records/eyes/model`, then `python3 -m clevo.modeleye eyes --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc` | three PNGs in `doc/`, runs in `build/records/eyes/` |
-| `make sensitivity` | `signoff sim signoff/clevo.toml model --corner C --out build/records/sensitivity/model_C` for tt, ss_hot, ss_cold and ff_cold in turn, then `python3 -m clevo.modeleye sensitivity` with the four fits | printed figures, runs in `build/records/sensitivity/` |
+| `make eyes-model` | `signoff sim signoff/clevo.toml model --corner tt --out build/records/eyes/model`, then `python3 -m clevo.modeleye eyes --loop --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc` | three PNGs in `doc/`, runs in `build/records/eyes/` |
+| `make sensitivity` | `signoff sim signoff/clevo.toml model --corner C --out build/records/sensitivity/model_C` for tt, ss_hot, ss_cold and ff_cold in turn, then `python3 -m clevo.modeleye sensitivity --loop` with the four fits | printed figures, runs in `build/records/sensitivity/` |
 
 Both targets run `make gds` and `make model` first and stay outside `make test`. The eyes below are from `make eyes-model` at commit 67a53ab and the estimates from `make sensitivity` at commit fffaaf8, whose model and fit are those of the sign-off run of commit 51c8fb0. The fits are made on the extracted front end with the post-amplifier, buffer and bias as schematic. `clevo.modeleye` runs two ngspice processes at a time, each on one thread.
 
@@ -21,7 +21,7 @@ The `model` bench met both of its rows at every corner in these runs, with bandw
 
 ## Model eye deck
 
-`benches/model_eye.sp` is filled by `clevo.modeleye` in the way `benches/model_check.sp` is filled by the model bench. The pattern drives `in` directly, since the model holds the 600 fF photodiode and the 1 nH bond wire. `ref_in` carries the pattern mean (half the peak-to-peak current), `range_hi` is taken to vdd or to 0 through 10k, and each output carries 100 fF. The supply is the corner's, read from `signoff/clevo.limits.toml`.
+`benches/model_eye.sp` is filled by `clevo.modeleye` in the way `benches/model_check.sp` is filled by the model bench. The pattern drives `in` directly, since the model holds the 600 fF photodiode and the 1 nH bond wire. With `--loop`, `dcoc_en` is at vdd and `ref_in` is open, and without it `dcoc_en` is at 0 and `ref_in` carries the pattern mean (half the peak-to-peak current). The pattern reaches `in` through a gate that opens over the first picosecond, so the operating point sees the pattern mean and the loop starts balanced there. `range_hi` is taken to vdd or to 0 through 10k, and each output carries 100 fF. The supply is the corner's, read from `signoff/clevo.limits.toml`.
 
 Each run writes its own pattern into its folder under `build/` with `python3 -m clevo.prbs --order 15 --periods 1 --lead-in 256 --behavioural`. The lead-in is the last 256 bits of the period, so the measured period starts with the history of a repeated pattern. It lasts 205 ns at 1.25 Gb/s and 411 ns at 622.08 Mb/s, against slowest time constants of 2.9 ns to 4.9 ns in the eight fits of commit fffaaf8. As a check, the output over the second half of the lead-in is compared with the same bits at the end of the period. They differ by at most 0.89 mV in the 2 mApp eye, 0.08 mV in the other eyes and 0.016 mV in the sensitivity runs.
 
