@@ -102,6 +102,7 @@ With the pfet followers and their 4 pF bypass capacitors, the model's low-range 
 - ngspice numbers its plots across analyses, so the deck reaches the noise spectrum with `setplot previous` rather than by name. The model's internal nodes are read as `nrx#peak` and `nrx#filtered`.
 - The first form of the fast-mode timer charged linearly up to a stop, so at the operating point its node had no conductance and ngspice reported a singular matrix and fell back to an operating point from a transient that left the loop 76 mV off balance. The timer now charges exponentially towards 1, which gives it a conductance at dc.
 - The clamp of the integrator first used smooth corners 0.1 mV wide with a gain of 10⁸/s, whose tail pulled 2.8 V/s at 90 mV from the corner, as much as the integrator's input at 7 mV of error. The corners are now 10 uV wide with a gain of 10⁶/s, which leaves 0.3 mV/s.
+- A low-range acquisition record at the ss_hot fit stopped at 14.3 us with a timestep too small, at an instant when only the pattern moved, and two more low-range records stopped the same way. The detectors of the fast mode then squared with `pow(x, 2)` and took `abs()`. With products and a smooth magnitude in their place, the same deck ran to its end.
 - The integrator's current in the block run is about 1 nA, and at ss_cold three of the 301 points of its sweep strayed to 7 nA to 57 nA where the solver stepped its gmin. The fit of vlin takes a robust loss and judges its median residual. The block run first printed the free integrator's currents into the log, where ngspice's notes on stderr split a line at ff_cold, so the deck writes them to files.
 
 ## What the model leaves out

@@ -9,15 +9,16 @@ The fitted behavioural model (`model/clevo.va`, card `clevo_fit.lib` from the `m
 | `make eyes-model` | `signoff sim signoff/clevo.toml model --corner tt --out build/records/eyes/model`, then `python3 -m clevo.modeleye eyes --loop --fit tt=build/records/eyes/model/spec/model/tt --out build/records/eyes --plots doc` | three PNGs in `doc/`, runs in `build/records/eyes/` |
 | `make sensitivity` | `signoff sim signoff/clevo.toml model --corner C --out build/records/sensitivity/model_C` for tt, ss_hot, ss_cold and ff_cold in turn, then `python3 -m clevo.modeleye sensitivity --loop` with the four fits | printed figures, runs in `build/records/sensitivity/` |
 
-Both targets run `make gds` and `make model` first and stay outside `make test`. The eyes below are from `make eyes-model` at commit 67a53ab and the estimates from `make sensitivity` at commit fffaaf8, whose model and fit are those of the sign-off run of commit 51c8fb0. The fits are made on the extracted front end with the post-amplifier, buffer and bias as schematic. `clevo.modeleye` runs two ngspice processes at a time, each on one thread.
+Both targets run `make gds` and `make model` first and stay outside `make test`. The eyes below were made with the loop on, as the next section states. The sensitivity estimates further below are the first phase's, from `make sensitivity` at commit fffaaf8 with the loop off and `ref_in` at the pattern mean, whose model and fit are those of the sign-off run of commit 51c8fb0. They were not rerun with the loop on. The fits are made on the extracted front end with the post-amplifier, buffer and bias as schematic. `clevo.modeleye` runs two ngspice processes at a time, each on one thread.
 
 | Run | Wall time |
 |---|---|
-| `make eyes-model` (model bench at tt, three eyes) | 139 s |
-| `make sensitivity` (model bench at four corners, ten model runs) | 394 s |
+| `make eyes-model` (model bench at tt, three eyes, loop off, commit 67a53ab) | 139 s |
+| Three eyes with the loop on, one job, on a shared machine (commit c142932) | 262 s |
+| `make sensitivity` (model bench at four corners, ten model runs, loop off, commit fffaaf8) | 394 s |
 | Step-size check (three eyes at half the step, commit 30f3c6f) | 178 s |
 
-The `model` bench met both of its rows at every corner in these runs, with bandwidth errors of 0.07% to 1.47% (the largest in the high range at ff_cold).
+The `model` bench met both of its rows at every corner in the first phase's runs, with bandwidth errors of 0.07% to 1.47% (the largest in the high range at ff_cold). Its rows and figures now are in `doc/notes/model.md`.
 
 ## Model eye deck
 
@@ -31,13 +32,13 @@ The pattern is a B source, `i=pwl(time, ...)`, rather than the I source of the P
 
 ## Eyes at the tt fit
 
-The horizontal eye is taken by `clevo.eye` over all 32767 UI, as one UI less the peak-to-peak spread of the zero-crossing phases. The inner eye is the lowest sample of a 1 less the highest sample of a 0, taken at 64 phases a UI with the latency searched from 0 to 32 bits (`clevo.sensitivity.inner_eye`). The best phase is counted from the start of the bit at the input.
+The eyes are from `python3 -m clevo.modeleye eyes --loop --fit tt=DIR --out DIR --plots doc --jobs 1`, with the tt fit of the `model` bench run `signoff sim signoff/clevo.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 4cbc586, on the tree committed as c142932. That is the steps of `make eyes-model` with the fit taken from the four-corner run. The loop is on and `ref_in` is open. The horizontal eye is taken by `clevo.eye` over all 32767 UI, as one UI less the peak-to-peak spread of the zero-crossing phases. The inner eye is the lowest sample of a 1 less the highest sample of a 0, taken at 64 phases a UI with the latency searched from 0 to 32 bits (`clevo.sensitivity.inner_eye`). The best phase is counted from the start of the bit at the input.
 
-| Range | Rate | Amplitude | Horizontal eye | Inner eye at the best phase | Best phase | Plot | PNG size |
+| Range | Rate | Amplitude | Horizontal eye | Inner eye at the best phase | Best phase | Settling over the lead-in | Plot |
 |---|---|---|---|---|---|---|---|
-| low | 1.25 Gb/s | 50 uApp | 0.9760 UI | 271.4 mV | 0.781 UI | `doc/eye_model_low_1g25_50u_tt.png` | 41 kB |
-| high | 622.08 Mb/s | 50 uApp | 0.9808 UI | 610.8 mV | 0.984 UI | `doc/eye_model_high_622m_50u_tt.png` | 32 kB |
-| high | 622.08 Mb/s | 2 mApp | 0.9826 UI | 1422 mV | 0.984 UI | `doc/eye_model_high_622m_2m_tt.png` | 27 kB |
+| low | 1.25 Gb/s | 50 uApp | 0.9924 UI | 514.9 mV | 1.359 UI | 0.39 mV | `doc/eye_model_low_1g25_50u_tt.png` |
+| high | 622.08 Mb/s | 50 uApp | 0.9942 UI | 514.9 mV | 1.219 UI | 0.47 mV | `doc/eye_model_high_622m_50u_tt.png` |
+| high | 622.08 Mb/s | 2 mApp | 0.8267 UI | 0 mV | none | 94.1 mV | `doc/eye_model_high_622m_2m_tt.png` |
 
 Each plot folds the whole period, with no trace left out, at 8 by 5 in and 100 dpi.
 
@@ -47,7 +48,7 @@ Each plot folds the whole period, with no trace left out, at 8 by 5 in and 100 d
 
 ![High range, 622.08 Mb/s, 2 mApp](../eye_model_high_622m_2m_tt.png)
 
-The transistors' low-range PRBS7 eye at tt opens 0.983 UI (`make eye-plot`, commit 835cac7), and the model's PRBS15 eye opens 0.976 UI. The model limits a large signal only through its two tanh stages and carries none of the overload clamp's behaviour. The transistors' TIA output folds back above about 0.5 mA, so with `ref_in` at 1 mA their channel decides every bit of the 2 mApp PRBS7 pattern as a zero (64 errors in 127, stretch row `overload_function`, design review O1), while the model's 2 mApp eye is wide open. That eye says nothing about the transistors at overload.
+At 50 uApp the output is limited (about ±257 mV), so the inner eye is the limited swing, and the loop holds the threshold at the pattern mean. At 2 mApp the model now carries both TIAs' fold-back. The loop starts balanced at the 1 mA mean, where the signal TIA sits on its floor, and the replica current stops at the high range's clamp of 221 uA, so both levels of the pattern sit on one side of the threshold. The output stays low except for a pulse where each edge of the photocurrent crosses the fold, so the pattern is not decided, as the transistors with `ref_in` at 1 mA decide every bit as a zero (stretch row `overload_function`, design review O1). The first-phase model, with a tanh on the TIA difference, had drawn this eye wide open (0.983 UI). The 2 mApp eye is a record of the model's overload, and the width printed for it is the spread of those pulses' crossings, not an eye. The settling over the lead-in, the largest difference between the second half of the lead-in and the same bits at the end of the period, shows that the loop is still moving at 2 mApp.
 
 ## Step-size check
 
