@@ -123,10 +123,15 @@ def judge_window(time, output, tia, start, ui, count):
         result = decide(time, output, start, ui, count, PATTERN)
     except (ValueError, IndexError, ZeroDivisionError):
         return count, None
-    instants = start + (np.arange(count) + result["centre"]) * ui
+    # the tia difference leads the output by the post-amplifier's delay, so it is sampled at its own centre
+    try:
+        own = decide(time, -tia, start, ui, count, PATTERN)
+    except (ValueError, IndexError, ZeroDivisionError):
+        return result["errors"], None
+    instants = start + (np.arange(count) + own["centre"]) * ui
     samples = np.interp(instants, time, tia)
     nominal = np.floor(instants / ui + 1e-9).astype(int)
-    ones = PATTERN[np.mod(nominal - result["latency"], len(PATTERN))] > 0
+    ones = PATTERN[np.mod(nominal - own["latency"], len(PATTERN))] > 0
     if ones.all() or not ones.any():
         return result["errors"], None
     top_of_ones, bottom_of_zeros = samples[ones].max(), samples[~ones].min()
