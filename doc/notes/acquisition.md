@@ -35,7 +35,7 @@ The record runs 1 ms past the event with a fixed maximum step of UI/8 and a prin
 
 The records below are from `python3 -m clevo.acquisition --offset-mv 11 --out DIR --set largest=ss_cold:high:DIR --set smallest=ss_hot:low:DIR`, with the ss_cold and ss_hot fits of the `model` bench run `signoff sim signoff/clevo.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 4cbc586, on the tree committed as c142932. The run took about 21 minutes with two ngspice processes on a shared machine. The model's fast mode has the plan's factor of 50 and a fixed time of 20 us, since `clevo_dcoc` has none yet.
 
-In that run the threshold's place was taken at the output's eye centre, which lags the TIA difference by the post-amplifier's, limiting amplifier's and buffer's delay (about 0.1 UI to 0.25 UI). Several records end with every bit right and a place outside 0 to 1, which cannot both hold at one instant, so the place and the acquisition times that depend on it are not trustworthy. `clevo.acquisition` now samples the TIA difference at its own crossing centre, but that version was not run. The bit errors below do not depend on the place.
+In that run the threshold's place was taken at the output's eye centre, which lags the TIA difference by the post-amplifier's, limiting amplifier's and buffer's delay. Several records end with every bit right and a place outside 0 to 1, which cannot both hold at one instant, so the place and the acquisition times that depend on it are not trustworthy. `clevo.acquisition` now samples the TIA difference at its own crossing centre, but that version was not run. The bit errors below do not depend on the place.
 
 | Set | Case | Acquisition (us) | Errors in the last window of 508 bits | Place in the last window, as run |
 |---|---|---|---|---|
