@@ -14,6 +14,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 
 from clevo import modelfit
 from clevo.sensitivity import SensitivityError, band_rms
@@ -28,6 +29,10 @@ set ngbehavior=hsa
 
 # the band of the noise row
 NOISE_BAND = (1e6, 500e6)
+
+# the tia levels are compared at the ones of a 2 mApp pattern, and the replica's at the 2 mApp mean
+ONES = 2e-3
+MEAN = 1e-3
 
 
 class BenchError(RuntimeError):
@@ -92,6 +97,34 @@ def main(argv=None):
         fits, errors = {}, {}
         for name, run in runs.items():
             fits[name], errors[name] = modelfit.fit_range(run)
+        # the loop's block alone, at the channel's output and replica levels
+        common, replica = fits["high"]["vcm"], fits["high"]["vref"]
+        run_deck(root / "benches/model_dcoc.sp", {
+            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
+            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+            "VDD": environment("SIGNOFF_VDD"),
+            "VCM": f"{common:.6f}", "VREF": f"{replica:.6f}",
+            "SENSE_LOW": f"{common - 0.15:.6f}", "SENSE_HIGH": f"{common + 0.15:.6f}",
+            "FREE_LOW": f"{common - 0.3:.6f}", "FREE_HIGH": f"{common + 0.3:.6f}", "FREE_STEP": "0.6",
+        }, folder, "dcoc")
+        limits = {}
+        for name in modelfit.RANGES:
+            free = vector(read_wrdata(folder / f"dcoc_free_{name}.txt"), "i(vinject)", f"dcoc_free_{name}.txt")
+            reset = vector(read_wrdata(folder / f"dcoc_reset_{name}.txt"), "i(vinject)", f"dcoc_reset_{name}.txt")
+            if len(free) != 2 or len(reset) != 2:
+                raise BenchError(f"dcoc_free_{name}.txt and dcoc_reset_{name}.txt must hold the two ends of the error")
+            limits.update({f"inject_top_{name}": float(free[-1]), f"inject_bottom_{name}": float(free[0]),
+                           f"inject_reset_{name}": float(reset[np.argmax(np.abs(reset))])})
+        for name in modelfit.RANGES:
+            loop = read_wrdata(folder / f"loop_ac_{name}.txt")
+            inject = read_wrdata(folder / f"dcoc_inject_{name}.txt")
+            sense = read_wrdata(folder / f"dcoc_sense_{name}.txt")
+            fits[name].update(modelfit.fit_loop(
+                vector(loop, "frequency"), complex_vector(loop, "channel", f"loop_ac_{name}.txt"),
+                next(iter(inject.values())), vector(inject, "i(vinject)", f"dcoc_inject_{name}.txt"),
+                next(iter(sense.values())) - common, vector(sense, "i(vforce)", f"dcoc_sense_{name}.txt"),
+                limits, name))
+
         card = folder / "clevo_fit.lib"
         card.write_text(modelfit.model_card(fits))
 
@@ -114,7 +147,32 @@ def main(argv=None):
             noise_transistors = band_rms(run.noise_frequency, run.noise, NOISE_BAND, points=400)
             noise_model = band_rms(vector(model_noise, "frequency", path), vector(model_noise, "inoise_spectrum", path),
                                    NOISE_BAND, points=400)
+            path = folder / f"model_dc_{name}.txt"
+            model_dc = read_wrdata(path)
+            model_level = -np.interp(ONES, next(iter(model_dc.values())), vector(model_dc, "nrx#peak", path))
+            path = folder / f"model_dcref_{name}.txt"
+            model_dcref = read_wrdata(path)
+            model_ref_level = -np.interp(MEAN, next(iter(model_dcref.values())), vector(model_dcref, "nrx#filtered", path))
+            level = np.interp(ONES, run.current, run.tia_dc) - run.tia_dc[0]
+            ref_level = np.interp(MEAN, run.ref_current, run.ref_sweep) - run.ref_sweep[0]
+
+            path = folder / f"model_loop_ac_{name}.txt"
+            model_loop = read_wrdata(path)
+            model_corner = modelfit.highpass_corner(vector(model_loop, "frequency", path),
+                                                    complex_vector(model_loop, "channel", path))
+
             fit = fits[name]
+            figures.update({
+                f"dcoc_corner_transistors_{name}_khz": fit["corner"] / 1e3,
+                f"dcoc_corner_model_{name}_khz": model_corner / 1e3,
+                f"dcoc_corner_error_{name}_pct": abs(model_corner - fit["corner"]) / fit["corner"] * 100,
+                f"dcoc_rate_{name}_per_s": fit["rate"],
+                f"dcoc_gm_inject_{name}_ua_per_v": fit["gm_inject"] * 1e6,
+                f"dcoc_clamp_{name}_ua": fit["iclamp"] * 1e6,
+                f"dcoc_sink_{name}_ua": fit["isink"] * 1e6,
+                f"dcoc_vlin_{name}_mv": fit["vlin"] * 1e3,
+                f"dcoc_slew_{name}_na_per_us": fit["rate"] * fit["vlin"] * fit["gm_inject"] * 1e3,
+            })
             figures.update({
                 f"bw_error_{name}_pct": abs(model - transistors) / transistors * 100,
                 f"bw_transistors_{name}_mhz": transistors / 1e6,
@@ -124,12 +182,19 @@ def main(argv=None):
                 f"tau_{name}_ps": fit["tau"] * 1e12,
                 f"rin_{name}_ohm": fit["rin"],
                 f"post_gain_{name}": abs(fit["apost"]),
-                f"vsat_{name}_mv": fit["vsat"] * 1e3,
+                f"level_2m_transistors_{name}_mv": level * 1e3,
+                f"level_2m_model_{name}_mv": model_level * 1e3,
+                f"level_2m_error_{name}_pct": abs(model_level - level) / abs(level) * 100,
+                f"ref_level_1m_error_{name}_pct": abs(model_ref_level - ref_level) / abs(ref_level) * 100,
+                f"dc_fit_error_{name}_mv": errors[name]["dc"] * 1e3,
+                f"dc_ref_fit_error_{name}_mv": errors[name]["dc_ref"] * 1e3,
+                f"floor_{name}_mv": fit["floor"] * 1e3,
                 f"vosat_{name}_mv": fit["vosat"] * 1e3,
                 f"noise_transistors_{name}_na": noise_transistors * 1e9,
                 f"noise_model_{name}_na": noise_model * 1e9,
                 f"noise_error_{name}_pct": abs(noise_model - noise_transistors) / noise_transistors * 100,
                 f"fit_error_{name}_pct": errors[name]["signal"] * 100,
+                f"noise_fit_error_{name}_pct": errors[name]["noise"] * 100,
             })
     except (BenchError, modelfit.FitError, SensitivityError, WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

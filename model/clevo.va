@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
-    inout in, ref_in, outp, outn, range_hi, vdd, vss;
-    electrical in, ref_in, outp, outn, range_hi, vdd, vss;
+module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
+    inout in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss;
+    electrical in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss;
 
     // photodiode and bond wire
     electrical pd, bond;
@@ -16,8 +16,11 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     // post-amplifier and buffer poles
     electrical post1, post2, buffer;
 
-    // noise voltage for the capacitive input noise
-    electrical noise_node;
+    // noise voltage for the capacitive input noise, and the band-pass noise's two sections
+    electrical noise_node, band_low, band_pass;
+
+    // offset-cancellation loop: integrator, bias start, fast-mode timer, range and transition detectors
+    electrical store, bias, fast_time, range_seen, recent, activity;
 
     // photodiode, bond wire, input sensing
     parameter real cd = 600e-15 from (0:inf);
@@ -43,7 +46,17 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real tpole_fast_hi = 1e-10 from (0:inf), tpole_fast_lo = 1e-10 from (0:inf);
     parameter real m_hi = 1.4 from (0:inf), m_lo = 1.3 from (0:inf);
     parameter real tau_hi = 130e-12 from (0:inf), tau_lo = 80e-12 from (0:inf);
-    parameter real vsat_hi = 0.5 from (0:inf), vsat_lo = 0.5 from (0:inf);
+
+    // dc transfer of each tia: the output follows the linear drop zt*i down to a floor
+    // floor + slope*i + curve*i^2 (volts from the level at zero light), joined over a knee
+    parameter real floor_hi = -0.54 from (-inf:0), floor_lo = -0.52 from (-inf:0);
+    parameter real slope_hi = 0, slope_lo = 0;
+    parameter real curve_hi = 0, curve_lo = 0;
+    parameter real knee_hi = 0.05 from (0:inf), knee_lo = 0.05 from (0:inf);
+    parameter real floor_ref_hi = -0.54 from (-inf:0), floor_ref_lo = -0.52 from (-inf:0);
+    parameter real slope_ref_hi = 0, slope_ref_lo = 0;
+    parameter real curve_ref_hi = 0, curve_ref_lo = 0;
+    parameter real knee_ref_hi = 0.05 from (0:inf), knee_ref_lo = 0.05 from (0:inf);
 
     // replica and its filter
     parameter real tref1_hi = 3e-9 from (0:inf), tref1_lo = 3e-9 from (0:inf);
@@ -57,21 +70,69 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     parameter real vosat_hi = 0.7 from (0:inf), vosat_lo = 0.7 from (0:inf);
 
     // input noise densities: white (A^2/Hz), flicker (A^2 at 1 Hz), capacitive (A^2/Hz at 1 GHz),
-    // and the replica's white current, which its filter shapes
+    // the replica's white current, which its filter shapes, and a band-pass density,
+    // nband times |s*tband_low/((1 + s*tband_low)(1 + s*tband_high))|^2 (A^2/Hz)
     parameter real nwhite_hi = 0 from [0:inf), nwhite_lo = 0 from [0:inf);
     parameter real nflicker_hi = 0 from [0:inf), nflicker_lo = 0 from [0:inf);
     parameter real ncap_hi = 0 from [0:inf), ncap_lo = 0 from [0:inf);
     parameter real nref_hi = 0 from [0:inf), nref_lo = 0 from [0:inf);
+    parameter real nband_hi = 0 from [0:inf), nband_lo = 0 from [0:inf);
+    parameter real tband_low_hi = 1e-8 from (0:inf), tband_low_lo = 1e-8 from (0:inf);
+    parameter real tband_high_hi = 1e-8 from (0:inf), tband_high_lo = 1e-8 from (0:inf);
 
-    real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, vsat, tref1, tref2;
+    // offset-cancellation loop
+    // offset: input-referred offset of the forward path, in V at tia_out - ref_out
+    // rate: integrator slope per volt of outp - outn (1/s), linear within vlin, then slewing
+    // gm_inject: injected current per volt of integrator; isink: the fixed sink while enabled
+    // iclamp: largest injected current, switched with the range
+    // fast mode: kfast times the rate for tfast after enable, power-up or a range change, and while
+    // the output rests beyond vquiet with no transitions (activity below vquiet over tquiet)
+    parameter real offset = 0;
+    parameter real rate_hi = 400 from (0:inf), rate_lo = 400 from (0:inf);
+    parameter real vlin = 0.07 from (0:inf);
+    parameter real gm_inject_hi = 0.6e-3 from (0:inf), gm_inject_lo = 1.2e-3 from (0:inf);
+    parameter real isink = 30e-6 from [0:inf);
+    parameter real iclamp_hi = 0.4e-3 from (0:inf), iclamp_lo = 0.7e-3 from (0:inf);
+    parameter real kfast = 50 from [1:inf);
+    parameter real tfast = 20e-6 from (0:inf);
+    parameter real vquiet = 0.1 from (0:inf);
+    parameter real tactivity = 20e-9 from (0:inf), tquiet = 200e-9 from (0:inf);
+    parameter real vbias_on = 1.2 from (0:inf), tbias = 2e-6 from (0:inf);
+
+    real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
-    real iph, iref, itia, vslow, vfast, ctank, lcoil, vtia, vout;
+    real active, gm_inject, top, error, deviation, quiet, timed, change, speed, iinject;
+    real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
     analog function real mix;
         input sel, high, low;
         real sel, high, low;
         mix = sel*high + (1.0 - sel)*low;
+    endfunction
+
+    // level of a tia output against its level at zero light: the larger of the linear drop and the floor
+    analog function real level;
+        input i, zt, base, slope, curve, knee;
+        real i, zt, base, slope, curve, knee, line, bottom;
+        begin
+            line = -zt*i;
+            bottom = base + slope*i + curve*i*i;
+            level = 0.5*(line + bottom + sqrt((line - bottom)*(line - bottom) + knee*knee))
+                - 0.5*(base + sqrt(base*base + knee*knee));
+        end
+    endfunction
+
+    analog function real relu;
+        input x, width;
+        real x, width;
+        relu = 0.5*(x + sqrt(x*x + width*width));
+    endfunction
+
+    analog function real step;
+        input x, width;
+        real x, width;
+        step = 0.5*(1.0 + tanh(x/width));
     endfunction
 
     analog function real limit;
@@ -81,7 +142,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
     endfunction
 
     analog begin
-        sel = 0.5*(1.0 + tanh((V(range_hi, vss) - 0.5*V(vdd, vss))/0.02));
+        sel = step(V(range_hi, vss) - 0.5*V(vdd, vss), 0.02);
         vin0 = mix(sel, vin_hi, vin_lo);
         vref0 = mix(sel, vref_hi, vref_lo);
         zt = mix(sel, zt_hi, zt_lo);
@@ -92,7 +153,6 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         tpole_fast = mix(sel, tpole_fast_hi, tpole_fast_lo);
         m = mix(sel, m_hi, m_lo);
         tau = mix(sel, tau_hi, tau_lo);
-        vsat = mix(sel, vsat_hi, vsat_lo);
         tref1 = mix(sel, tref1_hi, tref1_lo);
         tref2 = mix(sel, tref2_hi, tref2_lo);
         apost = mix(sel, apost_hi, apost_lo);
@@ -122,12 +182,50 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         I(noise_node, vss) <+ V(noise_node, vss);
         I(noise_node, vss) <+ white_noise(mix(sel, ncap_hi, ncap_lo)/pow(2.0*`M_PI*1e9*cnoise, 2), "capacitive");
         I(pd, vss) <+ ddt(cnoise*V(noise_node, vss));
+        tband_low = mix(sel, tband_low_hi, tband_low_lo);
+        I(band_low, vss) <+ V(band_low, vss) + ddt(mix(sel, tband_high_hi, tband_high_lo)*V(band_low, vss));
+        I(band_low, vss) <+ white_noise(mix(sel, nband_hi, nband_lo), "band");
+        I(band_pass, vss) <+ V(band_pass, vss) + ddt(tband_low*V(band_pass, vss)) - ddt(tband_low*V(band_low, vss));
+        I(pd, vss) <+ V(band_pass, vss);
 
-        // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia current, a slow one and one
-        // near the loop's crossover, each a gain k plus (1 - k) through a pole, with k = tzero/tpole;
-        // their nodes carry zt times the current, so they sit at volts
-        I(slow, vss) <+ V(slow, vss) - zt*itia + ddt(tpole_slow*V(slow, vss));
-        vslow = tzero_slow/tpole_slow*zt*itia + (1.0 - tzero_slow/tpole_slow)*V(slow, vss);
+        // loop: enabled once the bias is up, and held in reset otherwise
+        I(bias, vss) <+ V(bias, vss) - step(V(vdd, vss) - vbias_on, 0.02) + ddt(tbias*V(bias, vss));
+        active = step(V(dcoc_en, vss) - 0.5*V(vdd, vss), 0.02)*step(V(bias, vss) - 0.5, 0.02);
+        gm_inject = mix(sel, gm_inject_hi, gm_inject_lo);
+        top = (mix(sel, iclamp_hi, iclamp_lo) + isink)/gm_inject;
+        error = V(outp, outn);
+
+        // fast mode after a range change, enable or power-up, for tfast
+        I(range_seen, vss) <+ V(range_seen, vss) - sel + ddt(20e-9*V(range_seen, vss));
+        change = tanh((sel - V(range_seen, vss))*(sel - V(range_seen, vss))/0.0025);
+        // the timer charges towards 1 and passes one half tfast after its release
+        I(fast_time, vss) <+ ddt(tfast/ln(2.0)*V(fast_time, vss)) - active*(1.0 - V(fast_time, vss));
+        I(fast_time, vss) <+ (1e4*(1.0 - active) + 1e5*change)*V(fast_time, vss);
+        timed = step(0.5 - V(fast_time, vss), 0.01);
+
+        // fast mode while the output rests at one level
+        I(recent, vss) <+ V(recent, vss) - error + ddt(tactivity*V(recent, vss));
+        deviation = sqrt((error - V(recent, vss))*(error - V(recent, vss)) + 1e-6);
+        I(activity, vss) <+ V(activity, vss) - deviation + ddt(tquiet*V(activity, vss));
+        quiet = step(vquiet - V(activity, vss), 0.1*vquiet)*step(sqrt(error*error + 1e-6) - vquiet, 0.1*vquiet);
+        speed = 1.0 + (kfast - 1.0)*(1.0 - (1.0 - timed)*(1.0 - quiet));
+
+        // integrator between its reset level and the clamp; its reset and clamp outrun the fast mode
+        I(store, vss) <+ ddt(V(store, vss)) - active*speed*mix(sel, rate_hi, rate_lo)*vlin*tanh(error/vlin);
+        I(store, vss) <+ 1e8*(1.0 - active)*V(store, vss);
+        I(store, vss) <+ 1e6*(relu(V(store, vss) - top, 1e-5) - relu(-V(store, vss), 1e-5));
+        iinject = active*(gm_inject*relu(V(store, vss), 1e-3) - isink);
+
+        // each tia's drop at dc, which folds back at a large current
+        drop = -level(itia, zt, mix(sel, floor_hi, floor_lo), mix(sel, slope_hi, slope_lo),
+            mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
+        drop_ref = -level(iref + iinject, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
+            mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
+
+        // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia's drop, a slow one and one
+        // near the loop's crossover, each a gain k plus (1 - k) through a pole, with k = tzero/tpole
+        I(slow, vss) <+ V(slow, vss) - drop + ddt(tpole_slow*V(slow, vss));
+        vslow = tzero_slow/tpole_slow*drop + (1.0 - tzero_slow/tpole_slow)*V(slow, vss);
         I(fast, vss) <+ V(fast, vss) - vslow + ddt(tpole_fast*V(fast, vss));
         vfast = tzero_fast/tpole_fast*vslow + (1.0 - tzero_fast/tpole_fast)*V(fast, vss);
 
@@ -140,12 +238,12 @@ module clevo_model(in, ref_in, outp, outn, range_hi, vdd, vss);
         V(inductor) <+ ddt(lcoil*I(inductor));
 
         // replica and its filter
-        I(reference, vss) <+ -iref + V(reference, vss)/zt + ddt(tref1/zt*V(reference, vss));
+        I(reference, vss) <+ -drop_ref/zt + V(reference, vss)/zt + ddt(tref1/zt*V(reference, vss));
         I(reference, vss) <+ white_noise(mix(sel, nref_hi, nref_lo), "replica");
         I(filtered, vss) <+ V(filtered, vss) - V(reference, vss) + ddt(tref2*V(filtered, vss));
 
-        // the difference of the two tia outputs limits at the transistors' swing
-        vtia = -limit(V(peak, vss) - V(filtered, vss), vsat);
+        // tia_out - ref_out
+        vtia = V(filtered, vss) - V(peak, vss) + offset;
 
         // post-amplifier poles, its limiting, buffer pole
         I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));
