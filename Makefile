@@ -90,8 +90,9 @@ eye-plot-worst: gds model
 
 # overload eye at its worst corner, loop on, from the integrator state that the overload bench's search finds
 # the window is the bench's decided period, 3 ns at the mean and 24 lead-in bits after the start
+# the eye script rejects this waveform, whose crossings do not follow the data, so the sim's failure is passed over to draw it
 overload-plot: gds model
-	$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
+	-$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
 	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/high_2m.txt --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 1607.51 --start-ns 41.580 --uis 127 --out doc/eye_overload_ss_hot.png \
 	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, loop on, ss_hot, extracted front end"

@@ -34,7 +34,10 @@ reset
 dc vforce 0 $VDD 5m
 wrdata dcoc_inject_high.txt i(vinject)
 
-* integrator current against the error at the outputs, integrator at mid-supply
+* integrator current against the error at the outputs
+* the integrator is held where the injection balances the sink, inside the transconductor's output range and below the clamp
+meas dc hold_high when i(vinject)=0
+alter vforce dc = $&hold_high
 dc vsensep $SENSE_LOW $SENSE_HIGH 1m
 wrdata dcoc_sense_high.txt i(vforce)
 
@@ -57,7 +60,10 @@ reset
 dc vforce 0 $VDD 5m
 wrdata dcoc_inject_low.txt i(vinject)
 
-* integrator current against the error at the outputs, integrator at mid-supply
+* integrator current against the error at the outputs
+* the integrator is held where the injection balances the sink, inside the transconductor's output range and below the clamp
+meas dc hold_low when i(vinject)=0
+alter vforce dc = $&hold_low
 dc vsensep $SENSE_LOW $SENSE_HIGH 1m
 wrdata dcoc_sense_low.txt i(vforce)
 

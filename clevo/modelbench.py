@@ -9,6 +9,7 @@ SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set, and prints its figures as
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -63,8 +64,10 @@ def run_deck(template, values, folder, name):
     text = Path(template).read_text()
     for key, value in values.items():
         text = text.replace(f"${key}", str(value))
-    if "$" in text:
-        raise BenchError(f"{template}: a $ placeholder is left in the deck")
+    # ngspice's own $& and $var stay; an upper-case name is a placeholder that no value filled
+    left = re.search(r"\$[A-Z][A-Z_]*", text)
+    if left:
+        raise BenchError(f"{template}: the placeholder {left.group(0)} is left in the deck")
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
