@@ -165,7 +165,7 @@ Before design work the plan was checked by working concrete cases through it by 
    * - P3
      - In limiting the integrator's input is capped at V_L, so acquisition after a step of the mean, a range change at 2 mApp or an enable after wind-up takes 0.1 to 1 ms or more.
      - loop acquisition
-     - The integrator is held in reset while ``dcoc_en`` = 0 and until the bias tree is up, and a fast mode raises its tail 64 times. Acquisition is recorded on the model, which carries the loop; the transistors show the direction and initial rate from an off-balance start.
+     - The integrator is held in reset while ``dcoc_en`` = 0 and until the bias tree is up, and a fast mode adds a second pair whose tail is 49 times the tracking tail, so the integrator slews 50 times faster. Acquisition is recorded on the model, which carries the loop; the transistors show the direction and initial rate from an off-balance start.
      - ``make acquisition`` (``doc/notes/acquisition.md``); ``dcoc_start``.
    * - P4
      - ``noise`` with the loop on: a source that reaches 1.1 mA within the 0.78 V left at ss_cold needs little degeneration and adds 10 to 12% of noise, and the replica folds back above 0.5 mA, where the loop's sign reverses.
@@ -190,7 +190,7 @@ Before design work the plan was checked by working concrete cases through it by 
    * - D1
      - With the integrator sized for 100 kHz at the largest gain, a limited output ramps the injected current at about 30 nA/us, and bringing the threshold inside the signal after a fade or a range change takes 4 to 45 ms.
      - loop acquisition, 1 ms
-     - A fast mode with 64 times the tracking tail while a window on the sensed difference finds no transitions (either side's mean share of a detector tail above nine tenths), and for about 0.2 ms after an enable, after the bias tree comes up and after each range edge.
+     - A fast mode with 50 times the tracking slew while a window on the sensed difference finds no transitions (either side's mean share of a detector tail above nine tenths), and for about 0.2 ms after an enable, after the bias tree comes up and after each range edge.
      - Acquisition records on the model at the largest and smallest loop gain.
    * - D2
      - Sensing ahead of the limiting amplifier leaves its 6.1 mV σ offset uncancelled, about 98 of 100 samples above the residual-offset row.

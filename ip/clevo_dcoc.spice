@@ -7,6 +7,8 @@ xrsensen sensn gn vss sky130_fd_pr__res_high_po w=0.5 l=36 $ matched to xrsensep
 * integrator transconductor
 xpairp vint gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ weak inversion near a na, area for about 0.5 mv sigma, long so vint's level moves its current little; lvt keeps the tail inside the supply at ss_cold
 xpairn mirror gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=20 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matched to xpairp
+xfastp vint gn fastsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast pair, least w/l, so the fast tail runs it near strong inversion with about 0.4 of the tracking pair's gm per na; the slew is the whole tail, while the crossing stays below the driver and cascode poles
+xfastn mirror gp fastsrc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matched to xfastp; off in tracking, so its offset acts in fast mode alone
 xcascn mirror mirror cascmid vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, so vint's level gives little systematic offset; narrow for a small drain junction
 xloadn cascmid cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ area for the load's share of the offset, about 0.7 mv sigma
 xcascp vint mirror cascout vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xcascn; its junction leaks a few pa at 85 c, against a tail of 0.5 na
@@ -19,14 +21,16 @@ xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=4.35 
 xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 29 na
 xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=1 nf=38 ad=11 as=11 pd=98 ps=98 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios
 xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.75 na
-xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1 nf=64 ad=18.6 as=18.6 pd=165 ps=165 $ 64 fingers, 64 times the tracking tail
-xfastsw tail fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
+xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=98 l=1 nf=49 ad=14.2 as=14.2 pd=127 ps=127 $ 49 fingers, so the fast mode slews 50 times faster than tracking
+xfastsw fastsrc fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
 xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide in inversion; to vss, like the driver that vint sets
-xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other three, 68 pf for a corner below 100 khz at ss_cold
-xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third quarter
-xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth quarter
+xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other five, 102 pf
+xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third sixth
+xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth sixth
+xcint5 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fifth and sixth bring 102 pf, which holds the fast loop at ss_cold above 45 deg and the fast start above 0.2 ua
+xcint6 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ sixth sixth
 
 * gate driver
 * vint stays inside the integrator's output range, so this stage spreads it over the injection's gate range

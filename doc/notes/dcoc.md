@@ -8,17 +8,18 @@
 |---|---|---|
 | Sense | res_high_po 0.5/36 from `sensp` and `sensn` to the gates | about 25 kOhm per side, a pole near 2 MHz with the pair's gates |
 | Integrator | pfet_01v8_lvt pair 16/20, cascoded nfet_01v8 load 16/10, tail from the bias tree | tail 0.77 nA (0.46 nA at ss_cold, 1.08 nA at ff_cold), weak inversion |
-| Integrating capacitor | four nfet_01v8 gate-oxide capacitors 100/20 on `vint` | about 68 pF |
+| Fast pair | pfet_01v8_lvt pair 0.42/20 on the same load, its own tail of 49 times the tracking tail | 23 to 53 nA (49 times 0.46 to 1.08 nA), near strong inversion, off in tracking |
+| Integrating capacitor | six nfet_01v8 gate-oxide capacitors 100/20 on `vint` | about 102 pF |
 | Gate driver | nfet_01v8_lvt 8/0.5 with 2 kOhm degeneration into 15 kOhm to vdd, 4.4 pF from the gate to vdd | spreads the 0.65 to 0.9 V of `vint` over the injection's gate range, pole near 2 MHz |
 | Injection | two pfet_01v8_lvt units 96/0.5, each with 1.7 kOhm from a supply switch; the second unit is switched in by the low range | about 0.3 mA per unit at the clamp |
 | Clamp | one-eighth copy of a unit (12/0.5, 13.3 kOhm) against 41 uA from `vbn`; above it the copy pulls `vint` down | about 0.33 mA per unit, so 0.33 mA high and 0.66 mA low |
 | Offset sink | nfet_01v8 40/0.5 from `vbn` with 3 kOhm, switched by the enable | 34.5 uA, so the net current runs from -34.5 uA |
 | Reset | `vint` held at the level of a copy of the driver at 1 uA, the gate pulled to vdd, the injection's supply and the sink off | while `dcoc_en` = 0 or while `vbn` is below the threshold of a 12 uA sink |
-| Fast mode | a second tail of 64 times the tracking tail | on while the window or the timer asks for it |
+| Fast mode | the fast pair's tail switched on, 50 times the tracking slew | on while the window or the timer asks for it |
 | Window | a detector pair on the sense gates, each side's share of its 20 nA tail averaged on 50 fF against nine tenths of the tail | on while the mean share of either side exceeds 90%, a limited output with few transitions |
 | Timer | 0.9 pF of gate oxide charged by 1.5 nA | about 0.19 ms after the enable, after the bias tree comes up, and after each range edge |
 
-The integrator is a pfet pair with a cascoded mirror load. The pole of the load mirror lies in only one half of the signal, so it gives a pole-zero doublet of at most 19.5 degrees instead of a second pole, and the loop stays first-order at any tail current. The pair's tail therefore sets the tracking rate alone, and the fast mode raises it 64 times without adding a pole inside the integrator. The tail comes from `vbp` through a chain in which every ratio is between devices of one length, made of 2 um fingers, because ratios between lengths or widths moved the tail by 9:1 over the corners in weak inversion.
+The integrator is a pfet pair with a cascoded mirror load. The pole of the load mirror lies in only one half of the signal, so it gives a pole-zero doublet of at most 19.5 degrees instead of a second pole, and the loop stays first-order at any tail current. The pair's tail therefore sets the tracking rate alone. The fast mode switches on a second pair on the same load, whose tail is 49 times the tracking tail, so the integrator slews 50 times faster. The fast pair has the least W/L of the lvt device (0.42/20), which runs it near strong inversion, so its gm per unit of current is about 0.4 of the tracking pair's (at tt the fast crossing is 19.5 times the tracking crossing) and the fast loop's crossing stays below the poles of the gate driver and of the cascodes. A weak-inversion fast tail in the tracking pair raised the crossing with the full current ratio and oscillated at ss_cold. The tail comes from `vbp` through a chain in which every ratio is between devices of one length, made of 2 um fingers, because ratios between lengths or widths moved the tail by 9:1 over the corners in weak inversion.
 
 Every current of the block is derived from `vbn` or `vbp`. The noise injected into the replica comes from the offset sink, from the injection's degeneration and from the gate driver. The driver's noise referred to `vint` is that of its degeneration plus 1/gm, about 8 nV/rtHz, and its gain to the gate is filtered above about 2 MHz. The replica's 55 MHz filter removes most of the rest.
 
@@ -26,32 +27,27 @@ The clamp compares a copy of one injection unit with a fixed current, so the lim
 
 ## Measured figures
 
-Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`. The loop, corner and start figures are from commit f058ca0. The offset figures are from 100 fixed-seed mismatch samples at commit 41fcf08, whose integrator, sense and loop are those of f058ca0 (the later commit adds the supply switch and changes the timer and the window). At f058ca0 the worst sample was run again at tt (2.74 mV) and ss_hot (3.49 mV).
+Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`, on the uncommitted tree of branch fast that holds the fast pair and the 102 pF integrator. The offset figures are from 100 fixed-seed mismatch samples at tt and ss_hot. The offset at ss_cold and ff_cold was not run again with this design; at commit 41fcf08 its worst of 100 samples was 3.15 mV (ss_cold) and 3.48 mV (ff_cold).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `dcoc_loop` phase margin, high / low range (deg) | 81.5 / 74.5 | 83.9 / 77.9 | 84.3 / 90.0 | 77.5 / 70.5 |
-| `dcoc_loop` loop-gain crossing, high / low (kHz) | 14.8 / 8.0 | 11.3 / 6.0 | 48.8 / 23.2 | 17.8 / 10.0 |
-| `dcoc_ac` corner, larger of zero light and 25 uA, high / low (kHz) | 15.9 / 8.2 | 12.9 / 6.7 | 53.6 / 33.7 | 17.7 / 9.7 |
-| `dcoc_ac` smallest corner (kHz) | 6.2 | 4.8 | 22.9 | 7.6 |
-| `dcoc_start` movement toward the null in 1 us (uA) | 1.03 | 0.60 | 0.60 | 1.82 |
-| `dcoc_offset` worst of 100 samples (mV) | 2.74 | 3.51 | 3.15 | 3.48 |
-| duty-cycle shift at that sample (UI) | 0.027 | 0.035 | 0.031 | 0.035 |
+| `dcoc_loop` phase margin, high / low range (deg) | 77.3 / 70.7 | 80.2 / 73.6 | 90.1 / 86.6 | 73.1 / 67.7 |
+| `dcoc_loop` loop-gain crossing, high / low (kHz) | 10.1 / 5.8 | 7.4 / 4.2 | 28.3 / 14.6 | 12.6 / 7.4 |
+| `dcoc_ac` corner, larger of zero light and 25 uA, high / low (kHz) | 10.1 / 5.6 | 7.9 / 4.3 | 36.6 / 20.2 | 11.8 / 7.0 |
+| `dcoc_ac` smallest corner (kHz) | 4.4 | 3.3 | 13.5 | 5.6 |
+| `dcoc_start` movement toward the null in 1 us (uA) | 0.48 | 0.29 | 0.31 | 0.80 |
+| `dcoc_offset` worst of 100 samples (mV) | 3.34 | 3.78 | not run | not run |
+| duty-cycle shift at that sample (UI) | 0.033 | 0.038 | not run | not run |
+| `noise` with the loop on, 85 C (nA) | 116.1 | 110.7 | 110.7 | 127.4 |
+| `noise` rise with the loop on, 85 C (%) | 4.9 | 4.0 | 4.0 | 5.6 |
 
-At the crossing of ff, 85 C and 1.62 V (commit f058ca0, `--corner ff_cold --at temp=85 --at vdd=1.62`) the loop's gain is smallest: the margin is 66.8 degrees (high) and 68.3 degrees (low), with crossings at 4.0 and 2.3 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 3.6 kHz (high) and 2.3 kHz (low), 1.8 kHz at the smallest. The corner therefore spreads 30:1 from 53.6 kHz to 1.8 kHz.
+At the crossing of ff, 85 C and 1.62 V (`--corner ff_cold --at temp=85 --at vdd=1.62`, same tree) the loop's gain is smallest: the margin is 66.9 degrees (high) and 71.2 degrees (low), with crossings at 3.0 and 1.7 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 2.7 kHz (high) and 1.7 kHz (low), 1.4 kHz at the smallest. The corner therefore spreads 26:1 from 36.6 kHz to 1.4 kHz.
 
 The corner is largest at ss_cold in the high range, where the channel's transresistance is largest (5 MOhm), and at the 25 uA mean, where the injection's gm is larger than at zero light. The sign of the loop gain is that of negative feedback in every run. Without mismatch the residual offset is 0.1 to 0.5 mV at tt, ss_cold and ff_cold and 1.1 to 1.6 mV at ss_hot, where about 5 pA of junction leakage on `vint` (cascode, reset and clamp drains) meets a 0.5 nA tail.
 
 The residual offset's duty-cycle shift is printed as offset / 400 mV x 127/32 UI. The loop nulls the mean of a +-V_L waveform, so an offset moves the share of ones by offset / (2 V_L), and in PRBS7 that share is spread over 32 runs of ones in 127 bits. At 4.6 mV and 400 mVpp this is 0.046 UI.
 
-Input-referred noise (1 to 500 MHz, high range, 25 uA mean, 85 C at each corner) from a scratch copy of `benches/noise.sp` built from the leaf blocks, with `ref_in` fed by the bench at 25 uA and the loop off, or fed only by the block with the loop on (commit f058ca0's block with the same driver as 41fcf08):
-
-| Corner | Loop off (nA) | Loop on (nA) | Increase |
-|---|---|---|---|
-| tt | 111.2 | 116.2 | 4.5% |
-| ss_hot | 106.5 | 110.8 | 4.0% |
-| ss_cold | 106.5 | 110.8 | 4.0% |
-| ff_cold | 121.6 | 127.4 | 4.8% |
+The noise rows are those of `benches/noise.sp` (1 to 500 MHz, high range, 25 uA mean, 85 C at each corner), which compares the channel with `ref_in` fed by the bench at 25 uA and the loop off against the channel with `ref_in` fed only by the block.
 
 ## Modes
 
@@ -88,6 +84,19 @@ The largest net current that the block delivers was found with the channel's ope
 
 Every figure lies above the null bound and below the fold at its corner, but the low range at ss_cold (460 uA against 444 uA) and at ff_cold (634 uA against 616 uA) keeps less than 4% of margin, and at ss_hot and ss_cold the limit is the headroom, not the clamp. Gain control in the TIAs will move both the null and the fold.
 
+## Fast-mode loop
+
+The fast mode's margin is measured with `benches/dcoc_loop.sp` on a scratch copy of the block in which the gate of `xfastsw` is tied to vss, so the fast tail is on at the operating point. Uncommitted tree of branch fast, schematic leaves with the drawn front end:
+
+| Corner | Margin, high / low range (deg) | Crossing, high / low (kHz) |
+|---|---|---|
+| tt | 57.1 / 58.1 | 197 / 121 |
+| ss_hot | 61.8 / 61.3 | 158 / 96 |
+| ss_cold | 49.4 / 73.9 | 750 / 357 |
+| ff_cold | 55.5 / 58.5 | 243 / 149 |
+
+The least margin is at ss_cold in the high range, where the channel's transresistance is largest. With the fast pair on 68 pF the crossing there was 1.26 MHz, where the integrator added about 28 degrees beyond its 90 (the cascodes and the mirror), the gate driver about 31, the sense resistors 6 and the channel 4. A lower crossing is therefore worth more than any one pole pushed up, which is why the capacitor grew rather than the gate's capacitor shrank.
+
 ## Attempts
 
 | Attempt | Failure | Cause | Fix |
@@ -103,6 +112,11 @@ Every figure lies above the null bound and below the fold at its corner, but the
 | Gate pulled to vdd alone | 0.95 uA into `ref_in` while disabled at ff, 85 C, 1.62 V | subthreshold leakage of the 192 um of lvt injection at VSG 0 | a pfet_01v8 switch opens the injection's supply while inactive: 30 nA |
 | Gate driver 4/1 with 8 kOhm into 50 kOhm and 0.8 pF | noise with the loop on 9.2% above the loop-off figure at ff_cold, 85 C (121.6 to 132.7 nA) | the driver's noise referred to `vint`, about 13 nV/rtHz, reaches the injection with a gain near 1.8 mS up to the gate's pole | 8/0.5 with 2 kOhm into 15 kOhm and 4.4 pF, the same gain with 8 nV/rtHz: 4.8% |
 | Timer current 3.8 nA, window capacitors 200 fF | fast mode for 75 us after an enable, and a window that answered a limited output only after 180 us | the gate-oxide timer capacitor and a net current of a tenth of the detector tail | 1.5 nA and 50 fF: 188 us and 72 us |
+| Fast tail of 64 times the tracking tail switched into the tracking pair, 68 pF | with the fast tail forced on, 32.2 / 47.1 deg at tt (crossing 732 / 362 kHz) and -36.6 / 20.8 deg at ss_cold (2.58 / 1.22 MHz), high / low | a weak-inversion pair's gm rises with its current, so the crossing rose 65 times, onto the gate driver's pole near 2 MHz and the cascode's lag | a separate fast pair 0.42/20, 49 times the tail and 102 pF: 49.4 deg worst at ss_cold |
+| 50 times the tail, 8.6 kOhm sense resistors and 2.2 pF on the gate | -34.2 deg at ss_cold (crossing 3.36 MHz) | the crossing rose with the smaller lag | as above |
+| Fast pair 0.42/20 with 68 pF, 64 and 49 times the tail | 1.5 and 18.7 deg at ss_cold (crossing 1.62 and 1.26 MHz), 53.4 and 56.7 deg at tt | the crossing still above 1 MHz at ss_cold; 12.5 kOhm sense resistors and 2.2 pF on the gate gave only 23.1 deg, since the crossing rose to 1.55 MHz | 102 pF |
+| Fast pair of three or five 0.42/20 devices in series | 33.8 and 18.0 deg at tt (crossing 225 and 174 kHz) | the nodes between the devices add poles | one device |
+| 136 pF | 64.7 deg at ss_cold, but `dcoc_start` 0.23 uA (ss_cold) and 0.22 uA (ss_hot) against 0.2 uA | the slew falls with the capacitor | 102 pF: 0.31 and 0.29 uA |
 
 About 5 pA of junction leakage reaches `vint` at 85 C, which against the 0.5 nA tail at ss_hot left a systematic offset of 1.5 to 1.9 mV. Narrower cascode, reset and clamp devices on `vint` brought it to 1.1 to 1.6 mV.
 
@@ -114,4 +128,4 @@ The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resist
 
 ## Open points
 
-The fast mode is not stable at the largest loop gain. With the fast tail forced on in a scratch copy of commit a5ad724's block, `dcoc_loop` printed a margin of 32.2 degrees (high) and 47.1 degrees (low) at tt, with crossings at 732 and 362 kHz, and -36.6 degrees (high) and 20.8 degrees (low) at ss_cold, with crossings at 2.58 and 1.22 MHz. The crossing lies near the 2 MHz poles of the sense resistors and of the gate, and there is more lag than those two poles give. A trial with 50 times the tail, 8.6 kOhm sense resistors and 2.2 pF on the gate still gave -34.2 degrees at ss_cold (crossing at 3.36 MHz) and was not kept. The fast mode needs its boost to fall with the loop gain, or the extra lag traced, before acquisition can rely on it at ss_cold in the high range. An acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
+The fast pair and the 102 pF integrator were run at the crossings of `benches/crossings.toml` only at ff, 85 C and 1.62 V (`dcoc_loop` and `dcoc_ac`), and the offset was not run again at ss_cold and ff_cold. The fast pair's offset acts only in fast mode, and its share near balance, where the window can hold the fast mode on, was not simulated. An acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
