@@ -27,7 +27,7 @@ The clamp compares a copy of one injection unit with a fixed current, so the lim
 
 ## Measured figures
 
-Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`, on the uncommitted tree of branch fast that holds the fast pair and the 102 pF integrator. The offset figures are from 100 fixed-seed mismatch samples at tt and ss_hot. The offset at ss_cold and ff_cold was not run again with this design; at commit 41fcf08 its worst of 100 samples was 3.15 mV (ss_cold) and 3.48 mV (ff_cold).
+Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`, on the uncommitted tree of branch fast that holds the fast pair and the 102 pF integrator. The offset figures are from 100 fixed-seed mismatch samples at each corner.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -36,8 +36,8 @@ Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH
 | `dcoc_ac` corner, larger of zero light and 25 uA, high / low (kHz) | 10.1 / 5.6 | 7.9 / 4.3 | 36.6 / 20.2 | 11.8 / 7.0 |
 | `dcoc_ac` smallest corner (kHz) | 4.4 | 3.3 | 13.5 | 5.6 |
 | `dcoc_start` movement toward the null in 1 us (uA) | 0.48 | 0.29 | 0.31 | 0.80 |
-| `dcoc_offset` worst of 100 samples (mV) | 3.34 | 3.78 | not run | not run |
-| duty-cycle shift at that sample (UI) | 0.033 | 0.038 | not run | not run |
+| `dcoc_offset` worst of 100 samples (mV) | 3.34 | 3.78 | 3.75 | 4.11 |
+| duty-cycle shift at that sample (UI) | 0.033 | 0.038 | 0.037 | 0.041 |
 | `noise` with the loop on, 85 C (nA) | 116.1 | 110.7 | 110.7 | 127.4 |
 | `noise` rise with the loop on, 85 C (%) | 4.9 | 4.0 | 4.0 | 5.6 |
 
@@ -128,4 +128,4 @@ The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resist
 
 ## Open points
 
-The fast pair and the 102 pF integrator were run at the crossings of `benches/crossings.toml` only at ff, 85 C and 1.62 V (`dcoc_loop` and `dcoc_ac`), and the offset was not run again at ss_cold and ff_cold. The fast pair's offset acts only in fast mode, and its share near balance, where the window can hold the fast mode on, was not simulated. An acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
+The fast pair and the 102 pF integrator were run at the crossings of `benches/crossings.toml` only at ff, 85 C and 1.62 V (`dcoc_loop` and `dcoc_ac`). The fast pair's offset acts only in fast mode, and its share near balance, where the window can hold the fast mode on, was not simulated. An acquisition transient on the transistors is too long to run. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck was a scratch deck that is not in the repository.
