@@ -11,9 +11,22 @@ The 2 mApp cases also print the post-amplifier's input level (the mean of `tia_o
 
 The `overload` bench runs the high-range 2 mApp case through the same search and measures the eye of its decided run with `clevo.eye` (2 ps largest step), so the specification's stretch row `overload_eye` and the project row `overload_eye_loop` are judged on a waveform whose slicing level the loop sets. The `range_mismatch` bench runs the low-range 10 uApp case alone at 10 fixed-seed samples at ff_cold (row `range_offset`).
 
-## First runs
+## Results
 
-`signoff sim signoff/clevo.toml range --corner tt --samples 0` on the first cut of `clevo_dcoc` (uncommitted tree after commit 2a5438d, extracted front end) decided every case with no error, with 257 mV of margin in each linear case. Neither 2 mApp search found a null: the mean stayed at +63 mV (high range) and +60 mV (low range) with the integrator at its lowest voltage, so the bench returned the clamp, and both cases still decided every bit right. At that state the post-amplifier's inputs sat near 0.31 V and 0.32 V and the first tail's headroom averaged 77 mV and 85 mV but fell to −37 mV and −21 mV during the runs of ones, the region that W1 describes. The run took 4 minutes on one core (14 simulations).
+`signoff sim signoff/clevo.toml range --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4` on the circuits of commit 5841e3b (extracted front end, schematic post-amplifier, limiting amplifier, buffer, bias and loop) decided every 10 and 50 uApp case with no error, with 218 mV (ff_cold) to 291 mV (ss_hot) of margin. Every 2 mApp case found a null of the mean and still decided bits wrong:
+
+| Corner | High range: held current, errors of 127, margin | Low range: held current, errors of 127, margin | Post-amplifier input, high / low | First tail, mean and least, high | First tail, mean and least, low |
+|---|---|---|---|---|---|
+| tt | 175 uA, 11, 39 mV | 450 uA, 10, 32 mV | 0.284 / 0.288 V | 65 / −58 mV | 66 / −51 mV |
+| ss_hot | 150 uA, 37, 70 mV | 375 uA, 51, 123 mV | 0.280 / 0.274 V | 17 / −83 mV | 10 / −81 mV |
+| ss_cold | 181 uA, 16, 250 mV | 425 uA, 13, 48 mV | 0.266 / 0.264 V | 210 / 30 mV | 207 / 38 mV |
+| ff_cold | 213 uA, 16, 169 mV | 538 uA, 8, 152 mV | 0.281 / 0.293 V | 128 / −18 mV | 137 / −5 mV |
+
+The held currents lie inside the loop's range at every corner, so the loop reaches these states. The errors come from the front end. Above about 0.5 mA the signal TIA folds back, so the output of a one dips in the middle of a long run of ones, and at the duty null the threshold sits near the ones' level, where those dips cross it (design review D4, and the overload eye under the datasheet's curves). Gain control in both TIAs, which keeps the DC transfer monotonic to 2.3 mA, is the mend. The first tail leaves saturation during the runs of ones at tt, ss_hot and ff_cold (W1). The 2 mApp rows stay in `signoff/pending` with these figures. The `overload` bench, the high-range case with its eye measured, gave the same decisions, and the eye script rejected each waveform because its crossings do not follow the data (96 crossings in 127 UI against 64 transitions).
+
+An earlier run on the first cut of the loop, with the search ending at 3 mA of held current (see below), decided the 2 mApp cases right at tt and ss_cold from a state past the null, where the threshold lay below the ones' dips. That state is not where the loop settles.
+
+`signoff sim signoff/clevo.toml range_mismatch --corner ff_cold -j 2` (10 samples of the low-range 10 uApp case, circuits of commit 01291ed, before the fast mode's own pair) decided every sample with no error and 201 mV or more of margin.
 
 ## The integrator set by .ic
 
