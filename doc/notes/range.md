@@ -24,7 +24,7 @@ The `overload` bench runs the high-range 2 mApp case through the same search and
 
 The held currents lie inside the loop's range at every corner, so the loop reaches these states. The errors come from the front end. Above about 0.5 mA the signal TIA folds back, so the output of a one dips in the middle of a long run of ones, and at the duty null the threshold sits near the ones' level, where those dips cross it (design review D4, and the overload eye under the datasheet's curves). Gain control in both TIAs, which keeps the DC transfer monotonic to 2.3 mA, is the mend. The first tail leaves saturation during the runs of ones at tt, ss_hot and ff_cold (W1). The 2 mApp rows stay in `signoff/pending` with these figures. The `overload` bench, the high-range case with its eye measured, gave the same decisions, and the eye script rejected each waveform because its crossings do not follow the data (96 crossings in 127 UI against 64 transitions).
 
-An earlier run on the first cut of the loop, with the search ending at 3 mA of held current (see below), decided the 2 mApp cases right at tt and ss_cold from a state past the null, where the threshold lay below the ones' dips. That state is not where the loop settles.
+Earlier runs on the first versions of the loop, with the search ending at 3 mA of held current (see below), decided the 2 mApp cases right at tt and ss_cold from a state past the null, where the threshold lay below the ones' dips. That state is not where the loop settles.
 
 `signoff sim signoff/clevo.toml range_mismatch --corner ff_cold -j 2` (10 samples of the low-range 10 uApp case, circuits of commit 01291ed, before the fast mode's own pair) decided every sample with no error and 201 mV or more of margin.
 
