@@ -383,8 +383,8 @@ def fit_range(run):
 # the loop's closed-loop corner is read against the channel's transfer at this frequency
 LOOP_REFERENCE = 1e6
 
-# fast mode of the loop: the factor and time that the model carries (s)
-FAST = {"kfast": 50.0, "tfast": 20e-6}
+# fast mode of the loop: the block's slew factor and its timer, about 188 us in a transient of the block at tt (s)
+FAST = {"kfast": 50.0, "tfast": 188e-6}
 
 
 def highpass_corner(frequency, response, reference=LOOP_REFERENCE):
