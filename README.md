@@ -43,60 +43,68 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 0c00eff, and its curves by the plot targets that it names.
+The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 5841e3b, and its curves by the plot targets that it names.
 
-Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 0c00eff (a clean clone with an empty HOME). The CI runs of commits d64504e and f9d5fa9, whose circuits are the same, gave the same figures. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer and bias are schematic. signoff's own table marks these rows "met on the schematic", because not every block of the run is drawn, and its log notes that the other four blocks are "simulated from the SPICE netlist, with no layout extracted". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over 10 fixed-seed mismatch samples where a row has them.
+Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 5841e3b (a clean clone beside `../shared` with an empty HOME: exit 0, 230 tests passed, lock PASS, `clevo` SIGNOFF OPEN with 68 of 74 spec items passed and every failing one in `signoff/pending`, faults 4 of 4 caught, `clevo_front` SIGNOFF PASS). The whole of `.ci/run` took 52 minutes on 8 cores, the `clevo` spec check 46 of them, with two cores busy with `make acquisition` for most of the run, against the aim of 30 minutes. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer, bias and offset-cancellation loop are schematic, so signoff's own table marks every row "met on the schematic" or "missed on the schematic". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over the fixed-seed mismatch samples where a row has them.
+
+The rows of the specification run in the mode that it names: the low-range eye ("no offset cancellation"), power and start-up with `dcoc_en` low and `ref_in` at the pattern mean, the others with the loop off as in the first phase. The overload eye runs with the loop on.
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | High range transimpedance | 66 dBOhm or more | 67.75 dBOhm | ff_cold | 67.75 to 70.40 | extracted front end | met |
-| High range −3 dB bandwidth | 500 MHz or more | 875.1 MHz | ss_hot | 875.1 to 1274.3 | extracted front end | met |
+| High range −3 dB bandwidth | 500 MHz or more | 875.0 MHz | ss_hot | 875.0 to 1274.8 | extracted front end | met |
 | Low range transimpedance | 58 dBOhm or more | 59.16 dBOhm | ff_cold | 59.16 to 62.43 | extracted front end | met |
 | Low range −3 dB bandwidth | 1000 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
 | Low range bandwidth, stretch | 1300 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
 | Signal loop phase margin, high range | 50 deg or more | 57.5 deg | ss_cold | 57.5 to 73.8 | extracted front end | met |
 | Signal loop phase margin, low range | 50 deg or more | 54.6 deg | ss_cold | 54.6 to 66.6 | extracted front end | met |
-| Replica loop phase margin, high range | 50 deg or more | 90.0 deg | ss_cold | 90.0 to 97.1 | extracted front end | met |
-| Replica loop phase margin, low range | 50 deg or more | 82.9 deg | ss_cold | 82.9 to 89.0 | extracted front end | met |
-| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 120.8 nA | ff_cold | 106.6 to 120.8 | extracted front end | met |
-| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample | 0.7 UI or more | 0.934 UI | ss_hot, sample 4 | 0.934 to 0.983 | extracted front end | met |
-| Eye, high range, 2 mApp overload, stretch | 0.5 UI or more | not measured | every corner | | extracted front end | missed (stretch), see below |
-| Power at tt | 26 mW or less | 11.8 mW | tt | | extracted front end | met |
-| Settling after the supply ramp, from the ramp's start | 2 us or less | 1.226 us | ss_cold | 1.055 to 1.226 | extracted front end | met |
-| Bit errors, PRBS7 in both ranges, tt | 0 | 0 | tt | | extracted front end | met |
-| Bit errors, PRBS7 in both ranges | 0 | 0 | every corner | | extracted front end | met |
-| Model against transistors, high range bandwidth | 10% or less | 1.22% | ss_cold | 0.10 to 1.22 | Verilog-A model against the extracted front end | met |
-| Model against transistors, low range bandwidth | 10% or less | 2.69% | ss_cold | 0.55 to 2.69 | Verilog-A model against the extracted front end | met |
+| Replica loop phase margin, high range | 50 deg or more | 92.0 deg | ss_cold | 92.0 to 98.5 | extracted front end | met |
+| Replica loop phase margin, low range | 50 deg or more | 84.4 deg | ss_cold | 84.4 to 90.3 | extracted front end | met |
+| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 120.6 nA | ff_cold | 106.4 to 120.6 | extracted front end | met |
+| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample, loop off | 0.7 UI or more | 0.934 UI | ss_hot sample 4 | 0.934 to 0.983 | extracted front end | met |
+| Eye, high range, 2 mApp overload, stretch, loop on | 0.5 UI or more | not measured | every corner | | extracted front end | missed (stretch) |
+| Power at tt, loop off | 26 mW or less | 11.8 mW | tt |  | extracted front end | met |
+| Settling after the supply ramp, loop off | 2 us or less | 1.246 us | ss_cold | 1.054 to 1.246 | extracted front end | met |
+| Bit errors, PRBS7 in both ranges, tt | 0 | 0 bits | tt |  | extracted front end | met |
+| Bit errors, PRBS7 in both ranges | 0 | 0 bits | every corner | | extracted front end | met |
+| Model against transistors, high range bandwidth | 10% or less | 1.21 % | ss_cold | 0.12 to 1.21 | Verilog-A model against the extracted front end | met |
+| Model against transistors, low range bandwidth | 10% or less | 2.69 % | ss_cold | 0.51 to 2.69 | Verilog-A model against the extracted front end | met |
 
-The model rows compare the −3 dB frequency from the photocurrent to `outp − outn` of the Verilog-A model, fitted at each corner, with that of the transistors (see the model section below).
+The same locked rows with the loop on and `ref_in` open, and the loop's own rows, are the project's:
 
-The channel does not decide the 2 mApp overload pattern. Above about 0.5 mA the TIA output folds back, so with `ref_in` at the pattern mean of 1 mA a one settles below the replica output and every bit decides as a zero (64 errors in 127 bits at every corner, from `clevo.decide` in the same run's logs). The eye script counts the zero crossings against the pattern's transitions, finds that they do not follow the data (62, 64, 60 and 30 crossings against 64 at tt, ss_hot, ss_cold and ff_cold), and gives no figure, so both stretch rows on that waveform read as not measured (design review O1 and V3). The offset-cancellation loop, which sets the slicing level from the output, is the planned mend.
+| Row | Limit | Worst | Where | Range over corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| High range transimpedance, loop on | 66 dBOhm or more | 68.10 dBOhm | ff_cold | 68.10 to 71.06 | extracted front end | met |
+| High range −3 dB bandwidth, loop on | 500 MHz or more | 839.7 MHz | ss_hot | 839.7 to 1226.3 | extracted front end | met |
+| Low range transimpedance, loop on | 58 dBOhm or more | 59.35 dBOhm | ff_cold | 59.35 to 62.94 | extracted front end | met |
+| Low range −3 dB bandwidth, loop on | 1000 MHz or more | 1302 MHz | ss_hot | 1302 to 2146 | extracted front end | met |
+| Signal loop phase margin, high range, loop on | 50 deg or more | 57.5 deg | ss_cold | 57.5 to 73.8 | extracted front end | met |
+| Signal loop phase margin, low range, loop on | 50 deg or more | 54.6 deg | ss_cold | 54.6 to 66.6 | extracted front end | met |
+| Replica loop phase margin, high range, loop on | 50 deg or more | 92.3 deg | ss_cold | 92.3 to 98.7 | extracted front end | met |
+| Replica loop phase margin, low range, loop on | 50 deg or more | 84.7 deg | ss_cold | 84.7 to 90.6 | extracted front end | met |
+| Input noise, 1 to 500 MHz, high range, 85 C, loop on | 300 nA or less | 127.4 nA | ff_cold | 110.7 to 127.4 | extracted front end | met |
+| Noise with the loop on over the loop off | 10% or less | 5.63 % | ff_cold | 4.01 to 5.63 | extracted front end | met |
+| Offset-cancellation loop-gain phase margin, both ranges | 60 deg or more | 67.7 deg | ff_cold | 67.7 to 86.6 | extracted front end | met |
+| Closed-loop high-pass corner, both ranges | 100 kHz or less | 36.6 kHz | ss_cold | 7.9 to 36.6 | extracted front end | met |
+| Movement toward balance 1 us after an off-balance start | 0.2 uA or more | 0.29 uA | ss_hot | 0.29 to 0.80 | extracted front end | met |
+| Residual offset at outp − outn, each of 100 samples | 4.6 mV or less | 4.11 mV | ff_cold sample 87 | 0.10 to 4.11 | extracted front end | met |
+| Bit errors at 10 and 50 uApp, both ranges, ref_in open | 0 | 0 bits | every corner | | extracted front end | met |
+| Bit errors at 10 uApp, low range, ff_cold, every of 10 samples | 0 | 0 bits | every sample | | extracted front end | met |
+| Bit errors at 2 mApp, high range, ref_in open | 0 | 37 bits | ss_hot | 11 to 37 | extracted front end | missed, pending |
+| Bit errors at 2 mApp, low range, ref_in open | 0 | 51 bits | ss_hot | 8 to 51 | extracted front end | missed, pending |
+| Eye at 2 mApp, high range, loop on | 0.5 UI or more | not measured | | | extracted front end | not measured, pending |
+| Model against transistors, loop corner, high range | 10% or less | 9.90 % | ss_cold | 4.97 to 9.90 | Verilog-A model against the extracted front end | met |
+| Model against transistors, loop corner, low range | 10% or less | 5.92 % | ss_cold | 2.67 to 5.92 | Verilog-A model against the extracted front end | met |
+| Model against transistors, input noise, high range | 10% or less | 2.45 % | ff_cold | 0.54 to 2.45 | Verilog-A model against the extracted front end | met |
+| Model against transistors, input noise, low range | 10% or less | 1.58 % | tt | 0.75 to 1.58 | Verilog-A model against the extracted front end | met |
+| Model against transistors, TIA output 0 to 2 mA, high range | 10% or less | 0.22 % | ff_cold | 0.08 to 0.22 | Verilog-A model against the extracted front end | met |
+| Model against transistors, TIA output 0 to 2 mA, low range | 10% or less | 0.23 % | ss_hot | 0.16 to 0.23 | Verilog-A model against the extracted front end | met |
 
-The project adds rows for the plan's budgets, the new blocks, supply current and supply rejection. Seven binding rows are not met and are listed in `signoff/pending` with their reasons. The post-amplifier, limiting amplifier and buffer rows come from block benches, and the headroom rows from `dcop`, the whole channel at a 25 uA mean in the high range. The post-amplifier and limiting-amplifier benches take the TIA output levels at 20 uApp and 2 mApp in each range from a copy of the front end, drive the signal side from a source at those levels and the reference side through a copy of the replica filter, and read the limited swing as settled levels at the ends of the bits. The buffer bench runs at the limiting amplifier's output level.
+With the loop on the high-range bandwidth falls from 875.0 to 839.7 MHz at ss_hot and the low range from 1333 to 1302 MHz, with the loop's block on the replica input and the outputs; which part of it costs the bandwidth was not traced. The loop's corner is largest at ss_cold in the high range, where the gain after the TIA is largest, and its smallest corner over the corners is 3.3 kHz (ss_hot). The channel decides 10 uApp and 50 uApp in both ranges with nothing on `ref_in`, and the low-range 10 uApp case at every mismatch sample at ff_cold. At 2 mApp the TIA's fold-back leaves the threshold at the loop's duty null near the ones' level, where the dips of long runs of ones cross it, so 8 to 51 bits of 127 decide wrong and the overload eye is rejected by the eye script (`doc/notes/range.md`). Those rows stay pending for gain control in the TIAs.
 
-| Budget row | Limit | Worst | Where | Netlist | Status |
-|---|---|---|---|---|---|
-| Gain device VDS − VDSAT | 150 mV or more at ss_cold | 156.7 mV | ss_cold | extracted front end | met |
-| Cascode VDS − VDSAT | 150 mV or more at ss_cold | 320.6 mV | ss_cold | extracted front end | met |
-| Post-amplifier follower sources, followers, tails and pairs, VDS − VDSAT | 150 mV or more at ss_cold | 177.2 mV (follower source) | ss_cold | extracted front end | met |
-| The same devices at ff, 85 C, 1.62 V | 0 mV or more | 103.8 mV (first tail) | ff, 85 C, 1.62 V | extracted front end | met |
-| Post-amplifier gain shift, zero light to 25 uA mean, high range | 1 dB or less | 0.054 dB | tt | extracted front end | met |
-| Channel offset at the TIA output, 1 sigma of 100 samples | 3.5 mV or less | 4.27 mV | ss_hot | extracted front end | missed |
-| Post-amplifier gain, limiting amplifier as load | 20 dB or more | 21.1 dB | ff_cold | schematic | met |
-| Post-amplifier bandwidth, limiting amplifier as load | 2000 MHz or more | 2560 MHz | ss_hot | schematic | met |
-| Limiting amplifier gain, buffer as load | 20 dB or more | 32.0 dB | ff_cold | schematic | met |
-| Limiting amplifier bandwidth, buffer as load | 2000 MHz or more | 2432 MHz | ss_hot | schematic | met |
-| Limited swing at `outp − outn`, ±1 mV at the post-amplifier input | 400 to 800 mVpp | 442.8 mVpp | ff_cold | schematic | met |
-| Limited swing at `outp − outn`, ±300 mV at the post-amplifier input | 400 to 800 mVpp | 496.0 to 660.3 mVpp | ff_cold, ss_hot | schematic | met |
-| Limiting amplifier supply current at tt | 1.3 mA or less | 1.05 mA | tt | schematic | met |
-| Channel supply current at tt with no light | 7.2 mA or less | 6.38 mA | tt | extracted front end | met |
-| Buffer bandwidth into 100 fF | 4000 MHz or more | 4910 MHz | ss_hot | schematic | met |
-| Supply ripple over `outp − outn`, both ranges, 10 MHz, 300 MHz and worst from 1 MHz to 1 GHz (six rows) | 20 dB or more | −55.6 dB (high range, worst) | ss_cold | extracted front end | missed |
-| Bit errors at 2 mApp overload, high range, stretch | 0 | not measured (64 of 127 in the log) | every corner | extracted front end | missed (stretch) |
+Three rows of the project's budgets are not met besides those: the channel offset at the TIA output with the loop off, 4.27 mV 1 sigma at ss_hot against 3.5 mV (the loop cancels it in use, and `dcoc_offset` holds the residual), and the worst supply rejection of both ranges at 1 GHz, 210.3 and 235.4 uA/V at ss_hot against 100 uA/V. The supply rejection rows now refer the ripple at `outp − outn` to the input through the channel's transimpedance, run with the loop on, and meet 100 uA/V at 10 MHz and 300 MHz at every corner (`doc/notes/psrr.md`). Every other budget row (headroom at ss_cold and at ff, 85 C, 1.62 V, post-amplifier and limiting amplifier gain, bandwidth and settled limited swing, buffer bandwidth, supply current) is met; the datasheet lists each.
 
-The supply rejection rows refer the ripple at `outp − outn` to the input, as the photocurrent that gives the same output, in uA per volt of supply ripple. The worst rows miss near 1 GHz because the replica's filter takes the supply ripple off `ref_out` above its 55 MHz corner while `tia_out` keeps the TIA's own (`doc/notes/psrr.md`).
-
-The restructured post-amplifier loads the TIA output with about 195 fF instead of 153 fF, so against the run of commit 51c8fb0 the worst high-range bandwidth fell from 955.5 MHz to 875.1 MHz, the low range from 1482 MHz to 1333 MHz, and the signal loops' margins from 62.9 and 60.0 deg to 57.5 and 54.6 deg, all at their worst corners. The input noise rose from 101.8 nA to 120.8 nA with the followers' noise. The low-range eye, now taken behind the limiting amplifier, rose from 0.850 UI to 0.934 UI at its worst sample. `doc/notes/postamp_headroom.md` and `doc/notes/limamp_first_cut.md` give the design of both blocks, and `doc/notes/crossings.md` their figures at eight crossings of the corners.
+The planted faults are all caught: the replica dummy on the replica output fails `pm_replica_high`, the feedback switch on the wrong decode phase fails `zt_high`, the limiting amplifier's crossed neutralizing capacitors fail `limamp_bw`, and the loop's swapped sense resistors fail `dcoc_loop` (a margin of −180 deg, the sign of positive feedback).
 
 ![Transimpedance at tt](doc/zt_tt.png)
 

@@ -33,30 +33,23 @@ The record runs 1 ms past the event with a fixed maximum step of UI/8 and a prin
 
 ## Results
 
-The records below are from `python3 -m clevo.acquisition --offset-mv 11 --out DIR --set largest=ss_cold:high:DIR --set smallest=ss_hot:low:DIR`, with the ss_cold and ss_hot fits of the `model` bench run `signoff sim signoff/clevo.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 4cbc586, on the tree committed as c142932. The run took about 21 minutes with two ngspice processes on a shared machine. The model's fast mode has the plan's factor of 50 and a fixed time of 20 us, since `clevo_dcoc` has none yet.
+`make acquisition` at commit 3f06f00 (the model bench at ss_cold and ss_hot on the final `clevo_dcoc`, then `clevo.acquisition` with the judge that samples the TIA difference at its own crossing centre) took 41 minutes of wall time with two ngspice processes, beside a CI run. The model's fast mode has the block's slew factor of 50 and its timer of 188 us. The loop's corner in these fits is 45.7 kHz (transistors) and 41.2 kHz (model) at ss_cold in the high range, and 4.6 kHz and 4.4 kHz at ss_hot in the low range.
 
-In that run the threshold's place was taken at the output's eye centre, which lags the TIA difference by the post-amplifier's, limiting amplifier's and buffer's delay. Several records end with every bit right and a place outside 0 to 1, which cannot both hold at one instant, so the place and the acquisition times that depend on it are not trustworthy. `clevo.acquisition` now samples the TIA difference at its own crossing centre, but that version was not run. The bit errors below do not depend on the place.
+| Set | Case | Acquired within 1 ms | Acquisition (us) | Errors in the last window of 508 bits | Threshold's place in the last window |
+|---|---|---|---|---|---|
+| largest (ss_cold, high) | `powerup` | no | none | 0 | 0.838 |
+| | `enable` | no | none | 0 | 0.838 |
+| | `range_2m` | no | none | 256 | −0.069 |
+| | `range_10u` | yes | 157.6 | 0 | 0.666 |
+| | `step_up` | no | none | 63 | none |
+| | `step_down` | no | none | 508 | none |
+| smallest (ss_hot, low) | `powerup` | no | none | 0 | 0.856 |
+| | `enable` | no | none | 0 | 0.856 |
+| | `range_2m` | no | none | 0 | 0.001 |
+| | `range_10u` | no | none | 508 | none |
+| | `step_up` | no | none | 128 | none |
+| | `step_down` | no | none | 508 | none |
 
-| Set | Case | Acquisition (us) | Errors in the last window of 508 bits | Place in the last window, as run |
-|---|---|---|---|---|
-| largest (ss_cold, high) | `powerup` | none | 0 | 0.941 |
-| | `enable` | none | 0 | 0.934 |
-| | `range_2m` | 0.82 | 0 | 0.381 |
-| | `range_10u` | none | 0 | 0.932 |
-| | `step_up` | none | 54 | 3.548 |
-| | `step_down` | none | 0 | 0.017 |
-| smallest (ss_hot, low) | `powerup` | none | 0 | 1.159 |
-| | `enable` | none | 0 | 1.168 |
-| | `range_2m` | 0.41 | 0 | 0.582 |
-| | `range_10u` | none | 0 | −0.290 |
-| | `step_up` | none | 128 | 1.662 |
-| | `step_down` | none | 508 | none |
+Only the range change at 10 uApp at the largest loop gain is acquired within 1 ms by the definition above. No case settles to the null (the mean of `outp − outn` within 5% of the limited level) within the record. After power-up and `dcoc_en` rising every bit of the last window decides right in both sets, but with the 11 mV offset the threshold sits at 0.84 to 0.86 of the eye, outside its central half, 1 ms after the event. At the smallest loop gain the range change at 10 uApp leaves every bit wrong. The steps of the mean and the range change at 2 mApp stay wrong, because the model's loop, like the transistors', settles at a 2 mApp duty null that does not decide (see `doc/notes/range.md`), and its tracking slew of a few nA/us, even 50 times faster, moves the injected current by only about 0.1 to 0.3 mA in 1 ms. The acquisition budget of 1 ms is therefore not met; it is listed in `signoff/pending`. The mends are gain control in the TIAs for the 2 mApp cases and a faster acquisition near balance, since the fast mode's rate there is about 19.5 times the tracking rate (`doc/notes/dcoc.md`).
 
-No case reached the null within the record by the 5% measure. What the bit errors show without the place:
-
-- After power-up, `dcoc_en` rising and a range change at 10 uApp with the 11 mV offset, every bit of the last window decides right in both sets.
-- The range change at 2 mApp leaves every bit right from the first window in both sets, because the signal is far larger than the shift of the threshold.
-- The step from 25 uA to 1 mA of mean still leaves 54 errors (largest) and 128 errors (smallest) in the last window, 1 ms after the step. The tracking slew is 5.4 nA/us at the ss_cold fit and 2.5 nA/us at the ss_hot fit, so with the fast mode's factor of 50 the injected current moves by at most about 270 uA and 130 uA in 1 ms, and the high-range clamp at ss_cold (110 uA) sits below the 2 mApp duty null of 154 uA to 187 uA that design review D4 gives for tt.
-- The step from 1 mA to 5 uA of mean at the ss_hot fit leaves every bit of the last window wrong, 1 ms after the step. The loop has to bring the injected current down from the clamp to about 5 uA, and the output shows no transitions meanwhile.
-
-These records were made with the first cut of `clevo_dcoc`, whose clamp and missing fast mode the loop's own work is still changing, so they say what the model does with those parameters and not what the finished loop will do.
+An earlier run (commit c142932, fits of the first cut of the loop, the plan's fast mode of 20 us, and a judge that sampled the TIA difference at the output's eye centre, which lags it) gave places outside 0 to 1 beside every bit right, so its acquisition times were not kept.

@@ -1,6 +1,6 @@
 # Supply rejection
 
-`benches/psrr.sp` puts an AC ripple on `vdd` of the top-level `clevo`, with both inputs at the 25 uA mean of a 50 uApp pattern, 100 fF on each output and the range pin taken from the rippled supply through 10k in the high range. In each range it makes two AC runs on the same grid, one from the supply and one from the photocurrent, and divides the ripple at `outp − outn` by the channel's transimpedance at the same frequency. The result is the photocurrent that would give the same output, in uA per volt of ripple. The rows ask for 100 uA/V or less at 10 MHz, at 300 MHz and at the worst from 1 MHz to 1 GHz, in both ranges and at every corner. At that figure 10 mVpp of ripple looks like 1 uApp of light, a tenth of the 10 uApp sensitivity.
+`benches/psrr.sp` puts an AC ripple on `vdd` of the top-level `clevo`, with the photocurrent at the 25 uA mean of a 50 uApp pattern, the offset-cancellation loop on and `ref_in` open as in use, 100 fF on each output and the range pin taken from the rippled supply through 10k in the high range. In each range it makes two AC runs on the same grid, one from the supply and one from the photocurrent, and divides the ripple at `outp − outn` by the channel's transimpedance at the same frequency. The result is the photocurrent that would give the same output, in uA per volt of ripple. The rows ask for 100 uA/V or less at 10 MHz, at 300 MHz and at the worst from 1 MHz to 1 GHz, in both ranges and at every corner. At that figure 10 mVpp of ripple looks like 1 uApp of light, a tenth of the 10 uApp sensitivity.
 
 The bench also prints the rejection at the TIA outputs (`tia_psrr_*_db`, the supply over `tia_out − ref_out`) and writes two files into each run's folder. `psrr_high.txt` and `psrr_low.txt` hold the referred ripple, the channel's transimpedance, the TIA-output rejection and the ripple on `tia_out`. `trace_high.txt` and `trace_low.txt` hold the ripple referred to the photocurrent at the TIA outputs, the shifted nodes, the post-amplifier outputs, the limiting-amplifier outputs and `outp − outn`, and the ripple on `tia_out`, `ref_out`, the unfiltered replica output `ref_raw` and the post-amplifier's shifted nodes `shiftp` (reference side) and `shiftn` (signal side), in dB against the supply.
 
@@ -42,3 +42,17 @@ The first is the mend that the review proposed (W3), to stop the bypass from loa
 ## What is left
 
 The fix lies in the front end, which is drawn, so it waits for its redraw. Two changes could meet the worst rows, and neither has been tried on the front end. The first is a TIA whose load and bleed source inject less ripple at high frequency, for example from a filtered supply for both TIAs. The second is a replica filter whose capacitor is split between `vss` and `vdd`, switched with the range, in the ratio of the TIA output's ripple near 1 GHz in each range. The rows at 10 MHz and 300 MHz are met.
+
+## With the loop on
+
+Since the offset-cancellation loop joined the channel the bench runs with `dcoc_en` high, its enable taken from the rippled supply, and `ref_in` open. At tt the injection's own ripple into the replica input makes the 10 MHz figures about 4 uA/V worse than with the loop off (12.8 against 8.2 uA/V high, 25.8 against 21.8 uA/V low, `signoff sim` at tt on the tree after commit 06b4efd), and leaves the figures at 300 MHz and 1 GHz as they were. The sign-off run in the CI run of commit 5841e3b gave, in uA/V:
+
+| Corner | High 10 MHz | High 300 MHz | High worst | Low 10 MHz | Low 300 MHz | Low worst |
+|---|---|---|---|---|---|---|
+| tt | 14.6 | 70.1 | 164.5 | 30.8 | 30.4 | 187.0 |
+| ss_hot | 12.0 | 70.1 | 210.3 | 23.8 | 39.8 | 235.4 |
+| ss_cold | 17.1 | 61.6 | 180.8 | 31.3 | 30.1 | 224.5 |
+| ff_cold | 18.1 | 68.7 | 135.4 | 36.5 | 21.5 | 152.3 |
+
+The rows at 10 MHz and 300 MHz are met at every corner, and both worst rows miss at every corner, as with the loop off.
+
