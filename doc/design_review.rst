@@ -166,7 +166,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - In limiting the integrator's input is capped at V_L, so acquisition after a step of the mean, a range change at 2 mApp or an enable after wind-up takes 0.1 to 1 ms or more.
      - loop acquisition
      - The integrator is held in reset while ``dcoc_en`` = 0 and until the bias tree is up, and a fast mode adds a second pair whose tail is 49 times the tracking tail, so the integrator slews 50 times faster. Acquisition is recorded on the model, which carries the loop; the transistors show the direction and initial rate from an off-balance start.
-     - ``make acquisition`` (``doc/notes/acquisition.md``); ``dcoc_start``.
+     - ``make acquisition`` at commit 3f06f00 (``doc/notes/acquisition.md``): only the range change at 10 uApp at the largest gain is acquired within 1 ms, so the budget is pending as ``dcoc_acquisition``. ``dcoc_start``: 0.29 uA or more toward balance within 1 us at every corner (CI run of commit 5841e3b).
    * - P4
      - ``noise`` with the loop on: a source that reaches 1.1 mA within the 0.78 V left at ss_cold needs little degeneration and adds 10 to 12% of noise, and the replica folds back above 0.5 mA, where the loop's sign reverses.
      - noise row with the loop on, loop sign
@@ -191,7 +191,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - With the integrator sized for 100 kHz at the largest gain, a limited output ramps the injected current at about 30 nA/us, and bringing the threshold inside the signal after a fade or a range change takes 4 to 45 ms.
      - loop acquisition, 1 ms
      - A fast mode with 50 times the tracking slew while a window on the sensed difference finds no transitions (either side's mean share of a detector tail above nine tenths), and for about 0.2 ms after an enable, after the bias tree comes up and after each range edge.
-     - Acquisition records on the model at the largest and smallest loop gain.
+     - Acquisition records on the model at the largest and smallest loop gain (not met, pending as ``dcoc_acquisition``). With the fast tail in the tracking pair the fast loop had −37 deg of margin at ss_cold, so the fast mode has its own pair, which near balance is only about 19.5 times the tracking rate (pending as ``dcoc_fast_mode``).
    * - D2
      - Sensing ahead of the limiting amplifier leaves its 6.1 mV σ offset uncancelled, about 98 of 100 samples above the residual-offset row.
      - residual-offset row
@@ -211,7 +211,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - After a range change at 10 uApp the stored correction leaves 0.62 or −1.65 times the offset, outside a 10 uApp signal on the worst samples.
      - link lost after a range change on a few percent of dies
      - The fast mode also runs for a fixed time after each range edge. On the transistors a link through a range change with the loop on failed (60 errors at tt on the first cut), since re-acquiring takes far longer than a transient (``doc/notes/range.md``).
-     - Acquisition records with a range change at 10 uApp and the worst sample's offset.
+     - Acquisition records with a range change at 10 uApp and an 11 mV offset: acquired in 157.6 us at the largest loop gain, every bit wrong after 1 ms at the smallest (pending as ``dcoc_acquisition``).
    * - D6
      - At a 9 dB extinction ratio the high-range TIA's fold-back puts the ones above the zeros, and the loop locks to inverted data.
      - overload at any real extinction ratio

@@ -133,11 +133,9 @@ The picture is written by `make layout-plot` from the GDS of commit 835cac7.
 
 ## Behavioural model
 
-`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, the replica and its filter, three poles that stand for the post-amplifier, limiting amplifier and buffer, limiting at the transistors' swings, and input noise for `.noise`. Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the CI run of commit 0c00eff the model's channel bandwidth is within 1.22% of the transistors' in the high range and 2.69% in the low range at every corner. Its high-range input noise is within 5%, but its low-range noise reads 12% to 19% low since the post-amplifier was restructured (within 5% in the run of commit 51c8fb0), a difference not yet traced. The model needed no stage of its own for the limiting amplifier to meet its rows.
+`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `dcoc_en`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, both TIAs' large-signal DC transfer with its fold-back, the replica and its filter, three poles that stand for the post-amplifier, limiting amplifier and buffer, limiting at the transistors' swings, an input-referred offset, input noise for `.noise` with a band-pass term for the followers' bump, and the offset-cancellation loop (integrator with reset, range-switched clamp and fast mode, injection into the replica). Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors and the loop's block alone through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the CI run of commit 5841e3b the model's channel bandwidth is within 1.21% (high) and 2.69% (low) of the transistors', its input noise within 2.45% and 1.58%, its TIA output at 2 mA within 0.23%, and its loop corner within 9.90% and 5.92%, at every corner.
 
-The model runs the long records that the transistors cannot. `make eyes-model` draws its PRBS15 eyes, and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`). Both records were made on the first-phase forward path, without the limiting amplifier, and have not been rerun.
-
-Three planted circuit faults are caught in the CI run of commit 0c00eff. The replica dummy on the replica output fails `pm_replica_high` (36.9 deg at ss_cold), the feedback switch on the wrong decode phase fails `zt_high` (59.16 dBOhm at ff_cold) and moves the model's fitted zt, m and tau in both ranges (design review F2), and the limiting amplifier's second-stage neutralizing capacitors on the opposite drains fail `limamp_bw` (1277 MHz at ss_hot).
+The model runs the long records that the transistors cannot. `make acquisition` records the loop's acquisition at the largest and smallest loop gain of the fits (`doc/notes/acquisition.md`): on the final loop (commit 3f06f00) only the range change at 10 uApp at the largest gain is acquired within 1 ms, so the acquisition budget is listed in `signoff/pending`. `make eyes-model` draws its PRBS15 eyes with the loop on (0.992 UI low range and 0.994 UI high range at 50 uApp, commit c142932, on fits of the loop's first cut), and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`). The sensitivity was made on the first-phase forward path, without the limiting amplifier or the loop, and has not been rerun.
 
 ## Set-up and use
 
@@ -148,15 +146,16 @@ python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet (after `signoff run` of both configurations, whose runs it names by the checked-out commit unless `RUN` and `FRONT_RUN` are given), `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, and `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`).
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet (after `signoff run` of both configurations, whose runs it names by the checked-out commit unless `RUN` and `FRONT_RUN` are given), `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`), and `make acquisition` for the loop's acquisition records on the model (`doc/notes/acquisition.md`).
 
-Three targets take minutes and stay outside `make test`:
+Four targets take minutes and stay outside `make test`:
 
 | Target | Wall time | Run |
 |---|---|---|
 | `make eyes-model` | 139 s | commit 67a53ab |
 | `make sensitivity` | 394 s | commit fffaaf8 |
 | `make crossings` | about 70 min on two cores | commit 49ae70a, before the offset row took 100 samples and before `supply`, `limamp` and `psrr` joined its block benches; the whole target has not been run since |
+| `make acquisition` | 41 min with two ngspice processes, beside a CI run | commit 3f06f00 |
 
 ## Contents
 

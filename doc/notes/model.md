@@ -63,7 +63,9 @@ The bench also prints the fitted parameters, the replica's level error at 1 mA (
 
 ## Results
 
-These figures are from `signoff sim signoff/clevo.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 4cbc586, with the first cut of `clevo_dcoc` (commit e8b52a5). Every row of the table above was met at the four corners.
+In the CI run of commit 5841e3b, on the final `clevo_dcoc` (fast pair, 102 pF integrator), every model row was met at the four corners: channel bandwidth within 1.21% (high) and 2.69% (low), input noise within 2.45% and 1.58%, the TIA output at 2 mA within 0.22% and 0.23%, and the loop's corner within 9.90% (high, ss_cold: 45.69 kHz on the transistors against 41.17 kHz) and 5.92% (low, ss_cold). The loop's corner is the row with the least margin. A likely cause, not traced, is that the fit takes the injection's gm as a straight line over the middle of its range, while the transistors' injection bends near its turn-on, where the loop sits at no light.
+
+The tables below are from `signoff sim signoff/clevo.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2` at commit 4cbc586, with the first cut of `clevo_dcoc` (commit e8b52a5). Every row of the table above was met at the four corners.
 
 | Corner | Channel BW high, transistors / model (MHz) | Error | Channel BW low, transistors / model (MHz) | Error | Input noise high, transistors / model (nA) | Error | Input noise low, transistors / model (nA) | Error |
 |---|---|---|---|---|---|---|---|---|
@@ -107,4 +109,4 @@ With the pfet followers and their 4 pF bypass capacitors, the model's low-range 
 
 ## What the model leaves out
 
-The input levels are fixed voltages, so the rise of the TIA input with a large current (0.69 V to 1.25 V at 2 mA in the high range at tt) is not modelled, and the supply current does not move with the photocurrent. The post-amplifier's tail, which loses its headroom when both TIA outputs sit low at 2 mApp (W1, D4), is linear in the model. `offset` is a fixed voltage, not a mismatch draw, and `vos` stays the typical channel's systematic offset. The injected current is linear in the integrator's level between the sink and the clamp, while the transistors' injection bends near its turn-on. The model's fast mode and bias start have no transistor counterpart yet, so their parameters are the plan's.
+The input levels are fixed voltages, so the rise of the TIA input with a large current (0.69 V to 1.25 V at 2 mA in the high range at tt) is not modelled, and the supply current does not move with the photocurrent. The post-amplifier's tail, which loses its headroom when both TIA outputs sit low at 2 mApp (W1, D4), is linear in the model. `offset` is a fixed voltage, not a mismatch draw, and `vos` stays the typical channel's systematic offset. The injected current is linear in the integrator's level between the sink and the clamp, while the transistors' injection bends near its turn-on. The model's fast mode takes the block's slew factor of 50 and its timer of 188 us from the block's design and its transient at tt, not from a fit, and its bias start is the plan's. Near balance the block's fast pair is only about 19.5 times the tracking rate, which the model's factor of 50 overstates.
