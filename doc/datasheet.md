@@ -99,7 +99,7 @@ RF and Rg are nominal res_high_po values, which move by a factor of 0.83 to 1.17
 
 ## Power
 
-The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias` and the photocurrents in 1 us and averages the supply current from 4.5 us to 5 us. It includes the 50 uA of `ibias`, which the testbench draws from `vdd`. The row is held at tt only, where the run below draws 6.55 mA from 1.8 V with both inputs at 25 uA. The `supply` testbench takes the current with no light on either input in both ranges from a 200 ns transient, 6.38 mA at tt against the 7.2 mA budget. At the 1.98 V of ff_cold the channel draws 7.36 mA with no light.
+The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias` and the photocurrents in 1 us and averages the supply current from 4.5 us to 5 us. It includes the 50 uA of `ibias`, which the testbench draws from `vdd`. The row is held at tt only, where the run below draws 6.55 mA from 1.8 V with both inputs at 25 uA. The `supply` testbench takes the current with no light on either input in both ranges, with the loop off and on, from a 200 ns transient: 6.38 mA at tt with the loop off and 6.45 mA with it on (high range), against the 7.2 mA budget (CI run of commit 5841e3b). The loop's block draws the rest, mostly its 34.5 uA offset sink and the injection that balances it. At the 1.98 V of ff_cold the channel draws 7.36 mA with no light.
 
 ## Electrical characteristics
 
