@@ -153,7 +153,7 @@ def judge(time, output, tia, event, rate, limit):
         good.append(errors == 0 and place is not None and CENTRAL[0] <= place <= CENTRAL[1])
         first, last = np.searchsorted(time, [start, start + WINDOW * ui])
         near.append(abs(np.mean(output[first:last])) <= NULL_SHARE * limit)
-    last_errors, last_place = judge_window(time, output, tia, starts[-1], ui, WINDOW)
+    last_errors, last_place = errors, place
 
     def settled(flags):
         flags = np.asarray(flags)
