@@ -15,11 +15,11 @@ ipd 0 pd {ilight}
 xpd pd in photodiode
 
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
-xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
+xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas gc vdd 0 clevo_front
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
 xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
 xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
-xdcoc outp outn ref_in dcoc_en range_hi vbn vbp vdd 0 clevo_dcoc
+xdcoc outp outn ref_in dcoc_en range_hi vbn vbp gc vdd 0 clevo_dcoc
 cloadp outp 0 100f
 cloadn outn 0 100f
 

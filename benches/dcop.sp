@@ -18,11 +18,11 @@ iref 0 ref_in 25u
 
 * leaf blocks, so that the gain node can be probed
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias
-xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
+xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas gc vdd 0 clevo_front
 xpost ref_out tia_out postp postn vbp vbt vdd 0 clevo_postamp
 xlimamp postp postn limp limn vbn vdd 0 clevo_limamp
 xbuffer limp limn outp outn vbn vdd 0 clevo_buffer
-xdcoc outp outn ref_in dcoc_en range_hi vbn vbp vdd 0 clevo_dcoc
+xdcoc outp outn ref_in dcoc_en range_hi vbn vbp gc vdd 0 clevo_dcoc
 iprobe 0 tia_out dc 0 ac 1
 cloadp outp 0 100f
 cloadn outn 0 100f

@@ -18,7 +18,7 @@ xpd pd in photodiode
 iref 0 ref_in 25u
 
 * front end with its loops closed at the bench
-xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas vdd 0 clevo_front
+xfront in in ref_in ref_in tia_out ref_out range_hi vbleed vcas 0 vdd 0 clevo_front
 
 * schematic bias and channel load
 xbias ibias vbn vbp vbt vbleed vcas vdd 0 clevo_bias

@@ -19,7 +19,7 @@ vinject inject 0 $VREF
 vforce held 0 {vdd/2}
 rforce held xdcoc.vint {1/force - 1 + 1m}
 
-xdcoc sensp sensn inject dcoc_en range_hi vbn vbp vdd 0 clevo_dcoc
+xdcoc sensp sensn inject dcoc_en range_hi vbn vbp gc vdd 0 clevo_dcoc
 
 .control
 set wr_singlescale

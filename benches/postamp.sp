@@ -18,7 +18,7 @@ ilevel vdd lbias 50u
 xlbias lbias lvbn lvbp lvbt lvbleed lvcas vdd 0 clevo_bias
 ilight 0 lin dc 0
 ireplica 0 lref dc 0
-xlevels lin lin lref lref ltia lrefout range_hi lvbleed lvcas vdd 0 clevo_front
+xlevels lin lin lref lref ltia lrefout range_hi lvbleed lvcas 0 vdd 0 clevo_front
 
 * signal side as tia_out, 55 ohm being the tia's output impedance below 100 mhz at tt
 vsig sigsrc 0 dc {sig_level} ac 1

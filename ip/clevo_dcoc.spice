@@ -1,4 +1,4 @@
-.subckt clevo_dcoc sensp sensn inject dcoc_en range_hi vbn vbp vdd vss
+.subckt clevo_dcoc sensp sensn inject dcoc_en range_hi vbn vbp gc vdd vss
 
 * sense resistors
 xrsensep sensp gp vss sky130_fd_pr__res_high_po w=0.5 l=36 $ about 25 kohm, keeps the pairs' gate capacitance off the outputs, a pole near 2 mhz
@@ -131,6 +131,9 @@ xfastp1 fastmid timing vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xfastp2 fast_b window fastmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half of the nor
 xfastn1 fast_b timing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 xfastn2 fast_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+
+* gain control
+xgcoff gc vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder, holds the shunts off
 
 * wire load, estimate
 cwinject inject vss 10f

@@ -1,10 +1,10 @@
 .include clevo_tia.spice
 
-.subckt clevo_front in fb ref_in ref_fb tia_out ref_out range_hi vbleed vcas vdd vss
+.subckt clevo_front in fb ref_in ref_fb tia_out ref_out range_hi vbleed vcas gc vdd vss
 
 * signal and replica
-xsignal in fb tia_out vdd vss vbleed vcas lo lo_b clevo_tia
-xreplica ref_in ref_fb ref_raw vdd vss vbleed vcas lo lo_b clevo_tia
+xsignal in fb tia_out vdd vss vbleed vcas lo lo_b gc clevo_tia
+xreplica ref_in ref_fb ref_raw vdd vss vbleed vcas lo lo_b gc clevo_tia
 xdummy ref_in vss sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32 $ 600 ff, gives the replica the photodiode's input pole
 
 * replica filter

@@ -1,4 +1,4 @@
-.subckt clevo_tia in fb out vdd vss vbleed vcas lo lo_b
+.subckt clevo_tia in fb out vdd vss vbleed vcas lo lo_b gc
 
 * gain stage
 xgain cas in vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=34.8 as=38.3 pd=137 ps=151 $ 1.28 ma at gm/id near 16 gives gm near 20 ms at tt; lvt keeps the tia output near 0.62 v for the post-amplifier
@@ -20,6 +20,9 @@ xrfa out fmid vss sky130_fd_pr__res_high_po w=1 l=2.4 $ low-range rf, about 1.16
 xrfb fmid fb vss sky130_fd_pr__res_high_po w=1 l=5 $ added for the high range, about 2.0 kohm
 xtgn_f fmid lo fb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ rf switch, on-resistance small against 1.1 kohm
 xtgp_f fmid lo_b fb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ rf switch, pmos half
+
+* gain-control shunt
+xshunt fb gc out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=20.6 ps=20.6 $ placeholder size, off while gc is low
 
 * overload clamp
 xclamp fb fb out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt diode, off at the 0.16 v that 50 uapp drops across rf, carries the 2 ma overload
