@@ -17,7 +17,7 @@ all: patterns
 
 # photocurrent patterns, committed with their generator
 benches/patterns/prbs7_1g25_50u.spice:
-	$(PYTHON) -m clevo.prbs --order 7 --rate 1.25e9 --low 0 --high 50e-6 --periods 2 --name prbs7_1g25_50u --out $@
+	$(PYTHON) -m clevo.prbs --order 7 --rate 1.25e9 --low 0 --high 50e-6 --periods 1 --lead-in 24 --name prbs7_1g25_50u --out $@
 
 benches/patterns/prbs7_622m_2m.spice:
 	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 --low 0 --high 2e-3 --periods 2 --name prbs7_622m_2m --out $@
@@ -63,7 +63,7 @@ test: pytest signoff
 eye-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml eye --corner $(CORNER) --samples 0 --out build/eye-plot
 	$(PYTHON) -m clevo.eyeplot build/eye-plot/spec/eye/$(CORNER)/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
-	  --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_$(CORNER).png \
+	  --ui-ps 800 --start-ns 19.2 --uis 127 --out doc/eye_low_$(CORNER).png \
 	  --title "low range, 1.25 Gb/s PRBS7, 50 uApp, $(CORNER), extracted front end"
 
 # transimpedance of both ranges at one corner
@@ -85,15 +85,17 @@ eye-plot-worst: gds model
 	@set -e; run=$$($(PYTHON) -m clevo.worst build/eye-plot-worst eye_low --bench eye); \
 	  echo "$(PYTHON) -m clevo.eyeplot $$run/eye.txt"; \
 	  $(PYTHON) -m clevo.eyeplot $$run/eye.txt --vector 'v(outp)' --minus 'v(outn)' \
-	    --ui-ps 800 --start-ns 101.6 --uis 127 --out doc/eye_low_ss_hot_worst.png \
+	    --ui-ps 800 --start-ns 19.2 --uis 127 --out doc/eye_low_ss_hot_worst.png \
 	    --title "low range, 1.25 Gb/s PRBS7, 50 uApp, ss_hot, mismatch sample $${run##*_}, extracted front end"
 
-# overload eye at its worst corner, loop on, from the integrator state that the overload bench's search finds
+# overload eye at ss_hot, loop on, high range, ideal extinction, from the state that the overload bench decides from
 # the window is the bench's decided period, 3 ns at the mean and 24 lead-in bits after the start
-# the eye script rejects this waveform, whose crossings do not follow the data, so the sim's failure is passed over to draw it
+# a searched case is decided from its settled run, whose waveform then takes the plot
 overload-plot: gds model
 	-$(SIGNOFF) sim signoff/clevo.toml overload --corner ss_hot --out build/overload-plot
-	$(PYTHON) -m clevo.eyeplot build/overload-plot/spec/overload/ss_hot/high_2m.txt --vector 'v(outp)' --minus 'v(outn)' \
+	@set -e; run=build/overload-plot/spec/overload/ss_hot; wave=$$run/high_2m.txt; \
+	  if [ -f $$run/high_2m_settled.txt ]; then wave=$$run/high_2m_settled.txt; fi; \
+	  $(PYTHON) -m clevo.eyeplot $$wave --vector 'v(outp)' --minus 'v(outn)' \
 	  --ui-ps 1607.51 --start-ns 41.580 --uis 127 --out doc/eye_overload_ss_hot.png \
 	  --title "high range, 622 Mb/s PRBS7, 2 mApp overload, loop on, ss_hot, extracted front end"
 

@@ -1,4 +1,4 @@
-dcop: tia ladder, currents, headroom and offset at the operating point
+dcop: tia ladder, currents, headroom, offset with the loop off and residual offset with the loop on
 .include benches/photodiode.inc
 
 * supply, reference, range pin high
@@ -158,35 +158,57 @@ echo "postamp_gain_mean_db = $&postamp_gain_mean_db"
 echo "postamp_gain_dark_db = $&postamp_gain_dark_db"
 echo "postamp_gain_shift_db = $&postamp_gain_shift_db"
 
-* channel offset referred to the tia output
-* the limiting amplifier saturates on a step, so the offset is the tia difference at equal inputs
-* less the difference at the signal current that nulls outp - outn, found by bisection because
-* a dc sweep through the limiting amplifier needs gmin stepping at every point
-alter iref dc = 25u
-set low = 15e-6
-set high = 35e-6
-repeat 18
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alter ipd dc = $middle
-  op
-  let out_diff = v(outp) - v(outn)
-  if out_diff > 0
-    set high = "$middle"
-  else
-    set low = "$middle"
-  end
-end
+* residual offset with the loop closed and ref_in open, zero light and the 25 ua mean, both ranges
+* the same sample as above, so each mismatch draw loads the kit once for both offsets
+let enable_v = v(vdd)
+alter vdcoc dc = $&enable_v
+alter iref dc = 0
+op
+let residual = abs(v(outp) - v(outn))*1e3
+set high_dark = "$&residual"
+alter ipd dc = 25u
+op
+let residual = abs(v(outp) - v(outn))*1e3
+set high_mean = "$&residual"
 let tia_null = v(ref_out) - v(tia_out)
-let null_out_mv = (v(outp) - v(outn))*1e3
-let offset_mv = (op1.tia_zero - tia_null)*1e3
-echo "null_out_mv = $&null_out_mv"
+let null_out = (v(outp) - v(outn))*1e3
+set tia_null = "$&tia_null"
+set null_out = "$&null_out"
+alter vrange dc = 0
+op
+let residual = abs(v(outp) - v(outn))*1e3
+set low_mean = "$&residual"
+alter ipd dc = 0
+op
+let residual = abs(v(outp) - v(outn))*1e3
+set low_dark = "$&residual"
 
-* a search that never brackets a null ends at a limited output, and then gives no offset
+* channel offset referred to the tia output, loop off
+* the tia difference at equal inputs less the difference where outp - outn is nulled; the loop finds that null
+* at the 25 ua mean, where its own offset, divided by the channel's gain, moves the tia difference by microvolts
+let offset_mv = (op1.tia_zero - $tia_null)*1e3
+let null_out_mv = $null_out
+echo "null_out_mv = $&null_out_mv"
 if abs(null_out_mv) < 50
   echo "offset_mv = $&offset_mv"
 else
-  echo "no null of outp - outn between 15 ua and 35 ua"
+  echo "the loop left outp - outn at $&null_out_mv mv, so the channel has no null at the 25 ua mean"
 end
+
+let residual_high_dark_mv = $high_dark
+let residual_high_mean_mv = $high_mean
+let residual_low_dark_mv = $low_dark
+let residual_low_mean_mv = $low_mean
+let residual_offset_mv = max(max(residual_high_dark_mv, residual_high_mean_mv), max(residual_low_dark_mv, residual_low_mean_mv))
+echo "residual_high_dark_mv = $&residual_high_dark_mv"
+echo "residual_high_mean_mv = $&residual_high_mean_mv"
+echo "residual_low_dark_mv = $&residual_low_dark_mv"
+echo "residual_low_mean_mv = $&residual_low_mean_mv"
+echo "residual_offset_mv = $&residual_offset_mv"
+
+* duty-cycle shift of prbs7: the loop nulls the mean of a +-vl waveform, so an offset vos moves the share of ones by vos/vpp,
+* spread over the 32 runs of ones in 127 bits, each run widens by (vos/vpp)*127/32 ui; vpp is 400 mv, the least limited swing
+let duty_shift_ui = residual_offset_mv/400*127/32
+echo "duty_shift_ui = $&duty_shift_ui"
 .endc
 .end

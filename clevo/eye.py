@@ -1,7 +1,7 @@
 """Eye opening of a differential waveform that carries a PRBS.
 
     python3 -m clevo.eye FILE --vector v(outp) --minus v(outn) --ui-ps 800 \\
-        --start-ns 101.6 --uis 127 --prbs 7 --name eye_low_ui
+        --start-ns 19.2 --uis 127 --prbs 7 --name eye_low_ui
 
 prints two lines, e.g. `eye_low_ui = 0.9830`, the horizontal opening in unit
 intervals at the zero crossings, and `eye_low_vertical_mv = 123.45`, the inner eye

@@ -1,18 +1,18 @@
 """Decisions of the channel with the offset-cancellation loop on and ref_in open.
 
-    python3 -m clevo.rangebench --case high_10u --case low_2m
-    python3 -m clevo.rangebench --case high_2m --eye eye_high
+    python3 -m clevo.rangebench --case high_10u --case low_500u_9db
+    python3 -m clevo.rangebench --case high_2m --case low_2m --eye-case high_2m --eye eye_high
 
 It runs as a signoff command bench, in the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER and SIGNOFF_NETLIST set. Every case drives PRBS7 (ideal extinction,
-zeros at no light) at its range's rate and decides one whole period. A linear case
-(10 or 50 uApp) starts from the operating point with the photocurrent at the pattern
-mean, which is the loop's settled state. At 2 mApp the compressed levels do not average
-to the level at the mean current, so the integrator's start is searched for a zero mean
-of outp - outn over the decided period, and the clamp is returned when the mean never
-changes sign. The start is set through the operating point, by the steady photocurrent
-that the source holds before the pattern, because .ic on the integrator stalls ngspice's
-first steps at some corners; the circuit is unchanged. Any failed simulation exits non-zero.
+SIGNOFF_HEADER and SIGNOFF_NETLIST set. Every case drives PRBS7 at its range's rate, from
+P0 (no light at an ideal extinction ratio) to P1, and decides one whole period. It starts
+from the operating point with the photocurrent held at the pattern mean, and prints the mean
+of outp - outn over the decided period. Where that mean exceeds the residual-offset budget,
+the start was not the loop's settled state, so the held current is searched between P0 and
+P1 for a zero mean and the case is decided again from the state found. The start is set
+through the operating point, by the steady photocurrent that the source holds before the
+pattern, because .ic on the integrator stalls ngspice's first steps at some corners; the
+circuit is unchanged. Any failed simulation exits non-zero.
 """
 
 import argparse
@@ -34,6 +34,8 @@ HOLD = 3e-9
 LEAD_IN = 24
 INTEGRATOR = "xdut.xdcoc.vint"
 TAIL = "@m.xdut.xpost.xm1t.msky130_fd_pr__nfet_01v8[vdsat]"
+SETTLED_MV = 4.6
+NINE_DB = 10 ** 0.9
 
 
 @dataclass(frozen=True)
@@ -41,29 +43,47 @@ class Case:
     range_hi: int
     rate: float
     amplitude: float
-    search_top: float = 0.0
+    extinction: float = float("inf")
 
     @property
     def ui(self):
         return 1.0 / self.rate
 
     @property
+    def low(self):
+        """P0, the zeros' photocurrent, from the extinction ratio P1/P0."""
+        return self.amplitude / (self.extinction - 1)
+
+    @property
+    def high(self):
+        return self.low + self.amplitude
+
+    @property
     def mean(self):
-        return self.amplitude / 2
+        return self.low + self.amplitude / 2
 
     @property
     def overload(self):
         return self.amplitude > 1e-3
 
+    @property
+    def group(self):
+        if self.overload:
+            return "overload"
+        return "medium" if self.amplitude > 100e-6 else "small"
 
-CASES = {
-    "high_10u": Case(1, 622.08e6, 10e-6),
-    "high_50u": Case(1, 622.08e6, 50e-6),
-    "high_2m": Case(1, 622.08e6, 2e-3, search_top=0.4e-3),
-    "low_10u": Case(0, 1.25e9, 10e-6),
-    "low_50u": Case(0, 1.25e9, 50e-6),
-    "low_2m": Case(0, 1.25e9, 2e-3, search_top=0.8e-3),
-}
+
+def cases():
+    table = {}
+    for prefix, range_hi, rate in (("high", 1, 622.08e6), ("low", 0, 1.25e9)):
+        for label, amplitude in (("10u", 10e-6), ("50u", 50e-6), ("500u", 500e-6), ("2m", 2e-3)):
+            table[f"{prefix}_{label}"] = Case(range_hi, rate, amplitude)
+            if amplitude > 100e-6:
+                table[f"{prefix}_{label}_9db"] = Case(range_hi, rate, amplitude, NINE_DB)
+    return table
+
+
+CASES = cases()
 
 
 def pattern_points(case, hold=None):
@@ -75,7 +95,7 @@ def pattern_points(case, hold=None):
     hold = case.mean if hold is None else hold
     pattern = bits(ORDER, PERIOD)
     sent = np.concatenate((pattern[PERIOD - LEAD_IN:], pattern, pattern[:1]))
-    points = pwl_points(sent, case.ui, 0.0, case.amplitude, delay=HOLD)
+    points = pwl_points(sent, case.ui, case.low, case.high, delay=HOLD)
     ramp = 0.2 * case.ui
     return [(0.0, hold), (HOLD - ramp / 2, hold), (HOLD + ramp / 2, points[0][1])] + points[2:]
 
@@ -109,21 +129,32 @@ def decisions(time, value, case):
         return {"errors": errors, "margin_mv": 0.0, "latency": 0, "centre": 0.5}
 
 
-def bisect(evaluate, low, high, runs):
-    """Integrator start with zero mean, from a sign change between low and high.
+def bisect(evaluate, low, high, runs, known=None, tolerance=0.0):
+    """Held current with zero mean, from a sign change between low and high.
 
-    evaluate(x) returns the mean error at start x. With no sign change the high end,
-    the clamp, is returned. Plain bisection, at most runs calls, since the mean of a
-    limited 2 mApp output can jump by most of the swing over a few microamperes. The
-    end of the last bracket with the smaller error is returned, with its error and
+    evaluate(x) returns the mean error at x; known maps ends already evaluated to their
+    errors, which cost no call. With no sign change the high end is returned. Plain
+    bisection, at most runs calls, since the mean of a limited output can jump by most of
+    the swing over a few microamperes; it stops early at an error of tolerance or less.
+    The end of the last bracket with the smaller error is returned, with its error and
     whether a null was bracketed.
     """
-    f_low, f_high = evaluate(low), evaluate(high)
+    known = dict(known or {})
+    calls = 0
+
+    def error_at(x):
+        nonlocal calls
+        if x not in known:
+            calls += 1
+            known[x] = evaluate(x)
+        return known[x]
+
+    f_low, f_high = error_at(low), error_at(high)
     if np.sign(f_low) == np.sign(f_high):
         return high, f_high, False
-    for _ in range(runs - 2):
+    while calls < runs and min(abs(f_low), abs(f_high)) > tolerance:
         middle = (low + high) / 2
-        f_middle = evaluate(middle)
+        f_middle = error_at(middle)
         if np.sign(f_middle) == np.sign(f_high):
             high, f_high = middle, f_middle
         else:
@@ -174,14 +205,12 @@ def difference(waveform):
     return time, vector(waveform, "v(outp)") - vector(waveform, "v(outn)")
 
 
-def settled_start(runner, name, case, step, runs):
-    """Hold current of a 2 mApp case whose operating point starts the loop at its null.
+def settled_start(runner, name, case, step, runs, start_error):
+    """Held current between P0 and P1 whose operating point starts the loop at its null.
 
-    A held current below the signal TIA's fold is matched by the same current from the
-    loop, up to its clamp, so the search runs from no light to the case's search_top, short
-    of the fold at every corner and above the clamp, and returns that end when the mean
-    never changes sign. Past the fold the TIA output rises again and a larger held
-    current would start the loop below its clamp.
+    A held current is matched by the same current from the loop, and the control follows
+    it, so the held current sets the slicing level. At P0 the bits decide ones and at P1
+    zeros, so the mean's own error picks the half of [P0, P1] that brackets the null.
     """
     begin, length = window(case)
     trial = iter(range(1, runs + 1))
@@ -190,25 +219,29 @@ def settled_start(runner, name, case, step, runs):
         time, value = difference(runner.transient(f"{name}_search{next(trial)}", case, step, hold))
         return period_mean(time, value, begin, length)
 
-    return bisect(evaluate, 0.0, case.search_top, runs)
+    low, high = (case.mean, case.high) if start_error > 0 else (case.low, case.mean)
+    return bisect(evaluate, low, high, runs, known={case.mean: start_error}, tolerance=SETTLED_MV * 1e-3)
 
 
-def run_case(runner, name, case, args):
-    """Figures of one case."""
-    figures = {}
-    hold = None
-    if case.overload:
-        hold, error, found = settled_start(runner, name, case, args.search_step_ps * 1e-12, args.search_runs)
-        figures.update({f"{name}_hold_ua": hold * 1e6, f"{name}_mean_mv": error * 1e3, f"{name}_null": int(found)})
-    step = (args.eye_step_ps if args.eye else args.step_ps) * 1e-12
+def run_case(runner, name, case, args, eye):
+    """Figures of one case, from the mean's operating point or, off balance there, the searched state."""
+    step = (args.eye_step_ps if eye else args.step_ps) * 1e-12
     extra = ("v(xdut.tia_out)", "v(xdut.ref_out)", "v(xdut.xpost.t1)", TAIL) if case.overload else ()
-    waveform = runner.transient(name, case, step, hold, extra)
+    begin, length = window(case)
+    waveform = runner.transient(name, case, step, None, extra)
     time, value = difference(waveform)
+    start_mean = period_mean(time, value, begin, length)
+    figures = {f"{name}_start_mean_mv": start_mean * 1e3, f"{name}_searched": 0, f"{name}_hold_ua": case.mean * 1e6}
+    if abs(start_mean) * 1e3 > SETTLED_MV:
+        hold, error, found = settled_start(runner, name, case, args.search_step_ps * 1e-12, args.search_runs, start_mean)
+        figures.update({f"{name}_searched": 1, f"{name}_hold_ua": hold * 1e6, f"{name}_null": int(found)})
+        waveform = runner.transient(f"{name}_settled", case, step, hold, extra)
+        time, value = difference(waveform)
+    figures[f"{name}_mean_mv"] = period_mean(time, value, begin, length) * 1e3
     figures[f"{name}_vint_v"] = float(vector(waveform, f"v({INTEGRATOR})")[0])
     result = decisions(time, value, case)
     figures.update({f"{name}_bit_errors": result["errors"], f"{name}_margin_mv": result["margin_mv"]})
 
-    begin, length = window(case)
     if case.overload:
         level = (vector(waveform, "v(xdut.tia_out)") + vector(waveform, "v(xdut.ref_out)")) / 2
         headroom = vector(waveform, "v(xdut.xpost.t1)") - vector(waveform, TAIL)
@@ -218,30 +251,46 @@ def run_case(runner, name, case, args):
             f"{name}_tail1_headroom_mv": period_mean(time, headroom, begin, length) * 1e3,
             f"{name}_tail1_headroom_least_mv": float(headroom[inside].min()) * 1e3,
         })
-    if args.eye:
+    if eye:
         pattern = bits(ORDER, PERIOD)
         try:
             opening = eye_opening(time, value, begin, case.ui, PERIOD, pattern)
             height = inner_eye(time, value, begin, case.ui, pattern, PERIOD)["height"]
-            figures.update({f"{args.eye}_ui": opening, f"{args.eye}_vertical_mv": height * 1e3})
+            figures.update({f"{eye}_ui": opening, f"{eye}_vertical_mv": height * 1e3})
         except EyeError as error:
             print(f"range: {name}: no eye: {error}", file=sys.stderr)
     return figures
 
 
+def summary(names, figures):
+    """Bit errors of each group of cases, and the least first-tail headroom of the overload cases."""
+    totals = {}
+    for name in names:
+        group = CASES[name].group
+        totals[f"{group}_bit_errors"] = totals.get(f"{group}_bit_errors", 0) + figures[f"{name}_bit_errors"]
+    headrooms = [figures[f"{name}_tail1_headroom_least_mv"] for name in names if CASES[name].overload]
+    if headrooms:
+        totals["tail1_headroom_least_mv"] = min(headrooms)
+    totals["bit_errors"] = sum(figures[f"{name}_bit_errors"] for name in names)
+    return totals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Decide PRBS7 with the offset-cancellation loop on and ref_in open.")
     parser.add_argument("--case", action="append", required=True, choices=sorted(CASES))
-    parser.add_argument("--eye", help="also measure the eye of the (single) case under this figure name")
+    parser.add_argument("--eye-case", choices=sorted(CASES), help="case whose eye is also measured")
+    parser.add_argument("--eye", help="figure name of that eye")
     parser.add_argument("--step-ps", type=float, default=5.0, help="largest step of a decided run")
-    parser.add_argument("--eye-step-ps", type=float, default=2.0, help="largest step of a run whose eye is measured")
+    parser.add_argument("--eye-step-ps", type=float, default=4.0, help="largest step of a run whose eye is measured")
     parser.add_argument("--search-step-ps", type=float, default=10.0, help="largest step of a search run")
-    parser.add_argument("--search-runs", type=int, default=8, help="transients of one 2 mApp search")
+    parser.add_argument("--search-runs", type=int, default=7, help="transients of one search, at most")
     args = parser.parse_args(argv)
-    if args.eye and len(args.case) != 1:
-        parser.error("--eye takes exactly one --case")
-    if args.search_runs < 2:
-        parser.error("--search-runs must be 2 or more")
+    if bool(args.eye) != bool(args.eye_case):
+        parser.error("--eye and --eye-case go together")
+    if args.eye_case and args.eye_case not in args.case:
+        parser.error("--eye-case must be one of the cases")
+    if args.search_runs < 1:
+        parser.error("--search-runs must be 1 or more")
 
     try:
         root = Path.cwd().resolve()
@@ -250,18 +299,13 @@ def main(argv=None):
         runner = Runner(root, folder)
         figures = {}
         for name in args.case:
-            figures.update(run_case(runner, name, CASES[name], args))
+            eye = args.eye if name == args.eye_case else None
+            figures.update(run_case(runner, name, CASES[name], args, eye))
     except (BenchError, WaveformError, EyeError, OSError) as error:
         print(f"range: {error}", file=sys.stderr)
         return 1
 
-    small = [name for name in args.case if not CASES[name].overload]
-    if small:
-        figures["small_bit_errors"] = sum(figures[f"{name}_bit_errors"] for name in small)
-    for name in args.case:
-        if CASES[name].overload:
-            figures[f"overload_{name.split('_')[0]}_bit_errors"] = figures[f"{name}_bit_errors"]
-    figures["bit_errors"] = sum(figures[f"{name}_bit_errors"] for name in args.case)
+    figures.update(summary(args.case, figures))
     figures["simulations"] = runner.count
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
