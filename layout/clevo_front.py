@@ -1,3 +1,4 @@
+import math
 import sys
 
 import gdstk
@@ -130,7 +131,7 @@ def mos(router, x0, y0, w, l, nf, nets, dummy_to=None):
         box(cell, "via1", c - 0.075, y0 - 0.405, c + 0.075, y0 - 0.255)
     box(cell, "m1", centres[0] - 0.16, y0 - 0.46, centres[-1] + 0.16, y0 - 0.2)
 
-    mcons = cuts(y0 + 0.1, y0 + w - 0.1, 0.17, 0.36)
+    mcons = cuts(max(y0 + 0.1, li_low), min(y0 + w - 0.1, li_high), 0.17, 0.36)
     m1_low, m1_high = y0 + 0.04, y0 + w - 0.04
     middle = y0 + w / 2
     gap = 0.15 if w > 6.5 else 0.07
@@ -245,40 +246,95 @@ def tap_pads(router, net, xs, y):
         router.pin(net, x - 0.35, y, x + 0.35, y + 0.41, via1=True)
 
 
+# each TIA's devices as in ip/clevo_tia.spice, mos (w, l, nf) and res_high_po (w, l)
+# every device is drawn as two equal halves, one in each of its TIA's two columns
+SIZES = {
+    "gain": (120, 0.15, 12), "cascode": (48, 0.15, 8), "clamp": (10, 0.15, 1),
+    "bleed": (24, 0.35, 4), "load": (16, 0.35, 2), "shunt": (16, 0.15, 4),
+    "rf_switch_n": (20, 0.15, 2), "rf_switch_p": (20, 0.35, 2),
+    "rg_switch_n": (5, 0.15, 1), "rg_switch_p": (5, 0.35, 1),
+}
+STRIPS = {"rfb": (1, 5), "rfa": (1, 2.4), "rga": (1, 6), "rgb": (1, 15), "degen": (2, 1)}
+
 WIDTH = 15.6
 STRIP = 1.48
 BUSES = {"lo": (-1.3, -0.7), "lo_b": (-2.3, -1.7), "vcas": (-3.3, -2.7), "vbleed": (-4.3, -3.7),
-         "vdd": (-5.7, -4.7), "vss": (-7.2, -6.2)}
+         "vdd": (-5.7, -4.7), "vss": (-7.2, -6.2), "gc": (-8.2, -7.6)}
+STRAPPED = ("in", "cas", "out", "fb", "fmid", "gmid", "gate", "src")
+FILTER_Y = 28.0
 
 
-def tia(lib):
-    cell = lib.new_cell("clevo_tia")
+def halved(name):
+    """Finger width, length and finger count of one half of a device."""
+    w, l, nf = SIZES[name]
+    if nf % 2:
+        return snap(w / (2 * nf)), l, nf
+    return snap(w / nf), l, nf // 2
+
+
+def row(name, nets):
+    w, l, nf = halved(name)
+    return w, l, nf, nets, True
+
+
+def strap_heights(router):
+    """Height of the met4 strap that joins the two columns of each TIA on each of its own nets.
+
+    Straps of every net and both TIAs cross the same middle columns, so each gets a height of its
+    own, as near the net's pins as the others allow; the replica's output strap goes on to the
+    filter and is kept at FILTER_Y.
+    """
+    taken, found = [], {}
+    for net in STRAPPED:
+        ys = [y for pin in router.pins if pin[0] == net for y in (pin[2], pin[4])]
+        for tia in ("replica", "signal"):
+            want = FILTER_Y if (tia, net) == ("replica", "out") else (min(ys) + max(ys)) / 2
+            for k in range(400):
+                y = snap(want + (k + 1) // 2 * 0.8 * (1 if k % 2 else -1))
+                if all(abs(y - t) > 0.8 - 1e-6 for t in taken):
+                    break
+            else:
+                sys.exit(f"no height left for the {tia} strap of {net}")
+            taken.append(y)
+            found[tia, net] = y
+            router.extend(net, y - 0.3, y + 0.3)
+    return found
+
+
+def column(lib, tia):
+    """One column of a TIA: half of each of its devices, with a met3 track for each net."""
+    cell = lib.new_cell(f"clevo_{tia}_half")
     c = [2.11 + STRIP * k for k in range(7)]
     c.append(c[6] + 1.98)
     half = [x + STRIP / 2 for x in c]
-    tracks = {"lo": [c[0] - 0.74], "vss": [c[0], c[6]], "fb": [c[1]], "fmid": [c[2]], "in": [half[2]],
-              "out": [c[3]], "cas": [half[3]], "gmid": [c[4]], "vcas": [half[4]], "gate": [c[5]],
-              "vbleed": [half[5]], "vdd": [c[7] - 0.5], "src": [c[7] + 0.5], "lo_b": [c[7] + 1.24]}
+    tracks = {"gc": [c[0] - 1.48], "lo": [c[0] - 0.74], "vss": [c[0], c[6]], "fb": [c[1]], "fmid": [c[2]],
+              "in": [half[2]], "out": [c[3]], "cas": [half[3]], "gmid": [c[4]], "vcas": [half[4]],
+              "gate": [c[5]], "vbleed": [half[5]], "vdd": [c[7] - 0.5], "src": [c[7] + 0.5], "lo_b": [c[7] + 1.24]}
     router = Router(cell, tracks)
+    groups = {}
 
-    def group(rows, base, well):
+    def group(name, rows, base, well):
         top, bottoms = mos_group(router, 0, WIDTH, base, rows, well, True)
         net = "vss" if well == "n" else "vdd"
         tap_pads(router, net, tracks[net], base)
         tap_pads(router, net, tracks[net], top - 0.41)
+        groups[name] = (base, top)
         return top, bottoms
 
     # gain device, cascode and clamp, then the bleed source and the active-inductor load
-    top, rows = group([(10, 0.15, 12, ("cas", "in", "vss"), True),
-                       (6, 0.15, 8, ("out", "vcas", "cas"), True),
-                       (10, 0.15, 1, ("fb", "fb", "out"), True)], 0, "n")
-    top, _ = group([(6, 0.35, 4, ("out", "vbleed", "vdd"), True),
-                    (8, 0.35, 2, ("out", "gate", "src"), True)], top + 1.18, "p")
+    top, rows = group("gain", [row("gain", ("cas", "in", "vss")),
+                               row("cascode", ("out", "vcas", "cas")),
+                               row("clamp", ("fb", "fb", "out"))], 0, "n")
+    top, _ = group("load", [row("bleed", ("out", "vbleed", "vdd")),
+                            row("load", ("out", "gate", "src"))], top + 1.18, "p")
 
     # feedback bank, rg string and degeneration, one row with a dummy strip at each end
+    # each strip is half the schematic width, and the rg string's two strips are in series
     base = top + 1.18
     bottom = base + 0.41 + 1.2
-    strips = [(1, 5), (1, 5), (1, 2.4), (1, 6), (1, 7.5), (1, 7.5), (1, 7.5), (2, 1)]
+    rgb = (STRIPS["rgb"][0] / 2, STRIPS["rgb"][1] / 2)
+    strips = [(0.5, 5), STRIPS["rfb"], STRIPS["rfa"], STRIPS["rga"], rgb, rgb, (0.5, 5), STRIPS["degen"]]
+    strips = [(w / 2, l) if k in (1, 2, 3, 7) else (w, l) for k, (w, l) in enumerate(strips)]
     ends = [resistor(cell, x, bottom, w, l) for x, (w, l) in zip(c, strips)]
     for k, (low, high) in enumerate(ends):
         if k not in (4, 5):
@@ -307,17 +363,21 @@ def tia(lib):
     ring(cell, 0, base, WIDTH, top, "p")
     tap_pads(router, "vss", tracks["vss"], base)
     tap_pads(router, "vss", tracks["vss"], top - 0.41)
+    groups["resistors"] = (base, top)
 
-    # range switches, pmos halves then nmos halves
-    top, _ = group([(10, 0.35, 2, ("fmid", "lo_b", "fb"), True),
-                    (5, 0.35, 1, ("gmid", "lo_b", "gate"), True)], top + 1.18, "p")
-    top, _ = group([(5, 0.15, 1, ("gmid", "lo", "gate"), True),
-                    (10, 0.15, 2, ("fmid", "lo", "fb"), True)], top + 1.18, "n")
+    # gain-control shunt beside the feedback bank, then the range switches, nmos halves below pmos
+    shunt = ("fb", "gc", "out")
+    top, _ = group("nmos switches", [row("shunt", shunt),
+                                     row("rf_switch_n", ("fmid", "lo", "fb")),
+                                     row("rg_switch_n", ("gmid", "lo", "gate"))], top + 1.18, "n")
+    top, _ = group("pmos switches", [row("rf_switch_p", ("fmid", "lo_b", "fb")),
+                                     row("rg_switch_p", ("gmid", "lo_b", "gate"))], top + 1.18, "p")
 
-    for net in ("lo", "lo_b", "vcas", "vbleed", "vdd", "vss"):
+    for net in ("lo", "lo_b", "gc", "vcas", "vbleed", "vdd", "vss"):
         router.extend(net, *BUSES[net])
+    heights = strap_heights(router)
     router.finish()
-    return cell, tracks, rows
+    return cell, tracks, rows, heights
 
 
 def decode(top_cell, x0):
@@ -344,21 +404,23 @@ def decode(top_cell, x0):
 def main(path):
     lib = gdstk.Library("clevo_front")
     top = lib.new_cell("clevo_front")
-    cell, tracks, rows = tia(lib)
-    signal, replica = 0.0, WIDTH
-    for x in (signal, replica):
-        top.add(gdstk.Reference(cell, (x, 0)))
-    gain = rows[0] - 0.48, rows[0] - 0.18
+    cells = {tia: column(lib, tia) for tia in ("signal", "replica")}
+    _, tracks, rows, heights = cells["signal"]
 
-    # inputs: the signal's at the left edge, the replica's to its dummy mim
-    box(top, "m2", signal, gain[0], signal + WIDTH / 2, gain[1])
-    label(top, "m2", "in", signal + 0.3, sum(gain) / 2)
-    stack_x = replica + WIDTH + 6.4
-    box(top, "m2", replica + WIDTH / 2, gain[0], stack_x + 0.2, gain[1])
-    stack(top, stack_x, sum(gain) / 2, "m4")
+    # columns from the left: replica, signal, signal mirrored, replica mirrored, so each device is ABBA
+    columns = [("replica", 0.0, 1), ("signal", WIDTH, 1), ("signal", 3 * WIDTH, -1), ("replica", 4 * WIDTH, -1)]
+    for tia, origin, sense in columns:
+        if sense > 0:
+            top.add(gdstk.Reference(cells[tia][0], (origin, 0)))
+        else:
+            top.add(gdstk.Reference(cells[tia][0], (origin, 0), rotation=math.pi, x_reflection=True))
+    right = 4 * WIDTH
 
-    # replica filter: two strips in series
-    rx0, ry0 = replica + WIDTH + 1.0, 26.0
+    def at(tia, net):
+        return sorted(origin + sense * t for name, origin, sense in columns if name == tia for t in tracks[net])
+
+    # replica filter: two strips in series, level with the replica's output strap
+    rx0, ry0 = right + 1.0, heights["replica", "out"] - 2.69
     centres = [rx0 + 0.41 + 1.2 + 0.5, rx0 + 0.41 + 1.2 + 0.5 + STRIP]
     bottom = ry0 + 0.41 + 1.2
     ends = [resistor(top, x, bottom, 1, 7) for x in centres]
@@ -368,26 +430,30 @@ def main(path):
     box(top, "m1", ends[0][1][0], ends[0][1][1], ends[1][1][2], ends[1][1][3])
     rx1, ry1 = centres[1] + 0.5 + 1.2 + 0.41, high + 0.2 + 1.2 + 0.41
     ring(top, rx0, ry0, rx1, ry1, "p")
-    pads = []
-    for (low, _), x in zip(ends, centres):
+    pads = [heights["replica", "out"], snap((ends[1][0][1] + ends[1][0][3]) / 2)]
+    for (low, _), x, y in zip(ends, centres, pads):
         via1_on(top, low)
-        y = snap((low[1] + low[3]) / 2)
         box(top, "m2", low[0], low[1], low[2], low[3])
         stack(top, x, y, "m4")
-        pads.append(y)
-    raw_x = replica + tracks["out"][0]
-    box(top, "via3", raw_x - 0.1, pads[0] - 0.1, raw_x + 0.1, pads[0] + 0.1)
-    box(top, "m4", raw_x - 0.2, pads[0] - 0.2, centres[0] + 0.2, pads[0] + 0.2)
 
     # input dummy and filter capacitor, bottom plates on one met3 plate down to the vss bus
-    mx = stack_x + 2.0
+    mx = rx1 + 2.0
     dummy = mim(top, mx, 0.3, 17.32, 17.32)
     filt = mim(top, mx, 0.3 + 17.32 + 2.0, 17.0, 17.0)
     plate = box(top, "m3", mx - 0.2, BUSES["vss"][0], mx + 17.32 + 0.2, filt[3] + 0.4)
-    box(top, "m4", stack_x - 0.2, gain[0] - 0.05, dummy[0] + 1.0, gain[1] + 0.05)
     box(top, "m4", centres[1] - 0.2, pads[1] - 0.2, filt[0] + 1.0, pads[1] + 0.2)
     label(top, "m4", "ref_in", (dummy[0] + dummy[2]) / 2, (dummy[1] + dummy[3]) / 2)
     label(top, "m4", "ref_out", (filt[0] + filt[2]) / 2, (filt[1] + filt[3]) / 2)
+    if not (dummy[1] < heights["replica", "in"] - 0.2 and filt[1] < pads[1] - 0.2 < pads[1] + 0.2 < filt[3]):
+        sys.exit("the replica's input or filter strap misses its capacitor")
+
+    # straps joining each TIA's two columns; the replica's input runs on to the dummy, its output to the filter
+    for (tia, net), y in heights.items():
+        xs = at(tia, net)
+        for x in xs:
+            box(top, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        reach = {("replica", "in"): dummy[0] + 1.0, ("replica", "out"): centres[0] + 0.2}.get((tia, net), xs[-1] + 0.2)
+        box(top, "m4", xs[0] - 0.2, y - 0.2, reach, y + 0.2)
 
     # range decode, away from the gain nodes
     right, decode_tracks = decode(top, plate[2] + 1.5)
@@ -395,19 +461,18 @@ def main(path):
     # buses under everything
     for net, (y0, y1) in BUSES.items():
         box(top, "m2", 0, y0, right, y1)
-        xs = [x + t for x in (signal, replica) for t in tracks[net]] + decode_tracks.get(net, [])
+        xs = at("signal", net) + at("replica", net) + decode_tracks.get(net, [])
         if net == "vss":
             xs += cuts(plate[0] + 0.3, plate[2] - 0.3, 0.2, 0.6)
         for x in xs:
             for y in cuts(y0 + 0.04, y1 - 0.04, 0.2, 0.4):
                 box(top, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        if net in ("vbleed", "vcas", "vdd", "vss"):
+        if net in ("vbleed", "vcas", "vdd", "vss", "gc"):
             label(top, "m2", net, 0.5, (y0 + y1) / 2)
 
-    fb_y = rows[2] + 2.5
-    label(top, "m3", "fb", signal + tracks["fb"][0], fb_y)
-    label(top, "m3", "ref_fb", replica + tracks["fb"][0], fb_y)
-    label(top, "m3", "tia_out", signal + tracks["out"][0], pads[0])
+    for tia, net, name in (("signal", "in", "in"), ("signal", "fb", "fb"), ("signal", "out", "tia_out"),
+                           ("replica", "fb", "ref_fb")):
+        label(top, "m3", name, at(tia, net)[0], heights[tia, net])
     lib.write_gds(path)
 
 
