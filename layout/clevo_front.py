@@ -60,10 +60,15 @@ class Router:
 
     def finish(self):
         spans = {}
-        for pin in self.pins:
+        for pin in list(self.pins):
             net, x0, y0, x1, y1 = pin
             x = min(self.tracks[net], key=lambda t: abs(t - (x0 + x1) / 2))
-            pin[1], pin[3] = min(x0, x - 0.3), max(x1, x + 0.3)
+            if x - 0.3 < x0 or x + 0.3 > x1:
+                # a tall pin reaches its track through a narrow neck, which keeps its coupling to the
+                # tracks and strips that it crosses small
+                middle = (y0 + y1) / 2
+                y0, y1 = max(y0, middle - 0.44), min(y1, middle + 0.44)
+                self.pins.append([net, min(x0, x - 0.3), y0, max(x1, x + 0.3), y1])
             ys = cuts(y0 + 0.04, y1 - 0.04, 0.2, 0.4)
             for y in ys:
                 box(self.cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
