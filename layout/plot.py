@@ -17,6 +17,7 @@ STYLE = [
     ((68, 20), "met1", "#1e88e5"),
     ((69, 20), "met2", "#f57c00"),
     ((70, 20), "met3", "#00897b"),
+    ((71, 20), "met4", "#7b1fa2"),
     ((89, 44), "MIM", "#6d4c41"),
 ]
 
@@ -42,19 +43,20 @@ def main():
 
     # group names from the hierarchy and the labels
     (x0, y0), (x1, y1) = top.bounding_box()
-    tia = top.references[0].cell
-    tias = sorted(ref.origin[0] for ref in top.references if ref.cell.name == "clevo_tia")
-    width = tia.bounding_box()[1][0]
-    height = tia.bounding_box()[1][1]
-    wells = sorted((p.bounding_box()[0][1], p.bounding_box()[1][1]) for p in tia.polygons
+    column = top.references[0].cell
+    height = column.bounding_box()[1][1]
+    wells = sorted((p.bounding_box()[0][1], p.bounding_box()[1][1]) for p in column.polygons
                    if (p.layer, p.datatype) == (64, 20))
+    resistors = max(p.bounding_box()[1][1] for p in column.polygons if (p.layer, p.datatype) == (86, 20)) + 1.0
     rows = [((0, wells[0][0]), "gain, cascode, clamp"), (wells[0], "bleed, load"),
-            ((wells[0][1], wells[1][0]), "RF bank, Rg string"), (wells[1], "p switches"),
-            ((wells[1][1], height), "n switches")]
+            ((wells[0][1], resistors), "RF bank, Rg string"), ((resistors, wells[1][0]), "shunt, n switches"),
+            ((wells[1][0], height), "p switches")]
     for (low, high), name in rows:
         axes.text(x0 - 1.5, (low + high) / 2, name, rotation=90, ha="center", va="center", fontsize=7)
-    for x, name in zip(tias, ("signal TIA", "replica TIA")):
-        axes.text(x + width / 2, y1 + 1.5, name, ha="center", fontsize=8)
+    for ref in top.references:
+        (left, _), (right, _) = ref.bounding_box()
+        name = "signal" if "signal" in ref.cell.name else "replica"
+        axes.text((left + right) / 2, y1 + 1.5, name, ha="center", fontsize=8)
     for label in top.labels:
         x, y = label.origin
         if label.text in ("ref_in", "ref_out"):
@@ -73,7 +75,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_title(f"clevo_front, {x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=10)
-    axes.legend(handles=handles, loc="center right", fontsize=7, framealpha=0.9)
+    axes.legend(handles=handles, loc="upper right", fontsize=7, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(args.out)
 
