@@ -235,11 +235,11 @@ The low-range 10 uApp case also decides every one of 10 fixed-seed mismatch samp
 
 ## Layout of the front end
 
-`clevo_front` is drawn by the gdstk script `layout/clevo_front.py` (`make gds`). The signal and replica TIAs are one cell placed twice side by side, with dummy fingers and dummy resistor strips at the ends of every row. The two MIM capacitors sit beside the replica and the range decode at the far right. The other blocks are not drawn yet.
+`clevo_front` is drawn by the gdstk script `layout/clevo_front.py` (`make gds`). Each TIA is drawn as two half columns, placed replica, signal, signal, replica with the right pair mirrored, so every device of both TIAs is split ABBA across the same rows, with dummy fingers and dummy resistor strips at the ends of every row. The gain-control shunt sits beside the feedback strips, the two MIM capacitors beside the replica and the range decode at the far right. The other blocks are not drawn yet.
 
 ![Layout of clevo_front](clevo_front.png)
 
-The picture is written by `make layout-plot` from the GDS of commit 835cac7. The layout script has not changed since.
+The picture is written by `make layout-plot` from the GDS of commit e4c9b7a.
 
 The configuration `signoff/clevo_front.toml` judges the drawn block on its own, with DRC in KLayout and Magic, LVS in netgen against `ip/clevo_front.spice`, a capacitance-only extraction and one bandwidth row on the extracted block:
 
