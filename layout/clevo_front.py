@@ -260,6 +260,8 @@ SIZES = {
     "rg_switch_n": (5, 0.15, 1), "rg_switch_p": (5, 0.35, 1),
 }
 STRIPS = {"rfb": (1, 5), "rfa": (1, 2.4), "rga": (1, 6), "rgb": (1, 15), "degen": (2, 1)}
+# replica filter capacitor, sides of its part on vss and of its part switched between vdd and vss
+FILTER_CAPS = {"vss": 13.75, "supply": 10}
 
 WIDTH = 15.6
 STRIP = 1.48
@@ -385,22 +387,28 @@ def column(lib, tia):
     return cell, tracks, rows, heights
 
 
-def decode(top_cell, x0):
+def decode(top_cell, x0, supply_y):
+    """Range decode and the filter's supply switch; the switch's output track reaches up to supply_y."""
     tracks = {"vss": [x0 + 1.2], "range_hi": [x0 + 1.94], "lo": [x0 + 2.68], "lo_b": [x0 + 3.42],
-              "vdd": [x0 + 4.16]}
+              "vdd": [x0 + 4.16], "fsup": [x0 + 4.9]}
     router = Router(top_cell, tracks)
     x1 = x0 + 5.36
-    nmos = [(1, 0.15, 1, ("lo", "range_hi", "vss"), False), (1, 0.15, 1, ("lo_b", "lo", "vss"), False)]
+    nmos = [(1, 0.15, 1, ("lo", "range_hi", "vss"), False), (1, 0.15, 1, ("lo_b", "lo", "vss"), False),
+            (5, 0.15, 1, ("fsup", "lo", "vss"), False)]
     top, rows = mos_group(router, x0, x1, 0, nmos, "n", False)
     tap_pads(router, "vss", tracks["vss"], 0)
     tap_pads(router, "vss", tracks["vss"], top - 0.41)
-    pmos = [(2, 0.15, 1, ("lo", "range_hi", "vdd"), False), (2, 0.15, 1, ("lo_b", "lo", "vdd"), False)]
+    pmos = [(2, 0.15, 1, ("lo", "range_hi", "vdd"), False), (2, 0.15, 1, ("lo_b", "lo", "vdd"), False),
+            (10, 0.15, 2, ("fsup", "lo", "vdd"), False)]
     base = top + 1.5
     top, _ = mos_group(router, x0, x1, base, pmos, "p", False)
     tap_pads(router, "vdd", tracks["vdd"], base)
     tap_pads(router, "vdd", tracks["vdd"], top - 0.41)
     for net in ("lo", "lo_b", "vdd", "vss"):
         router.extend(net, *BUSES[net])
+    if supply_y < top + 0.7:
+        sys.exit("the filter's supply plate is too low to pass over the decode")
+    router.extend("fsup", supply_y - 0.3, supply_y + 0.3)
     router.finish()
     label(top_cell, "m3", "range_hi", tracks["range_hi"][0], rows[0] - 0.33)
     return x1, tracks
@@ -441,11 +449,20 @@ def main(path):
         box(top, "m2", low[0], low[1], low[2], low[3])
         stack(top, x, y, "m4")
 
-    # input dummy and filter capacitor, bottom plates on one met3 plate down to the vss bus
+    # input dummy and the filter capacitor's vss part, bottom plates on one met3 plate down to the vss bus
     mx = rx1 + 2.0
     dummy = mim(top, mx, 0.3, 17.32, 17.32)
-    filt = mim(top, mx, 0.3 + 17.32 + 2.0, 17.0, 17.0)
-    plate = box(top, "m3", mx - 0.2, BUSES["vss"][0], mx + 17.32 + 0.2, filt[3] + 0.4)
+    filt_y = 0.3 + 17.32 + 2.0
+    filt = mim(top, mx, filt_y, FILTER_CAPS["vss"], FILTER_CAPS["vss"])
+    plate = box(top, "m3", mx - 0.2, BUSES["vss"][0], mx + 17.32 + 0.2, filt_y + FILTER_CAPS["vss"] + 0.2)
+
+    # the filter capacitor's supply part above it, its own bottom plate taken to the supply switch
+    side = FILTER_CAPS["supply"]
+    base = plate[3] + 1.5
+    supply = mim(top, mx, base, side, side)
+    supply_plate = box(top, "m3", mx - 0.2, base - 0.2, mx + side + 0.2, base + side + 0.2)
+    box(top, "m4", mx + 1.0, filt[3] - 0.5, mx + side - 1.0, supply[1] + 0.5)
+    supply_y = snap(base + side / 2)
     box(top, "m4", centres[1] - 0.2, pads[1] - 0.2, filt[0] + 1.0, pads[1] + 0.2)
     label(top, "m4", "ref_in", (dummy[0] + dummy[2]) / 2, (dummy[1] + dummy[3]) / 2)
     label(top, "m4", "ref_out", (filt[0] + filt[2]) / 2, (filt[1] + filt[3]) / 2)
@@ -461,7 +478,8 @@ def main(path):
         box(top, "m4", xs[0] - 0.2, y - 0.2, reach, y + 0.2)
 
     # range decode, away from the gain nodes
-    right, decode_tracks = decode(top, plate[2] + 1.5)
+    right, decode_tracks = decode(top, plate[2] + 1.5, supply_y)
+    box(top, "m3", supply_plate[2] - 0.5, supply_y - 0.3, decode_tracks["fsup"][0] + 0.2, supply_y + 0.3)
 
     # buses under everything
     for net, (y0, y1) in BUSES.items():
