@@ -102,7 +102,7 @@ The same locked rows with the loop on and `ref_in` open, and the loop's own rows
 
 With the loop on the high-range bandwidth falls from 875.0 to 839.7 MHz at ss_hot and the low range from 1333 to 1302 MHz, with the loop's block on the replica input and the outputs; which part of it costs the bandwidth was not traced. The loop's corner is largest at ss_cold in the high range, where the gain after the TIA is largest, and its smallest corner over the corners is 3.3 kHz (ss_hot). The channel decides 10 uApp and 50 uApp in both ranges with nothing on `ref_in`, and the low-range 10 uApp case at every mismatch sample at ff_cold. At 2 mApp the TIA's fold-back leaves the threshold at the loop's duty null near the ones' level, where the dips of long runs of ones cross it, so 8 to 51 bits of 127 decide wrong and the overload eye is rejected by the eye script (`doc/notes/range.md`). Those rows stay pending for gain control in the TIAs.
 
-Three rows of the project's budgets are not met besides those: the channel offset at the TIA output with the loop off, 4.27 mV 1 sigma at ss_hot against 3.5 mV (the loop cancels it in use, and `dcoc_offset` holds the residual), and the worst supply rejection of both ranges at 1 GHz, 210.3 and 235.4 uA/V at ss_hot against 100 uA/V. The supply rejection rows now refer the ripple at `outp − outn` to the input through the channel's transimpedance, run with the loop on, and meet 100 uA/V at 10 MHz and 300 MHz at every corner (`doc/notes/psrr.md`). Every other budget row (headroom at ss_cold and at ff, 85 C, 1.62 V, post-amplifier and limiting amplifier gain, bandwidth and settled limited swing, buffer bandwidth, supply current) is met; the datasheet lists each.
+Three rows of the project's budgets are not met besides those: the channel offset at the TIA output with the loop off, 4.27 mV 1 sigma at ss_hot against 3.5 mV (the loop cancels it in use, and `dcoc_offset` holds the residual), and the worst supply rejection of both ranges at 1 GHz, 210.3 and 235.4 uA/V at ss_hot against 100 uA/V. Since the replica filter's capacitor was split with a part switched to the supply in the high range (commit c83ba27), the high range's worst figure is 66.1 to 79.0 uA/V over the corners and meets, while the low range's is 138.2 to 229.2 uA/V (`signoff sim` with the extracted front end, not yet a sign-off run). The supply rejection rows now refer the ripple at `outp − outn` to the input through the channel's transimpedance, run with the loop on, and meet 100 uA/V at 10 MHz and 300 MHz at every corner (`doc/notes/psrr.md`). Every other budget row (headroom at ss_cold and at ff, 85 C, 1.62 V, post-amplifier and limiting amplifier gain, bandwidth and settled limited swing, buffer bandwidth, supply current) is met; the datasheet lists each.
 
 The planted faults are all caught: the replica dummy on the replica output fails `pm_replica_high`, the feedback switch on the wrong decode phase fails `zt_high`, the limiting amplifier's crossed neutralizing capacitors fail `limamp_bw`, and the loop's swapped sense resistors fail `dcoc_loop` (a margin of −180 deg, the sign of positive feedback).
 

@@ -41,7 +41,7 @@ The first is the mend that the review proposed (W3), to stop the bypass from loa
 
 ## What is left
 
-The fix lies in the front end, which is drawn, so it waits for its redraw. Two changes could meet the worst rows, and neither has been tried on the front end. The first is a TIA whose load and bleed source inject less ripple at high frequency, for example from a filtered supply for both TIAs. The second is a replica filter whose capacitor is split between `vss` and `vdd`, switched with the range, in the ratio of the TIA output's ripple near 1 GHz in each range. The rows at 10 MHz and 300 MHz are met.
+The fix lies in the front end. Two changes could meet the worst rows. The first is a TIA whose load and bleed source inject less ripple at high frequency, for example from a filtered supply for both TIAs, and it has not been tried. The second is a replica filter whose capacitor is split between `vss` and `vdd`, switched with the range, in the ratio of the TIA output's ripple near 1 GHz in each range. It was built with the interleaved front end and meets the high range only (below). The rows at 10 MHz and 300 MHz are met.
 
 ## With the loop on
 
@@ -56,3 +56,22 @@ Since the offset-cancellation loop joined the channel the bench runs with `dcoc_
 
 The rows at 10 MHz and 300 MHz are met at every corner, and both worst rows miss at every corner, as with the loop off.
 
+
+## Split filter capacitor
+
+The filter capacitor is now split into a part on `vss` (`xcfilt`, 13.75 um square) and a part whose bottom plate `fsup` is switched by two devices in the range decode (`xcsupply`, 10 um square, about 200 fF). In the high range `xsupp` holds `fsup` on `vdd`, so above the filter's corner `ref_out` carries a share of the supply ripple near that of `tia_out`. In the low range `xsupn` holds it on `vss`, and the filter is as before. The total area, and so the corner, is unchanged.
+
+Probe runs of `psrr --schematic` at the four corners on copies of commit d621741 with a fixed part on `vdd` gave the worst high-range figure below 100 uA/V at all four corners with a 10 um square (69.3 to 79.8 uA/V) and not with an 11.5 um square (112.3 uA/V at ff_cold). The same fixed part made the low range worse (259.7 uA/V at tt against 162.3 uA/V), which is why the part is switched.
+
+The rows with the extracted front end, `signoff sim signoff/clevo.toml psrr --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit c83ba27, in uA/V, loop on:
+
+| Corner | High 10 MHz | High 300 MHz | High worst | Low 10 MHz | Low 300 MHz | Low worst |
+|---|---|---|---|---|---|---|
+| tt | 37.5 | 68.7 | 70.0 at 178 MHz | 30.7 | 30.3 | 170.8 at 1 GHz |
+| ss_hot | 38.7 | 63.4 | 66.1 at 708 MHz | 23.7 | 40.0 | 229.2 at 1 GHz |
+| ss_cold | 43.0 | 70.9 | 77.6 at 891 MHz | 31.4 | 29.2 | 221.4 at 1 GHz |
+| ff_cold | 37.3 | 77.3 | 79.0 at 188 MHz | 36.3 | 19.6 | 138.2 at 1 GHz |
+
+The high range now meets every row at every corner. Its 10 MHz figure rose from 14.5 uA/V to 37.5 uA/V at tt (`signoff sim signoff/clevo.toml psrr --corner tt` at commit d621741 against c83ba27), because the supply part also couples ripple onto `ref_out` below the filter's corner, where `tia_out` and `ref_raw` already agree.
+
+The low range still misses at 1 GHz. A probe deck at tt (schematic copy with the switched part) printed the ripple at 1 GHz in the low range as 0.223 V/V at +55 deg against the supply on `tia_out`, 0.070 V/V at +9 deg on `ref_out` and 0.101 V/V at −112 deg on the unfiltered replica output `ref_raw`. The signal TIA's ripple there is neither in phase with the supply nor shared by the replica, so no share of the filter capacitor on the supply cancels it (the best in-phase share would take the difference from 0.182 to 0.172 V/V). The low range's mend lies in the TIA's own supply injection near 1 GHz.
