@@ -60,11 +60,16 @@ def main():
     for label in top.labels:
         x, y = label.origin
         if label.text in ("ref_in", "ref_out"):
-            text = "600 fF\ninput dummy" if label.text == "ref_in" else "580 fF\nfilter"
+            text = "600 fF\ninput dummy" if label.text == "ref_in" else "filter,\nvss part"
             axes.text(x, y, text, ha="center", va="center", fontsize=8, color="white")
         if label.text == "range_hi":
             high = max(p.bounding_box()[1][1] for p in top.polygons if p.bounding_box()[0][0] > x - 3)
             axes.text(x, high + 1, "range\ndecode", ha="center", fontsize=8)
+    mims = sorted((p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == (89, 44)), key=lambda b: b[0][1])
+    if len(mims) > 2:
+        (left, low), (right, high) = mims[-1]
+        axes.text((left + right) / 2, (low + high) / 2, "filter,\nsupply part", ha="center", va="center", fontsize=7,
+                  color="white")
     bodies = [p.bounding_box() for p in top.polygons if (p.layer, p.datatype) == (66, 13)]
     if bodies:
         middle = (min(b[0][0] for b in bodies) + max(b[1][0] for b in bodies)) / 2
