@@ -116,20 +116,20 @@ The eye above is written by `make eye-plot` (extracted front end, tt, no mismatc
 
 ## Layout of the front end
 
-`clevo_front` is drawn by a gdstk script, `layout/clevo_front.py` (`make gds`). Each TIA is drawn as two half columns that hold half of each of its devices, placed replica, signal, signal, replica with the right pair mirrored, so every device of both TIAs is split ABBA across the same rows. The gain-control shunt sits beside the feedback strips, dummy fingers and dummy resistor strips end every row, the two MIM capacitors sit beside the replica and the range decode at the far right. `signoff run signoff/clevo_front.toml` of commit e4c9b7a judges it on its own:
+`clevo_front` is drawn by a gdstk script, `layout/clevo_front.py` (`make gds`). Each TIA is drawn as two half columns that hold half of each of its devices, placed replica, signal, signal, replica with the right pair mirrored, so every device of both TIAs is split ABBA across the same rows. The gain-control shunt sits beside the feedback strips, dummy fingers and dummy resistor strips end every row, the two MIM capacitors sit beside the replica and the range decode at the far right. `signoff run signoff/clevo_front.toml` of commit 49effa5 judges it on its own:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout's deck and Magic's full rules | no error |
 | LVS, netgen against `ip/clevo_front.spice` | match |
 | Size, `clevo_front.area_um2` | 95.8 um by 110.2 um, 10565.4 um² |
-| Extracted wiring capacitance | 1107 fF |
-| High-range bandwidth of the extracted front end alone, 500 MHz or more | 794.9 MHz at ss_hot (976.9 tt, 916.4 ss_cold, 1166.2 ff_cold) |
+| Extracted wiring capacitance | 1140 fF |
+| High-range bandwidth of the extracted front end alone, 500 MHz or more | 794.8 MHz at ss_hot (976.8 tt, 916.3 ss_cold, 1165.9 ff_cold) |
 | Planted layout fault (bleed gate on the cascode bias track) | caught by LVS |
 
 ![Layout of clevo_front](doc/clevo_front.png)
 
-The picture is written by `make layout-plot` from the GDS of commit e4c9b7a. The floorplan, the halves and the figures that moved are in `doc/notes/front_layout.md`.
+The picture is written by `make layout-plot` from the GDS of commit 49effa5. The floorplan, the halves and the figures that moved are in `doc/notes/front_layout.md`.
 
 ## Behavioural model
 

@@ -239,7 +239,7 @@ The low-range 10 uApp case also decides every one of 10 fixed-seed mismatch samp
 
 ![Layout of clevo_front](clevo_front.png)
 
-The picture is written by `make layout-plot` from the GDS of commit e4c9b7a.
+The picture is written by `make layout-plot` from the GDS of commit 49effa5.
 
 The configuration `signoff/clevo_front.toml` judges the drawn block on its own, with DRC in KLayout and Magic, LVS in netgen against `ip/clevo_front.spice`, a capacitance-only extraction and one bandwidth row on the extracted block:
 

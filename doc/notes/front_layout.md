@@ -1,6 +1,6 @@
 # Drawn front end
 
-`clevo_front` is drawn by `layout/clevo_front.py` (`make gds`, writing `build/gds/clevo_front.gds`). Every device is drawn directly in gdstk. The schematic sizes of each TIA's devices are held in one table at the top of the script (`SIZES` for the transistors, `STRIPS` for the res_high_po strips), and the drawing follows them. The gain-control shunt is the `shunt` entry there. The res_high_po strips copy the geometry of the kit's generator, whose fixed widths do not include the widths drawn here.
+`clevo_front` is drawn by `layout/clevo_front.py` (`make gds`, writing `build/gds/clevo_front.gds`). Every device is drawn directly in gdstk. The schematic sizes of each TIA's devices are held in one table at the top of the script (`SIZES` for the transistors, `STRIPS` for the res_high_po strips), and the drawing follows them. The gain-control shunt is the `shunt` entry there, and the sides of the filter capacitor's two parts are in `FILTER_CAPS`. The res_high_po strips copy the geometry of the kit's generator, whose fixed widths do not include the widths drawn here.
 
 ## Floorplan
 
@@ -26,21 +26,21 @@ From the bottom, each column holds the gain device, cascode and clamp in one sub
 
 Each net inside a column has one vertical met3 track. The two columns of a TIA are joined on each of its own nets (`in`, `cas`, `out`, `fb`, `fmid`, `gmid`, `gate`, `src`) by a met4 strap across the block. The straps of both TIAs cross the middle columns, so each has a height of its own, as near the net's devices as the others allow. The replica's input strap runs on to the 600 fF input dummy, and its output strap to the filter resistor, whose height follows it. `lo`, `lo_b`, `gc`, `vcas`, `vbleed`, `vdd` and `vss` run on met2 buses under the whole block, with `gc` a labelled pin. A device pin that has to reach a track outside its own width does so through a met2 neck 0.88 um high rather than at the pin's full height. The script stops with an error when two met2 or met3 shapes of different nets come closer than the spacing rule, or when a strap finds no free height.
 
-The 600 fF input dummy and the 580 fF filter capacitor are stacked to the right of the replica column, with the filter resistor between them and the replica column. The range decode sits at the far right.
+The 600 fF input dummy and the filter capacitor are stacked to the right of the replica column, with the filter resistor between them and the replica column. The filter capacitor is drawn as its part on `vss` (13.75 um square), whose bottom plate shares the dummy's met3 plate, and above it the part on `fsup` (10 um square) on a met3 plate of its own, with both top plates joined on met4 (`doc/notes/psrr.md` gives the reason). The range decode sits at the far right, with the supply switch `xsupn`, `xsupp` in its two rings and the `fsup` track running up to that plate.
 
 | Figure | Value |
 |---|---|
 | Size | 95.8 um by 110.2 um |
 | Area, `clevo_front.area_um2` | 10565.4 um² |
-| Extracted wiring capacitance, `clevo_front.wiring_fF` | 1107 fF |
+| Extracted wiring capacitance, `clevo_front.wiring_fF` | 1140 fF |
 | Wiring on `in` | 11.2 fF |
 | Wiring on `fb` | 58.8 fF |
 | Wiring on `ref_in`, with the run to the input dummy | 44.9 fF |
 | `fb` to `tia_out` | 10.1 fF (replica 10.3 fF) |
 | `fb` to the middle of the RF bank | 14.7 fF (replica 14.9 fF) |
-| `front_bw_high`, worst | 794.9 MHz at ss_hot |
+| `front_bw_high`, worst | 794.8 MHz at ss_hot |
 
-The figures are from `signoff run signoff/clevo_front.toml` at commit e4c9b7a, which printed SIGNOFF PASS with the bleed-gate fault caught by LVS. The block is 44% larger than the first drawing (64.3 um by 114.2 um, 7346.7 um²), because each half column carries a full set of tracks.
+The figures are from `signoff run signoff/clevo_front.toml` at commit 49effa5, which printed SIGNOFF PASS with the bleed-gate fault caught by LVS (40 devices and 12 ports match). The same run at commit e4c9b7a, before the filter capacitor was split, gave 1107 fF of wiring and the same bandwidth within 0.1 MHz. The block is 44% larger than the first drawing (64.3 um by 114.2 um, 7346.7 um²), because each half column carries a full set of tracks.
 
 The picture `doc/clevo_front.png` is written by `make layout-plot`.
 
@@ -53,11 +53,11 @@ The picture `doc/clevo_front.png` is written by `make layout-plot`.
 | `rf_switch_on_wrong_phase.patch` | the feedback switches' gates on the opposite phase, and the schematic alike | `zt_high` (60.7 dBOhm at tt) |
 | `gain_shunt_signal_off_layout.patch` | the signal columns' shunt gate on a vss track, the replica's on `gc` | applied with `gain_shunt_signal_off.patch`, LVS still matches |
 
-Each was applied with `patch -p1` to a copy of commit e4c9b7a and checked with `signoff run signoff/clevo_front.toml --only drc,lvs` (clean and matching for the last three) and, for the two that a row catches, with `signoff sim signoff/clevo.toml ac` or `loop --corner tt` on the copy. The last was checked together with a schematic half that gives the signal instance `vss` in place of `gc`.
+Each was applied with `patch -p1` to a copy of commit 49effa5 and checked with `signoff run signoff/clevo_front.toml --only drc,lvs` (clean and matching for the last three) and, for the two that a row catches, with `signoff sim signoff/clevo.toml ac` or `loop --corner tt` on the copy. The last was checked together with a schematic half that gives the signal instance `vss` in place of `gc`.
 
 ## Figures that moved
 
-The gain-control shunt (still the placeholder, held off with `gc` at 0 V in the benches) already lowers the schematic's bandwidth. The table compares `signoff sim signoff/clevo.toml ac loop noise --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit 2682a70, once with `--schematic` and once with the extracted front end, both with the schematic post-amplifier, limiting amplifier, buffer, bias and offset loop. Noise is taken at 85 C. Every locked row holds at every corner.
+The gain-control shunt (still the placeholder, held off with `gc` at 0 V in the benches) already lowers the schematic's bandwidth. The table compares `signoff sim signoff/clevo.toml ac loop noise --corner tt,ss_hot,ss_cold,ff_cold -j 2` at commit 2682a70, once with `--schematic` and once with the extracted front end, both with the schematic post-amplifier, limiting amplifier, buffer, bias and offset loop. Noise is taken at 85 C. Every locked row holds at every corner. The extracted run repeated at commit c83ba27, with the split filter capacitor, moved no figure by more than 1.2 MHz, 0.1 deg or 0.2 nA.
 
 | Row | Corner | Schematic | Extracted |
 |---|---|---|---|
