@@ -318,22 +318,20 @@ def column(lib, tia):
               "in": [half[2]], "out": [c[3]], "cas": [half[3]], "gmid": [c[4]], "vcas": [half[4]],
               "gate": [c[5]], "vbleed": [half[5]], "vdd": [c[7] - 0.5], "src": [c[7] + 0.5], "lo_b": [c[7] + 1.24]}
     router = Router(cell, tracks)
-    groups = {}
 
-    def group(name, rows, base, well):
-        top, bottoms = mos_group(router, 0, WIDTH, base, rows, well, True)
+    def group(rows, base, well):
+        top, _ = mos_group(router, 0, WIDTH, base, rows, well, True)
         net = "vss" if well == "n" else "vdd"
         tap_pads(router, net, tracks[net], base)
         tap_pads(router, net, tracks[net], top - 0.41)
-        groups[name] = (base, top)
-        return top, bottoms
+        return top
 
     # gain device, cascode and clamp, then the bleed source and the active-inductor load
-    top, rows = group("gain", [row("gain", ("cas", "in", "vss")),
-                               row("cascode", ("out", "vcas", "cas")),
-                               row("clamp", ("fb", "fb", "out"))], 0, "n")
-    top, _ = group("load", [row("bleed", ("out", "vbleed", "vdd")),
-                            row("load", ("out", "gate", "src"))], top + 1.18, "p")
+    top = group([row("gain", ("cas", "in", "vss")),
+                 row("cascode", ("out", "vcas", "cas")),
+                 row("clamp", ("fb", "fb", "out"))], 0, "n")
+    top = group([row("bleed", ("out", "vbleed", "vdd")),
+                 row("load", ("out", "gate", "src"))], top + 1.18, "p")
 
     # feedback bank, rg string and degeneration, one row with a dummy strip at each end
     # each strip is half the schematic width, and the rg string's two strips are in series
@@ -370,21 +368,20 @@ def column(lib, tia):
     ring(cell, 0, base, WIDTH, top, "p")
     tap_pads(router, "vss", tracks["vss"], base)
     tap_pads(router, "vss", tracks["vss"], top - 0.41)
-    groups["resistors"] = (base, top)
 
     # gain-control shunt beside the feedback bank, then the range switches, nmos halves below pmos
     shunt = ("fb", "gc", "out")
-    top, _ = group("nmos switches", [row("shunt", shunt),
-                                     row("rf_switch_n", ("fmid", "lo", "fb")),
-                                     row("rg_switch_n", ("gmid", "lo", "gate"))], top + 1.18, "n")
-    top, _ = group("pmos switches", [row("rf_switch_p", ("fmid", "lo_b", "fb")),
-                                     row("rg_switch_p", ("gmid", "lo_b", "gate"))], top + 1.18, "p")
+    top = group([row("shunt", shunt),
+                 row("rf_switch_n", ("fmid", "lo", "fb")),
+                 row("rg_switch_n", ("gmid", "lo", "gate"))], top + 1.18, "n")
+    top = group([row("rf_switch_p", ("fmid", "lo_b", "fb")),
+                 row("rg_switch_p", ("gmid", "lo_b", "gate"))], top + 1.18, "p")
 
     for net in ("lo", "lo_b", "gc", "vcas", "vbleed", "vdd", "vss"):
         router.extend(net, *BUSES[net])
     heights = strap_heights(router)
     router.finish()
-    return cell, tracks, rows, heights
+    return cell, tracks, heights
 
 
 def decode(top_cell, x0, supply_y):
@@ -418,7 +415,7 @@ def main(path):
     lib = gdstk.Library("clevo_front")
     top = lib.new_cell("clevo_front")
     cells = {tia: column(lib, tia) for tia in ("signal", "replica")}
-    _, tracks, rows, heights = cells["signal"]
+    _, tracks, heights = cells["signal"]
 
     # columns from the left: replica, signal, signal mirrored, replica mirrored, so each device is ABBA
     columns = [("replica", 0.0, 1), ("signal", WIDTH, 1), ("signal", 3 * WIDTH, -1), ("replica", 4 * WIDTH, -1)]
