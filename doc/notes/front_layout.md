@@ -53,7 +53,9 @@ The picture `doc/clevo_front.png` is written by `make layout-plot`.
 | `rf_switch_on_wrong_phase.patch` | the feedback switches' gates on the opposite phase, and the schematic alike | `zt_high` (60.7 dBOhm at tt) |
 | `gain_shunt_signal_off_layout.patch` | the signal columns' shunt gate on a vss track, the replica's on `gc` | applied with `gain_shunt_signal_off.patch`, LVS still matches |
 
-Each was applied with `patch -p1` to a copy of commit 49effa5 and checked with `signoff run signoff/clevo_front.toml --only drc,lvs` (clean and matching for the last three) and, for the two that a row catches, with `signoff sim signoff/clevo.toml ac` or `loop --corner tt` on the copy. The last was checked together with a schematic half that gives the signal instance `vss` in place of `gc`.
+Each was applied with `patch -p1` to a copy of commit 6b223fe and checked with `signoff run signoff/clevo_front.toml --only drc,lvs` (clean and matching for the last three). The two that a row catches were simulated with `signoff sim signoff/clevo.toml ac` and `loop` at tt on patched copies of commit 49effa5, whose drawing is the same. The last was checked together with a schematic half that gives the signal instance `vss` in place of `gc`. `signoff run signoff/clevo_front.toml` at commit 6b223fe printed SIGNOFF PASS with the same figures as at 49effa5.
+
+The shunt's size is set only in `SIZES`. Copies of commit c05d7d1 with the shunt at w=24 nf=6, at w=9 l=0.18 nf=3 and at w=40 nf=4, set there and in the schematic, each drew clean and matched (`--only drc,lvs`).
 
 ## Figures that moved
 
