@@ -25,7 +25,7 @@ cloadn outn 0 100f
 .control
 save v(outp) v(outn)
 op
-tran 1p 122n 0 4p
+tran 1p 122n 0 6p
 set wr_singlescale
 set wr_vecnames
 wrdata eye.txt v(outp) v(outn)

@@ -1,0 +1,19 @@
+# CI time
+
+`.ci/run` must finish within 25 minutes and 180 CPU-minutes (user plus system) on 8 cores, so that a machine with 2 cores stays inside CI's 120-minute limit. The clean-clone run of commit d2754c6 took 39 min 57 s and 287 CPU-minutes. Most of it was six benches (eye 79, range 47, `dcoc_offset` 45, `dcop` 42, `overload` 27.5 and model 26 CPU-minutes). No corner, mismatch sample or row was dropped to cut it. The changes below each keep the figure that their rows read.
+
+## Offsets in one deck
+
+The offset with the loop off (`offset_sigma`) and the residual offset with the loop on (`dcoc_offset`) each take 100 mismatch samples at four corners, and each sample is a run of its own. `dcop` now prints both from one run, so the loop-on operating points follow the loop-off ones on the same draw.
+
+The loop-off offset was found by an 18-step bisection of the signal photocurrent for a zero `outp − outn`, because a step saturates the limiting amplifier. With the loop closed at the 25 µA mean, the loop finds that null itself, and the TIA difference there is the post-amplifier's input offset. The loop's own offset moves it by its residual over the channel gain, a few microvolts. The deck now reads the null from the loop-on operating point, which removed 18 of the run's 27 operating points. Four schematic samples at tt gave the same offsets either way within 4 µV (−1.673, 0.980, 6.762 and 8.082 mV by bisection against −1.675, 0.983, 6.765 and 8.079 mV at the loop's null), and the same residual offsets.
+
+`signoff sim signoff/clevo.toml dcop --corner tt --samples 4 --schematic -j 1` took 60 CPU-seconds for its ten runs with the bisection and 41 without it. Each loop-on operating point takes about 0.7 s, and the loop-off ones about 0.09 s.
+
+## Eye
+
+The `eye` deck simulated two periods of PRBS7 and measured the second, at a 2 ps largest step. It now sends 24 lead-in bits, the end of the period, ahead of the measured period (the generator's `--lead-in`), and runs at a 6 ps largest step. The eye script interpolates its crossings, so the step does not set the resolution. On the schematic at tt, 2 ps and 4 ps over two periods both gave 0.9858 UI and 513.57 mV, and the lead-in at 4 ps gave 0.9864 UI and 513.22 mV, in 21 CPU-seconds against 61. At ss_hot over the ten samples of `eye_low` (schematic), the lead-in at 4 ps gave 0.8835 to 0.9625 UI against 0.8831 to 0.9619 UI for two periods at 2 ps, every sample within 0.0006 UI of its old figure. With the extracted front end at tt (drawing of commit 5f1144c), the lead-in gave 0.9791 UI and 513.27 mV at 4 ps and at 6 ps, and 0.9790 UI and 513.26 mV at 8 ps, in 43, 33 and 28 CPU-seconds.
+
+## Dynamic range
+
+Each 2 mApp case ran twice (high range in `range` and again in `overload`), and every 2 mApp case searched for its settled state over eight runs. `range` now holds 10, 50 and 500 µApp (500 µApp at an ideal and a 9 dB extinction ratio) and `overload` holds 2 mApp, each case once. Every case starts from the operating point with the photocurrent at the pattern mean and prints the mean of `outp − outn` over the decided period. Only where that mean exceeds the residual-offset budget of 4.6 mV does the bench search the held current between P0 and P1, from the half that the first run's sign picks, and it stops at the first run within 4.6 mV or after seven runs.
