@@ -23,7 +23,7 @@ benches/patterns/prbs7_622m_2m.spice:
 	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 --low 0 --high 2e-3 --periods 2 --name prbs7_622m_2m --out $@
 
 benches/patterns/prbs7_link_50u.spice:
-	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 1.25e9 --periods 2 2 --low 0 --high 50e-6 --name prbs7_link_50u --out $@
+	$(PYTHON) -m clevo.prbs --order 7 --rate 622.08e6 1.25e9 --periods 1 2 --lead-in 24 --low 0 --high 50e-6 --name prbs7_link_50u --out $@
 
 patterns:
 	rm -f $(PATTERNS)

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 
 * range pin falls 1.7 ns into the 1.25 gb/s pattern, inside its settling period
-vrange rsrc 0 pwl(0 {vdd} 410n {vdd} 411n 0)
+vrange rsrc 0 pwl(0 {vdd} 244.4n {vdd} 245.4n 0)
 rrange rsrc range_hi 10k
 
 * offset-cancellation loop off, the replica fed by the bench
@@ -26,7 +26,7 @@ cloadn outn 0 100f
 
 .control
 save v(outp) v(outn)
-tran 1p 616n 0 5p
+tran 1p 450n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata link.txt v(outp) v(outn)

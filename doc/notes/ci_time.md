@@ -14,6 +14,10 @@ The loop-off offset was found by an 18-step bisection of the signal photocurrent
 
 The `eye` deck simulated two periods of PRBS7 and measured the second, at a 2 ps largest step. It now sends 24 lead-in bits, the end of the period, ahead of the measured period (the generator's `--lead-in`), and runs at a 6 ps largest step. The eye script interpolates its crossings, so the step does not set the resolution. On the schematic at tt, 2 ps and 4 ps over two periods both gave 0.9858 UI and 513.57 mV, and the lead-in at 4 ps gave 0.9864 UI and 513.22 mV, in 21 CPU-seconds against 61. At ss_hot over the ten samples of `eye_low` (schematic), the lead-in at 4 ps gave 0.8835 to 0.9625 UI against 0.8831 to 0.9619 UI for two periods at 2 ps, every sample within 0.0006 UI of its old figure. With the extracted front end at tt (drawing of commit 5f1144c), the lead-in gave 0.9791 UI and 513.27 mV at 4 ps and at 6 ps, and 0.9790 UI and 513.26 mV at 8 ps, in 43, 33 and 28 CPU-seconds.
 
+## Link
+
+The `link` deck sent two periods at 622 Mb/s and two at 1.25 Gb/s and decided the second of each. It now sends 24 lead-in bits and one decided period at 622 Mb/s, then a settling period and a decided period at 1.25 Gb/s, with `range_hi` falling 1.7 ns into the 1.25 Gb/s part as before. At tt with the extracted front end it decided both periods with no error at 256.31 mV of margin against 256.35 mV before, in 129 CPU-seconds against 163.
+
 ## Dynamic range
 
 Each 2 mApp case ran twice (high range in `range` and again in `overload`), and every 2 mApp case searched for its settled state over eight runs. `range` now holds 10, 50 and 500 µApp (500 µApp at an ideal and a 9 dB extinction ratio) and `overload` holds 2 mApp, each case once. Every case starts from the operating point with the photocurrent at the pattern mean and prints the mean of `outp − outn` over the decided period. Only where that mean exceeds the residual-offset budget of 4.6 mV does the bench search the held current between P0 and P1, from the half that the first run's sign picks, and it stops at the first run within 4.6 mV or after seven runs.
