@@ -48,12 +48,41 @@ xinjectlow inject gate sourcelow vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=1
 xdeglow lowside sourcelow vss sky130_fd_pr__res_high_po w=2 l=9 $ matched to xdeg
 xlowsw lowside rangeh supply vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ on in the low range, small against 1.7 kohm
 
+* overload bank
+* five more units on a gate of their own, which leaves vdd only once the driver's current passes a fixed share,
+* so the bank adds its current smoothly above the onset and below it the injection's gm is that of the first units
+xdrivebank gatebank vint drivebanksrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xdrive
+xdrivebankdeg drivebanksrc vss vss sky130_fd_pr__res_high_po w=1 l=10 $ about 4 kohm, twice xdrivedeg
+xgatebankload vdd gatebank vss sky130_fd_pr__res_high_po w=1 l=190 $ about 65 kohm
+xgatebankhold gatebank vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ about 25 ua, the dead zone: the bank stays off until the half-size driver passes it
+xgatebankoff gatebank active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bank off while inactive
+xgatebankcap gatebank vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, a pole near 5 mhz, above the gate's own
+xbanksupply banksupply link_b vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=46.4 pd=340 ps=340 $ about 6 ohm for 1.5 ma, open until the links close
+xbank1 bank1 gatebank banksrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
+xbankdeg1 banksupply banksrc1 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
+xlink1 inject link_b bank1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ pmos, whose vsg from the bank's drain stays near 1 v; an nmos link lost its vgs to body effect at ss_cold
+xbank2 bank2 gatebank banksrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
+xbankdeg2 banksupply banksrc2 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
+xlink2 inject link_b bank2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ as xlink1
+xbank3 bank3 gatebank banksrc3 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
+xbankdeg3 banksupply banksrc3 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
+xlink3 inject link_b bank3 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ as xlink1
+xbank4 bank4 gatebank banksrc4 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
+xbankdeg4 banksupply banksrc4 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
+xlink4 inject link_b bank4 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ as xlink1
+xbank5 bank5 gatebank banksrc5 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
+xbankdeg5 banksupply banksrc5 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
+xlink5 inject link_b bank5 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ as xlink1
+
+* bank links
+* closed once gc is up, at a lower current than the one where the bank's gate leaves vdd
+xlinksense link_b gc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls link_b down once gc passes about 0.6 v
+xlinkpull link_b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.2 ua, loses to xlinksense
+
 * clamp
-* an eighth-size copy of one unit against an eighth of 0.33 ma; above it the copy pulls vint down
-xcopy over gate copysrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14.6 ps=14.6 $ an eighth of xinject
-xcopysupply copysupply active_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ an eighth of xsupply
-xcopydeg copysupply copysrc vss sky130_fd_pr__res_high_po w=2 l=79 $ about 13.3 kohm, eight times xdeg
-xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=0.5 ad=1.91 as=1.91 pd=15.2 ps=15.2 $ 41 ua, an eighth of the 0.33 ma clamp of each unit
+* a copy of the net injected current from the gain control against a fixed limit; above it the copy pulls vint down
+xlimitsource over gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ a sixteenth of the net injected current, as xgcsource
+xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=2 ad=2.47 as=2.47 pd=18.7 ps=18.7 $ about 106 ua, a clamp near 1.6 ma of net current
 xpull vint over vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while the copy is below its limit, outruns the fast tail above it; long and narrow for little leakage into vint
 xcover over vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, a slow node keeps the clamp's own loop stable
 
@@ -133,7 +162,34 @@ xfastn1 fast_b timing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xfastn2 fast_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
 
 * gain control
-xgcoff gc vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder, holds the shunts off
+* an eighth of every unit less an eighth of the sink, so the control follows the net injected current,
+* which at balance is the mean photocurrent whatever the tias' gain
+xcopy gcnet gate copysrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14.6 ps=14.6 $ an eighth of xinject
+xcopysupply copysupply active_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ an eighth of xsupply
+xcopydeg copysupply copysrc vss sky130_fd_pr__res_high_po w=2 l=79 $ about 13.3 kohm, eight times xdeg
+xcopylow gcnet gate copylowsrc vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=14.6 ps=14.6 $ an eighth of xinjectlow
+xcopylowdeg copylowside copylowsrc vss sky130_fd_pr__res_high_po w=2 l=79 $ as xcopydeg
+xcopylowsw copylowside rangeh copysupply vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ an eighth of xlowsw
+xcopybank gcnet gatebank copybanksrc vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=10 ad=8.7 as=8.7 pd=73 ps=73 $ an eighth of the five bank units
+xcopybankdeg copybanksupply copybanksrc vss sky130_fd_pr__res_high_po w=2 l=14 $ about 2.7 kohm, eight fifths of xdeg
+xcopybanksupply copybanksupply link_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ an eighth of xbanksupply, so the copy counts the bank only while it is linked
+xgcsink gcnet vbn gcsinkdeg vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ an eighth of xsink
+xgcsinkdeg gcsinkdeg gcsinksw vss sky130_fd_pr__res_high_po w=1 l=64 $ about 24 kohm, eight times xsinkdeg
+xgcsinksw gcsinksw active vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsinksw
+
+* net current, folded to vdd at a sixteenth
+xgcdiode gcnet gcnet vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ takes the net copy and holds gcnet near the injection's drain level
+xgcfold gcmirror gcnet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ half of xgcdiode; long, so its drain's level moves the ratio little
+xgcmirror gcmirror gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ wide for a low vdsat, so gc can reach 1.45 v at ss_hot; l 1 against the drains' unequal levels
+
+* control voltage
+* gc sits a follower's vsg above ref_in, which tracks the tias' output level over the corners, and rises with the net current;
+* below the onset xgconset wins and gc falls to vss
+xgcsource gc gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ a sixteenth of the net injected current
+xgconset gc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 3.3 ua, an onset near 38 ua of net current
+xgcfollow vss inject gc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ body on vdd, whose effect lifts gc most at small currents; off below the onset, so ref_in sees its overlap alone
+xgcoff gc active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the shunts off while inactive
+xgccap gc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, holds gc against the signal that the shunts' gate-drain capacitance couples in
 
 * wire load, estimate
 cwinject inject vss 10f

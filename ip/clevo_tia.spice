@@ -22,7 +22,7 @@ xtgn_f fmid lo fb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=5.8 as=5.8
 xtgp_f fmid lo_b fb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ rf switch, pmos half
 
 * gain-control shunt
-xshunt fb gc out vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=20.6 ps=20.6 $ placeholder size, off while gc is low
+xshunt fb gc out vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.3 ps=66.3 $ gain-control shunt, off below the onset with gc at vss; 64 um at minimum length keeps the output inside the post-amplifier's window at 2.29 ma with gc near 1.45 v at ss_hot
 
 * overload clamp
 xclamp fb fb out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt diode, off at the 0.16 v that 50 uapp drops across rf, carries the 2 ma overload
