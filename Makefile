@@ -10,7 +10,7 @@ PATTERNS := benches/patterns/prbs7_1g25_50u.spice \
             benches/patterns/prbs7_622m_2m.spice \
             benches/patterns/prbs7_link_50u.spice
 
-.PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot noise-plot eye-plot-worst \
+.PHONY: all patterns tables gds model layout-plot pytest signoff test eye-plot zt-plot transfer-plot noise-plot eye-plot-worst \
         overload-plot datasheet sim crossings eyes-model sensitivity acquisition clean
 
 all: patterns
@@ -71,6 +71,12 @@ zt-plot: gds model
 	$(SIGNOFF) sim signoff/clevo.toml ac --corner $(CORNER) --out build/zt-plot
 	$(PYTHON) -m clevo.ztplot build/zt-plot/spec/ac/$(CORNER)/zt_high.txt build/zt-plot/spec/ac/$(CORNER)/zt_low.txt \
 	  --out doc/zt_$(CORNER).png --title "transimpedance, $(CORNER), extracted front end"
+
+# signal tia's dc transfer with the gain control frozen at each mean, both ranges, at one corner
+transfer-plot: gds model
+	$(SIGNOFF) sim signoff/clevo.toml transfer --corner $(CORNER) --out build/transfer-plot
+	$(PYTHON) -m clevo.transferplot build/transfer-plot/spec/transfer/$(CORNER) \
+	  --out doc/transfer_$(CORNER).png --title "dc transfer, gain control frozen, $(CORNER), extracted front end"
 
 # input-referred noise density of the high range at 85 c, typical and the noise row's worst corner
 noise-plot: gds model

@@ -1,4 +1,5 @@
 clevo_postamp block bench
+.include benches/gain_control.inc
 
 * range and the levels of the tia outputs, found from the front end below in each range
 .param hi=1
@@ -18,7 +19,10 @@ ilevel vdd lbias 50u
 xlbias lbias lvbn lvbp lvbt lvbleed lvcas vdd 0 clevo_bias
 ilight 0 lin dc 0
 ireplica 0 lref dc 0
-xlevels lin lin lref lref ltia lrefout range_hi lvbleed lvcas 0 vdd 0 clevo_front
+xlevels lin lin lref lref ltia lrefout range_hi lvbleed lvcas lgc vdd 0 clevo_front
+
+* gain control of the level copy, frozen at its value for the 1 ma mean in the 2 mapp level
+vlgc lgc 0 0
 
 * signal side as tia_out, 55 ohm being the tia's output impedance below 100 mhz at tt
 vsig sigsrc 0 dc {sig_level} ac 1
@@ -72,6 +76,18 @@ foreach range 1 0
   op
   let level = v(ltia)
   set small_text = "$&level"
+  let supply = v(vdd)
+  set supply_text = "$&supply"
+  alter vgenvdd dc = $supply_text
+  alter igenbias dc = 50u
+  alter igen dc = 1m
+  op
+  let control = v(gengc)
+  set control_text = "$&control"
+  alter vgenvdd dc = 0
+  alter igenbias dc = 0
+  alter igen dc = 0
+  alter vlgc dc = $control_text
   alter ilight dc = 2m
   op
   let level = v(ltia)

@@ -1,5 +1,4 @@
 transfer: dc transfer of both tias with the gain control frozen at each mean and following the injection
-.include ip/clevo.spice
 .include benches/photodiode.inc
 .include benches/gain_control.inc
 
@@ -24,6 +23,8 @@ cloadn outn 0 100f
 
 .control
 * every analysis starts from an empty set of plots, so a failed one leaves its figure unprinted
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply_text = "$&supply"
@@ -79,6 +80,7 @@ foreach ua 0 25 50 100 200 500 1000 1250 1290 1300
           dc ipd 0 $top_text $step_text
           let out = v(tia_out)
           let drop = v(in) - v(tia_out)
+          wrdata transfer_{$rname}_{$ua}u.txt out
         else
           set sname = replica
           alter ipd dc = $current_text
