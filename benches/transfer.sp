@@ -28,6 +28,7 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set supply_text = "$&supply"
+destroy all
 set window_text = 1000
 set share_text = -1
 set follow_text = 1000
