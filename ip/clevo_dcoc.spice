@@ -183,11 +183,12 @@ xgcfold gcmirror gcnet vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 xgcmirror gcmirror gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ wide for a low vdsat, so gc can reach 1.45 v at ss_hot; l 1 against the drains' unequal levels
 
 * control voltage
-* gc sits a follower's vsg above ref_in, which tracks the tias' output level over the corners, and rises with the net current;
+* gc sits a follower's vsg above ref_in, which follows the tias' input level over the corners;
 * below the onset xgconset wins and gc falls to vss
 xgcsource gc gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ a sixteenth of the net injected current
-xgconset gc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ about 3.3 ua, an onset near 38 ua of net current
-xgcfollow vss inject gc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ body on vdd, whose effect lifts gc most at small currents; off below the onset, so ref_in sees its overlap alone
+xgconset gc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 3 ua, an onset near 35 ua of net current
+xgcfollow vss gcsense gc gc sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=9.28 pd=73.2 ps=73.2 $ in its own well; wide and long, so its vsg rises steeply just above the onset and slowly up to the clamp
+xgcsense inject gcsense vss sky130_fd_pr__res_high_po w=0.5 l=60 $ about 40 kohm, keeps the follower's gate capacitance off ref_in above a few mhz
 xgcoff gc active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the shunts off while inactive
 xgccap gc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, holds gc against the signal that the shunts' gate-drain capacitance couples in
 
