@@ -11,8 +11,8 @@
 | Fast pair | pfet_01v8_lvt pair 0.42/20 on the same load, its own tail of 49 times the tracking tail | 23 to 53 nA (49 times 0.46 to 1.08 nA), near strong inversion, off in tracking |
 | Integrating capacitor | six nfet_01v8 gate-oxide capacitors 100/20 on `vint` | about 102 pF |
 | Gate driver | nfet_01v8_lvt 8/0.5 with 2 kOhm degeneration into 15 kOhm to vdd, 4.4 pF from the gate to vdd | spreads the 0.65 to 0.9 V of `vint` over the injection's gate range, pole near 2 MHz |
-| Injection | two pfet_01v8_lvt units 96/0.5, each with 1.7 kOhm from a supply switch; the second unit is switched in by the low range | about 0.3 mA per unit at the clamp |
-| Clamp | one-eighth copy of a unit (12/0.5, 13.3 kOhm) against 41 uA from `vbn`; above it the copy pulls `vint` down | about 0.33 mA per unit, so 0.33 mA high and 0.66 mA low |
+| Injection | two pfet_01v8_lvt units 96/0.5, each with 1.7 kOhm from a supply switch, the second switched in by the low range; five more on their own gate above the gain control's onset, linked to `ref_in` once `gc` is up (see `gain_control.md`) | about 0.3 mA per unit; 1.45 to 1.82 mA of net current at the limit |
+| Clamp | a sixteenth of the net injected current, from the gain control's copies, against about 106 uA from `vbn`; above it a pull-down draws `vint` down | about 1.7 mA of net current at tt and ff_cold; the ceiling of `vint` limits first at ss_hot and ss_cold |
 | Offset sink | nfet_01v8 40/0.5 from `vbn` with 3 kOhm, switched by the enable | 34.5 uA, so the net current runs from -34.5 uA |
 | Reset | `vint` held at the level of a copy of the driver at 1 uA, the gate pulled to vdd, the injection's supply and the sink off | while `dcoc_en` = 0 or while `vbn` is below the threshold of a 12 uA sink |
 | Fast mode | the fast pair's tail switched on, 50 times the tracking slew | on while the window or the timer asks for it |
@@ -83,6 +83,20 @@ The largest net current that the block delivers was found with the channel's ope
 | ff, 85 C, 1.62 V | 262 | 536 | clamp |
 
 Every figure lies above the null bound and below the fold at its corner, but the low range at ss_cold (460 uA against 444 uA) and at ff_cold (634 uA against 616 uA) keeps less than 4% of margin, and at ss_hot and ss_cold the limit is the headroom, not the clamp. Gain control in the TIAs will move both the null and the fold.
+
+### With gain control
+
+Gain control (`gain_control.md`) removes the fold. With the control frozen at any mean from 25 uA to 1.3 mA, the replica's transfer falls without a turning point from zero to twice the mean (`transfer` bench, rows `transfer_rise_*`), so the loop's sign holds up to 2.6 mA and the clamp needs only to sit above the largest balance. That is the 9 dB mean of 1.29 mA plus the offset's correction of a few tens of uA. The largest net current was found with the channel's operating point at a 2.29 mA photocurrent (scratch deck, commit 4a59823's block, `signoff sim` on the schematic):
+
+| Corner | High range (mA) | Low range (mA) | Limit |
+|---|---|---|---|
+| tt | 1.68 (at 2 mA of light) | 1.68 | clamp |
+| ss_hot | 1.57 | 1.82 | ceiling of `vint` |
+| ss_cold | 1.45 | 1.68 | ceiling of `vint` |
+| ff_cold | 1.66 | 1.68 | clamp |
+| ff, 85 C, 1.62 V | 1.52 | 1.53 | ceiling of `vint`, clamp beginning |
+
+Every figure lies above 1.29 mA. The least margin is at ss_cold in the high range (12%). At tt in the high range the operating point at 2.29 mA returned a state with 39.5 uA of injection and `outp - outn` at +0.26 V, which is not a balance of the loop, so that case is given at 2 mA.
 
 ## Fast-mode loop
 

@@ -1,0 +1,55 @@
+# Gain control
+
+Both TIAs carry a shunt across their feedback bank, and one control voltage `gc` drives both shunts. `clevo_dcoc` derives `gc` from its own net injected current, which at balance equals the mean photocurrent whatever the TIAs' gain, so the control is fed forward and has no loop of its own (design review G2). Below an onset near 40 uA of net current `gc` sits at vss and the shunts are off, so the small-signal rows are those of the TIA alone. Above it the shunt lowers the feedback resistance, which keeps the TIA output inside the post-amplifier's window and the DC transfer monotonic up to twice the largest mean.
+
+## Shunt
+
+`xshunt` in `clevo_tia` is an nfet_01v8_lvt 64/0.15 (eight fingers) from `fb` to `out`, gate on `gc`. Its source is the TIA output, so its VGS grows as the output falls with the photocurrent. With `gc` frozen, the shunt's conductance therefore rises along the transfer, which compresses it without a turning point. The clamp `xclamp` is unchanged and stays off, since the output no longer falls far below the input.
+
+## Control generator
+
+| Part | Devices | Function |
+|---|---|---|
+| Copies | an eighth of each injection unit (`xcopy`, `xcopylow` through `xcopylowsw`, `xcopybank` through `xcopybanksupply`) and an eighth of the sink (`xgcsink`, 5/0.5 with 24 kOhm) into `gcnet` | net injected current at an eighth |
+| Fold | nfet_01v8 diode 16/2 and copy 8/2, pfet_01v8_lvt diode 40/1 | a sixteenth of the net current, sourced from vdd |
+| Control | `xgcsource` (40/1) into `gc` against `xgconset` (0.5/0.5 on `vbn`, about 3 uA); pfet_01v8_lvt follower 64/2 in its own well from `gc` to vss, its gate on `ref_in` through 40 kOhm; 2 pF from `gc` to vss | below the onset `xgconset` wins and `gc` is at vss; above it `gc` is `ref_in` plus the follower's VSG at the excess current |
+| Hold-off | `xgcoff` on `active_b` | `gc` at vss while `dcoc_en` = 0 or the bias tree is down |
+
+With the control frozen, each TIA's transfer holds both the post-amplifier's window and the monotonic rise for `gc` inside a band. The band's floor is set by the window and rises with the mean, and its ceiling is set by the input level, which climbs by about 60 mV per mA as the gain device takes the photocurrent, so a shunt that lowers the feedback resistance below that slope turns the output up again. A sweep of the front end with `gc` from a source gave these bands (rise 1 mV or less, first-tail headroom 0 mV or more):
+
+| Corner | 100 uA | 200 uA | 500 uA | 1.3 mA |
+|---|---|---|---|---|
+| tt | 0.9 to 1.55 V | 0.9 to 1.55 V | 1.0 to 1.55 V | 1.1 to 1.55 V |
+| ff, 85 C, 1.62 V | 0.94 to 1.4 V | 1.01 to 1.4 V | 1.08 to 1.4 V | 1.15 to 1.4 V |
+| ff_cold | | | | 1.0 to 1.51 V |
+| ss_hot, ss_cold | | | | 1.15 V and up |
+
+The bands barely move with the process, while any voltage built from a threshold falls by 0.2 V or more from ff_cold to ff at 85 C. The follower is therefore in its own well, so no body effect adds to its threshold's spread, and it is long and wide, so its VSG rises steeply just above the onset and slowly at large currents. Its 128 um2 of gate hangs on `ref_in` through 40 kOhm, which keeps it off the replica's input above a few MHz.
+
+The copies take their drain level from the `gcnet` diode (0.45 to 1.06 V from zero light to the clamp at tt). The fold and its mirrors are long (2 and 1 um), since at 0.5 um their ratio moved by half in weak inversion with the unequal drain levels, which put the onset near 20 uA.
+
+## Overload bank
+
+Two units reach only about 0.3 mA each, so five more units of the same size (pfet_01v8_lvt 96/0.5, 1.7 kOhm each) take the injection to 1.4 mA and beyond in both ranges. They sit on their own gate, `gatebank`, driven from `vint` by a half-size copy of the gate driver into 65 kOhm, with about 25 uA from `vbp` in parallel with the load. The bank's gate stays at vdd until the driver's current passes that share, then falls over the last part of `vint`'s travel. The net current is therefore a smooth function of `vint`, with no step where the bank comes in, and below the onset the injection's gm is that of the first units alone.
+
+Each bank unit reaches `ref_in` through a pfet_01v8_lvt link 24/0.35, and the bank's supply switch opens with them. The links close once `gc` rises above about 0.6 V, which happens at the onset, well below the current where the bank's gate leaves vdd, so a link never switches a unit that carries current. Below the onset `ref_in` sees the links' drains in place of the bank's. The copy of the bank is switched by the same signal, so the copies count exactly what the units deliver and the onset cannot limit-cycle on the bank's leakage.
+
+## Clamp
+
+The clamp compares a sixteenth of the net current (`xlimitsource`, a second output of the fold's mirror) with about 106 uA from `vbn` (`xlimit` 17/0.5). Above that `over` rises and `xpull` draws `vint` down, as before. The limit sits above the largest balance (1.29 mA at the 9 dB mean, plus the offset's correction) and, since the replica's transfer with the control frozen has no turning point up to 2.6 mA at any corner, below any fold.
+
+## Measured figures
+
+## Attempts
+
+| Attempt | Failure | Cause | Fix |
+|---|---|---|---|
+| Shunt nfet_01v8_lvt 16/0.15 (the placeholder's size) | output 0.34 V at 2.3 mA with `gc` at 1.4 V (high range, tt), below the post-amplifier's window | too little conductance for the gate drive that the supply leaves | 64/0.15 |
+| Fold and output mirrors at 0.5 um | the sixteenth came out near a ninth at 25 uA, so the control came on near 20 uA at tt | drain-induced barrier lowering in weak inversion with drains 0.8 V apart | 2 um fold, 1 um mirrors |
+| Bank gate with a 15 uA dead zone and 41 kOhm | about 1 uA per bank unit at the 25 uA mean, links already closed | the driver's current at zero light already exceeded the dead zone | 25 uA and 65 kOhm |
+| nmos links 8/0.15 lvt | 0.79 mA of net current at most at ss_cold, high range | source on `ref_in` at 0.78 V, so body effect took the gate drive; 0.6 V across each link | pmos links 24/0.35 |
+| Follower 16/0.5 with its body on vdd | `gc` flat at 1.01 V from 200 uA up at ff, 85 C, 1.62 V; first-tail headroom -70 mV at the 1.3 mA mean | body effect falls as `gc` rises and cancelled the VSG's rise | follower in its own well |
+| The same with 10 kOhm in series | `gc` 1.50 V at 1 mA at ff, 85 C, 1.62 V; the transfer turned flat, and the channel's loop settled at 1.24 mA of injection for 2 mA of light | below about 60 Ohm of feedback the input's rise cancels the drop, so the output no longer tells the mean | no resistor; the band above |
+| Follower pfet_01v8 64/0.5 | `gc` near 1.6 V at every mean at tt | threshold about 0.25 V above the lvt device's | pfet_01v8_lvt |
+| Follower pfet_01v8_lvt 64/2 with its body on vdd | `gc` 1.58 V at the 1.3 mA mean at ff_cold, above that corner's 1.51 V ceiling | body effect grows with the 1.98 V supply | own well |
+| The channel with its limiting stages as the source of `gc` in the transfer deck | a 101-point sweep of the front end took minutes, with gmin stepping at each point | the whole channel is solved at every point | the block closed around a front end of its own, its supply switched off during the sweeps |
