@@ -1,6 +1,6 @@
 # Gain control
 
-Both TIAs carry a shunt across their feedback bank, and one control voltage `gc` drives both shunts. `clevo_dcoc` derives `gc` from its own net injected current, which at balance equals the mean photocurrent whatever the TIAs' gain, so the control is fed forward and has no loop of its own (design review G2). Below an onset near 40 uA of net current `gc` sits at vss and the shunts are off, so the small-signal rows are those of the TIA alone. Above it the shunt lowers the feedback resistance, which keeps the TIA output inside the post-amplifier's window and the DC transfer monotonic up to twice the largest mean.
+Both TIAs carry a shunt across their feedback bank, and one control voltage `gc` drives both shunts. `clevo_dcoc` derives `gc` from its own net injected current, which at balance equals the mean photocurrent whatever the TIAs' gain, so the control is fed forward and has no loop of its own (design review G2). Below an onset near 35 uA of net current `gc` sits at vss and the shunts are off, so the small-signal rows are those of the TIA alone. Above it the shunt lowers the feedback resistance, which keeps the TIA output inside the post-amplifier's window and the DC transfer monotonic up to twice the largest mean.
 
 ## Shunt
 
@@ -39,6 +39,22 @@ Each bank unit reaches `ref_in` through a pfet_01v8_lvt link 24/0.35, and the ba
 The clamp compares a sixteenth of the net current (`xlimitsource`, a second output of the fold's mirror) with about 106 uA from `vbn` (`xlimit` 17/0.5). Above that `over` rises and `xpull` draws `vint` down, as before. The limit sits above the largest balance (1.29 mA at the 9 dB mean, plus the offset's correction) and, since the replica's transfer with the control frozen has no turning point up to 2.6 mA at any corner, below any fold.
 
 ## Measured figures
+
+The figures below are from `signoff sim signoff/clevo.toml transfer --corner CORNER --schematic -j 2` on commit 4a59823 (the crossing is the `_ff_hot` rows' run on ff_cold at 85 C and 1.62 V). The `transfer` bench finds `gc` at each mean from a copy of `clevo_dcoc` closed around a front end, post-amplifier and buffer of its own (`benches/gain_control.inc`), then holds it with a source while each TIA is swept from zero to twice the mean with the other TIA at the mean. The window is the post-amplifier's first-tail VDS - VDSAT over every sweep. The shunt's share compares the drop across the feedback with the control at its 25 uA value against the drop with `gc` at vss. The follow margin is the replica's level at each injected current below 1.29 mA, with `gc` at that current's value, less the signal's highest level from just above that current to 2.29 mA.
+
+| Corner | `gc` at 25 uA / 50 uA / 1 mA / 1.3 mA, high range (V) | Largest rise, 1 mA / 1.29 mA / 1.3 mA (mV) | Window (mV) | Shunt's share at 25 uA (%) | Follow margin (mV) |
+|---|---|---|---|---|---|
+| tt | 0.17 / 1.09 / 1.47 / 1.52 | 0 / 0 / 0 | 227.4 | 0 | 0.98 |
+| ss_hot | 0.31 / 1.08 / 1.45 / 1.47 | 0 / 0 / 0 | 173.7 | 0 | 1.79 |
+| ss_cold | 0.38 / 1.34 / 1.58 / 1.59 | 0 / 0 / 0 | 462.9 | 0 | 1.43 |
+| ff_cold | 0.12 / 1.11 / 1.48 / 1.52 | 0 / 0.38 / 0.44 | 300.7 | 0 | 0.42 |
+| ff, 85 C, 1.62 V | 0.11 / 0.81 / 1.25 / 1.30 | 0 / 0 / 0 | -2.9 | 0 | 1.51 |
+
+Every rise at the other means is 0 mV at every corner. The low range's `gc` is within 3 mV of the high range's. At 25 uA `gc` is below the TIA output, so the shunt is off and its share is 0 to the printed digits.
+
+The window misses by 2.9 mV at the crossing, at the 100 uA mean in the high range (`gc` 0.937 V against about 0.94 V needed), and holds at every other mean there (19.9 mV at 50 uA, 5.8 mV at 200 uA, 38 mV at 500 uA). The follower's VSG falls about 0.2 V from ff_cold to the crossing, while the band of `gc` that the transfer allows hardly moves, and ff_cold's ceiling at the 1.3 mA mean (about 1.525 V, where the rise reaches 1 mV) leaves 6 mV above its 1.518 V. A control whose voltage does not follow the thresholds with temperature would close both.
+
+The control runs from about 35 uA of net current: at 30 uA `gc` is 0.43 V (tt), 0.70 V (ss_hot and ss_cold), 0.25 V (ff_cold) and 0.16 V at the crossing, and at 40 uA 0.66 to 1.22 V, with the channel's loop balancing a steady photocurrent (scratch deck, `signoff sim` on the schematic). At the crossing `gc` is already 0.81 V at 50 uA, so the control starts below the 60 uA that W1 allows there.
 
 ## Attempts
 
