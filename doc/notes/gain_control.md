@@ -56,6 +56,24 @@ The window misses by 2.9 mV at the crossing, at the 100 uA mean in the high rang
 
 The control runs from about 35 uA of net current: at 30 uA `gc` is 0.43 V (tt), 0.70 V (ss_hot and ss_cold), 0.25 V (ff_cold) and 0.16 V at the crossing, and at 40 uA 0.66 to 1.22 V, with the channel's loop balancing a steady photocurrent (scratch deck, `signoff sim` on the schematic). At the crossing `gc` is already 0.81 V at 50 uA, so the control starts below the 60 uA that W1 allows there.
 
+The TIA loops at the zeros' and ones' currents of the 2 mApp cases, with the control frozen at each case's mean (`loop_overload`: 0 and 2 mA at the 1 mA mean, 0.29 and 2.29 mA at the 1.29 mA mean, both TIAs at the swept current), and the rows that the shunt could move, all from `signoff sim signoff/clevo.toml ac loop noise dcop postamp limamp loop_overload --corner CORNER --schematic --samples 0 -j 2` on commit 4a59823:
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `pm_high_overload`, `pm_low_overload` (deg) | 67.8 / 71.4 | 61.5 / 66.4 | 66.7 / 68.6 | 73.7 / 76.2 |
+| `pm_replica_high_overload`, `pm_replica_low_overload` (deg) | 73.0 / 76.9 | 71.0 / 75.8 | 73.2 / 75.1 | 75.4 / 78.2 |
+| `pm_high`, `pm_low` (deg) | 63.7 / 60.1 | 59.8 / 57.1 | 53.7 / 52.6 | 71.9 / 65.1 |
+| `pm_replica_high`, `pm_replica_low` (deg) | 92.3 / 85.1 | 90.8 / 83.5 | 88.0 / 80.6 | 94.2 / 87.5 |
+| `zt_high`, `zt_low` (dBOhm) | 69.19 / 60.72 | 70.41 / 62.36 | 70.09 / 62.41 | 67.75 / 59.16 |
+| `bw_high`, `bw_low` (MHz) | 1151 / 1686 | 917 / 1305 | 1066 / 1509 | 1408 / 2162 |
+| `noise`, 85 C (nA) | 111.0 | 106.7 | 106.7 | 120.9 |
+| `postamp_gain` (dB), `postamp_bw` (MHz) | 21.50 / 2906 | 21.69 / 2553 | 24.73 / 3061 | 21.14 / 3444 |
+| `limamp_swing_large`, `limamp_swing_large_low` (mVpp) | 515.8 / 515.8 | 583.6 / 583.6 | 551.3 / 551.2 | 439.4 / 439.3 |
+
+Every row of these benches is met at its own corners; the headroom rows set at ss_cold read below 150 mV only at the other corners. The block benches' 2 mApp level now takes `gc` at its value for the 1 mA mean, from the same source as the `transfer` bench. The least overload margin is 61.5 deg, in the signal TIA's high range at ss_hot.
+
+At tt, `signoff sim signoff/clevo.toml supply dcoc_loop dcoc_start --corner tt --schematic -j 2` on the same commit gave a supply current of 6.47 mA with no light, a loop margin of 70.7 deg in the worse range and a `dcoc_start` movement of 1.43 uA, against 0.48 uA recorded in `dcoc.md` before the bank and the copies; the cause of that rise was not examined.
+
 ## Attempts
 
 | Attempt | Failure | Cause | Fix |
@@ -69,3 +87,7 @@ The control runs from about 35 uA of net current: at 30 uA `gc` is 0.43 V (tt), 
 | Follower pfet_01v8 64/0.5 | `gc` near 1.6 V at every mean at tt | threshold about 0.25 V above the lvt device's | pfet_01v8_lvt |
 | Follower pfet_01v8_lvt 64/2 with its body on vdd | `gc` 1.58 V at the 1.3 mA mean at ff_cold, above that corner's 1.51 V ceiling | body effect grows with the 1.98 V supply | own well |
 | The channel with its limiting stages as the source of `gc` in the transfer deck | a 101-point sweep of the front end took minutes, with gmin stepping at each point | the whole channel is solved at every point | the block closed around a front end of its own, its supply switched off during the sweeps |
+
+## Open points
+
+The window at the ff, 85 C, 1.62 V crossing misses by 2.9 mV (above). The drawn front end has no shunt until it is redrawn, so every figure here is from the schematic, and `tests/faults/gain_shunt_signal_off.patch` changes the schematic only. The 2 mApp decisions of `range` and `overload`, the 9 dB case and the first tail at the 2 mApp state were not run with gain control, nor were the loop's own rows (`dcoc_loop`, `dcoc_ac`, `dcoc_start`, `dcoc_offset`) on the grown injection. With 2.29 mA of light in the high range at tt the channel's operating point returned 39.5 uA of injection with `outp - outn` at +0.26 V, a state that is not a balance of the loop; a transient from it would show whether the loop leaves it. The links' and the follower's capacitance on `ref_in` below the onset was not measured apart from the loop rows.
