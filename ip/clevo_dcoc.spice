@@ -56,7 +56,7 @@ xdrivebankdeg drivebanksrc vss vss sky130_fd_pr__res_high_po w=1 l=10 $ about 4 
 xgatebankload vdd gatebank vss sky130_fd_pr__res_high_po w=1 l=190 $ about 65 kohm
 xgatebankhold gatebank vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ about 25 ua, the dead zone: the bank stays off until the half-size driver passes it
 xgatebankoff gatebank active vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bank off while inactive
-xgatebankcap gatebank vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, a pole near 5 mhz, above the gate's own
+xgatebankcap gatebank vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, a pole near 3 mhz with the load, beside the gate's own
 xbanksupply banksupply link_b vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=46.4 pd=340 ps=340 $ about 6 ohm for 1.5 ma, open until the links close
 xbank1 bank1 gatebank banksrc1 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.9 as=13.9 pd=102 ps=102 $ as xinject
 xbankdeg1 banksupply banksrc1 vss sky130_fd_pr__res_high_po w=2 l=9 $ as xdeg
@@ -82,7 +82,7 @@ xlinkpull link_b vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29
 * clamp
 * a copy of the net injected current from the gain control against a fixed limit; above it the copy pulls vint down
 xlimitsource over gcmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=43 ps=43 $ a sixteenth of the net injected current, as xgcsource
-xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=2 ad=2.47 as=2.47 pd=18.7 ps=18.7 $ about 106 ua, a clamp near 1.6 ma of net current
+xlimit over vbn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.5 nf=2 ad=2.47 as=2.47 pd=18.7 ps=18.7 $ about 106 ua, a clamp near 1.7 ma of net current at tt
 xpull vint over vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off while the copy is below its limit, outruns the fast tail above it; long and narrow for little leakage into vint
 xcover over vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 ff, a slow node keeps the clamp's own loop stable
 
