@@ -74,7 +74,7 @@ Every row of these benches is met at its own corners; the headroom rows set at s
 
 At tt, `signoff sim signoff/clevo.toml supply dcoc_loop dcoc_start --corner tt --schematic -j 2` on the same commit gave a supply current of 6.47 mA with no light, a loop margin of 70.7 deg in the worse range and a `dcoc_start` movement of 1.43 uA, against 0.48 uA recorded in `dcoc.md` before the bank and the copies; the cause of that rise was not examined.
 
-The planted fault `tests/faults/gain_shunt_signal_off.patch` (the signal TIA's `gc` pin on vss) was applied to a copy of commit 2c46a21 and run with `signoff sim signoff/clevo.toml transfer --corner tt --schematic`: the signal TIA's largest rise at the 1 mA mean in the high range was 52.3 mV, so `transfer_rise_1000u` fails, and 9.7 mV already at the 500 uA mean. Its row in `signoff/clevo.toml` runs on the drawn cell, which carries the fault only once the cell's half of the patch exists.
+The planted fault `tests/faults/gain_shunt_signal_off.patch` (the signal TIA's `gc` pin on vss) was applied to a copy of the tree at commit af1eec4 and run with `signoff sim signoff/clevo.toml transfer --corner tt --schematic`: the signal TIA's largest rise at the 1 mA mean in the high range was 52.3 mV, so `transfer_rise_1000u` fails, and 9.7 mV already at the 500 uA mean. Its row in `signoff/clevo.toml` runs on the drawn cell, which carries the fault only once the cell's half of the patch exists.
 
 ## Attempts
 
