@@ -255,7 +255,7 @@ def tap_pads(router, net, xs, y):
 # every device is drawn as two equal halves, one in each of its TIA's two columns
 SIZES = {
     "gain": (120, 0.15, 12), "cascode": (48, 0.15, 8), "clamp": (10, 0.15, 1),
-    "bleed": (24, 0.35, 4), "load": (16, 0.35, 2), "shunt": (16, 0.15, 4),
+    "bleed": (24, 0.35, 4), "load": (16, 0.35, 2), "shunt": (64, 0.15, 8),
     "rf_switch_n": (20, 0.15, 2), "rf_switch_p": (20, 0.35, 2),
     "rg_switch_n": (5, 0.15, 1), "rg_switch_p": (5, 0.35, 1),
 }
