@@ -63,10 +63,37 @@ xsinkdeg sinkdeg sinksw vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kohm, ab
 xsinksw sinksw active vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while disabled or unbiased
 
 * reset
-* vint is held at the driver's threshold rather than at vss, so an enable starts the ramp without a dead time
+* a replica of the driver, a quarter of each injection unit and a quarter of the sink settles rest where their net current is zero, so an enable at zero light starts at balance
 xreset vint active_b rest vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, so its leakage stays small against the tail
-xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua from the 1.25 ua/um reference
-xrestdiode rest rest vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xdrive, whose 1 ua through 2 kohm leaves the injection off
+xrestdrive restgate rest restdsrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ full copy of xdrive, since a narrower device falls in another model bin; about 33 ua at the null
+xrestddeg restdsrc vss vss sky130_fd_pr__res_high_po w=1 l=5 $ copy of xdrivedeg
+xrestload vdd restgate vss sky130_fd_pr__res_high_po w=1 l=44 $ copy of xgateload
+xrestsupply restsupply vss vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=22.6 ps=22.6 $ a quarter of xsupply, always on
+xrestinj restsum restgate restisrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ a quarter of xinject, three of its 8 um fingers
+xrestdeg1 restsupply restdeg1 vss sky130_fd_pr__res_high_po w=2 l=9 $ four copies of xdeg in series
+xrestdeg2 restdeg1 restdeg2 vss sky130_fd_pr__res_high_po w=2 l=9 $ second of four
+xrestdeg3 restdeg2 restdeg3 vss sky130_fd_pr__res_high_po w=2 l=9 $ third of four
+xrestdeg4 restdeg3 restisrc vss sky130_fd_pr__res_high_po w=2 l=9 $ fourth of four
+xrestlowsw restlowside rangeh restsupply vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xlowsw, so the low range's second unit is copied too
+xrestinjlow restsum restgate restisrclow vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ a quarter of xinjectlow
+xrestdeglow1 restlowside restdeglow1 vss sky130_fd_pr__res_high_po w=2 l=9 $ four copies of xdeglow in series
+xrestdeglow2 restdeglow1 restdeglow2 vss sky130_fd_pr__res_high_po w=2 l=9 $ second of four
+xrestdeglow3 restdeglow2 restdeglow3 vss sky130_fd_pr__res_high_po w=2 l=9 $ third of four
+xrestdeglow4 restdeglow3 restisrclow vss sky130_fd_pr__res_high_po w=2 l=9 $ fourth of four
+xrestsink restsum vbn restsdeg1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xsink, one of its 10 um fingers
+xrestsdeg1 restsdeg1 restsdeg2 vss sky130_fd_pr__res_high_po w=1 l=8 $ four copies of xsinkdeg in series
+xrestsdeg2 restsdeg2 restsdeg3 vss sky130_fd_pr__res_high_po w=1 l=8 $ second of four
+xrestsdeg3 restsdeg3 restsdeg4 vss sky130_fd_pr__res_high_po w=1 l=8 $ third of four
+xrestsdeg4 restsdeg4 restssw vss sky130_fd_pr__res_high_po w=1 l=8 $ fourth of four
+xrestssw1 restssw vdd restssw1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of xsinksw in series, always on; a narrower switch falls in another bin
+xrestssw2 restssw1 vdd restssw2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second of four
+xrestssw3 restssw2 vdd restssw3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third of four
+xrestssw4 restssw3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth of four
+xrestsumsrc restsum vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua that keeps the diode on at balance
+xrestdiode restsum restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica's net current and 1 ua; sized so restsum sits at ref_in's level, as the injection's drain
+xrestmirror rest restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestdiode, pulls rest down while the replica's net current is positive
+xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ matched to xrestsumsrc, so rest settles where the net current is zero
+xrestcap rest vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, the replica loop's dominant pole while vint is not attached
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
@@ -127,10 +154,13 @@ xdlyn delay delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xdlyp delay delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
 
 * fast-mode select
+* the fast tail is off while inactive, since through xreset it would hold vint several mv off the reset level
 xfastp1 fastmid timing vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of timing and window
 xfastp2 fast_b window fastmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half of the nor
-xfastn1 fast_b timing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
-xfastn2 fast_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastp3 fast_b active vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the fast tail off while inactive
+xfastn1 fast_b timing fastfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastn2 fast_b window fastfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastn3 fastfoot active vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series with both, twice as wide
 
 * gain control
 xgcoff gc vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ placeholder, holds the shunts off
