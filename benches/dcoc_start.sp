@@ -24,6 +24,9 @@ vinject inject ref_in 0
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* trapezoidal integration leaves a ringing of several tenths of a microampere on the pin current after the enable
+.options method=gear
+
 .control
 set num_threads=1
 save outp outn i(vinject) xdcoc.vint

@@ -17,11 +17,11 @@ xloadp cascout cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as
 * tail currents
 * every ratio is between devices of one length, so the tail holds near 0.75 na over the corners
 xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.63 ua from the 1.25 ua/um reference
-xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ wide, so its copy's share is small
-xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 29 na
-xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=1 nf=38 ad=11 as=11 pd=98 ps=98 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios
+xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=11.6 pd=103 ps=103 $ 40 fingers of 2 um, so its one-finger copy takes a fortieth
+xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 24 na
+xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=36 ad=10.4 as=10.4 pd=92.9 ps=92.9 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios; 36 keep the tracking tail near 0.77 na
 xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.75 na
-xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=98 l=1 nf=49 ad=14.2 as=14.2 pd=127 ps=127 $ 49 fingers, so the fast mode slews 50 times faster than tracking
+xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.28 pd=82.6 ps=82.6 $ 32 fingers; 49 left 33 deg held fast at ss_cold with 25 ua of light
 xfastsw fastsrc fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
@@ -89,8 +89,8 @@ xrestssw1 restssw vdd restssw1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as
 xrestssw2 restssw1 vdd restssw2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second of four
 xrestssw3 restssw2 vdd restssw3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third of four
 xrestssw4 restssw3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth of four
-xrestsumsrc restsum vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua that keeps the diode on at balance
-xrestdiode restsum restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica's net current and 1 ua; sized so restsum sits at ref_in's level, as the injection's drain
+xrestsumsrc restsum vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ about 1.5 ua that keeps the diode on at balance
+xrestdiode restsum restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica's net current and 1.5 ua; sized so restsum sits near ref_in's level, since each mv between the drains costs about 12 na
 xrestmirror rest restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestdiode, pulls rest down while the replica's net current is positive
 xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ matched to xrestsumsrc, so rest settles where the net current is zero
 xrestcap rest vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, the replica loop's dominant pole while vint is not attached
