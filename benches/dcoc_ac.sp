@@ -36,8 +36,18 @@ foreach h 1 0
     ac dec 20 10 1e7
     let h_db = db(v(outp) - v(outn))
     let band_db = h_db[length(h_db)-1]
-    meas ac corner when h_db=band_db-3 rise=1
-    let corner_khz = corner/1e3
+
+    * a failed measure keeps its old value, so it runs only where the response starts below the corner,
+    * and a case without a crossing prints 1e6 khz, which fails the row
+    let corner = -1
+    let low_db = h_db[0]
+    if low_db < band_db - 3
+      meas ac corner when h_db=band_db-3 rise=1
+    end
+    let corner_khz = 1e6
+    if corner > 0
+      let corner_khz = corner/1e3
+    end
     set corner_{$h}_{$il} = "$&corner_khz"
   end
 end

@@ -25,11 +25,11 @@ xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28
 xfastsw fastsrc fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
-xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide in inversion; to vss, like the driver that vint sets
-xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other five, 102 pf
+xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ 14 pf at the null (0.69 v at tt), 11 pf at 0.47 v; to vss, like the driver that vint sets
+xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other five, 84 pf at the null at tt
 xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third sixth
 xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth sixth
-xcint5 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fifth and sixth bring 102 pf, which holds the fast loop at ss_cold above 45 deg and the fast start above 0.2 ua
+xcint5 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fifth and sixth bring 84 pf, which holds the fast loop at ss_cold above 45 deg
 xcint6 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ sixth sixth
 
 * gate driver
@@ -135,8 +135,8 @@ xwinnb winmid winb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 * fast-mode timer
 * cleared while inactive and on each range edge, then charged for about 0.2 ms
-xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 0.9 pf of gate oxide
-xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two fingers, about 1.5 na
+xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 0.22 pf at 0 v rising to 0.65 pf at 0.6 v, 0.42 pf mean up to the inverter's switching point of 0.67 v at tt
+xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two fingers, about 1.5 na, so about 0.19 ms to the switching point
 xtimeclr timer active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the timer at zero while inactive
 xtimerise timer rangeh riseclr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears on a rising range edge
 xtimerisd riseclr delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half
