@@ -90,10 +90,20 @@ xrestssw2 restssw1 vdd restssw2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 a
 xrestssw3 restssw2 vdd restssw3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third of four
 xrestssw4 restssw3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth of four
 xrestsumsrc restsum vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ about 1.5 ua that keeps the diode on at balance
-xrestdiode restsum restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the replica's net current and 1.5 ua; sized so restsum sits near ref_in's level, since each mv between the drains costs about 12 na
-xrestmirror rest restsum vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestdiode, pulls rest down while the replica's net current is positive
+xrestdiode restsum restsum restfoot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the replica's net current and 1.5 ua; lvt leaves restfoot above vss at ss_cold
+xrestmirror rest restsum restfoot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrestdiode, pulls rest down while the replica's net current is positive
 xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ matched to xrestsumsrc, so rest settles where the net current is zero
 xrestcap rest vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, the replica loop's dominant pole while vint is not attached
+
+* level servo
+* restfoot moves both diodes until restsum sits at the level of inject, since each mv between the replica's and the injection's drains costs about 10 na
+xrestfootn restfoot restservo vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries both diodes' 3 ua
+xrestotatail restota vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ about 1.5 ua
+xrestotap restotad restsum restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion; lvt keeps the tail inside the supply at ss_cold
+xrestotan restservo inject restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrestotap; a gate on inject draws no current from the pin
+xrestotad restotad restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xrestotam restservo restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestotad
+xrestservocap restservo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, the servo's dominant pole
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
