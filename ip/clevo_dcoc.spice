@@ -103,7 +103,7 @@ xrestotap restotad restsum restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.
 xrestotan restservo inject restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrestotap; a gate on inject draws no current from the pin
 xrestotad restotad restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
 xrestotam restservo restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestotad
-xrestservocap restservo vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf, the servo's dominant pole
+xrestservocap restservo vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pf, the servo's dominant pole; 1 pf rang at ss_cold
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
