@@ -15,12 +15,12 @@ xcascp vint mirror cascout vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xloadp cascout cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matched to xloadn
 
 * tail currents
-* every ratio is between devices of one length, so the tail holds near 0.75 na over the corners
-xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.63 ua from the 1.25 ua/um reference
+* every ratio is between devices of one length, so the tail holds within 0.50 to 1.02 na over the corners
+xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 0.98 ua at tt from the 1.25 ua/um reference
 xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=11.6 pd=103 ps=103 $ 40 fingers of 2 um, so its one-finger copy takes a fortieth
-xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 24 na
-xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=36 ad=10.4 as=10.4 pd=92.9 ps=92.9 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios; 36 keep the tracking tail near 0.77 na
-xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.75 na
+xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 27 na at tt
+xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=36 ad=10.4 as=10.4 pd=92.9 ps=92.9 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios; 36 keep the tracking tail near 0.76 na at tt
+xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.76 na
 xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.28 pd=82.6 ps=82.6 $ 32 fingers; 49 left 33 deg held fast at ss_cold with 25 ua of light
 xfastsw fastsrc fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 

@@ -70,21 +70,24 @@ The attempts below name the integrator by the figures of the time: 68, 102 and 1
 
 ## Measured figures
 
-Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER`, on the uncommitted tree of branch fast that holds the fast pair and the 102 pF integrator. The offset figures are from 100 fixed-seed mismatch samples at each corner.
+Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH --corner CORNER --schematic` at commit 9c5df22. The residual offsets are without mismatch (`--samples 0`).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `dcoc_loop` phase margin, high / low range (deg) | 77.3 / 70.7 | 80.2 / 73.6 | 90.1 / 86.6 | 73.1 / 67.7 |
-| `dcoc_loop` loop-gain crossing, high / low (kHz) | 10.1 / 5.8 | 7.4 / 4.2 | 28.3 / 14.6 | 12.6 / 7.4 |
-| `dcoc_ac` corner, larger of zero light and 25 uA, high / low (kHz) | 10.1 / 5.6 | 7.9 / 4.3 | 36.6 / 20.2 | 11.8 / 7.0 |
-| `dcoc_ac` smallest corner (kHz) | 4.4 | 3.3 | 13.5 | 5.6 |
-| `dcoc_start` movement toward the null in 1 us (uA) | 0.48 | 0.29 | 0.31 | 0.80 |
-| `dcoc_offset` worst of 100 samples (mV) | 3.34 | 3.78 | 3.75 | 4.11 |
-| duty-cycle shift at that sample (UI) | 0.033 | 0.038 | 0.037 | 0.041 |
-| `noise` with the loop on, 85 C (nA) | 116.1 | 110.7 | 110.7 | 127.4 |
-| `noise` rise with the loop on, 85 C (%) | 4.9 | 4.0 | 4.0 | 5.6 |
+| `dcoc_loop` tracking margin, worst of three lights, high / low range (deg) | 67.8 / 70.7 | 68.7 / 73.4 | 70.3 / 86.4 | 72.9 / 67.8 |
+| `dcoc_loop` tracking crossing at zero light, high / low (kHz) | 10.0 / 5.7 | 7.9 / 4.5 | 30.6 / 15.7 | 11.9 / 7.0 |
+| `dcoc_loop_fast` margin with the fast tail held on, worst (deg) | 60.1 | 62.1 | 48.9 | 59.3 |
+| `dcoc_ac` corner, larger of zero light and 25 uA, high / low (kHz) | 10.0 / 5.5 | 8.3 / 4.6 | 39.3 / 21.7 | 11.1 / 6.6 |
+| `dcoc_ac` smallest corner (kHz) | 4.3 | 3.5 | 14.5 | 5.3 |
+| `dcoc_start` movement toward the null in 1 us (uA) | 0.27 | 0.24 | 0.24 | 0.29 |
+| `dcoc_reset` net current at the reset level, worse range (uA) | 0.06 | 0.10 | 0.13 | 0.07 |
+| `dcoc_offset` without mismatch (mV) | 0.31 | 1.56 | 0.31 | 0.51 |
+| `noise` with the loop on, 85 C (nA) | 115.9 | | 110.2 | |
+| `noise` rise with the loop on, 85 C (%) | 5.2 | | 4.3 | |
 
-At the crossing of ff, 85 C and 1.62 V (`--corner ff_cold --at temp=85 --at vdd=1.62`, same tree) the loop's gain is smallest: the margin is 66.9 degrees (high) and 71.2 degrees (low), with crossings at 3.0 and 1.7 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 2.7 kHz (high) and 1.7 kHz (low), 1.4 kHz at the smallest. The corner therefore spreads 26:1 from 36.6 kHz to 1.4 kHz.
+With 10 fixed-seed mismatch samples at tt (`--samples 10`) the worst `dcoc_offset` is 1.79 mV (sample 3, 0.018 UI). The figures of 100 samples at each corner, 3.34 to 4.11 mV (0.033 to 0.041 UI), are from the uncommitted tree of branch fast, before this reset and the fast tail of 32 fingers. The rows `ac` with the loop on (`zt_high_loop`, `bw_high_loop`, `zt_low_loop`, `bw_low_loop`) are met at tt and ss_cold.
+
+At the crossing of ff, 85 C and 1.62 V (`--corner ff_cold --at temp=85 --at vdd=1.62`) the loop's gain is smallest: the tracking margin is 66.8 deg at worst, with crossings of 0.5 to 3.2 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 2.5 kHz (high) and 1.6 kHz (low), 1.2 kHz at the smallest. The corner therefore spreads 33:1 from 39.3 kHz to 1.2 kHz. There `dcoc_start` moves 0.29 uA and the reset level leaves 0.12 uA.
 
 The corner is largest at ss_cold in the high range, where the channel's transresistance is largest (5 MOhm), and at the 25 uA mean, where the injection's gm is larger than at zero light. The sign of the loop gain is that of negative feedback in every run. Without mismatch the residual offset is 0.1 to 0.5 mV at tt, ss_cold and ff_cold and 1.1 to 1.6 mV at ss_hot, where about 5 pA of junction leakage on `vint` (cascode, reset and clamp drains) meets a 0.5 nA tail.
 
@@ -180,7 +183,7 @@ About 5 pA of junction leakage reaches `vint` at 85 C, which against the 0.5 nA 
 
 `benches/dcoc_loop.sp` breaks the loop with Tian's probe (a series voltage source and a shunt current source) where the block's `inject` pin joins `ref_in`. The block reaches the channel through that pin alone, so the return ratio there is that of the loop at `vint`. A series source at `vint` inside the block would need an ideal element in the IP. The return ratio is T = (i2 - v1) / (1 - i2 + v1), with v1 the voltage at `ref_in` for the series source alone and i2 the probe current from `ref_in` toward the block for the shunt source alone. It was checked on a scratch deck of a resistive loop with a known return ratio of 75. The bench prints -180 degrees as the margin when the sign at DC is that of positive feedback, or when the loop gain never crosses unity.
 
-The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resistors to the opposite outputs. Applied to a copy of commit f058ca0, `dcoc_loop` at tt printed a margin of -180 degrees and a negative sign in both ranges. The operating point of the swapped loop settles with `vint` at a limit, where the loop gain is about 1e-11, so there is no crossing at all.
+The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resistors to the opposite outputs. Applied to a copy of commit f058ca0, `dcoc_loop` at tt printed a margin of -180 degrees and a negative sign in both ranges. Applied to a copy of commit 1abbea0, it printed -180 degrees for both `dcoc_loop` and `dcoc_loop_fast` at tt. The operating point of the swapped loop settles with `vint` at a limit, where the loop gain is about 1e-11, so there is no crossing at all.
 
 ## Open points
 
