@@ -87,7 +87,7 @@ Schematic leaves with the drawn front end, `signoff sim signoff/clevo.toml BENCH
 
 With 10 fixed-seed mismatch samples at tt (`--samples 10`) the worst `dcoc_offset` is 1.79 mV (sample 3, 0.018 UI). The figures of 100 samples at each corner, 3.34 to 4.11 mV (0.033 to 0.041 UI), are from the uncommitted tree of branch fast, before this reset and the fast tail of 32 fingers. The rows `ac` with the loop on (`zt_high_loop`, `bw_high_loop`, `zt_low_loop`, `bw_low_loop`) are met at tt and ss_cold.
 
-At the crossing of ff, 85 C and 1.62 V (`--corner ff_cold --at temp=85 --at vdd=1.62`) the loop's gain is smallest: the tracking margin is 66.8 deg at worst, with crossings of 0.5 to 3.2 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 2.5 kHz (high) and 1.6 kHz (low), 1.2 kHz at the smallest. The corner therefore spreads 33:1 from 39.3 kHz to 1.2 kHz. There `dcoc_start` moves 0.29 uA and the reset level leaves 0.12 uA.
+At the crossing of ff, 85 C and 1.62 V (`--corner ff_cold --at temp=85 --at vdd=1.62`) the loop's gain is smallest: the tracking margin is 66.8 deg at worst, with crossings of 0.5 to 3.2 kHz, since the load mirror's doublet lies near the crossing there, and the corners are 2.5 kHz (high) and 1.6 kHz (low), 1.2 kHz at the smallest. The corner therefore spreads 33:1 from 39.3 kHz to 1.2 kHz. There `dcoc_start` moves 0.29 uA, the reset level leaves 0.12 uA, and the residual offset without mismatch is 1.14 mV, from the leakage into `vint` at 85 C.
 
 The corner is largest at ss_cold in the high range, where the channel's transresistance is largest (5 MOhm), and at the 25 uA mean, where the injection's gm is larger than at zero light. The sign of the loop gain is that of negative feedback in every run. Without mismatch the residual offset is 0.1 to 0.5 mV at tt, ss_cold and ff_cold and 1.1 to 1.6 mV at ss_hot, where about 5 pA of junction leakage on `vint` (cascode, reset and clamp drains) meets a 0.5 nA tail.
 
@@ -189,4 +189,4 @@ The planted fault `tests/faults/dcoc_sense_swapped.patch` joins the sense resist
 
 The largest balance current of the specification, about 1.3 mA (the 9 dB mean of 2 mApp), needs the gain control and the wider injection, which are not in this tree. Until they are merged `dcoc_loop` runs its largest case at 200 uA, which the present injection reaches at every corner in the high range. After the merge `ilarge` is raised to 1.3 mA (`--at ilarge=1.3e-3` while working) and both rows are run again; the injection's gm then rises three to five times, so the fast margin at ss_cold, 48.9 deg today, is expected to fall. Any injection unit that conducts at the zero-light null must also gain a quarter copy in the reset replica; units that switch in with the gain control are off there.
 
-`dcoc_start` passes by 0.04 uA at ss_hot and ss_cold (0.24 uA against 0.2 uA), since the fast tail that holds the fast margin slews the injection by only about 0.25 uA in 1 us. A mismatch sample moves the reset level by the offset of the replica against the driver and the injection, which this row does not run. The fast pair's offset acts only in fast mode, and its share near balance, where the window can hold the fast mode on, was not simulated. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck of the section on the replica transfer was a scratch deck that is not in the repository.
+`dcoc_start` passes by 0.04 uA at ss_hot and ss_cold (0.24 uA against 0.2 uA), since the fast tail that holds the fast margin slews the injection by only about 0.25 uA in 1 us. Mismatch moves the reset level by the offset of the replica against the driver, the injection and the sink: with 10 fixed-seed samples at tt (`signoff sim signoff/clevo.toml dcoc_null --corner tt --schematic --samples 10`, commit 1850d6d) the net current at the reset level has a sigma of 4.2 uA (high range) and 5.6 uA (low range), 10.7 uA at worst, against about 35 uA of systematic error before. `dcoc_reset` and `dcoc_start` run without mismatch; larger replica devices, or a trim, would narrow that spread. The fast pair's offset acts only in fast mode, and its share near balance, where the window can hold the fast mode on, was not simulated. The clamp's margin to the low-range null bound is under 4% at ss_cold and ff_cold. Mismatch of the clamp copy and of the sink was not simulated beyond the offset row, and the replica sweep deck of the section on the replica transfer was a scratch deck that is not in the repository.
