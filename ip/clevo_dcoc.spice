@@ -15,21 +15,21 @@ xcascp vint mirror cascout vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 p
 xloadp cascout cascmid vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ matched to xloadn
 
 * tail currents
-* every ratio is between devices of one length, so the tail holds near 0.75 na over the corners
-xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ 0.63 ua from the 1.25 ua/um reference
-xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=3 ad=4.35 as=4.35 pd=32.9 ps=32.9 $ wide, so its copy's share is small
-xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 29 na
-xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=1 nf=38 ad=11 as=11 pd=98 ps=98 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios
-xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.75 na
-xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=98 l=1 nf=49 ad=14.2 as=14.2 pd=127 ps=127 $ 49 fingers, so the fast mode slews 50 times faster than tracking
+* every ratio is between devices of one length, so the tail holds within 0.50 to 1.02 na over the corners
+xdivide ndivide vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ about 0.98 ua at tt from the 1.25 ua/um reference
+xdivdiode ndivide ndivide vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=40 ad=11.6 as=11.6 pd=103 ps=103 $ 40 fingers of 2 um, so its one-finger copy takes a fortieth
+xdivcopy divide ndivide vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 27 na at tt
+xdivload divide divide vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=36 ad=10.4 as=10.4 pd=92.9 ps=92.9 $ fingers of 2 um like every copy, so narrow-width effects cancel in the ratios; 36 keep the tracking tail near 0.76 na at tt
+xtail tail divide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger, about 0.76 na
+xtailfast tailfast divide vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=32 ad=9.28 as=9.28 pd=82.6 ps=82.6 $ 32 fingers; 49 left 33 deg held fast at ss_cold with 25 ua of light
 xfastsw fastsrc fast_b tailfast vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast mode, small so its leakage stays far below the tail
 
 * integrating capacitor
-xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ about 17 pf of gate oxide in inversion; to vss, like the driver that vint sets
-xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other five, 102 pf
+xcint1 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ 14 pf at the null (0.69 v at tt), 11 pf at 0.47 v; to vss, like the driver that vint sets
+xcint2 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ with the other five, 84 pf at the null at tt
 xcint3 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ third sixth
 xcint4 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fourth sixth
-xcint5 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fifth and sixth bring 102 pf, which holds the fast loop at ss_cold above 45 deg and the fast start above 0.2 ua
+xcint5 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ fifth and sixth bring 84 pf, which holds the fast loop at ss_cold above 45 deg
 xcint6 vss vint vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=5 ad=8.7 as=8.7 pd=62 ps=62 $ sixth sixth
 
 * gate driver
@@ -92,10 +92,47 @@ xsinkdeg sinkdeg sinksw vss sky130_fd_pr__res_high_po w=1 l=8 $ about 3 kohm, ab
 xsinksw sinksw active vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off while disabled or unbiased
 
 * reset
-* vint is held at the driver's threshold rather than at vss, so an enable starts the ramp without a dead time
+* a replica of the driver, a quarter of each injection unit and a quarter of the sink settles rest where their net current is zero, so an enable at zero light starts at balance
 xreset vint active_b rest vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, so its leakage stays small against the tail
-xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 1 ua from the 1.25 ua/um reference
-xrestdiode rest rest vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of xdrive, whose 1 ua through 2 kohm leaves the injection off
+xrestdrive restgate rest restdsrc vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ full copy of xdrive, since a narrower device falls in another model bin; about 33 ua at the null
+xrestddeg restdsrc vss vss sky130_fd_pr__res_high_po w=1 l=5 $ copy of xdrivedeg
+xrestload vdd restgate vss sky130_fd_pr__res_high_po w=1 l=44 $ copy of xgateload
+xrestsupply restsupply vss vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=2.9 pd=22.6 ps=22.6 $ a quarter of xsupply, always on
+xrestinj restsum restgate restisrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ a quarter of xinject, three of its 8 um fingers
+xrestdeg1 restsupply restdeg1 vss sky130_fd_pr__res_high_po w=2 l=9 $ four copies of xdeg in series
+xrestdeg2 restdeg1 restdeg2 vss sky130_fd_pr__res_high_po w=2 l=9 $ second of four
+xrestdeg3 restdeg2 restdeg3 vss sky130_fd_pr__res_high_po w=2 l=9 $ third of four
+xrestdeg4 restdeg3 restisrc vss sky130_fd_pr__res_high_po w=2 l=9 $ fourth of four
+xrestlowsw restlowside rangeh restsupply vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xlowsw, so the low range's second unit is copied too
+xrestinjlow restsum restgate restisrclow vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=3 ad=3.48 as=3.48 pd=27.5 ps=27.5 $ a quarter of xinjectlow
+xrestdeglow1 restlowside restdeglow1 vss sky130_fd_pr__res_high_po w=2 l=9 $ four copies of xdeglow in series
+xrestdeglow2 restdeglow1 restdeglow2 vss sky130_fd_pr__res_high_po w=2 l=9 $ second of four
+xrestdeglow3 restdeglow2 restdeglow3 vss sky130_fd_pr__res_high_po w=2 l=9 $ third of four
+xrestdeglow4 restdeglow3 restisrclow vss sky130_fd_pr__res_high_po w=2 l=9 $ fourth of four
+xrestsink restsum vbn restsdeg1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ a quarter of xsink, one of its 10 um fingers
+xrestsdeg1 restsdeg1 restsdeg2 vss sky130_fd_pr__res_high_po w=1 l=8 $ four copies of xsinkdeg in series
+xrestsdeg2 restsdeg2 restsdeg3 vss sky130_fd_pr__res_high_po w=1 l=8 $ second of four
+xrestsdeg3 restsdeg3 restsdeg4 vss sky130_fd_pr__res_high_po w=1 l=8 $ third of four
+xrestsdeg4 restsdeg4 restssw vss sky130_fd_pr__res_high_po w=1 l=8 $ fourth of four
+xrestssw1 restssw vdd restssw1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of xsinksw in series, always on; a narrower switch falls in another bin
+xrestssw2 restssw1 vdd restssw2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second of four
+xrestssw3 restssw2 vdd restssw3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ third of four
+xrestssw4 restssw3 vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fourth of four
+xrestsumsrc restsum vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ about 1.5 ua that keeps the diode on at balance
+xrestdiode restsum restsum restfoot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes the replica's net current and 1.5 ua; lvt leaves restfoot above vss at ss_cold
+xrestmirror rest restsum restfoot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrestdiode, pulls rest down while the replica's net current is positive
+xrestsrc rest vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ matched to xrestsumsrc, so rest settles where the net current is zero
+xrestcap rest vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 2 pf, the replica loop's dominant pole while vint is not attached
+
+* level servo
+* restfoot moves both diodes until restsum sits at the level of inject, since each mv between the replica's and the injection's drains costs about 10 na
+xrestfootn restfoot restservo vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries both diodes' 3 ua
+xrestotatail restota vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ about 1.5 ua
+xrestotap restotad restsum restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion; lvt keeps the tail inside the supply at ss_cold
+xrestotan restservo inject restota vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xrestotap; a gate on inject draws no current from the pin
+xrestotad restotad restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xrestotam restservo restotad vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xrestotad
+xrestservocap restservo vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ about 4 pf, the servo's dominant pole; 1 pf rang at ss_cold
 
 * bias detector
 xbiassink unbiased vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 ua once the bias tree is up
@@ -137,8 +174,8 @@ xwinnb winmid winb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 
 * fast-mode timer
 * cleared while inactive and on each range edge, then charged for about 0.2 ms
-xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ about 0.9 pf of gate oxide
-xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two fingers, about 1.5 na
+xtimecap vss timer vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 0.22 pf at 0 v rising to 0.65 pf at 0.6 v, 0.42 pf mean up to the inverter's switching point of 0.67 v at tt
+xtimesrc timer divide vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ two fingers, about 1.5 na, so about 0.19 ms to the switching point
 xtimeclr timer active_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the timer at zero while inactive
 xtimerise timer rangeh riseclr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears on a rising range edge
 xtimerisd riseclr delay_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half
@@ -156,10 +193,13 @@ xdlyn delay delay_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xdlyp delay delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static control, minimum size
 
 * fast-mode select
+* the fast tail is off while inactive, since through xreset it would hold vint several mv off the reset level
 xfastp1 fastmid timing vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of timing and window
 xfastp2 fast_b window fastmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series half of the nor
-xfastn1 fast_b timing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
-xfastn2 fast_b window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastp3 fast_b active vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the fast tail off while inactive
+xfastn1 fast_b timing fastfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastn2 fast_b window fastfoot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static control, minimum size
+xfastn3 fastfoot active vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series with both, twice as wide
 
 * gain control
 * an eighth of every unit less an eighth of the sink, so the control follows the net injected current,
