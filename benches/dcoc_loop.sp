@@ -1,6 +1,6 @@
 dcoc_loop: loop gain of the offset-cancellation loop in tracking and with the fast tail held on, phase margin and sign
 .include benches/photodiode.inc
-.param hi=1 vi=1 ii=0 level=0 ilarge=200u rfast=1e15
+.param hi=1 vi=1 ii=0 level=0 ilarge=1.3m rfast=1e15
 
 * supply, reference, pins through 10 kohm
 vdd vdd 0 {vdd}
