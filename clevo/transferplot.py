@@ -33,7 +33,7 @@ def curves(folder):
         if not match:
             continue
         waveform = read_wrdata(path)
-        current = next(iter(waveform.values()))
+        current = vector(waveform, "swept", path)
         found[match.group(1)].append((int(match.group(2)), current, vector(waveform, "out", path)))
     for name in RANGES:
         if not found[name]:

@@ -7,8 +7,9 @@ from clevo.transferplot import curves, main
 def write_transfer(folder, name, mean_ua, drop_ohm):
     current = np.linspace(0, 2 * mean_ua * 1e-6, 26)
     output = 0.69 - drop_ohm * current
-    rows = "\n".join(f" {i:.8e} {v:.8e}" for i, v in zip(current, output))
-    (folder / f"transfer_{name}_{mean_ua}u.txt").write_text(" i-sweep out\n" + rows + "\n")
+    time = np.linspace(0, 2e-6, 26)
+    rows = "\n".join(f" {s:.8e} {i:.8e} {v:.8e}" for s, i, v in zip(time, current, output))
+    (folder / f"transfer_{name}_{mean_ua}u.txt").write_text(" time swept out\n" + rows + "\n")
 
 
 def test_curves_by_range_and_mean(tmp_path):
@@ -38,10 +39,10 @@ def test_missing_and_garbled_inputs(tmp_path, capsys):
     write_transfer(tmp_path, "high", 100, 1200.0)
     assert main([str(tmp_path), "--out", str(out)]) == 1
     assert "no transfer_low_*u.txt" in capsys.readouterr().err
-    (tmp_path / "transfer_low_100u.txt").write_text(" i-sweep out\n 0 0.69\n 1e-5 high\n")
+    (tmp_path / "transfer_low_100u.txt").write_text(" time swept out\n 0 0 0.69\n 1e-6 1e-5 high\n")
     assert main([str(tmp_path), "--out", str(out)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
-    (tmp_path / "transfer_low_100u.txt").write_text(" i-sweep level\n 0 0.69\n 1e-5 0.68\n")
+    (tmp_path / "transfer_low_100u.txt").write_text(" time swept level\n 0 0 0.69\n 1e-6 1e-5 0.68\n")
     assert main([str(tmp_path), "--out", str(out)]) == 1
     assert "no vector 'out'" in capsys.readouterr().err
     assert not out.exists()

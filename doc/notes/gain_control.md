@@ -93,3 +93,9 @@ The planted fault `tests/faults/gain_shunt_signal_off.patch` (the signal TIA's `
 ## Open points
 
 The window at the ff, 85 C, 1.62 V crossing misses by 2.9 mV (above). The drawn front end has no shunt until it is redrawn, so every figure here is from the schematic, and `tests/faults/gain_shunt_signal_off.patch` changes the schematic only. The 2 mApp decisions of `range` and `overload`, the 9 dB case and the first tail at the 2 mApp state were not run with gain control, nor were the loop's own rows (`dcoc_loop`, `dcoc_ac`, `dcoc_start`, `dcoc_offset`) on the grown injection. With 2.29 mA of light in the high range at tt the channel's operating point returned 39.5 uA of injection with `outp - outn` at +0.26 V, a state that is not a balance of the loop; a transient from it would show whether the loop leaves it. The links' and the follower's capacitance on `ref_in` below the onset was not measured apart from the loop rows.
+
+## Transfer bench as a slow transient
+
+signoff runs ngspice with `set ngbehavior=hsa`, under which every point of a `dc` sweep of the front end and post-amplifier repeats dynamic gmin stepping. The first form of `transfer`, with `dc` sweeps of 26 points, took about 11 CPU-minutes a corner with the extracted front end, against 84 s for the same deck run without that setting. The bench now traces each transfer with a slow transient: each TIA's current is a start plus a unit ramp over 2 us times a span (B sources from dc sources that the control section sets), at a 10 ns largest step, so each point starts from the last. The front end's time constants are a few nanoseconds, so the ramp is quasi-static. With the extracted front end at tt (commit of this note) the figures equal the schematic ones of the `dc` form within the drawing's difference (window 227.5 mV, follow margin 1.70 mV, no rise), in 98 CPU-seconds a run. The limiting amplifier and buffer, which only load the post-amplifier's outputs, are left out of the swept circuit.
+
+The first form's shunt share read 0 at every corner because the sweep count it used had been cleared with the previous plot, so the share loop never ran. The share is now taken at a quarter, half, three quarters and the whole of the 25 uA sweep, against the same sweep with the control held off, and reads 0.00026% at tt.
