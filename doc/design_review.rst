@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, the second phase's review of the forward path added N1 and N2, and the review of the forward path as built added W2 to W4. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, the second phase's review of the forward path added N1 and N2,, the review of the forward path as built added W2 to W4, and the reviews of the loop as built and of the gain-control plan added L1 to L6 and G1 to G5. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
 
 .. list-table::
    :header-rows: 1
@@ -205,8 +205,8 @@ Before design work the plan was checked by working concrete cases through it by 
    * - D4
      - At 2 mApp with an ideal extinction ratio the duty null sits near the ones' level, above the plan's first clamp, and the post-amplifier's inputs fall into the region of W1.
      - 2 mApp decisions, wind-up, W1
-     - Clamp above the null's bound and below the fold at every corner from a replica sweep (0.33 mA per unit against a window of 241 to 455 uA high and 616 to 708 uA low). The ``range`` search stops short of the signal TIA's fold and returns the clamp when no null exists. Gain control is still required (D6).
-     - ``range`` and ``overload`` at 2 mApp; the replica sweep in ``doc/notes/dcoc.md``.
+     - With gain control the clamp acts on a sixteenth of the net injected current, near 1.7 mA at tt, above the 9 dB balance and below any fold of the controlled replica, from the replica sweep at the corners and the crossing. The ``overload`` search runs between P0 and P1 and only where the start misses 4.6 mV.
+     - ``overload`` at 2 mApp; the replica sweep with gain control in ``doc/notes/dcoc.md``.
    * - D5
      - After a range change at 10 uApp the stored correction leaves 0.62 or −1.65 times the offset, outside a 10 uApp signal on the worst samples.
      - link lost after a range change on a few percent of dies
@@ -215,5 +215,60 @@ Before design work the plan was checked by working concrete cases through it by 
    * - D6
      - At a 9 dB extinction ratio the high-range TIA's fold-back puts the ones above the zeros, and the loop locks to inverted data.
      - overload at any real extinction ratio
-     - None in this change: gain control in both TIAs keeps the DC transfer monotonic to 2.3 mA; the 9 dB case joins ``range`` with it.
-     - Pending as ``gain_control``.
+     - Gain control in both TIAs keeps each transfer monotonic from P0 to P1 with the control frozen at the mean's value (G3).
+     - ``overload`` at 2 mApp, ideal and 9 dB, both ranges; ``transfer``.
+   * - L1
+     - Reset held ``vint`` at a copy of the driver at 1 uA, 0.22 V below the level where the net injected current is zero, so an enable at zero light spent up to about 1 ms before any current flowed.
+     - acquisition after every enable and power-up
+     - Reset now settles ``vint`` in a replica of the driver, a quarter of each injection unit and a quarter of the sink, whose drain a small servo holds at the level of ``inject``, so the replica's net current is zero there (``doc/notes/dcoc.md``).
+     - ``dcoc_null`` prints the net current at the reset level, row ``dcoc_reset`` (1 uA or less); ``dcoc_start`` starts from reset with ``dcoc_en`` rising at 25 uA of DC light.
+   * - L2
+     - The model's injection, timer, window delay and fast rate differ from the block's, so its acquisition records cannot show the budget.
+     - acquisition records unsupported
+     - Open: the model's loop is fitted to the block's large-signal behaviour in the acquisition work that follows. The datasheet no longer states a re-acquisition time.
+     - Pending as ``dcoc_acquisition``.
+   * - L3
+     - In limiting the loop's gain near balance falls about 275 times at 10 uApp, so a fixed-time fast mode stops before the threshold reaches the centre of the eye.
+     - acquisition at every signal level
+     - Open: an error that does not collapse in limiting and a coarse slew are the acquisition work that follows.
+     - Pending as ``dcoc_acquisition`` and ``dcoc_fast_mode``.
+   * - L4
+     - ``dcoc_loop`` ran at zero light only, while the loop gain and the injection's gm grow with DC light, and the fast mode had no bench.
+     - fast-mode ringing under steady light
+     - ``dcoc_loop`` runs at zero light, the 25 uA mean and the 1.3 mA balance in both ranges, in tracking and with the fast tail held on by a bench source on ``fast_b``; the fast tail is 32 fingers.
+     - Rows ``dcoc_loop`` (60 deg or more) and ``dcoc_loop_fast`` (45 deg or more) at every corner.
+   * - L5
+     - The clean-clone CI run took 39 min 57 s and 287 CPU-minutes on 8 cores, past a 2-core machine's 120 minutes.
+     - every later landing
+     - Both offsets in one deck per sample with the loop-off null read from the loop-on operating point, the eye from a 24-bit lead-in at a 6 ps step, the link after a lead-in, each 2 mApp case once with a search only where the mean misses 4.6 mV, and ``transfer`` as a slow ramp (``doc/notes/ci_time.md``).
+     - ``time`` of ``.ci/run`` in the README.
+   * - L6
+     - An unguarded measure in ``dcoc_ac``, a 1 um finger in the bias chain, and notes that gave the integrator and timer capacitances as drawn rather than as measured.
+     - figures that may mislead
+     - ``dcoc_ac`` prints 1e6 kHz where no crossing exists, which fails its row; the chain is in 2 um fingers; the integrator measures 65.0 pF at the reset level and 83.8 pF at the null, and the timer 0.22 to 0.65 pF (tt). The residual offset gets a row at ff, 85 C, 1.62 V.
+     - ``dcoc_ac``; ``dcoc_caps``; row ``dcoc_offset_ff_hot`` at 100 samples.
+   * - G1
+     - A linear fast mode cannot slew 1.3 mA within 0.5 ms and stay stable.
+     - every 2 mApp event
+     - Open: a coarse slew current keyed on a static output is the acquisition work that follows.
+     - Pending as ``dcoc_fast_mode``.
+   * - G2
+     - A gain control that regulates the replica's level is a loop of its own between the offset loop's corners and the replica filter.
+     - every 2 mApp event
+     - The control is fed forward from an eighth-size copy of every injection unit less a copy of the sink, folded to a sixteenth into a follower that sets ``gc`` above ``ref_in``; ``gc`` is held at vss while the loop is inactive, so the mode with the loop off has no gain control (``doc/notes/gain_control.md``).
+     - ``transfer`` (row ``transfer_follow``); ``overload``.
+   * - G3
+     - Gain control specified on the wrong curve: the data sweeps the TIA from P0 to P1 at a fixed control.
+     - levels from 160 uApp to 2 mApp, and 9 dB
+     - Each TIA's transfer is checked with ``gc`` frozen at the control of each mean from 50 uA to 1.3 mA, and with the control following the injection below the balance; 500 uApp joins ``range`` at both extinction ratios.
+     - ``transfer`` rows ``transfer_rise_*``, ``transfer_window``, ``transfer_shunt_share``, ``transfer_follow`` at every corner and the crossing; ``range_medium``.
+   * - G4
+     - A fast mode held by a duty window whose detector mismatch is the size of its band can hold the null off centre.
+     - residual offset with data on the worst samples
+     - Open: the choice of the error that holds the fast mode is the acquisition work that follows.
+     - Pending as ``dcoc_acquisition``.
+   * - G5
+     - The 2 mApp start from the operating point at the mean is not the settled state where compression moves the duty null, and the 9 dB mean was above the injection's range.
+     - 2 mApp rows judged on a wrong state
+     - Every ``range`` and ``overload`` case prints the mean of ``outp − outn`` over the decided period and searches the held current between P0 and P1 when it exceeds 4.6 mV; the injection reaches about 1.45 to 1.82 mA with a five-unit bank.
+     - ``overload`` and ``range``, which print ``*_start_mean_mv`` and ``*_searched``.
