@@ -133,7 +133,8 @@ def bisect(evaluate, low, high, runs, known=None, tolerance=0.0):
     """Held current with zero mean, from a sign change between low and high.
 
     evaluate(x) returns the mean error at x; known maps ends already evaluated to their
-    errors, which cost no call. With no sign change the high end is returned. Plain
+    errors, which cost no call. With no sign change the end with the smaller error is
+    returned. Plain
     bisection, at most runs calls, since the mean of a limited output can jump by most of
     the swing over a few microamperes; it stops early at an error of tolerance or less.
     The end of the last bracket with the smaller error is returned, with its error and
@@ -151,7 +152,7 @@ def bisect(evaluate, low, high, runs, known=None, tolerance=0.0):
 
     f_low, f_high = error_at(low), error_at(high)
     if np.sign(f_low) == np.sign(f_high):
-        return high, f_high, False
+        return (low, f_low, False) if abs(f_low) <= abs(f_high) else (high, f_high, False)
     while calls < runs and min(abs(f_low), abs(f_high)) > tolerance:
         middle = (low + high) / 2
         f_middle = error_at(middle)
@@ -206,11 +207,13 @@ def difference(waveform):
 
 
 def settled_start(runner, name, case, step, runs, start_error):
-    """Held current between P0 and P1 whose operating point starts the loop at its null.
+    """Held current near the mean whose operating point starts the loop at its null.
 
     A held current is matched by the same current from the loop, and the control follows
-    it, so the held current sets the slicing level. At P0 the bits decide ones and at P1
-    zeros, so the mean's own error picks the half of [P0, P1] that brackets the null.
+    it, so the held current sets the slicing level. A threshold that decides the case sits
+    in the central half of the eye, so the search runs a quarter of the amplitude to the
+    side that the mean's own error picks. Beyond that a held current can pass the loop's
+    clamp, where the loop does not follow it.
     """
     begin, length = window(case)
     trial = iter(range(1, runs + 1))
@@ -219,7 +222,8 @@ def settled_start(runner, name, case, step, runs, start_error):
         time, value = difference(runner.transient(f"{name}_search{next(trial)}", case, step, hold))
         return period_mean(time, value, begin, length)
 
-    low, high = (case.mean, case.high) if start_error > 0 else (case.low, case.mean)
+    reach = case.amplitude / 4
+    low, high = (case.mean, case.mean + reach) if start_error > 0 else (case.mean - reach, case.mean)
     return bisect(evaluate, low, high, runs, known={case.mean: start_error}, tolerance=SETTLED_MV * 1e-3)
 
 
@@ -235,8 +239,9 @@ def run_case(runner, name, case, args, eye):
     if abs(start_mean) * 1e3 > SETTLED_MV:
         hold, error, found = settled_start(runner, name, case, args.search_step_ps * 1e-12, args.search_runs, start_mean)
         figures.update({f"{name}_searched": 1, f"{name}_hold_ua": hold * 1e6, f"{name}_null": int(found)})
-        waveform = runner.transient(f"{name}_settled", case, step, hold, extra)
-        time, value = difference(waveform)
+        if hold != case.mean:
+            waveform = runner.transient(f"{name}_settled", case, step, hold, extra)
+            time, value = difference(waveform)
     figures[f"{name}_mean_mv"] = period_mean(time, value, begin, length) * 1e3
     figures[f"{name}_vint_v"] = float(vector(waveform, f"v({INTEGRATOR})")[0])
     result = decisions(time, value, case)

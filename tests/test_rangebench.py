@@ -70,11 +70,15 @@ def test_bisect_stops_at_the_tolerance():
     assert bisect(error, 0.0, 1.0, 20, tolerance=0.0)[1] != residual
 
 
-def test_bisect_returns_the_clamp_without_a_sign_change():
+def test_bisect_returns_the_smaller_error_without_a_sign_change():
     start, residual, found = bisect(lambda x: 0.1 + x, 0.2, 1.4, 8)
     assert not found
+    assert start == 0.2
+    assert residual == pytest.approx(0.3)
+    start, residual, found = bisect(lambda x: 2.0 - x, 0.2, 1.4, 8)
+    assert not found
     assert start == 1.4
-    assert residual == pytest.approx(1.5)
+    assert residual == pytest.approx(0.6)
 
 
 def test_pattern_starts_at_the_mean_and_keeps_the_bits():

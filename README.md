@@ -22,13 +22,13 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 | Block | File | Contents |
 |---|---|---|
-| `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active inductor with switched Rg, bleed source, switched res_high_po feedback bank, overload clamp |
+| `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active inductor with switched Rg, bleed source, switched res_high_po feedback bank, nfet_01v8_lvt gain-control shunt across the bank on `gc`, overload clamp |
 | `clevo_front` | `ip/clevo_front.spice`, drawn by `layout/clevo_front.py` | signal and replica TIAs, 600 fF dummy on `ref_in`, replica RC filter, range decode |
 | `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt source followers with 4 pF bypass capacitors, then two nfet_01v8_lvt pairs with tails and res_high_po loads to vdd |
 | `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
-| `clevo_dcoc` | `ip/clevo_dcoc.spice` | res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into the replica input with an offset sink, reset while disabled or unbiased, range settings and a fast acquisition mode |
+| `clevo_dcoc` | `ip/clevo_dcoc.spice` | res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into the replica input with an offset sink and a five-unit overload bank that joins with the gain control, a clamp on the net injected current, reset at the net current's null from a replica of the driver and injection, range settings, a fast acquisition mode, and the gain control `gc` fed forward from a copy of the net injected current |
 | `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in`, closes the offset-cancellation loop from the outputs to `ref_in` |
 
 | Pin | Function |

@@ -34,12 +34,12 @@ The signal path is a shunt-feedback TIA whose gain stage is loaded by an active 
 | Block | Netlist | Contents |
 |---|---|---|
 | `clevo_front` | `ip/clevo_front.spice`, drawn by `layout/clevo_front.py` | signal and replica `clevo_tia`, 600 fF MIM dummy on `ref_in`, replica RC filter (about 5 kOhm and 580 fF), range decode |
-| `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active-inductor load with switched Rg, bleed source, switched res_high_po feedback bank, overload clamp |
+| `clevo_tia` | `ip/clevo_tia.spice` | nfet_01v8_lvt gain device and cascode, degenerated active-inductor load with switched Rg, bleed source, switched res_high_po feedback bank, nfet_01v8_lvt gain-control shunt across the bank on `gc`, overload clamp |
 | `clevo_postamp` | `ip/clevo_postamp.spice` | pfet_01v8_lvt source followers with 4 pF bypass capacitors, then two nfet_01v8_lvt pairs with tails and res_high_po loads to vdd |
 | `clevo_limamp` | `ip/clevo_limamp.spice` | four nfet_01v8_lvt pairs with tails and res_high_po loads to vdd, cross-coupled MIM capacitors against the Miller load, the last stage setting the limited swing |
 | `clevo_buffer` | `ip/clevo_buffer.spice` | two nfet_01v8_lvt source followers with 0.6 mA sinks |
 | `clevo_bias` | `ip/clevo_bias.spice` | diode on `ibias`, NMOS and PMOS references, cascode bias, MIM bypass on every bias net |
-| `clevo_dcoc` | `ip/clevo_dcoc.spice` | offset-cancellation loop: res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into `ref_in` with an offset sink, reset while disabled or unbiased, range settings and a fast acquisition mode |
+| `clevo_dcoc` | `ip/clevo_dcoc.spice` | offset-cancellation loop: res_high_po sense resistors on `outp` and `outn`, a weak-inversion transconductor into a gate-oxide integrating capacitor, a degenerated pFET injection into `ref_in` with an offset sink and a five-unit overload bank that joins with the gain control, a clamp on the net injected current, reset at the net current's null from a replica of the driver and injection, range settings, a fast acquisition mode, and the gain control `gc` fed forward from a copy of the net injected current |
 | `clevo` | `ip/clevo.spice` | top level, joins `fb` to `in` and `ref_fb` to `ref_in`, closes the offset-cancellation loop from the outputs to `ref_in` |
 
 The loops of both TIAs are closed inside `clevo`, so `fb` and `ref_fb` are not pins of the top level.
@@ -63,9 +63,13 @@ A photocurrent flows in one direction only, so the signal TIA output sits below 
 | `dcoc_en` | `ref_in` | Slicing level | Used for |
 |---|---|---|---|
 | `vdd` | open | the loop integrates `outp − outn` and injects the replica current that nulls its mean, which also cancels the offsets of both TIAs, the post-amplifier and the limiting amplifier | normal operation |
-| `vss` | the average photocurrent from outside | set by `ref_in`; the integrator is held in reset and injects nothing, so the offsets are not cancelled | the specification's low-range eye row (no offset cancellation) and the start-up and power rows |
+| `vss` | the average photocurrent from outside | set by `ref_in`; the integrator is held in reset and injects nothing, so the offsets are not cancelled, and the gain control is off | the specification's low-range eye row (no offset cancellation) and the start-up and power rows |
 
-The loop's integrator is also held in reset until the bias tree is up, so a power-up with `dcoc_en` high starts from the same state as an enable. The closed loop is a high-pass from the photocurrent to the output, with its corner at 100 kHz or less, so a run of 15 identical bits at 622 Mb/s droops by 1.5% or less. Acquisition after power-up, an enable, a range change or a step of the mean is slower than a transistor transient and is recorded on the behavioural model (see Offset cancellation below).
+The loop's integrator is also held in reset until the bias tree is up, so a power-up with `dcoc_en` high starts from the same state as an enable. The closed loop is a high-pass from the photocurrent to the output, with its corner at 100 kHz or less, so a run of 15 identical bits at 622 Mb/s droops by 1.5% or less.
+
+Gain control follows the loop's injected current, so it exists only with `dcoc_en` high. With `dcoc_en` low the mode is specified below the control's onset, for a mean photocurrent of 25 uA or less (50 uApp at an ideal extinction ratio), which is where every row taken in that mode runs. A larger mean with the loop off folds the signal TIA's transfer back above about 0.5 mA and leaves the post-amplifier's input window.
+
+The time the loop takes to acquire after power-up, an enable, a range change or a step of the mean is not yet characterised: the behavioural model's loop has not been fitted to the block's large-signal behaviour, so its records are not a figure of the block.
 
 ## Operating conditions
 
