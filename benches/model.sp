@@ -3,7 +3,7 @@ model: transistor runs that the behavioural model is fitted to
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/clevo.spice
 .include $ROOT/benches/photodiode.inc
-.param hi=1 dcoc=0
+.param hi=1 dcoc=0 ramp=4u
 
 * supply, reference, range pin
 vdd vdd 0 {vdd}
@@ -19,6 +19,14 @@ rdcoc dcsrc dcoc_en 10k
 ipd 0 pd dc 25u ac 1
 xpd pd in photodiode
 iref 0 ref_in dc {25u*(1-dcoc)} ac 0
+
+* slow ramps of either current for the dc transfers, at zero until a transient sets a span
+* a dc sweep of the channel steps gmin at every point under ngspice's hsa behaviour, where the ramp continues from the last
+vramp ramp 0 pwl(0 0 {ramp} 1)
+vsignal signal 0 0
+vreplica replica 0 0
+bsignal 0 pd i = v(ramp)*v(signal)
+breplica 0 ref_in i = v(ramp)*v(replica)
 
 xdut in ref_in outp outn range_hi dcoc_en ibias vdd 0 clevo
 cloadp outp 0 100f
@@ -57,12 +65,25 @@ setplot previous
 wrdata noise_channel_high.txt inoise_spectrum onoise_spectrum
 
 * dc transfer and supply current
-dc ipd 0 3m 10u
-wrdata dc_high.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+alter ipd dc = 0
+alter vsignal dc = 2.6m
+tran 20n 4u 0 20n
+linearize
+let current = v(ramp)*v(signal)
+wrdata dc_high.txt current v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+
+alter vsignal dc = 0
+alter ipd dc = 25u
 
 * dc transfer of the replica
-dc iref 0 3m 10u
-wrdata dcref_high.txt v(xdut.ref_out) v(xdut.tia_out)
+alter iref dc = 0
+alter vreplica dc = 2.6m
+tran 20n 4u 0 20n
+linearize
+let current = v(ramp)*v(replica)
+wrdata dcref_high.txt current v(xdut.ref_out) v(xdut.tia_out)
+alter vreplica dc = 0
+alter iref dc = 25u
 
 * loop on, replica open: the channel's high-pass
 alterparam dcoc=1
@@ -104,12 +125,25 @@ setplot previous
 wrdata noise_channel_low.txt inoise_spectrum onoise_spectrum
 
 * dc transfer and supply current
-dc ipd 0 3m 10u
-wrdata dc_low.txt v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+alter ipd dc = 0
+alter vsignal dc = 2.6m
+tran 20n 4u 0 20n
+linearize
+let current = v(ramp)*v(signal)
+wrdata dc_low.txt current v(xdut.tia_out) v(xdut.ref_out) v(outp) v(outn) v(in) v(ref_in) i(vdd)
+
+alter vsignal dc = 0
+alter ipd dc = 25u
 
 * dc transfer of the replica
-dc iref 0 3m 10u
-wrdata dcref_low.txt v(xdut.ref_out) v(xdut.tia_out)
+alter iref dc = 0
+alter vreplica dc = 2.6m
+tran 20n 4u 0 20n
+linearize
+let current = v(ramp)*v(replica)
+wrdata dcref_low.txt current v(xdut.ref_out) v(xdut.tia_out)
+alter vreplica dc = 0
+alter iref dc = 25u
 
 * loop on, replica open: the channel's high-pass
 alterparam dcoc=1

@@ -18,6 +18,11 @@ nrx in ref_in outp outn range_hi dcoc_en vdd 0 clevo_fit
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* a second model with its control held at the net current of the 1 mA mean, the replica at that mean
+ipdheld 0 inheld dc 0
+irefheld 0 refheld dc 1m
+nheld inheld refheld outpheld outnheld range_hi dcoc_en vdd 0 clevo_held
+
 .control
 pre_osdi $OSDI
 set wr_singlescale
@@ -34,6 +39,8 @@ dc ipd 0 3m 10u
 wrdata model_dc_high.txt v(nrx#peak)
 dc iref 0 3m 10u
 wrdata model_dcref_high.txt v(nrx#filtered)
+dc ipdheld 0 3m 10u
+wrdata model_held_high.txt v(nheld#peak)
 alterparam dcoc=1
 reset
 ac dec 20 100 1e7
@@ -54,6 +61,8 @@ dc ipd 0 3m 10u
 wrdata model_dc_low.txt v(nrx#peak)
 dc iref 0 3m 10u
 wrdata model_dcref_low.txt v(nrx#filtered)
+dc ipdheld 0 3m 10u
+wrdata model_held_low.txt v(nheld#peak)
 alterparam dcoc=1
 reset
 ac dec 20 100 1e7

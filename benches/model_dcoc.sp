@@ -16,7 +16,8 @@ vsensen sensn 0 $VCM
 vinject inject 0 $VREF
 
 * the integrator is held by this source, or left free through a teraohm
-vforce held 0 {vdd/2}
+* a slow ramp of the integrator in a transient, since a dc sweep steps gmin at every point under ngspice's hsa behaviour
+vforce held 0 dc {vdd/2} pwl(0 0 100u {vdd})
 rforce held xdcoc.vint {1/force - 1 + 1m}
 
 xdcoc sensp sensn inject dcoc_en range_hi vbn vbp gc vdd 0 clevo_dcoc
@@ -30,15 +31,16 @@ alterparam hi = 1
 alterparam force = 1
 reset
 
-* injected current against the integrator's level
-dc vforce 0 $VDD 5m
-wrdata dcoc_inject_high.txt i(vinject)
+* injected current and gain control against the integrator's level
+tran 0.25u 100u 0 0.25u
+linearize
+wrdata dcoc_inject_high.txt v(held) i(vinject) v(gc)
 
 * integrator current against the error at the outputs
 * the integrator is held where the injection balances the sink, inside the transconductor's output range and below the clamp
-meas dc hold_high when i(vinject)=0
+meas tran hold_high find v(held) when i(vinject)=0
 alter vforce dc = $&hold_high
-dc vsensep $SENSE_LOW $SENSE_HIGH 1m
+dc vsensep $SENSE_LOW $SENSE_HIGH 10m
 wrdata dcoc_sense_high.txt i(vforce)
 
 * integrator free: the injected current at either end of the error, and in reset
@@ -56,15 +58,16 @@ alterparam hi = 0
 alterparam force = 1
 reset
 
-* injected current against the integrator's level
-dc vforce 0 $VDD 5m
-wrdata dcoc_inject_low.txt i(vinject)
+* injected current and gain control against the integrator's level
+tran 0.25u 100u 0 0.25u
+linearize
+wrdata dcoc_inject_low.txt v(held) i(vinject) v(gc)
 
 * integrator current against the error at the outputs
 * the integrator is held where the injection balances the sink, inside the transconductor's output range and below the clamp
-meas dc hold_low when i(vinject)=0
+meas tran hold_low find v(held) when i(vinject)=0
 alter vforce dc = $&hold_low
-dc vsensep $SENSE_LOW $SENSE_HIGH 1m
+dc vsensep $SENSE_LOW $SENSE_HIGH 10m
 wrdata dcoc_sense_low.txt i(vforce)
 
 * integrator free: the injected current at either end of the error, and in reset

@@ -124,12 +124,46 @@ def main(argv=None):
             sense = read_wrdata(folder / f"dcoc_sense_{name}.txt")
             fits[name].update(modelfit.fit_loop(
                 vector(loop, "frequency"), complex_vector(loop, "channel", f"loop_ac_{name}.txt"),
-                next(iter(inject.values())), vector(inject, "i(vinject)", f"dcoc_inject_{name}.txt"),
+                vector(inject, "v(held)", f"dcoc_inject_{name}.txt"), vector(inject, "i(vinject)", f"dcoc_inject_{name}.txt"),
                 next(iter(sense.values())) - common, vector(sense, "i(vforce)", f"dcoc_sense_{name}.txt"),
                 limits, name))
 
+        # gain control of the block against its net injection, one curve for both ranges
+        nets, controls, frozen = [], [], {}
+        for name in modelfit.RANGES:
+            path = folder / f"dcoc_inject_{name}.txt"
+            inject = read_wrdata(path)
+            net, gc = vector(inject, "i(vinject)", path), vector(inject, "v(gc)", path)
+            nets.append(net)
+            controls.append(gc)
+            order = np.argsort(net)
+            frozen[name] = [float(np.interp(mean, net[order], gc[order])) for mean in modelfit.MEANS]
+        gc_fit, gc_error = modelfit.fit_control(np.concatenate(nets), np.concatenate(controls))
+        for name in modelfit.RANGES:
+            fits[name].update(gc_fit)
+
+        # both tias' transfers with the control frozen at each mean's value
+        run_deck(root / "benches/model_control.sp", {
+            "SIGNOFF_HEADER": environment("SIGNOFF_HEADER"),
+            "SIGNOFF_NETLIST": environment("SIGNOFF_NETLIST"),
+            "ROOT": root, "VDD": environment("SIGNOFF_VDD"),
+            "GC_HIGH": " ".join(f"{gc:.4f}" for gc in frozen["high"]),
+            "GC_LOW": " ".join(f"{gc:.4f}" for gc in frozen["low"]),
+        }, folder, "control")
+        held, shunt_errors = {}, {}
+        for name in modelfit.RANGES:
+            runs_frozen = []
+            for gc in frozen[name]:
+                path = folder / f"control_{name}_{gc:.4f}.txt"
+                wave = read_wrdata(path)
+                runs_frozen.append((gc, vector(wave, "current", path), vector(wave, "v(tia_out)", path)))
+            shunt, shunt_errors[name] = modelfit.fit_shunt(runs_frozen, fits[name]["zt"], fits[name])
+            fits[name].update(shunt)
+            gc, current, output = runs_frozen[modelfit.MEANS.index(MEAN)]
+            held[name] = (gc, float(np.interp(ONES, current, output) - output[0]))
+
         card = folder / "clevo_fit.lib"
-        card.write_text(modelfit.model_card(fits))
+        card.write_text(modelfit.model_card(fits) + modelfit.model_card(fits, "clevo_held", hold_net=MEAN))
 
         # the model with the fitted card
         run_deck(root / "benches/model_check.sp", {
@@ -157,6 +191,10 @@ def main(argv=None):
             model_dcref = read_wrdata(path)
             model_ref_level = -np.interp(MEAN, next(iter(model_dcref.values())), vector(model_dcref, "nrx#filtered", path))
             level = np.interp(ONES, run.current, run.tia_dc) - run.tia_dc[0]
+            path = folder / f"model_held_{name}.txt"
+            model_held = read_wrdata(path)
+            model_held_level = -np.interp(ONES, next(iter(model_held.values())), vector(model_held, "nheld#peak", path))
+            held_gc, held_level = held[name]
             ref_level = np.interp(MEAN, run.ref_current, run.ref_sweep) - run.ref_sweep[0]
 
             path = folder / f"model_loop_ac_{name}.txt"
@@ -185,9 +223,18 @@ def main(argv=None):
                 f"tau_{name}_ps": fit["tau"] * 1e12,
                 f"rin_{name}_ohm": fit["rin"],
                 f"post_gain_{name}": abs(fit["apost"]),
-                f"level_2m_transistors_{name}_mv": level * 1e3,
-                f"level_2m_model_{name}_mv": model_level * 1e3,
-                f"level_2m_error_{name}_pct": abs(model_level - level) / abs(level) * 100,
+                f"level_2m_transistors_{name}_mv": held_level * 1e3,
+                f"level_2m_model_{name}_mv": model_held_level * 1e3,
+                f"level_2m_error_{name}_pct": abs(model_held_level - held_level) / abs(held_level) * 100,
+                f"level_2m_nocontrol_transistors_{name}_mv": level * 1e3,
+                f"level_2m_nocontrol_model_{name}_mv": model_level * 1e3,
+                f"level_2m_nocontrol_error_{name}_pct": abs(model_level - level) / abs(level) * 100,
+                f"gc_1m_transistors_{name}_v": held_gc,
+                f"gc_1m_model_{name}_v": float(modelfit.control(MEAN, *(fit[key] for key in modelfit.GC_KEYS))),
+                f"kshunt_{name}_ma_per_v2": fit["kshunt"] * 1e3,
+                f"vshunt_{name}_v": fit["vshunt"],
+                f"shunt_fit_error_{name}_mv": shunt_errors[name] * 1e3,
+                f"gc_fit_error_mv": gc_error * 1e3,
                 f"ref_level_1m_error_{name}_pct": abs(model_ref_level - ref_level) / abs(ref_level) * 100,
                 f"dc_fit_error_{name}_mv": errors[name]["dc"] * 1e3,
                 f"dc_ref_fit_error_{name}_mv": errors[name]["dc_ref"] * 1e3,

@@ -85,7 +85,7 @@ def read_run(folder, range_name):
         noise = vector(noise_wave, "inoise_spectrum", path)
         path = folder / f"dc_{range_name}.txt"
         dc = read_wrdata(path)
-        current = next(iter(dc.values()))
+        current = vector(dc, "current", path)
         run = Run(
             frequency, tia, channel, ref_frequency, ref, noise_frequency, noise, current,
             vector(dc, "xdut.tia_out", path), vector(dc, "xdut.ref_out", path),
@@ -94,7 +94,7 @@ def read_run(folder, range_name):
         )
         path = folder / f"dcref_{range_name}.txt"
         dcref = read_wrdata(path)
-        run.ref_current = next(iter(dcref.values()))
+        run.ref_current = vector(dcref, "current", path)
         run.ref_sweep = vector(dcref, "xdut.ref_out", path)
     except WaveformError as error:
         raise FitError(str(error)) from None
@@ -260,9 +260,11 @@ def refine(p, frequency, tia, channel):
     return dict(p, **dict(zip(names, np.exp(result.x))))
 
 
-def level(current, zt, base, slope, curve, knee):
-    """A tia output against its level at zero light, as the module's level function."""
-    line = -zt * np.asarray(current)
+def level(current, zt, base, slope, curve, knee, line=None):
+    """A tia output against its level at zero light, as the module's level function, with the
+    linear drop zt*current unless a line is given."""
+    current = np.asarray(current)
+    line = -zt * current if line is None else np.asarray(line)
     bottom = base + slope * current + curve * current**2
     joined = 0.5 * (line + bottom + np.sqrt((line - bottom) ** 2 + knee**2))
     return joined - 0.5 * (base + math.sqrt(base**2 + knee**2))
@@ -457,20 +459,123 @@ def fit_loop(loop_frequency, loop_channel, inject_level, inject_current, error, 
     }
 
 
+# the control's smoothing at its onset (A) and the shunt's at its threshold (V)
+GC_WIDTH = 5e-6
+SHUNT_WIDTH = 0.05
+
+# the block's control is fitted over net currents up to this, past the largest balance
+GC_SPAN = 2e-3
+
+# the shunt is fitted to the signal tia frozen at the control of these means (A)
+MEANS = (0.25e-3, 0.5e-3, 1e-3, 1.4e-3)
+
+
+def relu(x, width):
+    return 0.5 * (x + np.sqrt(x * x + width * width))
+
+
+def control(net, onset, base, slope, current):
+    """The gain control against the net injected current, as the module's gc."""
+    net = np.asarray(net, dtype=float)
+    on = 0.5 * (1 + np.tanh((net - onset) / GC_WIDTH))
+    return on * (base + slope * np.log1p(relu(net - onset, GC_WIDTH) / current))
+
+
+GC_KEYS = ("gc_onset", "gc_base", "gc_slope", "gc_current")
+
+
+def fit_control(net, gc):
+    """Onset, base, slope and current scale of the control, from the block's net injection and gc."""
+    net, gc = np.asarray(net, dtype=float), np.asarray(gc, dtype=float)
+    if len(net) != len(gc) or len(net) < 20 or not (np.all(np.isfinite(net)) and np.all(np.isfinite(gc))):
+        raise FitError("the control's sweep needs 20 or more finite points of net current and gc")
+    keep = net <= GC_SPAN
+    net, gc = net[keep], gc[keep]
+    if net.min() > 0 or net.max() < 1e-3 or gc.max() - gc.min() < 0.3:
+        raise FitError("the control's sweep does not run from below its onset to 1 mA of net current")
+
+    def residual(x):
+        return control(net, x[0], x[1], x[2], math.exp(x[3])) - gc
+
+    best = None
+    for onset in (10e-6, 30e-6, 60e-6):
+        for scale in (10e-6, 100e-6):
+            result = least_squares(residual, [onset, 1.0, 0.1, math.log(scale)],
+                                   bounds=([-50e-6, 0.0, 0.0, math.log(1e-7)], [300e-6, 1.8, 1.0, math.log(1e-2)]),
+                                   x_scale=[10e-6, 0.1, 0.01, 1.0])
+            if best is None or result.cost < best.cost:
+                best = result
+    error = float(np.sqrt(np.mean(best.fun**2)))
+    if not np.isfinite(error):
+        raise FitError("the fit of the control did not converge")
+    x = best.x
+    return dict(zip(GC_KEYS, (float(x[0]), float(x[1]), float(x[2]), math.exp(x[3])))), error
+
+
+def shunted(current, zt, k, x, width=SHUNT_WIDTH, steps=24):
+    """The drop d across zt and the shunt, the root of d/zt + k/2*(relu(x + d)^2 - relu(x)^2) = current,
+    by the module's newton's steps from d = zt*current."""
+    current = np.asarray(current, dtype=float)
+    on0 = relu(x, width)
+    d = zt * current
+    for _ in range(steps):
+        on = relu(x + d, width)
+        f = d / zt + 0.5 * k * (on * on - on0 * on0) - current
+        slope = 1 / zt + k * on * 0.5 * (1 + (x + d) / np.sqrt((x + d) ** 2 + width * width))
+        d = d - f / slope
+    return d
+
+
+def shunt_level(current, gc, zt, k, vshunt, fold):
+    """A tia output against its level at zero light with the shunt at control gc."""
+    line = -shunted(current, zt, k, gc - vshunt)
+    return level(current, zt, fold["floor"], fold["slope"], fold["curve"], fold["knee"], line=line)
+
+
+def fit_shunt(runs, zt, fold):
+    """The shunt's square-law factor and threshold from tia transfers frozen at several controls,
+    each run a (gc, current, output) triple, with zt and the fold from the control at vss."""
+    if len(runs) < 2:
+        raise FitError("the shunt needs tia transfers at two or more controls")
+    checked = []
+    for gc, current, output in runs:
+        current, output = np.asarray(current, dtype=float), np.asarray(output, dtype=float)
+        if len(current) < 50 or len(current) != len(output) or np.any(np.diff(current) <= 0) \
+                or not np.all(np.isfinite(output)) or current[0] != 0:
+            raise FitError(f"the tia transfer at gc = {gc:.4g} V needs 50 or more increasing, finite points from zero")
+        checked.append((gc, current, output - output[0]))
+
+    def residual(x):
+        return np.concatenate([shunt_level(current, gc, zt, math.exp(x[0]), x[1], fold) - data
+                               for gc, current, data in checked])
+
+    best = None
+    for k in (1e-3, 1e-2, 1e-1):
+        for vshunt in (0.8, 1.2, 1.6):
+            result = least_squares(residual, [math.log(k), vshunt], bounds=([math.log(1e-6), -1.0], [math.log(10.0), 3.0]))
+            if best is None or result.cost < best.cost:
+                best = result
+    error = float(np.sqrt(np.mean(best.fun**2)))
+    if not np.isfinite(error):
+        raise FitError("the fit of the shunt did not converge")
+    return {"kshunt": math.exp(best.x[0]), "vshunt": float(best.x[1])}, error
+
+
 MODEL_KEYS = (
     "vin", "vref", "vcm", "vos", "idd", "zt", "rin", "tzero_slow", "tpole_slow", "tzero_fast", "tpole_fast",
     "m", "tau", "floor", "slope", "curve", "knee", "floor_ref", "slope_ref", "curve_ref", "knee_ref",
     "tref1", "tref2", "apost", "tpost1", "tpost2", "tbuffer", "vosat",
     "nwhite", "nflicker", "ncap", "nref", "nband", "tband_low", "tband_high",
-    "rate", "gm_inject", "iclamp",
+    "rate", "gm_inject", "iclamp", "kshunt", "vshunt",
 )
 
 # the loop's parameters that have no range
-SHARED_KEYS = ("vlin", "isink")
+SHARED_KEYS = ("vlin", "isink", *GC_KEYS)
 
 
-def model_card(fits, name="clevo_fit"):
-    """A .model line of clevo_model from the fits of both ranges."""
+def model_card(fits, name="clevo_fit", hold_net=None):
+    """A .model line of clevo_model from the fits of both ranges, with the control held at the
+    net current hold_net if one is given."""
     missing = [r for r in RANGES if r not in fits]
     if missing:
         raise FitError(f"no fit for the {' and '.join(missing)} range")
@@ -478,6 +583,9 @@ def model_card(fits, name="clevo_fit"):
     for key, value in PHOTODIODE.items():
         lines.append(f"+ {key}={value:.6g}")
     lines.append(f"+ rout={ROUT:.6g}")
+    lines.append(f"+ gc_width={GC_WIDTH:.6g} shunt_width={SHUNT_WIDTH:.6g}")
+    if hold_net is not None:
+        lines.append(f"+ hold_net={hold_net:.6g}")
     for key in SHARED_KEYS:
         lines.append(f"+ {key}={np.mean([fits[r][key] for r in RANGES]):.8g}")
     for key, value in FAST.items():

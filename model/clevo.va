@@ -58,6 +58,19 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     parameter real curve_ref_hi = 0, curve_ref_lo = 0;
     parameter real knee_ref_hi = 0.05 from (0:inf), knee_ref_lo = 0.05 from (0:inf);
 
+    // gain control: gc is at vss below the onset, and above it
+    // gc_base + gc_slope*ln(1 + (inet - gc_onset)/gc_current) of the net injected current inet;
+    // a non-negative hold_net holds inet for the control, as a bench that freezes gc does
+    parameter real gc_onset = 35e-6, gc_width = 5e-6 from (0:inf);
+    parameter real gc_base = 1.0 from [0:inf), gc_slope = 0.1 from [0:inf), gc_current = 100e-6 from (0:inf);
+    parameter real hold_net = -1;
+
+    // each tia's shunt across zt, a square-law nfet with its source on the output, which carries
+    // kshunt/2*(relu(x + d)^2 - relu(x)^2) at a drop d, with x = gc - vshunt
+    parameter real kshunt_hi = 0 from [0:inf), kshunt_lo = 0 from [0:inf);
+    parameter real vshunt_hi = 1.5, vshunt_lo = 1.5;
+    parameter real shunt_width = 0.05 from (0:inf);
+
     // replica and its filter
     parameter real tref1_hi = 3e-9 from (0:inf), tref1_lo = 3e-9 from (0:inf);
     parameter real tref2_hi = 0.1e-9 from (0:inf), tref2_lo = 0.1e-9 from (0:inf);
@@ -102,6 +115,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
     real active, gm_inject, top, error, deviation, quiet, timed, change, speed, iinject;
+    real inet, gc, kshunt, vshunt;
     real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
@@ -113,10 +127,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
 
     // level of a tia output against its level at zero light: the larger of the linear drop and the floor
     analog function real level;
-        input i, zt, base, slope, curve, knee;
-        real i, zt, base, slope, curve, knee, line, bottom;
+        input i, line, base, slope, curve, knee;
+        real i, line, base, slope, curve, knee, bottom;
         begin
-            line = -zt*i;
             bottom = base + slope*i + curve*i*i;
             level = 0.5*(line + bottom + sqrt((line - bottom)*(line - bottom) + knee*knee))
                 - 0.5*(base + sqrt(base*base + knee*knee));
@@ -127,6 +140,25 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         input x, width;
         real x, width;
         relu = 0.5*(x + sqrt(x*x + width*width));
+    endfunction
+
+    // drop d across zt and the shunt at a current i, the root of d/zt + shunt(d) = i;
+    // newton's steps from d = zt*i, where the convex shunt current makes them converge from above
+    analog function real shunted;
+        input i, zt, k, x, width;
+        real i, zt, k, x, width, d, on, on0, f, slope;
+        integer n;
+        begin
+            on0 = 0.5*(x + sqrt(x*x + width*width));
+            d = zt*i;
+            for (n = 0; n < 24; n = n + 1) begin
+                on = 0.5*(x + d + sqrt((x + d)*(x + d) + width*width));
+                f = d/zt + 0.5*k*(on*on - on0*on0) - i;
+                slope = 1.0/zt + k*on*0.5*(1.0 + (x + d)/sqrt((x + d)*(x + d) + width*width));
+                d = d - f/slope;
+            end
+            shunted = d;
+        end
     endfunction
 
     analog function real step;
@@ -216,10 +248,20 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         I(store, vss) <+ 1e6*(relu(V(store, vss) - top, 1e-5) - relu(-V(store, vss), 1e-5));
         iinject = active*(gm_inject*relu(V(store, vss), 1e-3) - isink);
 
-        // each tia's drop at dc, which folds back at a large current
-        drop = -level(itia, zt, mix(sel, floor_hi, floor_lo), mix(sel, slope_hi, slope_lo),
-            mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
-        drop_ref = -level(iref + iinject, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
+        // gain control from the net injected current
+        if (hold_net >= 0.0)
+            inet = hold_net;
+        else
+            inet = iinject;
+        gc = step(inet - gc_onset, gc_width)*(gc_base + gc_slope*ln(1.0 + relu(inet - gc_onset, gc_width)/gc_current));
+        kshunt = mix(sel, kshunt_hi, kshunt_lo);
+        vshunt = mix(sel, vshunt_hi, vshunt_lo);
+
+        // each tia's drop at dc, through zt and the shunt, which folds back at a large current
+        drop = -level(itia, -shunted(itia, zt, kshunt, gc - vshunt, shunt_width), mix(sel, floor_hi, floor_lo),
+            mix(sel, slope_hi, slope_lo), mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
+        drop_ref = -level(iref + iinject, -shunted(iref + iinject, zt, kshunt, gc - vshunt, shunt_width),
+            mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
             mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
 
         // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia's drop, a slow one and one
