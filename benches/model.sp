@@ -86,13 +86,16 @@ alter vreplica dc = 0
 alter iref dc = 25u
 
 * loop on, replica open: the channel's high-pass
+* the replica's source is set here, since an altered value outlives alterparam and reset
 alterparam dcoc=1
 reset
+alter iref dc = 0
 ac dec 20 100 1e7
 let channel = v(outp) - v(outn)
 wrdata loop_ac_high.txt real(channel) imag(channel)
 alterparam dcoc=0
 reset
+alter iref dc = 25u
 
 * low range
 alterparam hi=0
@@ -146,12 +149,15 @@ alter vreplica dc = 0
 alter iref dc = 25u
 
 * loop on, replica open: the channel's high-pass
+* the replica's source is set here, since an altered value outlives alterparam and reset
 alterparam dcoc=1
 reset
+alter iref dc = 0
 ac dec 20 100 1e7
 let channel = v(outp) - v(outn)
 wrdata loop_ac_low.txt real(channel) imag(channel)
 alterparam dcoc=0
 reset
+alter iref dc = 25u
 .endc
 .end

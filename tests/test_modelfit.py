@@ -49,11 +49,11 @@ def write_range(folder, name, p):
     ref_level = np.interp(25e-6, current, ref_sweep)
     output = p["vos"] + p["vosat"] * np.tanh(p["apost"] * (tia_dc - ref_level) / p["vosat"])
     write(folder / f"dc_{name}.txt", {
-        "i-sweep": current, "v(xdut.tia_out)": tia_dc, "v(xdut.ref_out)": np.full_like(current, ref_level),
+        "time": current * 4e-6 / 2.6e-3, "current": current, "v(xdut.tia_out)": tia_dc, "v(xdut.ref_out)": np.full_like(current, ref_level),
         "v(outp)": p["vcm"] + output / 2, "v(outn)": p["vcm"] - output / 2, "v(in)": np.full_like(current, p["vin"]),
         "v(ref_in)": np.full_like(current, p["vref"]), "i(vdd)": np.full_like(current, -p["idd"]),
     })
-    write(folder / f"dcref_{name}.txt", {"i-sweep": current, "v(xdut.ref_out)": ref_sweep,
+    write(folder / f"dcref_{name}.txt", {"time": current * 4e-6 / 2.6e-3, "current": current, "v(xdut.ref_out)": ref_sweep,
                                           "v(xdut.tia_out)": np.full_like(current, ref_level)})
 
 
@@ -142,10 +142,13 @@ def test_card_holds_both_ranges(tmp_path):
     fits = {name: modelfit.fit_range(modelfit.read_run(tmp_path, name))[0] for name in modelfit.RANGES}
     for name in modelfit.RANGES:
         fits[name].update(modelfit.fit_loop(*loop_runs(LOOP), "high"))
+        fits[name].update(CONTROL, kshunt=SHUNT["kshunt"], vshunt=SHUNT["vshunt"])
     card = modelfit.model_card(fits)
     assert card.startswith(".model clevo_fit clevo_model")
     assert "+ m_hi=" in card and "+ m_lo=" in card
     assert "+ rate_hi=" in card and "+ iclamp_lo=" in card and "+ vlin=" in card and "+ kfast=" in card
+    assert "+ kshunt_hi=" in card and "+ vshunt_lo=" in card and "+ gc_onset=" in card and "hold_net" not in card
+    assert "+ hold_net=0.001" in modelfit.model_card(fits, "clevo_held", hold_net=1e-3)
     with pytest.raises(FitError, match="low range"):
         modelfit.model_card({"high": fits["high"]})
 
@@ -264,3 +267,89 @@ def test_loop_with_short_garbled_or_missing_runs_fails():
         modelfit.fit_loop(frequency, channel, level, current, error, pair, dict(limits, inject_reset_high=5e-6), "high")
     with pytest.raises(FitError, match="does not span"):
         modelfit.fit_loop(frequency, channel, level, np.zeros_like(current), error, pair, limits, "high")
+
+
+# gain control and shunt of the size that the block and the tias give at tt
+CONTROL = dict(gc_onset=40e-6, gc_base=1.1, gc_slope=0.12, gc_current=60e-6)
+SHUNT = dict(kshunt=0.02, vshunt=1.25)
+FOLD_HIGH = {key: HIGH[key] for key in FOLD}
+
+
+def control_sweep(p, points=200):
+    net = np.linspace(-35e-6, 2.4e-3, points)
+    return net, modelfit.control(net, *(p[key] for key in modelfit.GC_KEYS))
+
+
+def shunt_runs(p, zt=2880.0, fold=FOLD_HIGH):
+    current = np.linspace(0, 2.6e-3, 201)
+    controls = modelfit.control(np.array(modelfit.MEANS), *(CONTROL[key] for key in modelfit.GC_KEYS))
+    return [(gc, current, 0.69 + modelfit.shunt_level(current, gc, zt, p["kshunt"], p["vshunt"], fold))
+            for gc in controls]
+
+
+def test_control_is_recovered():
+    fit, error = modelfit.fit_control(*control_sweep(CONTROL))
+    assert error < 1e-3
+    assert fit["gc_onset"] == pytest.approx(CONTROL["gc_onset"], abs=3e-6)
+    assert fit["gc_base"] == pytest.approx(CONTROL["gc_base"], rel=0.05)
+    assert fit["gc_slope"] == pytest.approx(CONTROL["gc_slope"], rel=0.1)
+    assert fit["gc_current"] == pytest.approx(CONTROL["gc_current"], rel=0.2)
+
+
+def test_control_is_zero_below_its_onset_and_rises_above():
+    gc = modelfit.control([0.0, 20e-6, 100e-6, 1e-3, 2e-3], *(CONTROL[key] for key in modelfit.GC_KEYS))
+    assert gc[0] < 1e-3 and gc[1] < 0.02
+    assert np.all(np.diff(gc[2:]) > 0) and gc[2] > 1.0
+
+
+def test_shunt_drop_solves_its_equation():
+    current = np.linspace(0, 2.6e-3, 27)
+    d = modelfit.shunted(current, 2880.0, 0.02, 0.2)
+    on, on0 = modelfit.relu(0.2 + d, modelfit.SHUNT_WIDTH), modelfit.relu(0.2, modelfit.SHUNT_WIDTH)
+    assert np.allclose(d / 2880.0 + 0.01 * (on**2 - on0**2), current, rtol=1e-9, atol=1e-12)
+    assert np.all(d <= 2880.0 * current + 1e-12) and d[-1] < 0.5 * 2880.0 * current[-1]
+    # a control far below the threshold leaves zt alone while the drop stays below it
+    small = current[current < 0.4e-3]
+    assert np.allclose(modelfit.shunted(small, 2880.0, 0.02, -1.5), 2880.0 * small, rtol=1e-3)
+
+
+def test_shunt_is_recovered():
+    fit, error = modelfit.fit_shunt(shunt_runs(SHUNT), 2880.0, FOLD_HIGH)
+    assert error < 1e-4
+    assert fit["kshunt"] == pytest.approx(SHUNT["kshunt"], rel=0.05)
+    assert fit["vshunt"] == pytest.approx(SHUNT["vshunt"], abs=0.01)
+
+
+def test_doubled_shunt_or_swapped_control_is_told_apart():
+    runs = shunt_runs(SHUNT)
+    doubled, _ = modelfit.fit_shunt(shunt_runs(dict(SHUNT, kshunt=2 * SHUNT["kshunt"])), 2880.0, FOLD_HIGH)
+    assert doubled["kshunt"] == pytest.approx(2 * SHUNT["kshunt"], rel=0.05)
+    # the largest control's transfer under the smallest control's value is a different shunt
+    swapped = [(runs[-1 - k][0], current, output) for k, (_, current, output) in enumerate(runs)]
+    fit, error = modelfit.fit_shunt(swapped, 2880.0, FOLD_HIGH)
+    assert error > 1e-3
+
+
+def test_control_with_short_garbled_or_narrow_input_fails():
+    net, gc = control_sweep(CONTROL)
+    with pytest.raises(FitError, match="20 or more"):
+        modelfit.fit_control(net[:10], gc[:10])
+    garbled = gc.copy()
+    garbled[50] = np.nan
+    with pytest.raises(FitError, match="finite"):
+        modelfit.fit_control(net, garbled)
+    with pytest.raises(FitError, match="below its onset"):
+        modelfit.fit_control(net[net > 100e-6], gc[net > 100e-6])
+
+
+def test_shunt_with_missing_short_or_garbled_runs_fails():
+    runs = shunt_runs(SHUNT)
+    with pytest.raises(FitError, match="two or more"):
+        modelfit.fit_shunt(runs[:1], 2880.0, FOLD_HIGH)
+    gc, current, output = runs[0]
+    with pytest.raises(FitError, match="50 or more"):
+        modelfit.fit_shunt([(gc, current[:20], output[:20])] + runs[1:], 2880.0, FOLD_HIGH)
+    garbled = output.copy()
+    garbled[10] = np.inf
+    with pytest.raises(FitError, match="finite"):
+        modelfit.fit_shunt([(gc, current, garbled)] + runs[1:], 2880.0, FOLD_HIGH)
