@@ -18,10 +18,10 @@ nrx in ref_in outp outn range_hi dcoc_en vdd 0 clevo_fit
 cloadp outp 0 100f
 cloadn outn 0 100f
 
-* a second model with its control held at the net current of the 1 mA mean, the replica at that mean
+* a second model with its control held at the net current of the 1 mA mean, the replica at that mean and its loop off
 ipdheld 0 inheld dc 0
 irefheld 0 refheld dc 1m
-nheld inheld refheld outpheld outnheld range_hi dcoc_en vdd 0 clevo_held
+nheld inheld refheld outpheld outnheld range_hi 0 vdd 0 clevo_held
 
 .control
 pre_osdi $OSDI

@@ -513,8 +513,9 @@ def fit_control(net, gc):
 
 
 def shunted(current, zt, k, x, width=SHUNT_WIDTH, steps=24):
-    """The drop d across zt and the shunt, the root of d/zt + k/2*(relu(x + d)^2 - relu(x)^2) = current,
-    by the module's newton's steps from d = zt*current."""
+    """The drop d across zt and the shunt, the root of d/zt + k/2*(relu(x + d)^2 - relu(x)^2) = current
+    that the module's shunt nodes solve, by newton's steps from d = zt*current, where the convex shunt
+    current makes them converge from above."""
     current = np.asarray(current, dtype=float)
     on0 = relu(x, width)
     d = zt * current

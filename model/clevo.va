@@ -22,6 +22,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     // offset-cancellation loop: integrator, bias start, fast-mode timer, range and transition detectors
     electrical store, bias, fast_time, range_seen, recent, activity;
 
+    // each tia's linear drop across zt and its gain-control shunt
+    electrical shunt_signal, shunt_replica;
+
     // photodiode, bond wire, input sensing
     parameter real cd = 600e-15 from (0:inf);
     parameter real lb = 1e-9 from (0:inf);
@@ -115,7 +118,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
     real active, gm_inject, top, error, deviation, quiet, timed, change, speed, iinject;
-    real inet, gc, kshunt, vshunt;
+    real inet, gc, kshunt, vshunt, on0, on_signal, on_replica;
     real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
@@ -140,25 +143,6 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         input x, width;
         real x, width;
         relu = 0.5*(x + sqrt(x*x + width*width));
-    endfunction
-
-    // drop d across zt and the shunt at a current i, the root of d/zt + shunt(d) = i;
-    // newton's steps from d = zt*i, where the convex shunt current makes them converge from above
-    analog function real shunted;
-        input i, zt, k, x, width;
-        real i, zt, k, x, width, d, on, on0, f, slope;
-        integer n;
-        begin
-            on0 = 0.5*(x + sqrt(x*x + width*width));
-            d = zt*i;
-            for (n = 0; n < 24; n = n + 1) begin
-                on = 0.5*(x + d + sqrt((x + d)*(x + d) + width*width));
-                f = d/zt + 0.5*k*(on*on - on0*on0) - i;
-                slope = 1.0/zt + k*on*0.5*(1.0 + (x + d)/sqrt((x + d)*(x + d) + width*width));
-                d = d - f/slope;
-            end
-            shunted = d;
-        end
     endfunction
 
     analog function real step;
@@ -257,10 +241,18 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         kshunt = mix(sel, kshunt_hi, kshunt_lo);
         vshunt = mix(sel, vshunt_hi, vshunt_lo);
 
-        // each tia's drop at dc, through zt and the shunt, which folds back at a large current
-        drop = -level(itia, -shunted(itia, zt, kshunt, gc - vshunt, shunt_width), mix(sel, floor_hi, floor_lo),
+        // each tia's current into zt in parallel with its shunt, a node whose voltage is the linear drop,
+        // so the simulator solves the shunt's equation with the rest of the circuit
+        on0 = relu(gc - vshunt, shunt_width);
+        on_signal = relu(gc - vshunt + V(shunt_signal, vss), shunt_width);
+        on_replica = relu(gc - vshunt + V(shunt_replica, vss), shunt_width);
+        I(shunt_signal, vss) <+ V(shunt_signal, vss)/zt - itia + 0.5*kshunt*(on_signal*on_signal - on0*on0);
+        I(shunt_replica, vss) <+ V(shunt_replica, vss)/zt - iref - iinject + 0.5*kshunt*(on_replica*on_replica - on0*on0);
+
+        // each tia's drop at dc, which folds back at a large current
+        drop = -level(itia, -V(shunt_signal, vss), mix(sel, floor_hi, floor_lo),
             mix(sel, slope_hi, slope_lo), mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
-        drop_ref = -level(iref + iinject, -shunted(iref + iinject, zt, kshunt, gc - vshunt, shunt_width),
+        drop_ref = -level(iref + iinject, -V(shunt_replica, vss),
             mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
             mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
 

@@ -25,6 +25,18 @@ The floor is where the transistors' output stops falling and rises again as the 
 
 Noise currents are injected beside the photocurrent: a white density nwhite, flicker nflicker/f, a density that rises as ncap·(f/1 GHz)², made by a white voltage driving a capacitor, and a band-pass density nband·|s·t₁/((1 + s·t₁)(1 + s·t₂))|², made by two first-order sections. A white current nref enters the replica path, so its filter shapes it as it shapes the replica's own noise. In a transient the model is silent, as the transistors are.
 
+### Gain control
+
+The control follows the net injected current inet (injection less sink), as `gc` of `clevo_dcoc` does:
+
+    gc = ½·(1 + tanh((inet − gc_onset)/gc_width)) · (gc_base + gc_slope·ln(1 + relu(inet − gc_onset)/gc_current))
+
+so it sits at vss below the onset and rises with the follower's VSG above it. A non-negative `hold_net` holds inet for the control alone, as a bench holds `gc` from a source. Each TIA carries its shunt as an internal node (`shunt_signal`, `shunt_replica`) whose voltage is the linear drop d, the root of
+
+    d/zt + ½·kshunt·(relu(x + d)² − relu(x)²) = i,    x = gc − vshunt
+
+which is a square-law nfet across zt with its source on the falling output and its drain on the input. vshunt is the zero-light output level plus the threshold. The simulator solves the node with the rest of the circuit, and −d takes the place of the line −zt·i in `level`, so the floor and fold-back are kept. kshunt and vshunt have a value per range, and the replica uses the signal TIA's.
+
 ### Offset-cancellation loop
 
 The integrator is the node `store`, a voltage v with dv/dt = k·rate·vlin·tanh((V(outp) − V(outn))/vlin). rate is the integrator's slope per volt of output error, vlin is the error at which its input pair saturates, and k is 1 in tracking and kfast in the fast mode. The injected current into the replica input is gm_inject·v − isink while the loop is active. v is held between 0 (the reset level, where only the fixed sink flows) and (iclamp + isink)/gm_inject, so the injected current runs from −isink to iclamp. gm_inject and iclamp are switched with the range, and v is kept across a range change, as the integrator's capacitor keeps its voltage.
@@ -54,7 +66,7 @@ A fit takes the band down to 25 dB below the low-frequency value and up to 2.5 t
 |---|---|---|
 | `model_bw_high`, `model_bw_low` | `bw_error_RANGE_pct` | −3 dB frequency from the photocurrent to `outp − outn` |
 | `model_noise_high`, `model_noise_low` | `noise_error_RANGE_pct` | input noise integrated from 1 MHz to 500 MHz |
-| `model_level_high`, `model_level_low` | `level_2m_error_RANGE_pct` | signal TIA output from zero light to 2 mA, the ones of a 2 mApp pattern |
+| `model_level_high`, `model_level_low` | `level_2m_error_RANGE_pct` | signal TIA output from zero light to 2 mA, the ones of a 2 mApp pattern, with the control at the 1 mA mean's value |
 | `model_dcoc_corner_high`, `model_dcoc_corner_low` | `dcoc_corner_error_RANGE_pct` | closed-loop high-pass corner with the loop on |
 
 The bench also prints the fitted parameters, the replica's level error at 1 mA (`ref_level_1m_error_RANGE_pct`), the rms errors of the dc and noise fits, and the loop's tracking slew rate·vlin·gm_inject. The `ac` rows take their bandwidth at the TIA outputs, so their figures are higher than the channel's.
@@ -96,7 +108,32 @@ The fitted m is an effective value of the closed loop, in which the section's sh
 
 With the pfet followers and their 4 pF bypass capacitors, the model's low-range input noise read 12% to 19% below the transistors' (CI run of commit 0c00eff) and 16.0% at tt in a run of this bench at commit 48b34c4. The spectra that the bench writes (`noise_RANGE.txt` against `model_noise_RANGE.txt`) placed the shortfall in one band. At tt the transistors' input density rises from 11.1 pA/√Hz at 1 MHz to 18.9 at 10 MHz and 19.1 at 30 MHz and falls back to 9.3 at 100 MHz (low range), and from 4.9 to 7.6 and back to 4.3 pA/√Hz in the high range. The model had no source that makes such a bump, so its non-negative fit spread the band over the white and replica densities and read 11.6 and 10.1 pA/√Hz at 10 and 30 MHz. A `.noise` run of the low range at tt with per-device output (3 MHz to 95 MHz, two points a decade) lists the resistors only, since the kit's MOSFETs give no per-device entry here. Among them the bias tree's filter resistor `xrfilt` carries 4.8%, 11.4%, 4.9% and 0.5% of the density at 3, 9.5, 30 and 95 MHz, the same band. That points to bias noise reaching the TIA outputs through the followers, whose sources are fed from `vbp`, and through their bypass capacitors, but the MOSFETs' share was not separated. The band-pass source of the model, fitted with its corners, brought the integrated noise within 2.5% in both ranges at every corner, and the rms error of the noise fit from 37% and 44% to 26% and 30% at tt. Its corners fall between 13 MHz and 28 MHz at the four corners.
 
+## Gain control and ramps
+
+The bench's dc transfers are slow transient ramps, since under `set ngbehavior=hsa` every point of a `dc` sweep of the channel steps gmin. In `benches/model.sp` a B source adds `v(ramp)·v(signal)` (or `v(replica)`) to the input, with a unit PWL ramp over 4 us and a largest step of 20 ns, and `linearize` gives 201 points up to 2.6 mA. In `benches/model_dcoc.sp` the integrator is ramped from 0 to vdd over 100 us, writing the net injection and `gc`, and the sense sweep takes 10 mV steps. `benches/model_control.sp` ramps the photocurrent into `clevo_front` with the post-amplifier as its load (no limiting stages) with `gc` held by a source at the block's value at the means of 0.25, 0.5, 1 and 1.4 mA, taken from the block's ramp. `clevo/modelfit.py` fits the control to the block's ramp of both ranges (`fit_control`) and kshunt and vshunt of each range to the four frozen ramps (`fit_shunt`), with zt and the fold from the control at vss. `benches/model_check.sp` runs a second instance, `clevo_held`, with `hold_net` at 1 mA, and the rows `model_level_*` now read the signal TIA's level at 2 mA with the control at the 1 mA mean's value. The zero-control comparison is printed as `level_2m_nocontrol_*`.
+
+The ramps were checked against the dc sweeps of the previous bench at tt on the extracted front end (runs `build/model/base_tt` at commit 493ef38 and `build/model/gc_tt` at commit ff6ae66). Both TIAs' outputs at 0, 0.5, 1, 2 and 2.5 mA agree within 0.2 mV in both ranges, except the low-range replica at 0.5 mA, inside its fold, at 1.6 mV.
+
+The block's control at tt (`clevo_dcoc` with `inject` held at 0.68 V, integrator forced, high range):
+
+| Net current (uA) | −34.5 | 26 | 111 | 564 | 1388 | 2124 |
+|---|---|---|---|---|---|---|
+| `gc` (V) | 0 | 0.21 | 1.18 | 1.34 | 1.46 | 1.51 |
+
+The low range gives the same curve within 30 mV. The forced integrator takes the injection to 2.4 mA, and the free integrator's clamp (`iclamp`) is 1.66 mA high and 1.68 mA low, so the model's injection reaches the 1.4 mA balance.
+
+At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt2`, commit c1232f6, extracted front end) the signal TIA's level at 2 mA with `gc` frozen at the 1 mA mean's value (1.345 V high, 1.344 V low) is −164.2 mV high and −159.7 mV low, against −223 mV at the 0.25 mA mean's control and −66 mV at the 1.4 mA one. The shunt fit gave kshunt 0.170 A/V² and vshunt 1.359 V high, 0.180 A/V² and 1.358 V low.
+
+### CPU time
+
+`/usr/bin/time -f %U signoff sim signoff/clevo.toml model --corner tt --out build/model/base_tt` at commit 493ef38 (dc sweeps) used 1327 CPU-s and was stopped by signoff after 30 minutes without finishing, with four workers on the machine. The transistor deck alone took 22 minutes, and the block's forced-integrator sweep about 150 CPU-s a range. With the ramps (commit c1232f6) every deck of the bench, transistors, block, frozen control and model, ran in 59 CPU-s at tt before the fit stopped (below).
+
 ## Failures met
+
+- The first form of the shunt solved its drop inside an analog function with 24 of Newton's steps. With it the model's operating point with the loop on failed every gmin and source stepping in ngspice. The drop is now an internal node per TIA, which the simulator solves, and the operating point converges with dynamic gmin stepping.
+- With the loop on and `ref_in` open, the model's operating point at tt settles with the integrator at its clamp (1.66 mA of injection, `outp − outn` at +0.11 V), so its high-pass transfer is zero and the bench stops with "the loop's transfer shows no high-pass corner". It does so with kshunt at 0 and with the onset moved out of reach, so the cause is the clamp, now 1.66 mA with the bank, which reaches deep into the replica's fold-back, where more injection raises the replica's output and the loop's sign reverses. With the earlier clamp of 0.4 to 0.7 mA no such state existed. ngspice ignores a `.nodeset` on the model's internal node `nrx#store`. Starting the loop-on point from reset (a transient from `dcoc_en` low) or limiting the fold-back in the replica's path was not tried.
+- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, so the model's control at 1 mA read near 1.44 V against the block's 1.345 V, and the held model's level at 2 mA was −113 mV high and −108 mV low against −164 mV and −160 mV (31%). gc_current needs a lower bound near the follower's current at the onset, or the onset step a fitted width.
+- In `benches/model.sp` an `alter` of the replica's dc value outlives `alterparam dcoc=1` and `reset`, so the first ramped bench ran the loop-on case with 25 uA still in the replica. The deck now sets the replica's source around the loop-on runs.
 
 - With a single pole-zero pair the low range fitted with an rms log error of 0.22 and the fit placed its pair at 4 GHz, missing the 0.7 dB droop by 100 MHz. A second, slow pair bounded below 300 MHz brought both ranges under 0.01.
 - With the staged fit alone, ff_cold missed the high range's channel bandwidth by 5.0% although the transfer fitted within 0.5% rms. There the channel sits between −2.5 and −2.9 dB from 700 MHz to 1.1 GHz, so 0.15 dB of error moves the −3 dB point by 5%. The joint fit weighted near the crossing brought it to 1.5%.
