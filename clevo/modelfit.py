@@ -309,10 +309,20 @@ def fit_dc(run, zt, apost):
     replica, replica_error = fit_fold(run.ref_current, run.ref_sweep, zt)
     drop = run.tia_dc - at(run.ref_dc)
     output = run.outp_dc - run.outn_dc
-    vos = at(output)
+
+    # the offset is taken where the output crosses zero, inside the limiter, since with the channel's
+    # gain the output at the operating point itself is already limited and the loop must be able to null it
+    cross = np.nonzero(np.diff(np.sign(output)) != 0)[0]
+    if len(cross) == 0:
+        raise FitError("the channel's output never crosses zero in the dc sweep")
+    k = cross[0]
+    x, y = output[k : k + 2], drop[k : k + 2]
+    if x[0] > x[1]:
+        x, y = x[::-1], y[::-1]
+    vos = -apost * float(np.interp(0.0, x, y))
 
     def output_error(limit):
-        return float(np.sum((output - vos - limit * np.tanh(apost * drop / limit)) ** 2))
+        return float(np.sum((output - limit * np.tanh((apost * drop + vos) / limit)) ** 2))
 
     vosat = minimize_scalar(output_error, bounds=(0.02, 2.0), method="bounded").x
     params = {

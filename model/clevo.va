@@ -282,7 +282,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         // post-amplifier poles, its limiting, buffer pole
         I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));
         I(post2, vss) <+ V(post2, vss) - V(post1, vss) + ddt(tpost2*V(post2, vss));
-        vout = limit(apost*V(post2, vss), vosat) + vos;
+        vout = limit(apost*V(post2, vss) + vos, vosat);
         I(buffer, vss) <+ V(buffer, vss) - vout + ddt(tbuffer*V(buffer, vss));
 
         // outputs

@@ -47,7 +47,7 @@ def write_range(folder, name, p):
     tia_dc = dark + modelfit.level(current, p["zt"], *(p[key] for key in FOLD))
     ref_sweep = dark + modelfit.level(current, p["zt"], *(p[f"{key}_ref"] for key in FOLD))
     ref_level = np.interp(25e-6, current, ref_sweep)
-    output = p["vos"] + p["vosat"] * np.tanh(p["apost"] * (tia_dc - ref_level) / p["vosat"])
+    output = p["vosat"] * np.tanh((p["apost"] * (tia_dc - ref_level) + p["vos"]) / p["vosat"])
     write(folder / f"dc_{name}.txt", {
         "time": current * 4e-6 / 2.6e-3, "current": current, "v(xdut.tia_out)": tia_dc, "v(xdut.ref_out)": np.full_like(current, ref_level),
         "v(outp)": p["vcm"] + output / 2, "v(outn)": p["vcm"] - output / 2, "v(in)": np.full_like(current, p["vin"]),
@@ -60,6 +60,7 @@ def write_range(folder, name, p):
 def assert_recovered(fit, p):
     for key in ("zt", "m", "tau", "vosat", "apost"):
         assert fit[key] == pytest.approx(p[key], rel=0.02), key
+    assert fit["vos"] == pytest.approx(p["vos"], abs=0.1e-3)
     current = np.linspace(0, 3e-3, 61)
     for suffix in ("", "_ref"):
         expected = modelfit.level(current, p["zt"], *(p[key + suffix] for key in FOLD))
