@@ -469,8 +469,7 @@ def fit_loop(loop_frequency, loop_channel, inject_level, inject_current, error, 
     }
 
 
-# the control's smoothing at its onset (A) and the shunt's at its threshold (V)
-GC_WIDTH = 5e-6
+# the shunt's smoothing at its threshold (V)
 SHUNT_WIDTH = 0.05
 
 # the block's control is fitted over net currents up to this, past the largest balance
@@ -484,14 +483,14 @@ def relu(x, width):
     return 0.5 * (x + np.sqrt(x * x + width * width))
 
 
-def control(net, onset, base, slope, current):
+def control(net, onset, width, base, slope, current):
     """The gain control against the net injected current, as the module's gc."""
     net = np.asarray(net, dtype=float)
-    on = 0.5 * (1 + np.tanh((net - onset) / GC_WIDTH))
-    return on * (base + slope * np.log1p(relu(net - onset, GC_WIDTH) / current))
+    on = 0.5 * (1 + np.tanh((net - onset) / width))
+    return on * (base + slope * np.log1p(relu(net - onset, width) / current))
 
 
-GC_KEYS = ("gc_onset", "gc_base", "gc_slope", "gc_current")
+GC_KEYS = ("gc_onset", "gc_width", "gc_base", "gc_slope", "gc_current")
 
 
 def fit_control(net, gc):
@@ -505,21 +504,24 @@ def fit_control(net, gc):
         raise FitError("the control's sweep does not run from below its onset to 1 mA of net current")
 
     def residual(x):
-        return control(net, x[0], x[1], x[2], math.exp(x[3])) - gc
+        return control(net, x[0], math.exp(x[1]), x[2], x[3], math.exp(x[4])) - gc
 
+    # the current scale is kept above a few microamperes, where a smaller one mimics the onset's step
+    # with a low base and gives a control that is wrong by 0.1 V at the means
     best = None
     for onset in (10e-6, 30e-6, 60e-6):
         for scale in (10e-6, 100e-6):
-            result = least_squares(residual, [onset, 1.0, 0.1, math.log(scale)],
-                                   bounds=([-50e-6, 0.0, 0.0, math.log(1e-7)], [300e-6, 1.8, 1.0, math.log(1e-2)]),
-                                   x_scale=[10e-6, 0.1, 0.01, 1.0])
+            result = least_squares(residual, [onset, math.log(10e-6), 1.0, 0.1, math.log(scale)],
+                                   bounds=([-50e-6, math.log(1e-6), 0.0, 0.0, math.log(5e-6)],
+                                           [300e-6, math.log(100e-6), 1.8, 1.0, math.log(1e-2)]),
+                                   x_scale=[10e-6, 1.0, 0.1, 0.01, 1.0])
             if best is None or result.cost < best.cost:
                 best = result
     error = float(np.sqrt(np.mean(best.fun**2)))
     if not np.isfinite(error):
         raise FitError("the fit of the control did not converge")
     x = best.x
-    return dict(zip(GC_KEYS, (float(x[0]), float(x[1]), float(x[2]), math.exp(x[3])))), error
+    return dict(zip(GC_KEYS, (float(x[0]), math.exp(x[1]), float(x[2]), float(x[3]), math.exp(x[4])))), error
 
 
 def shunted(current, zt, k, x, width=SHUNT_WIDTH, steps=24):
@@ -594,7 +596,7 @@ def model_card(fits, name="clevo_fit", hold_net=None):
     for key, value in PHOTODIODE.items():
         lines.append(f"+ {key}={value:.6g}")
     lines.append(f"+ rout={ROUT:.6g}")
-    lines.append(f"+ gc_width={GC_WIDTH:.6g} shunt_width={SHUNT_WIDTH:.6g}")
+    lines.append(f"+ shunt_width={SHUNT_WIDTH:.6g}")
     if hold_net is not None:
         lines.append(f"+ hold_net={hold_net:.6g}")
     for key in SHARED_KEYS:

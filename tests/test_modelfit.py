@@ -271,7 +271,7 @@ def test_loop_with_short_garbled_or_missing_runs_fails():
 
 
 # gain control and shunt of the size that the block and the tias give at tt
-CONTROL = dict(gc_onset=40e-6, gc_base=1.1, gc_slope=0.12, gc_current=60e-6)
+CONTROL = dict(gc_onset=40e-6, gc_width=8e-6, gc_base=1.1, gc_slope=0.12, gc_current=60e-6)
 SHUNT = dict(kshunt=0.02, vshunt=1.25)
 FOLD_HIGH = {key: HIGH[key] for key in FOLD}
 
@@ -292,6 +292,7 @@ def test_control_is_recovered():
     fit, error = modelfit.fit_control(*control_sweep(CONTROL))
     assert error < 1e-3
     assert fit["gc_onset"] == pytest.approx(CONTROL["gc_onset"], abs=3e-6)
+    assert fit["gc_width"] == pytest.approx(CONTROL["gc_width"], rel=0.2)
     assert fit["gc_base"] == pytest.approx(CONTROL["gc_base"], rel=0.05)
     assert fit["gc_slope"] == pytest.approx(CONTROL["gc_slope"], rel=0.1)
     assert fit["gc_current"] == pytest.approx(CONTROL["gc_current"], rel=0.2)
