@@ -66,7 +66,7 @@ wrdata noise_channel_high.txt inoise_spectrum onoise_spectrum
 
 * dc transfer and supply current
 alter ipd dc = 0
-alter vsignal dc = 2.6m
+alter vsignal dc = 2.5m
 tran 20n 4u 0 20n
 linearize
 let current = v(ramp)*v(signal)
@@ -77,7 +77,7 @@ alter ipd dc = 25u
 
 * dc transfer of the replica
 alter iref dc = 0
-alter vreplica dc = 2.6m
+alter vreplica dc = 2.5m
 tran 20n 4u 0 20n
 linearize
 let current = v(ramp)*v(replica)
@@ -129,7 +129,7 @@ wrdata noise_channel_low.txt inoise_spectrum onoise_spectrum
 
 * dc transfer and supply current
 alter ipd dc = 0
-alter vsignal dc = 2.6m
+alter vsignal dc = 2.5m
 tran 20n 4u 0 20n
 linearize
 let current = v(ramp)*v(signal)
@@ -140,7 +140,7 @@ alter ipd dc = 25u
 
 * dc transfer of the replica
 alter iref dc = 0
-alter vreplica dc = 2.6m
+alter vreplica dc = 2.5m
 tran 20n 4u 0 20n
 linearize
 let current = v(ramp)*v(replica)

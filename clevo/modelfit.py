@@ -310,21 +310,20 @@ def fit_dc(run, zt, apost):
     drop = run.tia_dc - at(run.ref_dc)
     output = run.outp_dc - run.outn_dc
 
-    # the offset is taken where the output crosses zero, inside the limiter, since with the channel's
-    # gain the output at the operating point itself is already limited and the loop must be able to null it
-    cross = np.nonzero(np.diff(np.sign(output)) != 0)[0]
-    if len(cross) == 0:
-        raise FitError("the channel's output never crosses zero in the dc sweep")
-    k = cross[0]
-    x, y = output[k : k + 2], drop[k : k + 2]
-    if x[0] > x[1]:
-        x, y = x[::-1], y[::-1]
-    vos = -apost * float(np.interp(0.0, x, y))
+    # the offset sits inside the limiter, so that the loop can null it, and the model's output meets the
+    # transistors' at the 25 uA operating point, which the ramp holds as a point of its own
+    output_point, drop_point = at(output), at(drop)
+    if not np.any(np.isclose(current, BIAS_CURRENT, rtol=1e-6)):
+        raise FitError(f"the dc sweep has no point at the {BIAS_CURRENT * 1e6:g} uA operating point")
+
+    def offset(limit):
+        return limit * math.atanh(output_point / limit) - apost * drop_point
 
     def output_error(limit):
-        return float(np.sum((output - limit * np.tanh((apost * drop + vos) / limit)) ** 2))
+        return float(np.sum((output - limit * np.tanh((apost * drop + offset(limit)) / limit)) ** 2))
 
-    vosat = minimize_scalar(output_error, bounds=(0.02, 2.0), method="bounded").x
+    vosat = minimize_scalar(output_error, bounds=(1.01 * abs(output_point) + 1e-3, 2.0), method="bounded").x
+    vos = offset(vosat)
     params = {
         "vin": at(run.in_dc),
         "vref": at(run.ref_in_dc),

@@ -42,7 +42,7 @@ def write_range(folder, name, p):
     write(folder / f"noise_{name}.txt", {"frequency": noise_frequency, "inoise_spectrum": density,
                                           "onoise_spectrum": density * p["zt"]})
 
-    current = np.linspace(0, 3e-3, 301)
+    current = np.linspace(0, 2.5e-3, 201)
     dark = 0.6875
     tia_dc = dark + modelfit.level(current, p["zt"], *(p[key] for key in FOLD))
     ref_sweep = dark + modelfit.level(current, p["zt"], *(p[f"{key}_ref"] for key in FOLD))
