@@ -13,7 +13,7 @@ The photocurrent is sensed by holding `in` at the TIA's input level `vin` throug
 
 H_in is the photodiode and bond wire loaded by the TIA's input resistance rin. Z_peak is the shunt-peaked load, drawn in the module as a capacitor tau/zt across zt in series with an inductor m·zt·tau. m is L/(R²C), the peaking factor of `doc/notes/tia_peaking.md`, and tau is the RC time constant. The two pole-zero pairs carry what a single second-order section cannot: a slow droop of 0.7 dB by 100 MHz that both ranges show, and the pair near the loop's crossover.
 
-The replica current reaches the same difference through zt/((1 + s·tref1)(1 + s·tref2)), the replica's response and its RC filter. The post-amplifier and buffer are a gain apost and three poles, with the output limit vosat·tanh(x/vosat) between the second and third pole. Each output is driven through 10 Ohm from vcm ± v/2. A constant current idd flows from `vdd` to `vss`.
+The replica current reaches the same difference through zt/((1 + s·tref1)(1 + s·tref2)), the replica's response and its RC filter. The post-amplifier and buffer are a gain apost and three poles, with the output limit vosat·tanh((x + vos)/vosat) between the second and third pole, so the output offset vos sits inside the limit where the loop can null it. Each output is driven through 10 Ohm from vcm ± v/2. A constant current idd flows from `vdd` to `vss`.
 
 Each TIA's large-signal transfer is a static map of its input current i applied ahead of its dynamics. Its output, counted from the level at zero light, is the smooth maximum of the linear drop −zt·i and a floor:
 
@@ -71,7 +71,7 @@ A fit takes the band down to 25 dB below the low-frequency value and up to 2.5 t
 
 The bench also prints the fitted parameters, the replica's level error at 1 mA (`ref_level_1m_error_RANGE_pct`), the rms errors of the dc and noise fits, and the loop's tracking slew rate·vlin·gm_inject. The `ac` rows take their bandwidth at the TIA outputs, so their figures are higher than the channel's.
 
-`tests/test_modelfit.py` recovers zt, m, tau, vosat, both TIAs' dc transfers and the −3 dB frequency from synthetic runs of known parameters, with each set given as the high range and as the low range, recovers the noise densities with the band-pass source and gives that source nothing when the data lacks it, and recovers the loop's corner, rate, gm_inject and vlin at three ratios of corner to gain. It fails on a missing file, a garbled row, a missing vector, a short ac or dc sweep, a dc sweep that never reaches the floor, a garbled integrator sweep, a missing limit, a current in reset and an injection sweep that does not span its range.
+`tests/test_modelfit.py` recovers zt, m, tau, vosat, both TIAs' dc transfers and the −3 dB frequency from synthetic runs of known parameters, with each set given as the high range and as the low range, recovers the noise densities with the band-pass source and gives that source nothing when the data lacks it, and recovers the loop's corner, rate, gm_inject and vlin at three ratios of corner to gain. It fails on a missing file, a garbled row, a missing vector, a short ac or dc sweep, a dc sweep that never reaches the floor, a garbled integrator sweep, a missing limit, a current in reset and an injection sweep that does not span its range. It also recovers the control's five parameters and the shunt's kshunt and vshunt (within 5% and 10 mV), tells a doubled shunt and a reversed order of controls apart, checks that the shunt's drop solves its equation, and fails on a short, garbled or onset-less control sweep and on a short, garbled or single frozen transfer.
 
 ## Results
 
@@ -110,7 +110,7 @@ With the pfet followers and their 4 pF bypass capacitors, the model's low-range 
 
 ## Gain control and ramps
 
-The bench's dc transfers are slow transient ramps, since under `set ngbehavior=hsa` every point of a `dc` sweep of the channel steps gmin. In `benches/model.sp` a B source adds `v(ramp)·v(signal)` (or `v(replica)`) to the input, with a unit PWL ramp over 4 us and a largest step of 20 ns, and `linearize` gives 201 points up to 2.6 mA. In `benches/model_dcoc.sp` the integrator is ramped from 0 to vdd over 100 us, writing the net injection and `gc`, and the sense sweep takes 10 mV steps. `benches/model_control.sp` ramps the photocurrent into `clevo_front` with the post-amplifier as its load (no limiting stages) with `gc` held by a source at the block's value at the means of 0.25, 0.5, 1 and 1.4 mA, taken from the block's ramp. `clevo/modelfit.py` fits the control to the block's ramp of both ranges (`fit_control`) and kshunt and vshunt of each range to the four frozen ramps (`fit_shunt`), with zt and the fold from the control at vss. `benches/model_check.sp` runs a second instance, `clevo_held`, with `hold_net` at 1 mA, and the rows `model_level_*` now read the signal TIA's level at 2 mA with the control at the 1 mA mean's value. The zero-control comparison is printed as `level_2m_nocontrol_*`.
+The bench's dc transfers are slow transient ramps, since under `set ngbehavior=hsa` every point of a `dc` sweep of the channel steps gmin. In `benches/model.sp` a B source adds `v(ramp)·v(signal)` (or `v(replica)`) to the input, with a unit PWL ramp over 4 us and a largest step of 20 ns, and `linearize` gives 201 points up to 2.5 mA, one of them at the 25 uA operating point. In `benches/model_dcoc.sp` the integrator is ramped from 0 to vdd over 100 us, writing the net injection and `gc`, and the sense sweep takes 10 mV steps. `benches/model_control.sp` ramps the photocurrent into `clevo_front` with the post-amplifier as its load (no limiting stages) with `gc` held by a source at the block's value at the means of 0.25, 0.5, 1 and 1.4 mA, taken from the block's ramp. `clevo/modelfit.py` fits the control to the block's ramp of both ranges (`fit_control`) and kshunt and vshunt of each range to the four frozen ramps (`fit_shunt`), with zt and the fold from the control at vss. `benches/model_check.sp` runs a second instance, `clevo_held`, with `hold_net` at 1 mA, and the rows `model_level_*` now read the signal TIA's level at 2 mA with the control at the 1 mA mean's value. The zero-control comparison is printed as `level_2m_nocontrol_*`.
 
 The ramps were checked against the dc sweeps of the previous bench at tt on the extracted front end (runs `build/model/base_tt` at commit 493ef38 and `build/model/gc_tt` at commit ff6ae66). Both TIAs' outputs at 0, 0.5, 1, 2 and 2.5 mA agree within 0.2 mV in both ranges, except the low-range replica at 0.5 mA, inside its fold, at 1.6 mV.
 
@@ -131,8 +131,8 @@ At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt
 ## Failures met
 
 - The first form of the shunt solved its drop inside an analog function with 24 of Newton's steps. With it the model's operating point with the loop on failed every gmin and source stepping in ngspice. The drop is now an internal node per TIA, which the simulator solves, and the operating point converges with dynamic gmin stepping.
-- With the loop on and `ref_in` open, the model's operating point at tt settles with the integrator at its clamp (1.66 mA of injection, `outp − outn` at +0.11 V), so its high-pass transfer is zero and the bench stops with "the loop's transfer shows no high-pass corner". It does so with kshunt at 0 and with the onset moved out of reach, so the cause is the clamp, now 1.66 mA with the bank, which reaches deep into the replica's fold-back, where more injection raises the replica's output and the loop's sign reverses. With the earlier clamp of 0.4 to 0.7 mA no such state existed. ngspice ignores a `.nodeset` on the model's internal node `nrx#store`. Starting the loop-on point from reset (a transient from `dcoc_en` low) or limiting the fold-back in the replica's path was not tried.
-- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, so the model's control at 1 mA read near 1.44 V against the block's 1.345 V, and the held model's level at 2 mA was −113 mV high and −108 mV low against −164 mV and −160 mV (31%). gc_current needs a lower bound near the follower's current at the onset, or the onset step a fitted width.
+- With the loop on and `ref_in` open, the model's operating point at tt settled with the integrator at its clamp (1.66 mA of injection, `outp − outn` at +0.11 V), so its high-pass transfer was zero and the bench stopped with "the loop's transfer shows no high-pass corner". The model of commit 493ef38 with the same fitted card does the same, so the cause is not the gain control. vos, fitted as the output at 25 uA, was 0.186 V against a limiting swing vosat of 0.075 V, and it was added after the limiter, so no integrator level could bring the error below zero. The channel's gain of about 507 from the TIA difference to the outputs leaves a linear range of about ±0.5 mV of TIA difference, between two samples of the ramp (13 uA apart) as it was between two points of the earlier 10 uA sweep, so both vos and vosat were read from limited samples. The offset now sits inside the limiter, vout = vosat·tanh((apost·v + vos)/vosat), the ramps run to 2.5 mA so that 25 uA is a sample, and vos is set so that the model's output meets the transistors' at that sample, with vosat fitted to the whole sweep. ngspice ignores a `.nodeset` on the model's internal node `nrx#store`.
+- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, mimicking the onset's step, so the model's control at 1 mA read near 1.44 V against the block's 1.345 V, and the held model's level at 2 mA was −113 mV high and −108 mV low against −164 mV and −160 mV (31%). With the onset's width fitted and gc_current bounded above 5 uA, the same block ramp gives an rms error of 11 mV and a control of 1.272, 1.342, 1.428 and 1.474 V at the four means against the block's 1.273, 1.345, 1.430 and 1.475 V.
 - In `benches/model.sp` an `alter` of the replica's dc value outlives `alterparam dcoc=1` and `reset`, so the first ramped bench ran the loop-on case with 25 uA still in the replica. The deck now sets the replica's source around the loop-on runs.
 
 - With a single pole-zero pair the low range fitted with an rms log error of 0.22 and the fit placed its pair at 4 GHz, missing the 0.7 dB droop by 100 MHz. A second, slow pair bounded below 300 MHz brought both ranges under 0.01.
