@@ -122,17 +122,32 @@ The block's control at tt (`clevo_dcoc` with `inject` held at 0.68 V, integrator
 
 The low range gives the same curve within 30 mV. The forced integrator takes the injection to 2.4 mA, and the free integrator's clamp (`iclamp`) is 1.66 mA high and 1.68 mA low, so the model's injection reaches the 1.4 mA balance.
 
-At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt2`, commit c1232f6, extracted front end) the signal TIA's level at 2 mA with `gc` frozen at the 1 mA mean's value (1.345 V high, 1.344 V low) is −164.2 mV high and −159.7 mV low, against −223 mV at the 0.25 mA mean's control and −66 mV at the 1.4 mA one. The shunt fit gave kshunt 0.170 A/V² and vshunt 1.359 V high, 0.180 A/V² and 1.358 V low.
+At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt4`, commit 4d30bf0, extracted front end) the block's control is 1.273, 1.345, 1.430 and 1.475 V at net currents of 0.25, 0.5, 1 and 1.4 mA in the high range, and the signal TIA's level at 2 mA with `gc` held at those values is −223, −164, −97.5 and −66 mV. Every row of the bench is met:
+
+| Figure (tt) | High | Low |
+|---|---|---|
+| `bw_error_RANGE_pct` | 0.29 | 0.35 |
+| `noise_error_RANGE_pct` | 0.39 | 2.48 |
+| `level_2m_error_RANGE_pct` (control at the 1 mA mean) | 2.17 | 3.98 |
+| `level_2m_transistors_RANGE_mv`, `level_2m_model_RANGE_mv` | −97.5, −95.4 | −94.7, −90.9 |
+| `level_2m_nocontrol_error_RANGE_pct` | 0.44 | 0.02 |
+| `dcoc_corner_error_RANGE_pct` | 8.87 | 5.07 |
+| `gc_1m_transistors_RANGE_v`, `gc_1m_model_RANGE_v` | 1.430, 1.428 | 1.428, 1.428 |
+| kshunt (mA/V²), vshunt (V) | 169.6, 1.359 | 179.6, 1.358 |
+| `shunt_fit_error_RANGE_mv` | 5.5 | 5.4 |
+| `dcoc_clamp_RANGE_ua` | 1662 | 1677 |
+
+The control's fit (`gc_fit_error_mv`) is 11.1 mV rms, and vosat is 257 mV in both ranges.
 
 ### CPU time
 
-`/usr/bin/time -f %U signoff sim signoff/clevo.toml model --corner tt --out build/model/base_tt` at commit 493ef38 (dc sweeps) used 1327 CPU-s and was stopped by signoff after 30 minutes without finishing, with four workers on the machine. The transistor deck alone took 22 minutes, and the block's forced-integrator sweep about 150 CPU-s a range. With the ramps (commit c1232f6) every deck of the bench, transistors, block, frozen control and model, ran in 59 CPU-s at tt before the fit stopped (below).
+`/usr/bin/time -f %U signoff sim signoff/clevo.toml model --corner tt --out build/model/base_tt` at commit 493ef38 (dc sweeps) used 1327 CPU-s and was stopped by signoff after 30 minutes without finishing, with four workers on the machine. The transistor deck alone took 22 minutes, and the block's forced-integrator sweep about 150 CPU-s a range. With the ramps every deck of the bench, transistors, block, frozen control and model, runs in 60.0 CPU-s at tt (run `build/model/gc_tt4`, commit 4d30bf0).
 
 ## Failures met
 
 - The first form of the shunt solved its drop inside an analog function with 24 of Newton's steps. With it the model's operating point with the loop on failed every gmin and source stepping in ngspice. The drop is now an internal node per TIA, which the simulator solves, and the operating point converges with dynamic gmin stepping.
 - With the loop on and `ref_in` open, the model's operating point at tt settled with the integrator at its clamp (1.66 mA of injection, `outp − outn` at +0.11 V), so its high-pass transfer was zero and the bench stopped with "the loop's transfer shows no high-pass corner". The model of commit 493ef38 with the same fitted card does the same, so the cause is not the gain control. vos, fitted as the output at 25 uA, was 0.186 V against a limiting swing vosat of 0.075 V, and it was added after the limiter, so no integrator level could bring the error below zero. The channel's gain of about 507 from the TIA difference to the outputs leaves a linear range of about ±0.5 mV of TIA difference, between two samples of the ramp (13 uA apart) as it was between two points of the earlier 10 uA sweep, so both vos and vosat were read from limited samples. The offset now sits inside the limiter, vout = vosat·tanh((apost·v + vos)/vosat), the ramps run to 2.5 mA so that 25 uA is a sample, and vos is set so that the model's output meets the transistors' at that sample, with vosat fitted to the whole sweep. ngspice ignores a `.nodeset` on the model's internal node `nrx#store`.
-- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, mimicking the onset's step, so the model's control at 1 mA read near 1.44 V against the block's 1.345 V, and the held model's level at 2 mA was −113 mV high and −108 mV low against −164 mV and −160 mV (31%). With the onset's width fitted and gc_current bounded above 5 uA, the same block ramp gives an rms error of 11 mV and a control of 1.272, 1.342, 1.428 and 1.474 V at the four means against the block's 1.273, 1.345, 1.430 and 1.475 V.
+- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, mimicking the onset's step, and the held model's level at 2 mA was −113 mV high and −108 mV low against the transistors' −97.5 mV and −94.7 mV (16% and 14%, run `build/model/gc_tt2` at commit c1232f6). With the onset's width fitted and gc_current bounded above 5 uA, the same block ramp gives an rms error of 11 mV and a control of 1.272, 1.342, 1.428 and 1.474 V at the four means against the block's 1.273, 1.345, 1.430 and 1.475 V.
 - In `benches/model.sp` an `alter` of the replica's dc value outlives `alterparam dcoc=1` and `reset`, so the first ramped bench ran the loop-on case with 25 uA still in the replica. The deck now sets the replica's source around the loop-on runs.
 
 - With a single pole-zero pair the low range fitted with an rms log error of 0.22 and the fit placed its pair at 4 GHz, missing the 0.7 dB droop by 100 MHz. A second, slow pair bounded below 300 MHz brought both ranges under 0.01.
