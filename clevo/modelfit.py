@@ -426,14 +426,20 @@ def fit_pair(error, current):
 
     # a few points of a nanoampere sweep can stray where the solver stepped its gmin, so the
     # fit takes a robust loss and judges its median residual
+    # the tail current is fitted in units of the span, since a nanoampere parameter beside volts
+    # stalls the solver at its start
     def residual(x):
-        return (sign * x[0] * np.tanh((error - x[2]) / x[1]) - current) / span
+        return (sign * x[0] * np.tanh((error - x[2]) / x[1]) - current / span)
 
-    result = least_squares(residual, [span, 0.05, 0.0], bounds=([0.0, 1e-3, -0.1], [10 * span, 1.0, 0.1]),
-                           loss="soft_l1", f_scale=0.02)
-    if np.median(np.abs(result.fun)) > 0.05:
+    best = None
+    for vlin in (0.02, 0.05, 0.15):
+        result = least_squares(residual, [1.0, vlin, 0.0], bounds=([0.0, 1e-3, -0.1], [10.0, 1.0, 0.1]),
+                               loss="soft_l1", f_scale=0.02)
+        if best is None or result.cost < best.cost:
+            best = result
+    if np.median(np.abs(best.fun)) > 0.05:
         raise FitError("the integrator's current does not follow a tanh of the error")
-    return {"itail": float(result.x[0]), "vlin": float(result.x[1]), "centre": float(result.x[2])}
+    return {"itail": float(best.x[0] * span), "vlin": float(best.x[1]), "centre": float(best.x[2])}
 
 
 def fit_inject(level, current, top, sink):
