@@ -139,6 +139,15 @@ At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt
 
 The control's fit (`gc_fit_error_mv`) is 11.1 mV rms, and vosat is 257 mV in both ranges.
 
+The other corners were run one at a time with `signoff sim signoff/clevo.toml model --corner CORNER --out build/model/gc_CORNER` on the code of commit 4d30bf0, extracted front end:
+
+| Corner | `level_2m_error` high, low (%) | `dcoc_corner_error` high, low (%) | CPU-s |
+|---|---|---|---|
+| ss_cold | 3.38, 2.99 | 11.86 (49.5 kHz against 43.6 kHz), 7.47 | 68.9 |
+| ff_cold | 2.75, 4.84 | 6.94, 4.42 | 72.1 |
+
+At ss_cold `model_dcoc_corner_high` is missed, and every other row of both corners is met. At ss_hot the bench stopped in the fit of the integrator's current against the error, whose sweep now has 31 points. The solver stalled at its start because the tail current (0.59 nA) was a parameter beside volts, with the median residual at 8%. The current is now fitted in units of its span from three starts of vlin, which gives vlin 87.4 mV on that run's data in both ranges and 78.2 mV on the tt run's.
+
 ### CPU time
 
 `/usr/bin/time -f %U signoff sim signoff/clevo.toml model --corner tt --out build/model/base_tt` at commit 493ef38 (dc sweeps) used 1327 CPU-s and was stopped by signoff after 30 minutes without finishing, with four workers on the machine. The transistor deck alone took 22 minutes, and the block's forced-integrator sweep about 150 CPU-s a range. With the ramps every deck of the bench, transistors, block, frozen control and model, runs in 60.0 CPU-s at tt (run `build/model/gc_tt4`, commit 4d30bf0).
