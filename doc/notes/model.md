@@ -146,6 +146,7 @@ The other corners were run one at a time with `signoff sim signoff/clevo.toml mo
 | ss_cold | 3.38, 2.99 | 11.86 (49.5 kHz against 43.6 kHz), 7.47 | 68.9 |
 | ff_cold | 2.75, 4.84 | 6.94, 4.42 | 72.1 |
 | ss_hot (commit 00f4667, `build/model/gc_ss_hot2`) | 5.37, 3.89 | 10.59, 5.90 | 59.8 |
+| tt (commit 00f4667, `build/model/gc_tt5`) | 2.17, 3.98 | 8.88, 5.08 | 63.1 |
 
 `model_dcoc_corner_high` is missed at ss_cold and ss_hot, with the model's corner below the transistors' at every corner (8.9% at tt), and every other row is met. The cause was not found in the time; the model's injection is linear at the fitted gm_inject, 13.1 mA/V taken between 20% and 80% of the clamp, where the bank carries most of the current, while the rate is scaled from the transistors' corner with that same gm. At ss_hot the bench stopped in the fit of the integrator's current against the error, whose sweep now has 31 points. The solver stalled at its start because the tail current (0.59 nA) was a parameter beside volts, with the median residual at 8%. The current is now fitted in units of its span from three starts of vlin, which gives vlin 87.4 mV on that run's data in both ranges and 78.2 mV on the tt run's.
 
