@@ -22,6 +22,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     // offset-cancellation loop: integrator, bias start, fast-mode timer, range and transition detectors
     electrical store, bias, fast_time, range_seen, recent, activity;
 
+    // each tia's linear drop across zt and its gain-control shunt
+    electrical shunt_signal, shunt_replica;
+
     // photodiode, bond wire, input sensing
     parameter real cd = 600e-15 from (0:inf);
     parameter real lb = 1e-9 from (0:inf);
@@ -57,6 +60,19 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     parameter real slope_ref_hi = 0, slope_ref_lo = 0;
     parameter real curve_ref_hi = 0, curve_ref_lo = 0;
     parameter real knee_ref_hi = 0.05 from (0:inf), knee_ref_lo = 0.05 from (0:inf);
+
+    // gain control: gc is at vss below the onset, and above it
+    // gc_base + gc_slope*ln(1 + (inet - gc_onset)/gc_current) of the net injected current inet;
+    // a non-negative hold_net holds inet for the control, as a bench that freezes gc does
+    parameter real gc_onset = 35e-6, gc_width = 5e-6 from (0:inf);
+    parameter real gc_base = 1.0 from [0:inf), gc_slope = 0.1 from [0:inf), gc_current = 100e-6 from (0:inf);
+    parameter real hold_net = -1;
+
+    // each tia's shunt across zt, a square-law nfet with its source on the output, which carries
+    // kshunt/2*(relu(x + d)^2 - relu(x)^2) at a drop d, with x = gc - vshunt
+    parameter real kshunt_hi = 0 from [0:inf), kshunt_lo = 0 from [0:inf);
+    parameter real vshunt_hi = 1.5, vshunt_lo = 1.5;
+    parameter real shunt_width = 0.05 from (0:inf);
 
     // replica and its filter
     parameter real tref1_hi = 3e-9 from (0:inf), tref1_lo = 3e-9 from (0:inf);
@@ -102,6 +118,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
     real sel, vin0, vref0, zt, rin, tzero_slow, tpole_slow, tzero_fast, tpole_fast, m, tau, tref1, tref2;
     real apost, tpost1, tpost2, tbuffer, vosat, vcm, vos;
     real active, gm_inject, top, error, deviation, quiet, timed, change, speed, iinject;
+    real inet, gc, kshunt, vshunt, on0, on_signal, on_replica;
     real iph, iref, itia, drop, drop_ref, tband_low, vslow, vfast, ctank, lcoil, vtia, vout;
 
     // each range's parameters are blended by sel, so a range change is continuous
@@ -113,10 +130,9 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
 
     // level of a tia output against its level at zero light: the larger of the linear drop and the floor
     analog function real level;
-        input i, zt, base, slope, curve, knee;
-        real i, zt, base, slope, curve, knee, line, bottom;
+        input i, line, base, slope, curve, knee;
+        real i, line, base, slope, curve, knee, bottom;
         begin
-            line = -zt*i;
             bottom = base + slope*i + curve*i*i;
             level = 0.5*(line + bottom + sqrt((line - bottom)*(line - bottom) + knee*knee))
                 - 0.5*(base + sqrt(base*base + knee*knee));
@@ -216,10 +232,28 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         I(store, vss) <+ 1e6*(relu(V(store, vss) - top, 1e-5) - relu(-V(store, vss), 1e-5));
         iinject = active*(gm_inject*relu(V(store, vss), 1e-3) - isink);
 
+        // gain control from the net injected current
+        if (hold_net >= 0.0)
+            inet = hold_net;
+        else
+            inet = iinject;
+        gc = step(inet - gc_onset, gc_width)*(gc_base + gc_slope*ln(1.0 + relu(inet - gc_onset, gc_width)/gc_current));
+        kshunt = mix(sel, kshunt_hi, kshunt_lo);
+        vshunt = mix(sel, vshunt_hi, vshunt_lo);
+
+        // each tia's current into zt in parallel with its shunt, a node whose voltage is the linear drop,
+        // so the simulator solves the shunt's equation with the rest of the circuit
+        on0 = relu(gc - vshunt, shunt_width);
+        on_signal = relu(gc - vshunt + V(shunt_signal, vss), shunt_width);
+        on_replica = relu(gc - vshunt + V(shunt_replica, vss), shunt_width);
+        I(shunt_signal, vss) <+ V(shunt_signal, vss)/zt - itia + 0.5*kshunt*(on_signal*on_signal - on0*on0);
+        I(shunt_replica, vss) <+ V(shunt_replica, vss)/zt - iref - iinject + 0.5*kshunt*(on_replica*on_replica - on0*on0);
+
         // each tia's drop at dc, which folds back at a large current
-        drop = -level(itia, zt, mix(sel, floor_hi, floor_lo), mix(sel, slope_hi, slope_lo),
-            mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
-        drop_ref = -level(iref + iinject, zt, mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
+        drop = -level(itia, -V(shunt_signal, vss), mix(sel, floor_hi, floor_lo),
+            mix(sel, slope_hi, slope_lo), mix(sel, curve_hi, curve_lo), mix(sel, knee_hi, knee_lo));
+        drop_ref = -level(iref + iinject, -V(shunt_replica, vss),
+            mix(sel, floor_ref_hi, floor_ref_lo), mix(sel, slope_ref_hi, slope_ref_lo),
             mix(sel, curve_ref_hi, curve_ref_lo), mix(sel, knee_ref_hi, knee_ref_lo));
 
         // pole-zero pairs (1 + s tzero)/(1 + s tpole) on the tia's drop, a slow one and one
@@ -248,7 +282,7 @@ module clevo_model(in, ref_in, outp, outn, range_hi, dcoc_en, vdd, vss);
         // post-amplifier poles, its limiting, buffer pole
         I(post1, vss) <+ V(post1, vss) - vtia + ddt(tpost1*V(post1, vss));
         I(post2, vss) <+ V(post2, vss) - V(post1, vss) + ddt(tpost2*V(post2, vss));
-        vout = limit(apost*V(post2, vss), vosat) + vos;
+        vout = limit(apost*V(post2, vss) + vos, vosat);
         I(buffer, vss) <+ V(buffer, vss) - vout + ddt(tbuffer*V(buffer, vss));
 
         // outputs

@@ -13,7 +13,7 @@ The photocurrent is sensed by holding `in` at the TIA's input level `vin` throug
 
 H_in is the photodiode and bond wire loaded by the TIA's input resistance rin. Z_peak is the shunt-peaked load, drawn in the module as a capacitor tau/zt across zt in series with an inductor m·zt·tau. m is L/(R²C), the peaking factor of `doc/notes/tia_peaking.md`, and tau is the RC time constant. The two pole-zero pairs carry what a single second-order section cannot: a slow droop of 0.7 dB by 100 MHz that both ranges show, and the pair near the loop's crossover.
 
-The replica current reaches the same difference through zt/((1 + s·tref1)(1 + s·tref2)), the replica's response and its RC filter. The post-amplifier and buffer are a gain apost and three poles, with the output limit vosat·tanh(x/vosat) between the second and third pole. Each output is driven through 10 Ohm from vcm ± v/2. A constant current idd flows from `vdd` to `vss`.
+The replica current reaches the same difference through zt/((1 + s·tref1)(1 + s·tref2)), the replica's response and its RC filter. The post-amplifier and buffer are a gain apost and three poles, with the output limit vosat·tanh((x + vos)/vosat) between the second and third pole, so the output offset vos sits inside the limit where the loop can null it. Each output is driven through 10 Ohm from vcm ± v/2. A constant current idd flows from `vdd` to `vss`.
 
 Each TIA's large-signal transfer is a static map of its input current i applied ahead of its dynamics. Its output, counted from the level at zero light, is the smooth maximum of the linear drop −zt·i and a floor:
 
@@ -24,6 +24,18 @@ Each TIA's large-signal transfer is a static map of its input current i applied 
 The floor is where the transistors' output stops falling and rises again as the clamp conducts, and knee sets the width of the bend. The signal TIA and the replica have their own floor, slope, curve and knee (the `_ref` parameters). The signal path carries −level(iph) into its pole-zero pairs, and the replica path carries −level(iref + iinject), so a large replica current folds back as the transistors do. `offset` adds a fixed voltage to `tia_out − ref_out`, an input-referred offset of the forward path stated at the TIA difference.
 
 Noise currents are injected beside the photocurrent: a white density nwhite, flicker nflicker/f, a density that rises as ncap·(f/1 GHz)², made by a white voltage driving a capacitor, and a band-pass density nband·|s·t₁/((1 + s·t₁)(1 + s·t₂))|², made by two first-order sections. A white current nref enters the replica path, so its filter shapes it as it shapes the replica's own noise. In a transient the model is silent, as the transistors are.
+
+### Gain control
+
+The control follows the net injected current inet (injection less sink), as `gc` of `clevo_dcoc` does:
+
+    gc = ½·(1 + tanh((inet − gc_onset)/gc_width)) · (gc_base + gc_slope·ln(1 + relu(inet − gc_onset)/gc_current))
+
+so it sits at vss below the onset and rises with the follower's VSG above it. A non-negative `hold_net` holds inet for the control alone, as a bench holds `gc` from a source. Each TIA carries its shunt as an internal node (`shunt_signal`, `shunt_replica`) whose voltage is the linear drop d, the root of
+
+    d/zt + ½·kshunt·(relu(x + d)² − relu(x)²) = i,    x = gc − vshunt
+
+which is a square-law nfet across zt with its source on the falling output and its drain on the input. vshunt is the zero-light output level plus the threshold. The simulator solves the node with the rest of the circuit, and −d takes the place of the line −zt·i in `level`, so the floor and fold-back are kept. kshunt and vshunt have a value per range, and the replica uses the signal TIA's.
 
 ### Offset-cancellation loop
 
@@ -54,12 +66,12 @@ A fit takes the band down to 25 dB below the low-frequency value and up to 2.5 t
 |---|---|---|
 | `model_bw_high`, `model_bw_low` | `bw_error_RANGE_pct` | −3 dB frequency from the photocurrent to `outp − outn` |
 | `model_noise_high`, `model_noise_low` | `noise_error_RANGE_pct` | input noise integrated from 1 MHz to 500 MHz |
-| `model_level_high`, `model_level_low` | `level_2m_error_RANGE_pct` | signal TIA output from zero light to 2 mA, the ones of a 2 mApp pattern |
+| `model_level_high`, `model_level_low` | `level_2m_error_RANGE_pct` | signal TIA output from zero light to 2 mA, the ones of a 2 mApp pattern, with the control at the 1 mA mean's value |
 | `model_dcoc_corner_high`, `model_dcoc_corner_low` | `dcoc_corner_error_RANGE_pct` | closed-loop high-pass corner with the loop on |
 
 The bench also prints the fitted parameters, the replica's level error at 1 mA (`ref_level_1m_error_RANGE_pct`), the rms errors of the dc and noise fits, and the loop's tracking slew rate·vlin·gm_inject. The `ac` rows take their bandwidth at the TIA outputs, so their figures are higher than the channel's.
 
-`tests/test_modelfit.py` recovers zt, m, tau, vosat, both TIAs' dc transfers and the −3 dB frequency from synthetic runs of known parameters, with each set given as the high range and as the low range, recovers the noise densities with the band-pass source and gives that source nothing when the data lacks it, and recovers the loop's corner, rate, gm_inject and vlin at three ratios of corner to gain. It fails on a missing file, a garbled row, a missing vector, a short ac or dc sweep, a dc sweep that never reaches the floor, a garbled integrator sweep, a missing limit, a current in reset and an injection sweep that does not span its range.
+`tests/test_modelfit.py` recovers zt, m, tau, vosat, both TIAs' dc transfers and the −3 dB frequency from synthetic runs of known parameters, with each set given as the high range and as the low range, recovers the noise densities with the band-pass source and gives that source nothing when the data lacks it, and recovers the loop's corner, rate, gm_inject and vlin at three ratios of corner to gain. It fails on a missing file, a garbled row, a missing vector, a short ac or dc sweep, a dc sweep that never reaches the floor, a garbled integrator sweep, a missing limit, a current in reset and an injection sweep that does not span its range. It also recovers the control's five parameters and the shunt's kshunt and vshunt (within 5% and 10 mV), tells a doubled shunt and a reversed order of controls apart, checks that the shunt's drop solves its equation, and fails on a short, garbled or onset-less control sweep and on a short, garbled or single frozen transfer.
 
 ## Results
 
@@ -96,7 +108,58 @@ The fitted m is an effective value of the closed loop, in which the section's sh
 
 With the pfet followers and their 4 pF bypass capacitors, the model's low-range input noise read 12% to 19% below the transistors' (CI run of commit 0c00eff) and 16.0% at tt in a run of this bench at commit 48b34c4. The spectra that the bench writes (`noise_RANGE.txt` against `model_noise_RANGE.txt`) placed the shortfall in one band. At tt the transistors' input density rises from 11.1 pA/√Hz at 1 MHz to 18.9 at 10 MHz and 19.1 at 30 MHz and falls back to 9.3 at 100 MHz (low range), and from 4.9 to 7.6 and back to 4.3 pA/√Hz in the high range. The model had no source that makes such a bump, so its non-negative fit spread the band over the white and replica densities and read 11.6 and 10.1 pA/√Hz at 10 and 30 MHz. A `.noise` run of the low range at tt with per-device output (3 MHz to 95 MHz, two points a decade) lists the resistors only, since the kit's MOSFETs give no per-device entry here. Among them the bias tree's filter resistor `xrfilt` carries 4.8%, 11.4%, 4.9% and 0.5% of the density at 3, 9.5, 30 and 95 MHz, the same band. That points to bias noise reaching the TIA outputs through the followers, whose sources are fed from `vbp`, and through their bypass capacitors, but the MOSFETs' share was not separated. The band-pass source of the model, fitted with its corners, brought the integrated noise within 2.5% in both ranges at every corner, and the rms error of the noise fit from 37% and 44% to 26% and 30% at tt. Its corners fall between 13 MHz and 28 MHz at the four corners.
 
+## Gain control and ramps
+
+The bench's dc transfers are slow transient ramps, since under `set ngbehavior=hsa` every point of a `dc` sweep of the channel steps gmin. In `benches/model.sp` a B source adds `v(ramp)·v(signal)` (or `v(replica)`) to the input, with a unit PWL ramp over 4 us and a largest step of 20 ns, and `linearize` gives 201 points up to 2.5 mA, one of them at the 25 uA operating point. In `benches/model_dcoc.sp` the integrator is ramped from 0 to vdd over 100 us, writing the net injection and `gc`, and the sense sweep takes 10 mV steps. `benches/model_control.sp` ramps the photocurrent into `clevo_front` with the post-amplifier as its load (no limiting stages) with `gc` held by a source at the block's value at the means of 0.25, 0.5, 1 and 1.4 mA, taken from the block's ramp. `clevo/modelfit.py` fits the control to the block's ramp of both ranges (`fit_control`) and kshunt and vshunt of each range to the four frozen ramps (`fit_shunt`), with zt and the fold from the control at vss. `benches/model_check.sp` runs a second instance, `clevo_held`, with `hold_net` at 1 mA, and the rows `model_level_*` now read the signal TIA's level at 2 mA with the control at the 1 mA mean's value. The zero-control comparison is printed as `level_2m_nocontrol_*`.
+
+The ramps were checked against the dc sweeps of the previous bench at tt on the extracted front end (runs `build/model/base_tt` at commit 493ef38 and `build/model/gc_tt` at commit ff6ae66). Both TIAs' outputs at 0, 0.5, 1, 2 and 2.5 mA agree within 0.2 mV in both ranges, except the low-range replica at 0.5 mA, inside its fold, at 1.6 mV.
+
+The block's control at tt (`clevo_dcoc` with `inject` held at 0.68 V, integrator forced, high range):
+
+| Net current (uA) | −34.5 | 26 | 111 | 564 | 1388 | 2124 |
+|---|---|---|---|---|---|---|
+| `gc` (V) | 0 | 0.21 | 1.18 | 1.34 | 1.46 | 1.51 |
+
+The low range gives the same curve within 30 mV. The forced integrator takes the injection to 2.4 mA, and the free integrator's clamp (`iclamp`) is 1.66 mA high and 1.68 mA low, so the model's injection reaches the 1.4 mA balance.
+
+At tt (`signoff sim signoff/clevo.toml model --corner tt --out build/model/gc_tt4`, commit 4d30bf0, extracted front end) the block's control is 1.273, 1.345, 1.430 and 1.475 V at net currents of 0.25, 0.5, 1 and 1.4 mA in the high range, and the signal TIA's level at 2 mA with `gc` held at those values is −223, −164, −97.5 and −66 mV. Every row of the bench is met:
+
+| Figure (tt) | High | Low |
+|---|---|---|
+| `bw_error_RANGE_pct` | 0.29 | 0.35 |
+| `noise_error_RANGE_pct` | 0.39 | 2.48 |
+| `level_2m_error_RANGE_pct` (control at the 1 mA mean) | 2.17 | 3.98 |
+| `level_2m_transistors_RANGE_mv`, `level_2m_model_RANGE_mv` | −97.5, −95.4 | −94.7, −90.9 |
+| `level_2m_nocontrol_error_RANGE_pct` | 0.44 | 0.02 |
+| `dcoc_corner_error_RANGE_pct` | 8.87 | 5.07 |
+| `gc_1m_transistors_RANGE_v`, `gc_1m_model_RANGE_v` | 1.430, 1.428 | 1.428, 1.428 |
+| kshunt (mA/V²), vshunt (V) | 169.6, 1.359 | 179.6, 1.358 |
+| `shunt_fit_error_RANGE_mv` | 5.5 | 5.4 |
+| `dcoc_clamp_RANGE_ua` | 1662 | 1677 |
+
+The control's fit (`gc_fit_error_mv`) is 11.1 mV rms, and vosat is 257 mV in both ranges.
+
+The other corners were run one at a time with `signoff sim signoff/clevo.toml model --corner CORNER --out build/model/gc_CORNER` on the code of commit 4d30bf0, extracted front end:
+
+| Corner | `level_2m_error` high, low (%) | `dcoc_corner_error` high, low (%) | CPU-s |
+|---|---|---|---|
+| ss_cold | 3.38, 2.99 | 11.86 (49.5 kHz against 43.6 kHz), 7.47 | 68.9 |
+| ff_cold | 2.75, 4.84 | 6.94, 4.42 | 72.1 |
+| ss_hot (commit 00f4667, `build/model/gc_ss_hot2`) | 5.37, 3.89 | 10.59, 5.90 | 59.8 |
+| tt (commit 00f4667, `build/model/gc_tt5`) | 2.17, 3.98 | 8.88, 5.08 | 63.1 |
+
+`model_dcoc_corner_high` is missed at ss_cold and ss_hot, with the model's corner below the transistors' at every corner (8.9% at tt), and every other row is met. The cause was not found in the time; the model's injection is linear at the fitted gm_inject, 13.1 mA/V taken between 20% and 80% of the clamp, where the bank carries most of the current, while the rate is scaled from the transistors' corner with that same gm. At ss_hot the bench stopped in the fit of the integrator's current against the error, whose sweep now has 31 points. The solver stalled at its start because the tail current (0.59 nA) was a parameter beside volts, with the median residual at 8%. The current is now fitted in units of its span from three starts of vlin, which gives vlin 87.4 mV on that run's data in both ranges and 78.2 mV on the tt run's.
+
+### CPU time
+
+`/usr/bin/time -f %U signoff sim signoff/clevo.toml model --corner tt --out build/model/base_tt` at commit 493ef38 (dc sweeps) used 1327 CPU-s and was stopped by signoff after 30 minutes without finishing, with four workers on the machine. The transistor deck alone took 22 minutes, and the block's forced-integrator sweep about 150 CPU-s a range. With the ramps every deck of the bench, transistors, block, frozen control and model, runs in 60.0 CPU-s at tt (run `build/model/gc_tt4`, commit 4d30bf0).
+
 ## Failures met
+
+- The first form of the shunt solved its drop inside an analog function with 24 of Newton's steps. With it the model's operating point with the loop on failed every gmin and source stepping in ngspice. The drop is now an internal node per TIA, which the simulator solves, and the operating point converges with dynamic gmin stepping.
+- With the loop on and `ref_in` open, the model's operating point at tt settled with the integrator at its clamp (1.66 mA of injection, `outp − outn` at +0.11 V), so its high-pass transfer was zero and the bench stopped with "the loop's transfer shows no high-pass corner". The model of commit 493ef38 with the same fitted card does the same, so the cause is not the gain control. vos, fitted as the output at 25 uA, was 0.186 V against a limiting swing vosat of 0.075 V, and it was added after the limiter, so no integrator level could bring the error below zero. The channel's gain of about 507 from the TIA difference to the outputs leaves a linear range of about ±0.5 mV of TIA difference, between two samples of the ramp (13 uA apart) as it was between two points of the earlier 10 uA sweep, so both vos and vosat were read from limited samples. The offset now sits inside the limiter, vout = vosat·tanh((apost·v + vos)/vosat), the ramps run to 2.5 mA so that 25 uA is a sample, and vos is set so that the model's output meets the transistors' at that sample, with vosat fitted to the whole sweep. ngspice ignores a `.nodeset` on the model's internal node `nrx#store`.
+- The first fit of the control put gc_current at 0.24 uA and gc_base at 0.51 V, mimicking the onset's step, and the held model's level at 2 mA was −113 mV high and −108 mV low against the transistors' −97.5 mV and −94.7 mV (16% and 14%, run `build/model/gc_tt2` at commit c1232f6). With the onset's width fitted and gc_current bounded above 5 uA, the same block ramp gives an rms error of 11 mV and a control of 1.272, 1.342, 1.428 and 1.474 V at the four means against the block's 1.273, 1.345, 1.430 and 1.475 V.
+- In `benches/model.sp` an `alter` of the replica's dc value outlives `alterparam dcoc=1` and `reset`, so the first ramped bench ran the loop-on case with 25 uA still in the replica. The deck now sets the replica's source around the loop-on runs.
 
 - With a single pole-zero pair the low range fitted with an rms log error of 0.22 and the fit placed its pair at 4 GHz, missing the 0.7 dB droop by 100 MHz. A second, slow pair bounded below 300 MHz brought both ranges under 0.01.
 - With the staged fit alone, ff_cold missed the high range's channel bandwidth by 5.0% although the transfer fitted within 0.5% rms. There the channel sits between −2.5 and −2.9 dB from 700 MHz to 1.1 GHz, so 0.15 dB of error moves the −3 dB point by 5%. The joint fit weighted near the crossing brought it to 1.5%.
