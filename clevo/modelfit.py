@@ -443,9 +443,13 @@ def fit_pair(error, current):
 
 
 def fit_inject(level, current, top, sink):
-    """Injected current per volt of integrator, over the middle of its range between the sink and the clamp."""
+    """Injected current per volt of integrator, from the null up to a fifth of the clamp.
+
+    The loop's corner rows are taken at no light and at the 25 uA mean, where only the
+    first units inject; above about a fifth of the clamp the overload bank joins in.
+    """
     level, current = np.asarray(level), np.asarray(current)
-    middle = (current > 0.2 * top) & (current < 0.8 * top)
+    middle = (current > 0.0) & (current < 0.2 * top)
     if middle.sum() < 5 or top <= 0 or sink <= 0:
         raise FitError("the injection's sweep does not span its range between the sink and the clamp")
     return float(abs(np.polyfit(level[middle], current[middle], 1)[0]))

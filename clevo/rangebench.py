@@ -285,7 +285,7 @@ def main(argv=None):
     parser.add_argument("--case", action="append", required=True, choices=sorted(CASES))
     parser.add_argument("--eye-case", choices=sorted(CASES), help="case whose eye is also measured")
     parser.add_argument("--eye", help="figure name of that eye")
-    parser.add_argument("--step-ps", type=float, default=5.0, help="largest step of a decided run")
+    parser.add_argument("--step-ps", type=float, default=8.0, help="largest step of a decided run")
     parser.add_argument("--eye-step-ps", type=float, default=6.0, help="largest step of a run whose eye is measured")
     parser.add_argument("--search-step-ps", type=float, default=10.0, help="largest step of a search run")
     parser.add_argument("--search-runs", type=int, default=7, help="transients of one search, at most")

@@ -21,3 +21,9 @@ The `link` deck sent two periods at 622 Mb/s and two at 1.25 Gb/s and decided th
 ## Dynamic range
 
 Each 2 mApp case ran twice (high range in `range` and again in `overload`), and every 2 mApp case searched for its settled state over eight runs. `range` now holds 10, 50 and 500 µApp (500 µApp at an ideal and a 9 dB extinction ratio) and `overload` holds 2 mApp, each case once. Every case starts from the operating point with the photocurrent at the pattern mean and prints the mean of `outp − outn` over the decided period. Only where that mean exceeds the residual-offset budget of 4.6 mV does the bench search the held current between P0 and P1, from the half that the first run's sign picks, and it stops at the first run within 4.6 mV or after seven runs.
+
+Decided runs take an 8 ps largest step (5 ps before) and searches 10 ps. At tt with the extracted front end the eight `range` cases decided with no error at margins within 0.01 mV of the 5 ps runs (255.52 to 256.95 mV), in 422 CPU-seconds. The low-range 500 uApp case started at −6.87 mV and was searched to a held current of 187.5 uA (0.05 mV) in both. Where a search brackets no null within its quarter of the amplitude, the case is decided from the end with the smaller mean and prints `_null = 0`; at ff_cold the low-range 2 mApp case at 9 dB starts at 5.26 mV, and the held current a quarter of the amplitude above the mean passes the loop's clamp, where the output stays at one level, so it is decided from the start (0 errors, 217.6 mV of margin).
+
+## Transfer
+
+`transfer` sweeps both TIAs in both ranges at nine means with the control frozen. signoff runs ngspice with `set ngbehavior=hsa`, under which every point of a `dc` sweep repeats gmin stepping, so the bench traces each transfer with a slow transient ramp instead (`doc/notes/gain_control.md`), 98 CPU-seconds a run against about 11 minutes for `dc` sweeps. The model bench's ramps do the same, about 60 CPU-seconds a corner.

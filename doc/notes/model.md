@@ -173,3 +173,7 @@ The other corners were run one at a time with `signoff sim signoff/clevo.toml mo
 ## What the model leaves out
 
 The input levels are fixed voltages, so the rise of the TIA input with a large current (0.69 V to 1.25 V at 2 mA in the high range at tt) is not modelled, and the supply current does not move with the photocurrent. The post-amplifier's tail, which loses its headroom when both TIA outputs sit low at 2 mApp (W1, D4), is linear in the model. `offset` is a fixed voltage, not a mismatch draw, and `vos` stays the typical channel's systematic offset. The injected current is linear in the integrator's level between the sink and the clamp, while the transistors' injection bends near its turn-on. The model's fast mode takes the block's slew factor of 50 and its timer of 188 us from the block's design and its transient at tt, not from a fit, and its bias start is the plan's. Near balance the block's fast pair is only about 19.5 times the tracking rate, which the model's factor of 50 overstates.
+
+## Injection slope below the overload bank
+
+The loop's corner rows are taken at no light and at the 25 uA mean, where only the first injection units conduct, but the injection's slope was fitted over 20% to 80% of the clamp, where the overload bank adds its units. The slope is now fitted from the null up to a fifth of the clamp. With the model bench of the commit after ca1703e (`signoff sim signoff/clevo.toml model --corner ss_cold,ss_hot -j 2`), the high-range corner error moved from 11.86% to 10.81% at ss_cold and from 10.59% to 9.85% at ss_hot, and the low range reads 6.20% and 5.05%. The ss_cold figure still misses the 10% row and is listed in `signoff/pending`; its cause was not traced further.
