@@ -2,7 +2,7 @@
 
 Clevo is the photodetector front end of a fibre-to-the-office receiver on SKY130. It converts the current of a 600 fF photodiode, reached through a 1 nH bond wire, into a differential signal for the clock and data recovery that follows. One die runs at 622 Mb/s in the high range (66 dBOhm, 500 MHz) or at 1.25 Gb/s in the low range (58 dBOhm, 1 GHz), on 1.62 V to 1.98 V and from −40 C to 85 C.
 
-The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. An offset-cancellation loop integrates `outp − outn` and drives a current into the replica input until the output's mean is zero, so the slicing level follows the mean photocurrent from 10 uApp to 2 mApp with nothing on `ref_in`. Every block is kit transistors, res_high_po resistors and MIM capacitors.
+The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET with a res_high_po resistor Rg from its drain to its gate. Its inductance is Rg·Cgs/gm, hundreds of nanohenries that no spiral could give on chip. The range pin switches the feedback resistor and Rg together through transmission gates, so each range has its own peaking factor. A replica TIA sets the slicing reference. A two-stage post-amplifier, whose inputs are lifted by pFET followers so that every stage keeps its headroom, feeds a four-stage limiting amplifier, and two source followers drive 100 fF per side with a limited swing near 0.5 Vpp. An offset-cancellation loop integrates `outp − outn` and drives a current into the replica input until the output's mean is zero, so the slicing level follows the mean photocurrent from 10 uApp to 2 mApp with nothing on `ref_in`. A copy of that injected current, which equals the mean photocurrent at balance, drives one control voltage `gc` onto a shunt across each TIA's feedback bank, so both TIAs stay monotonic and inside the post-amplifier's input window up to the 2.29 mA ones of a 2 mApp pattern at a 9 dB extinction ratio. Every block is kit transistors, res_high_po resistors and MIM capacitors.
 
 ## Block diagram
 
@@ -16,6 +16,7 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
  ref_fb ──┘      ▲                                                                                                        │
                  └──────────── injected current ◄──[ clevo_dcoc ]◄── integral of outp − outn ─────────────────────────────┘
  dcoc_en ─────────────────────────────────────────────────┘
+ gc ◄──────────── copy of the net injected current ◄── clevo_dcoc; drives the shunt across the RF bank of both TIAs
  range_hi ── decode ── transmission gates in both TIAs (RF bank and Rg together), and the loop's range settings
  ibias ──[ clevo_bias ]── mirror gate voltages to every block
 ```
@@ -146,7 +147,7 @@ python3 -m pip install -r requirements.txt && make eye-plot
 bash .ci/run
 ```
 
-`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet (after `signoff run` of both configurations, whose runs it names by the checked-out commit unless `RUN` and `FRONT_RUN` are given), `make zt-plot`, `make noise-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`), and `make acquisition` for the loop's acquisition records on the model (`doc/notes/acquisition.md`).
+`.ci/run` installs `make` and `patch` from Debian and the Python packages of `requirements.txt`, runs the first command above on its clean checkout, then runs `make test`, which is `python3 -m pytest -q tests`, then `make gds` and `make model`, then `signoff run` on every configuration in `signoff/`. `signoff/clevo.toml` loads the drawn front end's GDS and the compiled model for every bench, so every target that simulates runs `make gds` and `make model` first. Other targets are `make sim BENCH=ac CORNER=ss_cold` for one bench at one corner, `make crossings` for every bench at the crossings of the corners (results in `doc/notes/crossings.md`), `make layout-plot` for the picture of the drawn front end, `make datasheet` for the tables of the datasheet (after `signoff run` of both configurations, whose runs it names by the checked-out commit unless `RUN` and `FRONT_RUN` are given), `make zt-plot`, `make noise-plot`, `make transfer-plot`, `make eye-plot-worst` and `make overload-plot` for its curves, `make tables` for the gm/ID tables, `make patterns` for the PRBS sources, `make eyes-model` and `make sensitivity` for the behavioural model's PRBS15 eyes and sensitivity estimates (results in `doc/notes/model_records.md`), and `make acquisition` for the loop's acquisition records on the model (`doc/notes/acquisition.md`).
 
 Four targets take minutes and stay outside `make test`:
 
@@ -155,14 +156,14 @@ Four targets take minutes and stay outside `make test`:
 | `make eyes-model` | 139 s | commit 67a53ab |
 | `make sensitivity` | 394 s | commit fffaaf8 |
 | `make crossings` | about 70 min on two cores | commit 49ae70a, before the offset row took 100 samples and before `supply`, `limamp` and `psrr` joined its block benches; the whole target has not been run since |
-| `make acquisition` | 41 min with two ngspice processes, beside a CI run | commit 3f06f00 |
+| `make acquisition` | 41 min with two ngspice processes, beside a CI run | commit 3f06f00, before gain control; the model of the present circuits has not run it |
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `ip/` | the circuits, one subcircuit a file |
-| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `link`, `powerup`, `dcop`, the front-end bench `front`, block benches `postamp`, `limamp` and `buffer`, the supply current `supply`, the supply rejection `psrr`, the loop's benches `dcoc_loop`, `dcoc_ac`, `dcoc_start`, `dcoc_offset`, `dcoc_null` (net injected current against `vint` and at the reset level) and `dcoc_caps` (capacitance of the integrator and the timer), the deck template `range` of the command benches `range`, `range_mismatch` and `overload`, and the decks `model` and `model_check` of the model bench; `crossings.toml`, the corners of `make crossings` |
+| `benches/` | ngspice testbenches: `ac`, `loop`, `noise`, `eye`, `link`, `powerup`, `dcop`, the front-end bench `front`, block benches `postamp`, `limamp` and `buffer`, the supply current `supply`, the supply rejection `psrr`, the loop's benches `dcoc_loop`, `dcoc_ac`, `dcoc_start`, `dcoc_null` (net injected current against `vint` and at the reset level) and `dcoc_caps` (capacitance of the integrator and the timer), the gain control's `transfer` (with `gain_control.inc`, the control's source in a deck) and `loop_overload` (TIA loop margins at the 2 mApp currents with the control frozen), the deck template `range` of the command benches `range`, `range_mismatch` and `overload`, and the decks `model`, `model_dcoc`, `model_control` and `model_check` of the model bench; `dcop` prints both the loop-off offset and the loop-on residual offset of each mismatch sample; `crossings.toml`, the corners of `make crossings` |
 | `benches/patterns/` | PRBS photocurrent sources, generated by `clevo.prbs` (see the Makefile) |
 | `clevo/` | Python: gm/ID tables and look-up, peaking and sizing, waveform reader, eye, bit decision, PRBS writer, plots, the model fit and its bench, the dynamic-range bench with the loop on, the datasheet generator |
 | `clevo/tables/` | gm/ID, gm/Cgg and delay tables, generated by `clevo.gmid` |
