@@ -51,7 +51,7 @@ Before design work the plan was checked by working concrete cases through it by 
      - Eye runs could break the 30 minute aim of CI.
      - CI time
      - Faults aim at ``loop``. Eyes use a 2 ps maximum step. ``link`` decides one period per range.
-     - First typical eye run: 23.5 CPU-seconds. Whole sign-off run: 2.4 minutes on 8 cores at commit 3178e6c (schematic). With the extracted front end, the ``model`` bench and the overload decisions, the spec check of ``signoff run signoff/clevo.toml`` took 572 s on 8 cores at commit 51c8fb0. The PRBS15 records run outside CI (``make eyes-model``, ``make sensitivity``). With the limiting amplifier, 100 offset samples and the ``limamp``, ``supply`` and ``psrr`` benches, the CI run of commit 0c00eff took 25 minutes on 8 cores, of which the spec check took 1025 s and the three faults 364 s, with another worker's simulations on two of the cores for part of it. The CI run of commit d64504e, alone on the machine, took 21 minutes (spec check 834 s, faults 348 s). Once the limiting-amplifier bench found its offset by bisection instead of a 4000-point DC sweep, the CI run of commit f9d5fa9 took 12.5 minutes (spec check 645 s, faults 7 s).
+     - First typical eye run: 23.5 CPU-seconds. Whole sign-off run: 2.4 minutes on 8 cores at commit 3178e6c (schematic). With the extracted front end, the ``model`` bench and the overload decisions, the spec check of ``signoff run signoff/clevo.toml`` took 572 s on 8 cores at commit 51c8fb0. The PRBS15 records run outside CI (``make eyes-model``, ``make sensitivity``). With the limiting amplifier, 100 offset samples and the ``limamp``, ``supply`` and ``psrr`` benches, the CI run of commit 0c00eff took 25 minutes on 8 cores, of which the spec check took 1025 s and the three faults 364 s, with other simulations on two of the cores for part of it. The CI run of commit d64504e, alone on the machine, took 21 minutes (spec check 834 s, faults 348 s). Once the limiting-amplifier bench found its offset by bisection instead of a 4000-point DC sweep, the CI run of commit f9d5fa9 took 12.5 minutes (spec check 645 s, faults 7 s).
    * - S1
      - The one configuration is of kind models, so no binding row is held on the extracted core, and a core that misses after extraction could be released.
      - blocks release

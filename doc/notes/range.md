@@ -1,15 +1,10 @@
 # Dynamic range with the loop on
 
-The `range` bench (`python3 -m clevo.rangebench`, deck template `benches/range.sp`) decides PRBS7 with `dcoc_en` high and nothing on `ref_in`, so the slicing level is whatever the offset-cancellation loop sets. Each case sends 0 to its amplitude (an ideal extinction ratio) at its range's rate: 10 uApp, 50 uApp and 2 mApp in the high range at 622.08 Mb/s and in the low range at 1.25 Gb/s. The source holds the pattern mean for 3 ns, then sends 24 lead-in bits and one decided period of 127 bits. `clevo.decide` samples at the circular mean of the crossing phases plus half a UI and counts errors against the pattern at the best latency. An output that never crosses zero errs on every bit of the other value.
+The `range` bench (`python3 -m clevo.rangebench`, deck template `benches/range.sp`) decides PRBS7 with `dcoc_en` high and nothing on `ref_in`, so the slicing level is whatever the offset-cancellation loop sets. It holds 10 uApp, 50 uApp and 500 uApp at an ideal extinction ratio and 500 uApp at 9 dB, in the high range at 622.08 Mb/s and in the low range at 1.25 Gb/s. The `overload` bench runs the same code on 2 mApp at an ideal extinction ratio and at 9 dB (0.29 mA to 2.29 mA) in both ranges, and measures the eye of the high-range ideal case. The source holds the pattern mean for 3 ns, then sends 24 lead-in bits and one decided period of 127 bits. `clevo.decide` samples at the circular mean of the crossing phases plus half a UI and counts errors against the pattern at the best latency. An output that never crosses zero errs on every bit of the other value.
 
-The loop's time constant is milliseconds, so a transistor transient of a few hundred nanoseconds must start from the loop's settled state.
+The loop's time constant is milliseconds, so a transistor transient of a few hundred nanoseconds must start from the loop's settled state. Every case starts from the operating point with the photocurrent held at the pattern mean, where the loop injects that current and the gain control follows it, and prints the mean of `outp − outn` over the decided period (`_start_mean_mv`). Where its magnitude exceeds the residual-offset budget of 4.6 mV, the held current is searched by bisection for a zero mean within a quarter of the amplitude of the mean, on the side that the first run's sign picks, and the case is decided again from the state found (`_searched`, `_hold_ua`, `_null`). A held current beyond that can pass the loop's clamp, where the loop no longer follows it. Each 2 mApp case also prints the post-amplifier's input level and the first tail's VDS − VDSAT, mean and least over the period (W1).
 
-- At 10 and 50 uApp the TIA is linear, and the operating point with the photocurrent at the pattern mean is that state. The transient's operating point is taken with the source at the mean, because the pattern starts 3 ns in.
-- At 2 mApp the compressed levels do not average to the level at the mean current. The integrator's start is searched instead. Each search run holds a steady photocurrent for the first 3 ns, so the operating point puts the integrator where the loop balances that current, and takes the mean of `outp − outn` over the decided period. Below the signal TIA's fold the loop answers a held current with the same current into the replica, up to its clamp, so the held current runs from none to 0.4 mA in the high range and 0.8 mA in the low range, short of the fold at every corner and above the clamp. Bisection brackets the zero mean in 8 runs (the mean of a limited output can jump by most of its swing over a few microamperes, which stalls regula falsi). When the mean has one sign at both ends, no null exists inside the clamp and the clamp is returned. The decided run then starts from the state found, with the loop free, and the bench prints the integrator's voltage at its start.
-
-The 2 mApp cases also print the post-amplifier's input level (the mean of `tia_out` and `ref_out` over the period) and the first tail's VDS − VDSAT, mean and least over the period (W1, D4). They get a row with gain control.
-
-The `overload` bench runs the high-range 2 mApp case through the same search and measures the eye of its decided run with `clevo.eye` (2 ps largest step), so the specification's stretch row `overload_eye` and the project row `overload_eye_loop` are judged on a waveform whose slicing level the loop sets. The `range_mismatch` bench runs the low-range 10 uApp case alone at 10 fixed-seed samples at ff_cold (row `range_offset`).
+The sections below keep the records of the loop before gain control, whose 2 mApp cases searched the held current from no light upwards.
 
 ## Results
 
