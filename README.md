@@ -44,68 +44,127 @@ The gain stage of its shunt-feedback TIA is loaded by an active inductor, a pFET
 
 ## Results
 
-The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 5841e3b, and its curves by the plot targets that it names.
+The datasheet for users of the IP is `doc/datasheet.md`. Its tables are written by `make datasheet` from the sign-off runs of the CI run of commit 46dbd65, and its curves by the plot targets that it names.
 
-Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 5841e3b (a clean clone beside `../shared` with an empty HOME: exit 0, 230 tests passed, lock PASS, `clevo` SIGNOFF OPEN with 68 of 74 spec items passed and every failing one in `signoff/pending`, faults 4 of 4 caught, `clevo_front` SIGNOFF PASS). The whole of `.ci/run` took 52 minutes on 8 cores, the `clevo` spec check 46 of them, with two cores busy with `make acquisition` for most of the run, against the aim of 30 minutes. In that run `clevo_front` is the capacitance-only extraction of its drawn layout, and the post-amplifier, limiting amplifier, buffer, bias and offset-cancellation loop are schematic, so signoff's own table marks every row "met on the schematic" or "missed on the schematic". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), and over the fixed-seed mismatch samples where a row has them.
+Every figure below is from `signoff run signoff/clevo.toml` in the CI run of commit 46dbd65 (a clean clone beside `../shared` with an empty HOME: exit 0, 247 tests passed, lock PASS, `clevo` SIGNOFF OPEN with 100 of 104 spec items passed and the four failing ones in `signoff/pending`, faults 5 of 5 caught, `clevo_front` SIGNOFF PASS). In that run `clevo_front` is the capacitance-only extraction of its drawn, interleaved layout with the gain-control shunts, and the post-amplifier, limiting amplifier, buffer, bias and offset-cancellation loop are schematic, so signoff's table marks every row "on the schematic". The worst case is taken over the corners tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, −40 C) and ff_cold (1.98 V, −40 C), over the fixed-seed mismatch samples where a row has them, and at ff, 85 C, 1.62 V where a row names that crossing. The rows of the specification run in the mode that it names: the low-range eye with the loop off and `ref_in` at the pattern mean, power and start-up with `dcoc_en` low, the overload eye with the loop on and `ref_in` open. The table is signoff's own `spec/table.md` of that run, copied unchanged.
 
-The rows of the specification run in the mode that it names: the low-range eye ("no offset cancellation"), power and start-up with `dcoc_en` low and `ref_in` at the pattern mean, the others with the loop off as in the first phase. The overload eye runs with the loop on.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| High range transimpedance | at least 66 | 67.864 | dBohm | ff_cold | 67.864 | 70.338 | met on the schematic |
+| High range -3 dB bandwidth | at least 500 | 701.76 | MHz | ss_hot | 701.76 | 997.74 | met on the schematic |
+| Low range -3 dB bandwidth | at least 1000 | 1108 | MHz | ss_hot | 1108 | 1784.6 | met on the schematic |
+| Low range transimpedance | at least 58 | 59.189 | dBohm | ff_cold | 59.189 | 62.293 | met on the schematic |
+| Low range -3 dB bandwidth, stretch | at least 1300 | 1108 | MHz | ss_hot | 1108 | 1784.6 | missed on the schematic (stretch) |
+| Signal TIA loop phase margin, high range | at least 50 | 59.454 | deg | ss_cold | 59.454 | 73.592 | met on the schematic |
+| Signal TIA loop phase margin, low range | at least 50 | 55.239 | deg | ss_cold | 55.239 | 66.274 | met on the schematic |
+| Replica TIA loop phase margin, high range | at least 50 | 85.339 | deg | ss_cold | 85.339 | 94.4 | met on the schematic |
+| Replica TIA loop phase margin, low range | at least 50 | 78.716 | deg | ss_cold | 78.716 | 85.791 | met on the schematic |
+| Input-referred noise, 1 MHz to 500 MHz, high range, 85 C | at most 300 | 121.47 | nA | ff_cold temp=85 | 109.42 | 121.47 | met on the schematic |
+| Horizontal eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every mismatch sample | at least 0.7 | 0.8262 | UI | ff_cold sample 9 | 0.8262 | 0.982 | met on the schematic |
+| Horizontal eye, high range, 622 Mb/s PRBS7, 2 mApp overload, stretch | at least 0.5 | 0.98355 | UI | ss_hot | 0.98355 | 0.98911 | met on the schematic (stretch) |
+| Supply power | at most 26 | 11.829 | mW | tt | 11.829 | 11.829 | met on the schematic |
+| Settling after the supply ramp | at most 2 | 1.705 | us | ss_hot | 1.0693 | 1.705 | met on the schematic |
+| Channel decides PRBS7 in both ranges, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Channel decides PRBS7 in both ranges | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Model against transistors, high range bandwidth | at most 10 | 0.49114 | % | ff_cold | 0.037589 | 0.49114 | met on the schematic |
+| Model against transistors, low range bandwidth | at most 10 | 2.0165 | % | ss_cold | 0.3548 | 2.0165 | met on the schematic |
+| Signal TIA loop phase margin, high range, at 0 and 2 mA with the gain control frozen at 1 mA and at 0.29 and 2.29 mA frozen at 1.29 mA, least | at least 45 | 62.138 | deg | ss_hot | 62.138 | 73.501 | met on the schematic |
+| Signal TIA loop phase margin, low range, at 0 and 2 mA with the gain control frozen at 1 mA and at 0.29 and 2.29 mA frozen at 1.29 mA, least | at least 45 | 65.882 | deg | ss_hot | 65.882 | 75.16 | met on the schematic |
+| Replica TIA loop phase margin, high range, at 0 and 2 mA with the gain control frozen at 1 mA and at 0.29 and 2.29 mA frozen at 1.29 mA, least | at least 45 | 70.347 | deg | ss_hot | 70.347 | 75.248 | met on the schematic |
+| Replica TIA loop phase margin, low range, at 0 and 2 mA with the gain control frozen at 1 mA and at 0.29 and 2.29 mA frozen at 1.29 mA, least | at least 45 | 73.94 | deg | ss_cold | 73.94 | 77.211 | met on the schematic |
+| Model against transistors, high range input noise from 1 MHz to 500 MHz | at most 10 | 4.0199 | % | ss_hot | 0.38958 | 4.0199 | met on the schematic |
+| Model against transistors, low range input noise from 1 MHz to 500 MHz | at most 10 | 2.5554 | % | ff_cold | 0.93102 | 2.5554 | met on the schematic |
+| Model against transistors, high range signal TIA output from zero light to 2 mA, gain control frozen at the 1 mA mean | at most 10 | 5.3668 | % | ss_hot | 2.1713 | 5.3668 | met on the schematic |
+| Model against transistors, low range signal TIA output from zero light to 2 mA, gain control frozen at the 1 mA mean | at most 10 | 4.8446 | % | ff_cold | 2.989 | 4.8446 | met on the schematic |
+| Model against transistors, high range closed-loop high-pass corner with the loop on | at most 10 | 10.809 | % | ss_cold | 5.2795 | 10.809 | missed on the schematic |
+| Model against transistors, low range closed-loop high-pass corner with the loop on | at most 10 | 6.2037 | % | ss_cold | 2.6944 | 6.2037 | met on the schematic |
+| VDS - VDSAT of the TIA gain device | at least 150 | 156.6 | mV | ss_cold | 156.6 | 156.6 | met on the schematic |
+| VDS - VDSAT of the TIA cascode | at least 150 | 321.45 | mV | ss_cold | 321.45 | 321.45 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail | at least 150 | 498.45 | mV | ss_cold | 498.45 | 498.45 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's second tail | at least 150 | 519.53 | mV | ss_cold | 519.53 | 519.53 | met on the schematic |
+| VSD - VDSAT of the post-amplifier's follower current sources, the worse of the two | at least 150 | 176.4 | mV | ss_cold | 176.4 | 176.4 | met on the schematic |
+| VSD - VDSAT of the post-amplifier's input followers, the worse of the two | at least 150 | 1237.9 | mV | ss_cold | 1237.9 | 1237.9 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first pair, the worse side | at least 150 | 699.08 | mV | ss_cold | 699.08 | 699.08 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's second pair, the worse side | at least 150 | 664.56 | mV | ss_cold | 664.56 | 664.56 | met on the schematic |
+| Channel offset referred to the TIA output, 1 sigma | at most 3.5 | 4.1666 | mV | ss_hot, sigma of 100 samples | 4.0991 | 4.1666 | missed on the schematic |
+| VDS - VDSAT of the post-amplifier's first pair, ff at 85 C and 1.62 V | at least 0 | 1044.8 | mV | ff_cold temp=85 vdd=1.62 | 1044.8 | 1044.8 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail, ff at 85 C and 1.62 V | at least 0 | 103.14 | mV | ff_cold temp=85 vdd=1.62 | 103.14 | 103.14 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's second tail, ff at 85 C and 1.62 V | at least 0 | 626.53 | mV | ff_cold temp=85 vdd=1.62 | 626.53 | 626.53 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's second pair, ff at 85 C and 1.62 V | at least 0 | 472.93 | mV | ff_cold temp=85 vdd=1.62 | 472.93 | 472.93 | met on the schematic |
+| VSD - VDSAT of the post-amplifier's follower current sources, ff at 85 C and 1.62 V | at least 0 | 587.33 | mV | ff_cold temp=85 vdd=1.62 | 587.33 | 587.33 | met on the schematic |
+| VSD - VDSAT of the post-amplifier's input followers, ff at 85 C and 1.62 V | at least 0 | 681.83 | mV | ff_cold temp=85 vdd=1.62 | 681.83 | 681.83 | met on the schematic |
+| Channel decides PRBS7 at 2 mApp overload, high range, loop on, ref_in open, stretch | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic (stretch) |
+| Bit errors at 2 mApp, ideal extinction, high range at 622 Mb/s, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors at 2 mApp, 9 dB extinction (0.29 mA to 2.29 mA), high range at 622 Mb/s, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors at 2 mApp, ideal extinction, low range at 1.25 Gb/s, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors at 2 mApp, 9 dB extinction (0.29 mA to 2.29 mA), low range at 1.25 Gb/s, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail, least over the decided period of every 2 mApp case | at least 0 | 245.61 | mV | ss_hot | 245.61 | 513.82 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail, least over the decided period of every 2 mApp case, ff at 85 C and 1.62 V | at least 0 | 76.897 | mV | ff_cold temp=85 vdd=1.62 | 76.897 | 76.897 | met on the schematic |
+| Horizontal eye, high range, 622 Mb/s PRBS7, 2 mApp overload, loop on, ref_in open | at least 0.5 | 0.98355 | UI | ss_hot | 0.98355 | 0.98911 | met on the schematic |
+| Post-amplifier gain with the limiting amplifier as its load | at least 20 | 21.144 | dB | ff_cold | 21.144 | 24.727 | met on the schematic |
+| Post-amplifier DC gain at zero light against a 25 uA mean on both inputs, high range, magnitude of the difference | at most 1 | 0.054236 | dB | tt | 0.048237 | 0.054236 | met on the schematic |
+| Post-amplifier -3 dB bandwidth with the limiting amplifier as its load | at least 2000 | 2553 | MHz | ss_hot | 2553 | 3444.1 | met on the schematic |
+| Channel supply current with no light, larger of the two ranges and of the loop off and on | at most 7.2 | 6.5251 | mA | tt | 6.5251 | 6.5251 | met on the schematic |
+| Buffer -3 dB bandwidth into 100 fF | at least 4000 | 4997.7 | MHz | ss_hot | 4997.7 | 6264.3 | met on the schematic |
+| Limiting amplifier gain with the buffer as its load | at least 20 | 31.993 | dB | ff_cold | 31.993 | 40.326 | met on the schematic |
+| Limiting amplifier -3 dB bandwidth with the buffer as its load | at least 2000 | 2431.9 | MHz | ss_hot | 2431.9 | 3176.3 | met on the schematic |
+| Settled differential swing at the buffer outputs, 1010 at 1.25 Gb/s, 20 uApp at the TIA input, low range | at least 400, at most 800 | 438.8 | mVpp | ff_cold | 438.8 | 581.74 | met on the schematic |
+| Settled differential swing at the buffer outputs, 1010 at 1.25 Gb/s, 20 uApp at the TIA input, high range | at least 400, at most 800 | 439.48 | mVpp | ff_cold | 439.48 | 583.53 | met on the schematic |
+| Settled differential swing at the buffer outputs, 1010 at 1.25 Gb/s, 2 mApp at the TIA input, high range | at least 400, at most 800 | 439.35 | mVpp | ff_cold | 439.35 | 583.65 | met on the schematic |
+| Settled differential swing at the buffer outputs, 1010 at 1.25 Gb/s, 2 mApp at the TIA input, low range | at least 400, at most 800 | 439.32 | mVpp | ff_cold | 439.32 | 583.63 | met on the schematic |
+| Limiting amplifier supply current | at most 1.3 | 1.0465 | mA | tt | 1.0465 | 1.0465 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, high range, 10 MHz | at most 100 | 41.467 | uA/V | ss_cold | 36.071 | 41.467 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, high range, 300 MHz | at most 100 | 68.029 | uA/V | ff_cold | 55.677 | 68.029 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, high range, worst from 1 MHz to 1 GHz | at most 100 | 69.384 | uA/V | ff_cold | 56.543 | 69.384 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, low range, 10 MHz | at most 100 | 34.942 | uA/V | ff_cold | 21.607 | 34.942 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, low range, 300 MHz | at most 100 | 46.208 | uA/V | ss_hot | 27.932 | 46.208 | met on the schematic |
+| Supply ripple at outp - outn referred to the photocurrent, low range, worst from 1 MHz to 1 GHz | at most 100 | 245.93 | uA/V | ss_hot | 154.85 | 245.93 | missed on the schematic |
+| High range transimpedance, loop on | at least 66 | 68.21 | dBohm | ff_cold | 68.21 | 71.006 | met on the schematic |
+| High range -3 dB bandwidth, loop on | at least 500 | 670.58 | MHz | ss_hot | 670.58 | 954.92 | met on the schematic |
+| Low range transimpedance, loop on | at least 58 | 59.373 | dBohm | ff_cold | 59.373 | 62.826 | met on the schematic |
+| Low range -3 dB bandwidth, loop on | at least 1000 | 1080.4 | MHz | ss_hot | 1080.4 | 1756.3 | met on the schematic |
+| Signal TIA loop phase margin, high range, loop on | at least 50 | 59.442 | deg | ss_cold | 59.442 | 73.577 | met on the schematic |
+| Signal TIA loop phase margin, low range, loop on | at least 50 | 55.24 | deg | ss_cold | 55.24 | 66.27 | met on the schematic |
+| Replica TIA loop phase margin, high range, loop on | at least 50 | 85.571 | deg | ss_cold | 85.571 | 94.61 | met on the schematic |
+| Replica TIA loop phase margin, low range, loop on | at least 50 | 78.944 | deg | ss_cold | 78.944 | 85.972 | met on the schematic |
+| Input-referred noise, 1 MHz to 500 MHz, high range, 85 C, loop on | at most 300 | 127.98 | nA | ff_cold temp=85 | 113.49 | 127.98 | met on the schematic |
+| Input-referred noise with the loop on over the figure with it off, high range, 85 C | at most 10 | 5.3638 | % | ff_cold temp=85 | 3.7254 | 5.3638 | met on the schematic |
+| Bit errors at 10 and 50 uApp, both ranges at their rates, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors at 500 uApp, ideal and 9 dB extinction, both ranges at their rates, loop on, ref_in open | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Bit errors at 10 uApp, low range at 1.25 Gb/s, loop on, ref_in open, every mismatch sample | at most 0 | 0 | bits | ff_cold sample 1 | 0 | 0 | met on the schematic |
+| Residual offset at outp - outn, loop on, ref_in open, zero light and 25 uA mean, both ranges, magnitude, every mismatch sample | at most 4.6 | 3.8943 | mV | ss_hot sample 39 | 0.074696 | 3.8943 | met on the schematic |
+| Residual offset at outp - outn, loop on, ref_in open, zero light and 25 uA mean, both ranges, magnitude, every mismatch sample, ff at 85 C and 1.62 V | at most 4.6 | 3.3428 | mV | ff_cold temp=85 vdd=1.62 sample 97 | 0.14317 | 3.3428 | met on the schematic |
+| Phase margin of the offset-cancellation loop in tracking from a loop-gain probe, worst of zero light, the 25 uA mean and the largest balance current, both ranges, -180 when the loop gain's sign is positive feedback | at least 60 | 63.337 | deg | ss_hot | 63.337 | 70.271 | met on the schematic |
+| Phase margin of the offset-cancellation loop with the fast tail held on by the bench, worst of zero light, the 25 uA mean and the largest balance current, both ranges, -180 when the loop gain's sign is positive feedback | at least 45 | 48.525 | deg | ss_cold | 48.525 | 62.1 | met on the schematic |
+| High-pass corner from the photocurrent to outp - outn with the loop closed, larger of zero light and the 25 uA mean, worse range | at most 100 | 39.199 | kHz | ss_cold | 8.2683 | 39.199 | met on the schematic |
+| Net injected current with vint at its reset level and dcoc_en high, zero light, worse range, magnitude; 1000 when the sweep finds no null | at most 1 | 0.12971 | uA | ss_cold | 0.060496 | 0.12971 | met on the schematic |
+| Change of the injected current toward its null in the first 1 us after dcoc_en rises from reset, 25 uA of DC light, output limited, high range | at least 0.2 | 0.23838 | uA | ss_cold | 0.23838 | 0.28802 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 50 uA mean, gain control frozen at that mean, both ranges | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 100 uA mean, gain control frozen at that mean, both ranges | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 200 uA mean, gain control frozen at that mean, both ranges | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 500 uA mean, gain control frozen at that mean, both ranges | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1 mA mean, gain control frozen at that mean, both ranges | at most 1 | 0 | mV | tt | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1.29 mA mean, gain control frozen at that mean, both ranges | at most 1 | 0.40594 | mV | ff_cold | 0 | 0.40594 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1.3 mA mean, gain control frozen at that mean, both ranges | at most 1 | 0.47341 | mV | ff_cold | 0 | 0.47341 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail over every transfer sweep, gain control frozen at means from 25 uA to 1.3 mA, both TIAs and ranges | at least 0 | 174.81 | mV | ss_hot | 174.81 | 463.21 | met on the schematic |
+| Share of the feedback current carried by the gain-control shunt, zero to 50 uA with the control frozen at the 25 uA mean, both TIAs and ranges | at most 1 | 0.00040191 | % | ff_cold | 0.00015501 | 0.00040191 | met on the schematic |
+| Replica level above the signal level, the replica at each injected current below the 1.29 mA balance and the signal from above it to 2.29 mA, gain control following the injection, both ranges | at least 0 | 0.8607 | mV | ff_cold | 0.8607 | 2.6686 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 50 uA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 100 uA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 200 uA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 500 uA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1 mA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1.29 mA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| Largest rise of either TIA output from zero to twice the 1.3 mA mean, gain control frozen at that mean, both ranges, ff at 85 C and 1.62 V | at most 1 | 0 | mV | ff_cold temp=85 vdd=1.62 | 0 | 0 | met on the schematic |
+| VDS - VDSAT of the post-amplifier's first tail over every transfer sweep, gain control frozen, ff at 85 C and 1.62 V | at least 0 | -3.292 | mV | ff_cold temp=85 vdd=1.62 | -3.292 | -3.292 | missed on the schematic |
 
-| Row | Limit | Worst | Where | Range over corners | Netlist | Status |
-|---|---|---|---|---|---|---|
-| High range transimpedance | 66 dBOhm or more | 67.75 dBOhm | ff_cold | 67.75 to 70.40 | extracted front end | met |
-| High range −3 dB bandwidth | 500 MHz or more | 875.0 MHz | ss_hot | 875.0 to 1274.8 | extracted front end | met |
-| Low range transimpedance | 58 dBOhm or more | 59.16 dBOhm | ff_cold | 59.16 to 62.43 | extracted front end | met |
-| Low range −3 dB bandwidth | 1000 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
-| Low range bandwidth, stretch | 1300 MHz or more | 1333 MHz | ss_hot | 1333 to 2177 | extracted front end | met |
-| Signal loop phase margin, high range | 50 deg or more | 57.5 deg | ss_cold | 57.5 to 73.8 | extracted front end | met |
-| Signal loop phase margin, low range | 50 deg or more | 54.6 deg | ss_cold | 54.6 to 66.6 | extracted front end | met |
-| Replica loop phase margin, high range | 50 deg or more | 92.0 deg | ss_cold | 92.0 to 98.5 | extracted front end | met |
-| Replica loop phase margin, low range | 50 deg or more | 84.4 deg | ss_cold | 84.4 to 90.3 | extracted front end | met |
-| Input noise, 1 to 500 MHz, high range, 85 C | 300 nA or less | 120.6 nA | ff_cold | 106.4 to 120.6 | extracted front end | met |
-| Eye, low range, 1.25 Gb/s PRBS7, 50 uApp, every sample, loop off | 0.7 UI or more | 0.934 UI | ss_hot sample 4 | 0.934 to 0.983 | extracted front end | met |
-| Eye, high range, 2 mApp overload, stretch, loop on | 0.5 UI or more | not measured | every corner | | extracted front end | missed (stretch) |
-| Power at tt, loop off | 26 mW or less | 11.8 mW | tt |  | extracted front end | met |
-| Settling after the supply ramp, loop off | 2 us or less | 1.246 us | ss_cold | 1.054 to 1.246 | extracted front end | met |
-| Bit errors, PRBS7 in both ranges, tt | 0 | 0 bits | tt |  | extracted front end | met |
-| Bit errors, PRBS7 in both ranges | 0 | 0 bits | every corner | | extracted front end | met |
-| Model against transistors, high range bandwidth | 10% or less | 1.21 % | ss_cold | 0.12 to 1.21 | Verilog-A model against the extracted front end | met |
-| Model against transistors, low range bandwidth | 10% or less | 2.69 % | ss_cold | 0.51 to 2.69 | Verilog-A model against the extracted front end | met |
+Every locked row is met, now with the stretch row `overload_eye` as well: with gain control the channel decides 2 mApp in both ranges at an ideal and at a 9 dB extinction ratio with no bit error at every corner and at the ff, 85 C, 1.62 V crossing, and the high-range overload eye is 0.983 UI or more. Each 2 mApp case started from the operating point at the pattern mean within 4.6 mV of its null except the low-range 9 dB case at ff_cold (5.26 mV), whose search found no null within a quarter of the amplitude and which decided from the start (`doc/notes/range.md`). The post-amplifier's first tail keeps 76.9 mV or more over every 2 mApp period (W1). The stretch row `bw_low_stretch`, met before the redraw, now reads 1108 MHz at ss_hot against 1300 MHz: the 64 um shunts and the interleaved drawing add capacitance at the TIA input and output (`doc/notes/front_layout.md`).
 
-The same locked rows with the loop on and `ref_in` open, and the loop's own rows, are the project's:
+Four rows are not met and stand in `signoff/pending` with their figures and attempts: the channel offset with the loop off (`offset_sigma`, 4.17 mV 1 sigma against 3.5 mV; the loop cancels it in use and `dcoc_offset` holds the residual), the low range's worst supply rejection at 1 GHz (`psrr_low_worst`, 245.9 uA/V against 100 uA/V), the post-amplifier's window with the control frozen at the 100 uA mean at ff, 85 C, 1.62 V (`transfer_window_ff_hot`, −3.29 mV against 0 mV), and the model's high-range loop corner at ss_cold (`model_dcoc_corner_high`, 10.81% against 10%). The loop's acquisition budget and its coarse slew are the next work and stay pending as `dcoc_acquisition` and `dcoc_fast_mode`.
 
-| Row | Limit | Worst | Where | Range over corners | Netlist | Status |
-|---|---|---|---|---|---|---|
-| High range transimpedance, loop on | 66 dBOhm or more | 68.10 dBOhm | ff_cold | 68.10 to 71.06 | extracted front end | met |
-| High range −3 dB bandwidth, loop on | 500 MHz or more | 839.7 MHz | ss_hot | 839.7 to 1226.3 | extracted front end | met |
-| Low range transimpedance, loop on | 58 dBOhm or more | 59.35 dBOhm | ff_cold | 59.35 to 62.94 | extracted front end | met |
-| Low range −3 dB bandwidth, loop on | 1000 MHz or more | 1302 MHz | ss_hot | 1302 to 2146 | extracted front end | met |
-| Signal loop phase margin, high range, loop on | 50 deg or more | 57.5 deg | ss_cold | 57.5 to 73.8 | extracted front end | met |
-| Signal loop phase margin, low range, loop on | 50 deg or more | 54.6 deg | ss_cold | 54.6 to 66.6 | extracted front end | met |
-| Replica loop phase margin, high range, loop on | 50 deg or more | 92.3 deg | ss_cold | 92.3 to 98.7 | extracted front end | met |
-| Replica loop phase margin, low range, loop on | 50 deg or more | 84.7 deg | ss_cold | 84.7 to 90.6 | extracted front end | met |
-| Input noise, 1 to 500 MHz, high range, 85 C, loop on | 300 nA or less | 127.4 nA | ff_cold | 110.7 to 127.4 | extracted front end | met |
-| Noise with the loop on over the loop off | 10% or less | 5.63 % | ff_cold | 4.01 to 5.63 | extracted front end | met |
-| Offset-cancellation loop-gain phase margin, both ranges | 60 deg or more | 67.7 deg | ff_cold | 67.7 to 86.6 | extracted front end | met |
-| Closed-loop high-pass corner, both ranges | 100 kHz or less | 36.6 kHz | ss_cold | 7.9 to 36.6 | extracted front end | met |
-| Movement toward balance 1 us after an off-balance start | 0.2 uA or more | 0.29 uA | ss_hot | 0.29 to 0.80 | extracted front end | met |
-| Residual offset at outp − outn, each of 100 samples | 4.6 mV or less | 4.11 mV | ff_cold sample 87 | 0.10 to 4.11 | extracted front end | met |
-| Bit errors at 10 and 50 uApp, both ranges, ref_in open | 0 | 0 bits | every corner | | extracted front end | met |
-| Bit errors at 10 uApp, low range, ff_cold, every of 10 samples | 0 | 0 bits | every sample | | extracted front end | met |
-| Bit errors at 2 mApp, high range, ref_in open | 0 | 37 bits | ss_hot | 11 to 37 | extracted front end | missed, pending |
-| Bit errors at 2 mApp, low range, ref_in open | 0 | 51 bits | ss_hot | 8 to 51 | extracted front end | missed, pending |
-| Eye at 2 mApp, high range, loop on | 0.5 UI or more | not measured | | | extracted front end | not measured, pending |
-| Model against transistors, loop corner, high range | 10% or less | 9.90 % | ss_cold | 4.97 to 9.90 | Verilog-A model against the extracted front end | met |
-| Model against transistors, loop corner, low range | 10% or less | 5.92 % | ss_cold | 2.67 to 5.92 | Verilog-A model against the extracted front end | met |
-| Model against transistors, input noise, high range | 10% or less | 2.45 % | ff_cold | 0.54 to 2.45 | Verilog-A model against the extracted front end | met |
-| Model against transistors, input noise, low range | 10% or less | 1.58 % | tt | 0.75 to 1.58 | Verilog-A model against the extracted front end | met |
-| Model against transistors, TIA output 0 to 2 mA, high range | 10% or less | 0.22 % | ff_cold | 0.08 to 0.22 | Verilog-A model against the extracted front end | met |
-| Model against transistors, TIA output 0 to 2 mA, low range | 10% or less | 0.23 % | ss_hot | 0.16 to 0.23 | Verilog-A model against the extracted front end | met |
+The planted faults are all caught in that run: the replica dummy on the replica output fails `pm_replica_high`, the feedback switch on the wrong decode phase fails `zt_high`, the limiting amplifier's crossed neutralizing capacitors fail `limamp_bw`, the loop's swapped sense resistors fail `dcoc_loop`, and the signal TIA's shunt held off while the replica's follows the control fails `transfer_rise_1000u`. In `signoff/clevo_front.toml` the bleed gate drawn on the cascode bias track is caught by LVS. The low-range eye of the specification reads 0.826 UI at worst (ff_cold), down from 0.934 UI before the redraw; which of the drawing, the shunt's capacitance or the new mismatch draws of the extracted devices moved it was not traced.
 
-With the loop on the high-range bandwidth falls from 875.0 to 839.7 MHz at ss_hot and the low range from 1333 to 1302 MHz, with the loop's block on the replica input and the outputs; which part of it costs the bandwidth was not traced. The loop's corner is largest at ss_cold in the high range, where the gain after the TIA is largest, and its smallest corner over the corners is 3.3 kHz (ss_hot). The channel decides 10 uApp and 50 uApp in both ranges with nothing on `ref_in`, and the low-range 10 uApp case at every mismatch sample at ff_cold. At 2 mApp the TIA's fold-back leaves the threshold at the loop's duty null near the ones' level, where the dips of long runs of ones cross it, so 8 to 51 bits of 127 decide wrong and the overload eye is rejected by the eye script (`doc/notes/range.md`). Those rows stay pending for gain control in the TIAs.
-
-Three rows of the project's budgets are not met besides those: the channel offset at the TIA output with the loop off, 4.27 mV 1 sigma at ss_hot against 3.5 mV (the loop cancels it in use, and `dcoc_offset` holds the residual), and the worst supply rejection of both ranges at 1 GHz, 210.3 and 235.4 uA/V at ss_hot against 100 uA/V. Since the replica filter's capacitor was split with a part switched to the supply in the high range (commit c83ba27), the high range's worst figure is 66.1 to 79.0 uA/V over the corners and meets, while the low range's is 138.2 to 229.2 uA/V (`signoff sim` with the extracted front end, not yet a sign-off run). The supply rejection rows now refer the ripple at `outp − outn` to the input through the channel's transimpedance, run with the loop on, and meet 100 uA/V at 10 MHz and 300 MHz at every corner (`doc/notes/psrr.md`). Every other budget row (headroom at ss_cold and at ff, 85 C, 1.62 V, post-amplifier and limiting amplifier gain, bandwidth and settled limited swing, buffer bandwidth, supply current) is met; the datasheet lists each.
-
-The planted faults are all caught: the replica dummy on the replica output fails `pm_replica_high`, the feedback switch on the wrong decode phase fails `zt_high`, the limiting amplifier's crossed neutralizing capacitors fail `limamp_bw`, and the loop's swapped sense resistors fail `dcoc_loop` (a margin of −180 deg, the sign of positive feedback).
+`.ci/run` of that clone took 42 min 16 s of wall time and 272 CPU-minutes (16167 s user, 157 s system) on 8 cores, measured with `time`. That misses the aim of 25 minutes and 180 CPU-minutes, and a machine with 2 cores would need about 140 minutes, past CI's 120. The eye, link, range and model benches were made cheaper without dropping a corner, sample or row (`doc/notes/ci_time.md`), but the `dcop` deck, which now carries both offsets of each of its 500 mismatch runs, took about 114 CPU-minutes, because each of its four operating points with the loop closed needs gmin stepping, and the new `dcoc_null` bench's DC sweeps about 23. The CI time is listed in `signoff/pending` as `ci_time`.
 
 ![Transimpedance at tt](doc/zt_tt.png)
 

@@ -27,3 +27,7 @@ Decided runs take an 8 ps largest step (5 ps before) and searches 10 ps. At tt w
 ## Transfer
 
 `transfer` sweeps both TIAs in both ranges at nine means with the control frozen. signoff runs ngspice with `set ngbehavior=hsa`, under which every point of a `dc` sweep repeats gmin stepping, so the bench traces each transfer with a slow transient ramp instead (`doc/notes/gain_control.md`), 98 CPU-seconds a run against about 11 minutes for `dc` sweeps. The model bench's ramps do the same, about 60 CPU-seconds a corner.
+
+## The CI run of commit 46dbd65
+
+`.ci/run` on a clean clone beside `../shared` with an empty HOME took 42 min 16 s and 272 CPU-minutes (16167 s user and 157 s system by `time`), so the aim is missed. Adding up the time between the first and last file of each run folder gives, in CPU-minutes: `dcop` 114, `range` 27, `eye` 26, `dcoc_null` 23, `overload` 16, `link` 10, `transfer` 9, `range_mismatch` 8.5, `limamp` 5, `model` 4.4 and under 4 for each other bench, with the faults taking 371 s of wall time. `dcop` runs 500 times (100 samples at four corners and at ff, 85 C, 1.62 V) at about 13.6 s each with eight runs at once, of which the four operating points with the loop closed take most. Under the `set ngbehavior=hsa` of signoff's ngspice start-up each of them does dynamic gmin stepping. `dcoc_null` sweeps the net injected current against `vint` with `dc`, which repeats gmin stepping at every point, about 5.5 minutes a corner. Both are the next things to cut: a ramp in `dcoc_null` as in `transfer`, and a faster loop-closed operating point in `dcop`.
