@@ -193,9 +193,9 @@ The picture is written by `make layout-plot` from the GDS of commit 49effa5. The
 
 ## Behavioural model
 
-`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `dcoc_en`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, both TIAs' large-signal DC transfer with its fold-back, the replica and its filter, three poles that stand for the post-amplifier, limiting amplifier and buffer, limiting at the transistors' swings, an input-referred offset, input noise for `.noise` with a band-pass term for the followers' bump, and the offset-cancellation loop (integrator with reset, range-switched clamp and fast mode, injection into the replica). Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors and the loop's block alone through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the CI run of commit 5841e3b the model's channel bandwidth is within 1.21% (high) and 2.69% (low) of the transistors', its input noise within 2.45% and 1.58%, its TIA output at 2 mA within 0.23%, and its loop corner within 9.90% and 5.92%, at every corner.
+`model/clevo.va` is a Verilog-A model of the channel (module `clevo_model`, pins `in`, `ref_in`, `outp`, `outn`, `range_hi`, `dcoc_en`, `vdd`, `vss`), compiled by `make model` with OpenVAF into `build/model/clevo.osdi` and loaded through `[spice] osdi` in `signoff/clevo.toml`. It holds the photodiode and bond wire, the shunt-peaked transfer of each range with two pole-zero pairs, both TIAs' large-signal DC transfer with its fold-back and the gain-control shunt across the feedback resistor, the control as a function of the net injected current, the replica and its filter, three poles that stand for the post-amplifier, limiting amplifier and buffer, limiting at the transistors' swings, an input-referred offset, input noise for `.noise` with a band-pass term for the followers' bump, and the offset-cancellation loop (integrator with reset, range-switched clamp and fast mode, injection into the replica). Its parameters are fitted anew at every corner by the command bench `model` (`python3 -m clevo.modelbench`), which simulates the transistors and the loop's block alone through signoff's header and netlist, fits the model with `clevo/modelfit.py` and simulates it. The equations, the fit and its failures are in `doc/notes/model.md`. In the CI run of commit 46dbd65 the model's channel bandwidth is within 0.49% (high) and 2.02% (low) of the transistors', its input noise within 4.02% and 2.56%, its TIA output at 2 mA with the control frozen at the 1 mA mean within 5.37% and 4.84%, and its low-range loop corner within 6.20%, at every corner. Its high-range loop corner is 10.81% off at ss_cold, against the 10% row, and is listed in `signoff/pending`.
 
-The model runs the long records that the transistors cannot. `make acquisition` records the loop's acquisition at the largest and smallest loop gain of the fits (`doc/notes/acquisition.md`): on the final loop (commit 3f06f00) only the range change at 10 uApp at the largest gain is acquired within 1 ms, so the acquisition budget is listed in `signoff/pending`. `make eyes-model` draws its PRBS15 eyes with the loop on (0.992 UI low range and 0.994 UI high range at 50 uApp, commit c142932, on fits of the loop's first cut), and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`). The sensitivity was made on the first-phase forward path, without the limiting amplifier or the loop, and has not been rerun.
+The model runs the long records that the transistors cannot. `make acquisition` records the loop's acquisition at the largest and smallest loop gain of the fits (`doc/notes/acquisition.md`): on the loop before gain control and the reset repair (commit 3f06f00), and not rerun since, only the range change at 10 uApp at the largest gain is acquired within 1 ms, so the acquisition budget is listed in `signoff/pending`. `make eyes-model` draws its PRBS15 eyes with the loop on (0.992 UI low range and 0.994 UI high range at 50 uApp, commit c142932, on fits of the loop's first cut), and `make sensitivity` estimates the sensitivity from the model's PRBS15 eye against the transistors' `.noise` rms at Q = 7.03: 3.84 uApp at worst in the high range (tt) and 8.12 uApp in the low range (ff_cold), an estimate because ngspice's devices are silent in a transient (commit fffaaf8, `doc/notes/model_records.md`). The sensitivity was made on the first-phase forward path, without the limiting amplifier or the loop, and has not been rerun.
 
 ## Set-up and use
 
