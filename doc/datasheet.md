@@ -104,7 +104,7 @@ RF and Rg are nominal res_high_po values, which move by a factor of 0.83 to 1.17
 
 ## Power
 
-The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias` and the photocurrents in 1 us and averages the supply current from 4.5 us to 5 us. It includes the 50 uA of `ibias`, which the testbench draws from `vdd`. The row is held at tt only, where the run below draws 6.55 mA from 1.8 V with both inputs at 25 uA. The `supply` testbench takes the current with no light on either input in both ranges, with the loop off and on, from a 200 ns transient: 6.38 mA at tt with the loop off and 6.45 mA with it on (high range), against the 7.2 mA budget (CI run of commit 5841e3b). The loop's block draws the rest, mostly its 34.5 uA offset sink and the injection that balances it. At the 1.98 V of ff_cold the channel draws 7.36 mA with no light.
+The supply power is taken by the `powerup` testbench, which ramps `vdd`, `ibias` and the photocurrents in 1 us and averages the supply current from 4.5 us to 5 us. It includes the 50 uA of `ibias`, which the testbench draws from `vdd`. The row is held at tt only, where the run below draws 6.55 mA from 1.8 V with both inputs at 25 uA. The `supply` testbench takes the current with no light on either input in both ranges, with the loop off and on, from a 200 ns transient: 6.53 mA at tt for the larger of both ranges and both modes, against the 7.2 mA budget (CI run of commit 46dbd65). The loop's block draws the rest, mostly its 34.5 uA offset sink and the injection that balances it. At the 1.98 V of ff_cold the channel draws 7.36 mA with no light.
 
 ## Electrical characteristics
 
@@ -345,16 +345,16 @@ High-range waveform at 2 mApp overload at ss_hot with the loop on and `ref_in` o
 nrx in ref_in outp outn range_hi dcoc_en vdd 0 clevo_fit
 ```
 
-The parameters are not fixed values. At every corner of the sign-off run, the `model` testbench simulates the transistors (extracted `clevo_front`, schematic post-amplifier, limiting amplifier, buffer and bias), fits the model to them with `clevo/modelfit.py`, writes the card `clevo_fit.lib` into its run folder and simulates the model with it. The figure judged is the −3 dB frequency from the photocurrent to `outp − outn`, model against transistors. The sign-off run in the CI run of commit 5841e3b gave:
+The parameters are not fixed values. At every corner of the sign-off run, the `model` testbench simulates the transistors (extracted `clevo_front`, schematic post-amplifier, limiting amplifier, buffer and bias), fits the model to them with `clevo/modelfit.py`, writes the card `clevo_fit.lib` into its run folder and simulates the model with it. The figure judged is the −3 dB frequency from the photocurrent to `outp − outn`, model against transistors. The sign-off run in the CI run of commit 46dbd65 gave:
 
-| Corner | High range, transistors / model | Error | Low range, transistors / model | Error | Input noise 1 to 500 MHz, high range, transistors / model | Low range | Loop corner, high range, transistors / model | Low range |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1021.6 / 1020.4 MHz | 0.12% | 1519.1 / 1526.8 MHz | 0.51% | 103.5 / 104.0 nA | 200.0 / 203.1 nA | 11.43 / 10.61 kHz | 5.84 / 5.61 kHz |
-| ss_hot | 856.2 / 860.2 MHz | 0.47% | 1260.6 / 1281.7 MHz | 1.67% | 110.6 / 108.5 nA | 193.9 / 195.8 nA | 9.46 / 8.62 kHz | 4.64 / 4.42 kHz |
-| ss_cold | 1010.0 / 1022.2 MHz | 1.21% | 1504.4 / 1544.8 MHz | 2.69% | 87.5 / 86.9 nA | 151.9 / 153.1 nA | 45.69 / 41.17 kHz | 24.23 / 22.79 kHz |
-| ff_cold | 1147.8 / 1138.5 MHz | 0.81% | 1796.8 / 1785.1 MHz | 0.65% | 98.4 / 100.8 nA | 201.7 / 204.9 nA | 12.50 / 11.88 kHz | 7.10 / 6.91 kHz |
+| Corner | High range, transistors / model | Error | Low range, transistors / model | Error | Input noise 1 to 500 MHz, high range, transistors / model | Low range | Loop corner, high range, transistors / model | Low range | TIA output at 2 mA, control frozen at the 1 mA mean, error high / low |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 821.3 / 818.9 MHz | 0.29% | 1292.7 / 1297.3 MHz | 0.35% | 105.0 / 105.5 nA | 201.1 / 206.1 nA | 11.38 / 10.49 kHz | 5.75 / 5.52 kHz | 2.17% / 3.98% |
+| ss_hot | 690.6 / 690.3 MHz | 0.04% | 1066.4 / 1078.6 MHz | 1.14% | 113.8 / 109.3 nA | 197.4 / 199.2 nA | 9.94 / 8.96 kHz | 4.85 / 4.60 kHz | 5.37% / 3.89% |
+| ss_cold | 807.9 / 809.8 MHz | 0.24% | 1263.7 / 1289.1 MHz | 2.02% | 89.6 / 88.3 nA | 154.2 / 156.6 nA | 49.49 / 44.14 kHz | 25.77 / 24.17 kHz | 3.38% / 2.99% |
+| ff_cold | 920.8 / 916.3 MHz | 0.49% | 1539.7 / 1529.7 MHz | 0.65% | 98.7 / 102.0 nA | 200.5 / 205.7 nA | 11.98 / 11.34 kHz | 6.72 / 6.54 kHz | 2.75% / 4.84% |
 
-The noise figures are at each corner's own temperature, so they differ from the 85 C noise row. The channel bandwidths are lower than those of the `ac` rows, which are taken at the TIA outputs, because the post-amplifier and limiting amplifier add their poles. A band-pass noise source, fitted with its two corners, carries the bump of the transistors' input noise between about 3 MHz and 70 MHz that the post-amplifier's followers bring, so the model's noise is within 2.5% in both ranges. The loop's corner is within 9.9% (high range, ss_cold), since the injection's gm and the integrator's range are fitted from the block alone and its rate from the transistors' closed-loop corner. The model carries the TIAs' fold-back, within 0.23% of the transistors' level at 2 mA, but not the post-amplifier's loss of headroom at overload or mismatch.
+The noise figures are at each corner's own temperature, so they differ from the 85 C noise row. The channel bandwidths are lower than those of the `ac` rows, which are taken at the TIA outputs, because the post-amplifier and limiting amplifier add their poles. A band-pass noise source, fitted with its two corners, carries the bump of the transistors' input noise between about 3 MHz and 70 MHz that the post-amplifier's followers bring, so the model's noise is within 4.1% in both ranges. The loop's corner is 10.8% low at ss_cold in the high range, past the 10% row, and is listed in `signoff/pending`; the injection's gm and the integrator's range are fitted from the block alone and its rate from the transistors' closed-loop corner. The model carries gain control, a square-law shunt across each TIA's feedback resistor on a control that follows the net injected current, fitted from ramps with the control frozen at four means (`doc/notes/model.md`), and the TIAs' fold-back without control, but not the post-amplifier's loss of headroom at overload or mismatch.
 
 ## Sensitivity (estimate)
 
@@ -379,4 +379,4 @@ The tables of this datasheet are rewritten from the output folders of a sign-off
 make datasheet CHANNEL_DIR=build/signoff/clevo FRONT_DIR=build/signoff/clevo_front
 ```
 
-which runs `python3 -m clevo.datasheet` and leaves the text around the marked tables as it is. `RUN` and `FRONT_RUN` name the runs in the tables. They default to the sign-off runs of the checked-out commit, and the tables above were written with both set to the CI run of commit 5841e3b. The curves are rewritten by `make zt-plot`, `make zt-plot CORNER=ss_hot`, `make noise-plot`, `make eye-plot`, `make eye-plot-worst`, `make overload-plot` and `make layout-plot`.
+which runs `python3 -m clevo.datasheet` and leaves the text around the marked tables as it is. `RUN` and `FRONT_RUN` name the runs in the tables. They default to the sign-off runs of the checked-out commit, and the tables above were written with both set to the CI run of commit 46dbd65. The curves are rewritten by `make zt-plot`, `make zt-plot CORNER=ss_hot`, `make noise-plot`, `make eye-plot`, `make eye-plot-worst`, `make overload-plot` and `make layout-plot`.
