@@ -304,7 +304,7 @@ The DRC, LVS, area and wiring lines are read from the run's `report.json`, and t
 
 ## Curves
 
-Each curve is written by a make target that runs `signoff sim` on one testbench at the corners named, on the capacitance-only extraction of `clevo_front` with the schematic post-amplifier, limiting amplifier, buffer and bias. The overload eye was run with the loop on the circuits of commit 5841e3b, the circuits of the CI run above. The other curves were run with the loop off on the circuits of commit 0c00eff, before the loop joined the channel, and were not redrawn; the loop-off rows of the CI run above stay within 0.2 dB and 0.2% of their figures where both were taken.
+Each curve is written by a make target that runs `signoff sim` on one testbench at the corners named, on the capacitance-only extraction of `clevo_front` with the schematic post-amplifier, limiting amplifier, buffer and bias. The overload eye was run with the loop on and gain control on the circuits of commit 46dbd65, and the transfer plot on those of commit ca1703e (the same front end and loop). The other curves were run with the loop off on the circuits of commit 0c00eff, before the loop joined the channel, and were not redrawn; the loop-off rows of the CI run above stay within 0.2 dB and 0.2% of their figures where both were taken.
 
 ### Transimpedance
 
@@ -334,7 +334,7 @@ Low-range eye at ss_hot for mismatch sample 4, written by `make eye-plot-worst` 
 
 ![Overload eye at ss_hot](eye_overload_ss_hot.png)
 
-High-range waveform at 2 mApp overload at ss_hot with the loop on and `ref_in` open, written by `make overload-plot` from the `overload` testbench's decided period (1607.51 ps UI, 127 UIs from 41.580 ns) on the circuits of commit 5841e3b. The testbench starts the loop at the duty null that its search finds (a held photocurrent of 150 uA). The fold-back of the TIA output above about 0.5 mA makes each long run of ones dip in its middle, and with the threshold near the ones' level those dips cross zero, so the waveform has 96 crossings in 127 UI against the pattern's 64 transitions and decides 37 bits wrong. The eye script rejects it, so the overload rows read as not measured.
+High-range eye at 2 mApp overload (ideal extinction) at ss_hot with the loop on, gain control and `ref_in` open, written by `make overload-plot` from the `overload` testbench's decided period (1607.51 ps UI, 127 UIs from 41.580 ns) on the circuits of commit 46dbd65. The case starts from the operating point at the 1 mA mean, whose decided period averages within 4.6 mV of zero, so no search was needed. The testbench printed 0.9835 UI, no bit error, and the limited output settles near ±290 mV.
 
 ## Behavioural model
 
