@@ -205,9 +205,21 @@ foreach ua 0 25 50 100 200 500 1000 1290 1300
   end
 end
 
-* rows
-echo "window_mv = $window_text"
-echo "shunt_share_pct = $share_text"
-echo "follow_margin_mv = $follow_text"
+* rows, each printed only once measured, since its starting value would pass
+if $window_text < 1000
+  echo "window_mv = $window_text"
+else
+  echo "no window measured"
+end
+if $share_text > -1
+  echo "shunt_share_pct = $share_text"
+else
+  echo "no shunt share measured"
+end
+if $follow_text < 1000
+  echo "follow_margin_mv = $follow_text"
+else
+  echo "no follow margin measured"
+end
 .endc
 .end

@@ -134,9 +134,9 @@ def bisect(evaluate, low, high, runs, known=None, tolerance=0.0):
 
     evaluate(x) returns the mean error at x; known maps ends already evaluated to their
     errors, which cost no call. With no sign change the end with the smaller error is
-    returned. Plain
-    bisection, at most runs calls, since the mean of a limited output can jump by most of
-    the swing over a few microamperes; it stops early at an error of tolerance or less.
+    returned. Plain bisection, at most runs calls, since the mean of a limited output can
+    jump by most of the swing over a few microamperes; it stops early at an error of
+    tolerance or less.
     The end of the last bracket with the smaller error is returned, with its error and
     whether a null was bracketed.
     """
