@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, the second phase's review of the forward path added N1 and N2,, the review of the forward path as built added W2 to W4, and the reviews of the loop as built and of the gain-control plan added L1 to L6 and G1 to G5. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
+Before design work the plan was checked by working concrete cases through it by hand and with small numerical models on the kit's parameters. A second reading of the plan and the specification added case S1, and simulation of the first cut added S2. A reading of the benches added S3 and S4, the runs at the crossings of the corners added C1, the behavioural model added M1, F2 and F3, and the datasheet's overload curve added O1. A review of the landed design added V1 to V6, the second phase's review of the forward path added N1 and N2,, the review of the forward path as built added W2 to W4, and the reviews of the loop as built and of the gain-control plan added L1 to L7 and G1 to G5. Each finding is kept here with the run that now covers it. Figures in rows R1 to R8 and S2 come from the sign-off run of commit 3178e6c on the schematic, and those in S1, S3, S4 and C1 from the sign-off run of commit 835cac7, in which ``clevo_front`` is extracted, unless a row names another bench. M1, F2 and F3 give runs of ``signoff sim signoff/clevo.toml`` on the extracted front end, ``ac`` and ``loop`` at commit 98a8f71 and ``model`` at commit 8a69fb9 (the two differ only in the model's fit), with m written as L/(R²C).
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +247,11 @@ Before design work the plan was checked by working concrete cases through it by 
      - figures that may mislead
      - ``dcoc_ac`` prints 1e6 kHz where no crossing exists, which fails its row; the chain is in 2 um fingers; the integrator measures 65.0 pF at the reset level and 83.8 pF at the null, and the timer 0.22 to 0.65 pF (tt). The residual offset gets a row at ff, 85 C, 1.62 V.
      - ``dcoc_ac``; ``dcoc_caps``; row ``dcoc_offset_ff_hot`` at 100 samples.
+   * - L7
+     - Power-up with ``dcoc_en`` high: the integrator's reset ends when ``vbn`` is up, before its level has settled, so the outputs stay limited until the loop slews to balance.
+     - 1 ms acquisition
+     - Open, with the acquisition work.
+     - Pending as ``dcoc_acquisition``.
    * - G1
      - A linear fast mode cannot slew 1.3 mA within 0.5 ms and stay stable.
      - every 2 mApp event
